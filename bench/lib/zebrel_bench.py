@@ -1,0 +1,117 @@
+# Zebrel bench support
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SPICE = ROOT / "spice"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    """The conditions that the sign-off command hands a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+                                     "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not set: " + " ".join(missing) + " (run through signoff, or bench/local)")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def includes(self, *parents, before=()):
+        """Model and cell lines for a deck. Files in before come first, since ngspice keeps a subcircuit's first definition."""
+        lines = [f'.include "{self.header}"']
+        lines += [f'.include "{path}"' for path in before]
+        lines += [f'.include "{self.netlist}"']
+        lines += [f'.include "{SPICE / (parent + ".spice")}"' for parent in parents]
+        return "\n".join(lines)
+
+
+def say(text):
+    print(f"[{Path(sys.argv[0]).parent.name}] {text}", file=sys.stderr, flush=True)
+
+
+def ngspice(deck, folder, name):
+    """Run one batch deck in its own folder and return its log."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|simulation\(s\) aborted|Timestep too small", log)
+    if done.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed in {folder}: {fatal[0] if fatal else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def measures(log, *names):
+    """The named measures of a log; a missing or failed one is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})", log)
+        if not found or re.search(rf"(?im)^\s*\.?meas\w*\s+\w+\s+{re.escape(name)}\b.*failed", log):
+            raise BenchError(f"measure {name} missing or failed")
+        values[name] = float(found[-1])
+    return values
+
+
+def parallel(function, items, workers=3):
+    """function(item) for every item, at most workers at once, in order."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(function, items))
+
+
+def device_count(files, top):
+    """Kit devices in the flattened top cell, counted through every subcircuit level."""
+    cells, current = {}, None
+    for file in files:
+        text = Path(file).read_text().replace("\n+", " ")
+        for line in text.split("\n"):
+            words = re.split(r"\s\$\s|;", line)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = cells.setdefault(words[1].lower(), [])
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0] == "x":
+                plain = [word for word in words[1:] if "=" not in word]
+                current.append(plain[-1].lower())
+            elif current is not None and head[0] in "mrcl":
+                current.append("sky130_primitive")
+
+    def count(cell, seen=()):
+        if cell.startswith("sky130_") or cell == "sky130_primitive":
+            return 1
+        if cell not in cells:
+            raise BenchError(f"no subcircuit {cell} while counting devices")
+        if cell in seen:
+            raise BenchError(f"subcircuit {cell} instantiates itself")
+        return sum(count(child, (*seen, cell)) for child in cells[cell])
+
+    return count(top.lower())
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

@@ -1,0 +1,13 @@
+# Divider, retime and reference receiver benches
+
+DIVIDER_BENCH := bench/divider
+
+.PHONY: divider-tt divider-ss divider-ff schmitt-tt
+
+# Run the divider bench at one corner
+divider-tt divider-ss divider-ff: divider-%:
+	$(DIVIDER_BENCH)/run_corner.sh $* build/divider/$* python3 $(DIVIDER_BENCH)/divider_bench.py
+
+# Run the receiver bench at typical
+schmitt-tt:
+	$(DIVIDER_BENCH)/run_corner.sh tt build/schmitt python3 $(DIVIDER_BENCH)/schmitt_bench.py

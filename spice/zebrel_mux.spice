@@ -1,0 +1,35 @@
+* Zebrel detector input mux
+
+.subckt zebrel_mux vdd vss in0 in1 sel out
+
+* Junctions are 0.29 um long: as = ad = 0.29 w um^2, ps = pd = 2 (w + 0.29) um.
+* Wire load, not modelled: the output runs about 20 um to its detector (about 4 fF).
+
+* Invert the select
+* minimum, the select is static
+xsel_p sel_n sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xsel_n sel_n sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* Gate in1 with sel
+* clock on the top nfet, next to the output, for the shorter delay
+xgate1_pc gate1 in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xgate1_ps gate1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* stacked pair twice minimum, so the edges match the pfet side
+xgate1_nc gate1 in1 gate1_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xgate1_ns gate1_mid sel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* Gate in0 with sel_n
+* same sizes as the in1 side, so either input sees one delay
+xgate0_pc gate0 in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xgate0_ps gate0 sel_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xgate0_nc gate0 in0 gate0_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xgate0_ns gate0_mid sel_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+* Merge both paths
+* wide enough for the detector inputs and 20 um of wire with edges near 60 ps
+xout_p1 out gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xout_p0 out gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xout_n1 out gate1 out_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xout_n0 out_mid gate0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+
+.ends zebrel_mux

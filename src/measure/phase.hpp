@@ -1,0 +1,25 @@
+// Detector input phase error
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+namespace zebrel::measure {
+
+struct PhaseResult {
+    double mean_ps = 0.0;
+    double worst_ps = 0.0;
+    std::size_t pairs = 0;
+    std::size_t expected_pairs = 0;
+    bool locked = false;
+};
+
+// Pair every a edge inside [from, to] with the nearest b edge (b may lie just outside).
+// Throws when an a edge has no b edge within half a reference period.
+PhaseResult measure_phase(const std::vector<double>& a_edges, const std::vector<double>& b_edges,
+                          double from, double to, double reference_hz, double lock_bound_ps);
+
+// Least pair count of a locked window, the window's reference periods less one.
+std::size_t expected_pairs(double from, double to, double reference_hz);
+
+}  // namespace zebrel::measure

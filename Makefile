@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test unit-test signoff pending loop-tt loop-standin loop-swaps core-timed clean
+.PHONY: all build test unit-test pending loop-tt loop-standin loop-swaps core-timed detector-stopped clean
 
 all: build
 
@@ -21,7 +21,7 @@ test: build unit-test
 	done
 	@$(MAKE) --no-print-directory pending
 
-unit-test: measure-test rtl-test
+unit-test: measure-test rtl-test rtl-lint rtl-synth
 
 pending:
 	@echo "== signoff/pending: what is not met yet"
@@ -45,3 +45,7 @@ core-timed: build
 
 clean:
 	rm -rf build
+
+# Detector with its b input stopped after three comparisons
+detector-stopped:
+	RUN_DIR=build/detector-stopped/$(CORNER) bench/local $(CORNER) bench/detector/stopped

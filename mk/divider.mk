@@ -1,11 +1,12 @@
 # Divider, retime and reference receiver benches
 
 DIVIDER_BENCH := bench/divider
+DIVIDER_CORNERS := tt ss ff ss_cold ff_hot
 
-.PHONY: divider-tt divider-ss divider-ff schmitt-tt
+.PHONY: $(addprefix divider-,$(DIVIDER_CORNERS)) schmitt-tt
 
 # Run the divider bench at one corner
-divider-tt divider-ss divider-ff: divider-%:
+$(addprefix divider-,$(DIVIDER_CORNERS)): divider-%:
 	$(DIVIDER_BENCH)/run_corner.sh $* build/divider/$* python3 $(DIVIDER_BENCH)/divider_bench.py
 
 # Run the receiver bench at typical

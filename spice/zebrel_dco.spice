@@ -1,5 +1,7 @@
 * Zebrel digitally controlled ring oscillator
 
+* Junctions follow ad = as = 0.29 w and pd = ps = 2 (w + 0.29) on every device, with no shared diffusion.
+
 * Coarse tuning unit
 .subckt zebrel_dco_coarse in out en enb vdd vss foot
 xpe up enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the input width, so the stack loses little drive
@@ -9,12 +11,12 @@ xne dn en foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 .ends zebrel_dco_coarse
 
 * Fine tuning unit
-* The enable channel is held near 2 um: a longer one holds a charge reservoir at the input source and makes the unit stronger, not weaker.
+* Keep the enable channel near 2 um. A longer enabled channel is a charge reservoir at the input source and makes the unit stronger.
 .subckt zebrel_dco_fine in out en enb vdd vss foot
-xpe up enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits the unit current
-xpi out in up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.3 um sets the step near 1/30 of a coarse unit
-xni out in dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.3 um sets the step near 1/30 of a coarse unit
-xne dn en foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits the unit current
+xpe up enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um limits the current with the least reservoir
+xpi out in up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.3 um sets about 1/30 of a coarse unit
+xni out in dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, 0.3 um sets about 1/30 of a coarse unit
+xne dn en foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um limits the current with the least reservoir
 .ends zebrel_dco_fine
 
 .subckt zebrel_dco vdd vss en
@@ -47,18 +49,19 @@ xpu n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, its drop stays small at full code
 
 * Main inverters
-xmp0 n0 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ twice the minimum length for flicker, sets the all-off frequency
-xmn0 n0 n4 foot vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width for a near 50% duty
-xmp1 n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ twice the minimum length for flicker, sets the all-off frequency
-xmn1 n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width for a near 50% duty
-xmp2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ twice the minimum length for flicker, sets the all-off frequency
-xmn2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width for a near 50% duty
-xmp3 n3 out vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ twice the minimum length for flicker, sets the all-off frequency
-xmn3 n3 out vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width for a near 50% duty
-xmp4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ twice the minimum length for flicker, sets the all-off frequency
-xmn4 n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width for a near 50% duty
+xmp0 n0 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long channel for low flicker, carries most of the node load
+xmn0 n0 n4 foot vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width gives a 49% duty
+xmp1 n1 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long channel for low flicker, carries most of the node load
+xmn1 n1 n0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width gives a 49% duty
+xmp2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long channel for low flicker, carries most of the node load
+xmn2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width gives a 49% duty
+xmp3 n3 out vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long channel for low flicker, carries most of the node load
+xmn3 n3 out vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width gives a 49% duty
+xmp4 n4 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.6 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long channel for low flicker, carries most of the node load
+xmn4 n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the pfet width gives a 49% duty
 
 * Estimated wire loads
+* Each stage node runs about 100 um past its 26 unit outputs and the next stage's 26 inputs.
 cwire0 n0 vss 15f
 cwire1 n1 vss 15f
 cwire2 out vss 15f

@@ -4,6 +4,8 @@
 .subckt zebrel_retime vdd vss d clk q
 
 * Invert the divider output
+* The flop's output then falls one stage sooner than it rises, which lengthens the short
+* low phase of clk_fb at N = 15 instead of shortening it.
 xi1 db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load
 xi2 db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load
 

@@ -199,6 +199,9 @@ def simulate(points, tag, cfg, stretch=1.0):
             print(f"dco bench: {os.path.basename(deck)} done, {len(found)} of {len(group)} points, "
                   f"exit {process.returncode}, {time.time() - started:.0f} s", flush=True)
             if process.returncode != 0:
+                for other in running:
+                    other[0].kill()
+                    other[0].wait()
                 fail(f"ngspice exit {process.returncode} on {deck}, see {log}")
     return results
 

@@ -43,12 +43,13 @@ vp2 p2 0 {p2}
 xdivider vdd_dut 0 tree_fb p0 p1 p2 div_out clk_half zebrel_divider
 xretime vdd_dut 0 div_out tree_fb clk_fb zebrel_retime
 
-* Load the logic clock with its net and two mux inputs, and the half clock with its counter
+* Load the logic clock with its net and two detector input muxes, and the half clock with its counter
 cfb_wire clk_fb 0 20f
-xmux_a1 mux_a clk_fb vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmux_a2 mux_a clk_fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmux_b1 mux_b clk_fb vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmux_b2 mux_b clk_fb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vload vdd_load 0 {{vdd}}
+xmux_a vdd_load 0 0 clk_fb vdd_load mux_a zebrel_mux
+xmux_b vdd_load 0 0 clk_fb vdd_load mux_b zebrel_mux
+cmux_a mux_a 0 4f
+cmux_b mux_b 0 4f
 chalf clk_half 0 10f
 
 .tran {step} {stop}

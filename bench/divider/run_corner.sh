@@ -23,7 +23,8 @@ folder=$(cd "$folder" && pwd)
 printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.param vdd=%s\n' \
     "$PDK_ROOT" "$process" "$temp" "$vdd" > "$folder/header.spice"
 cat "$root"/spice/zebrel_div23.spice "$root"/spice/zebrel_half.spice \
-    "$root"/spice/zebrel_retime.spice "$root"/spice/zebrel_schmitt.spice > "$folder/netlist.spice"
+    "$root"/spice/zebrel_retime.spice "$root"/spice/zebrel_schmitt.spice \
+    "$root"/spice/zebrel_mux.spice > "$folder/netlist.spice"
 
 echo "run_corner: $corner ($process, $vdd V, $temp C) in $folder"
 cd "$root"

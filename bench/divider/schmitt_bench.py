@@ -20,13 +20,12 @@ rsupply supply supply_r 1
 lsupply supply_r vdd_dut 1n
 xdecap vdd_dut 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Receiver, loaded with its clock net and two mux inputs
+* Receiver, loaded with its clock net and the detector input mux
 xrx vdd_dut 0 ref_in ref_clk zebrel_schmitt
 cclock_wire ref_clk 0 20f
-xmux_a1 mux_a ref_clk vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmux_a2 mux_a ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmux_b1 mux_b ref_clk vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmux_b2 mux_b ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vload vdd_load 0 {{vdd}}
+xmux vdd_load 0 0 ref_clk vdd_load mux_out zebrel_mux
+cmux mux_out 0 4f
 """
 
 RAMP = """* Receiver thresholds on a slow ramp

@@ -1,7 +1,8 @@
 * Zebrel behavioural stand-ins
 
 * These replace leaf or parent cells in the stand-in loop only. They are placed ahead of the
-* cell netlist, because ngspice keeps the first definition of a subcircuit.
+* cell netlist, because ngspice keeps the first definition of a subcircuit. Each input carries
+* about the gate load of its transistor cell, since a bridge input has none.
 
 .param standin_f0=320e6 standin_coarse_step=12e6 standin_fine_step=0.4e6
 
@@ -37,6 +38,8 @@ aout [out_d] [out] to_analog
 
 * Output buffer
 .subckt zebrel_outbuf vdd vss in out
+* Gate load of the transistor cell
+cin in vss 5f
 ain [in] [in_d] to_digital
 abuf in_d out_d buffer
 aout [out_d] [out] to_analog
@@ -45,6 +48,8 @@ aout [out_d] [out] to_analog
 
 * Feedback divider and halving stage
 .subckt zebrel_divider vdd vss fin p0 p1 p2 out half
+* Gate load of the transistor cell
+cin fin vss 3f
 ain [fin] [fin_d] to_digital
 adiv fin_d out_d divider
 .model divider d_fdiv(div_factor=12 high_cycles=6)
@@ -55,6 +60,9 @@ aout [out_d half_d] [out half] to_analog
 
 * Retime flop
 .subckt zebrel_retime vdd vss d clk q
+* Gate load of the transistor cell
+cd d vss 2f
+cclk clk vss 2f
 ain [d clk] [d_d clk_d] to_digital
 aflop d_d clk_d zero zero q_d qb_d flop
 .model flop d_dff(clk_delay=60p set_delay=60p reset_delay=60p)
@@ -65,6 +73,8 @@ aout [q_d] [q] to_analog
 
 * Reference receiver
 .subckt zebrel_schmitt vdd vss in out
+* Gate load of the transistor cell
+cin in vss 2f
 ain [in] [in_d] to_digital
 abuf in_d out_d buffer
 .model buffer d_buffer(rise_delay=150p fall_delay=150p)
@@ -73,6 +83,9 @@ aout [out_d] [out] to_analog
 
 * Channel input mux
 .subckt zebrel_mux vdd vss in0 in1 sel out
+* Gate load of the transistor cell
+cin0 in0 vss 2f
+cin1 in1 vss 2f
 ain [in0 in1 sel] [in0_d in1_d sel_d] to_digital
 asel [in0_d in1_d sel_d] out_d select
 .model select d_lut(rise_delay=70p fall_delay=70p table_values="01010011")
@@ -81,6 +94,9 @@ aout [out_d] [out] to_analog
 
 * Detector channel with a 50 ps tapped line
 .subckt zebrel_detector vdd vss a b bb t0 t1 t2 t3 t4 t5 t6 t7
+* Gate load of the transistor cell
+ca a vss 10f
+cb b vss 10f
 ain [a b] [a_d b_d] to_digital
 afirst [a_d b_d] first or_gate
 asecond [a_d b_d] second and_gate

@@ -7,4 +7,4 @@ With the skewed line buffers, a short typical sweep (tt, schematic) set t0 only 
 The start path (NOR, inverter, one buffer) and the stop path (NAND, sample driver) were matched in gate count, but the transmission-gate flop needs about 70 ps of setup before the sample edge. That setup adds directly to every threshold.
 
 ## Fix
-One buffer was added between the stop gate and the sample driver. Trials with a weaker stop gate (67 ps), a fast added buffer (48 ps) and a skewed added buffer (58 ps) were run, and the fast buffer was kept. It places t0 at about 48 ps at tt, within a few ps of the LSB.
+One buffer was added between the stop gate and the sample driver. Trials with a weaker stop gate (67 ps), a fast added buffer (48 ps) and a skewed added buffer (58 ps) were run, and the fast buffer was kept. With the flop change of the note "TDC threshold moved with the previous count", the full typical sweep (bench/detector/tt) puts t0 at 45 ps for an LSB of 47 ps.

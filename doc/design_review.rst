@@ -5,7 +5,8 @@ The node plan was reviewed before design work by reviewers who had no part in it
 concrete cases through the plan and recomputed its budgets. A second review of the plan and the
 specification followed, again by reading only. The tables below keep each finding with its
 severity, its fix and the test or run that covers it. A finding whose part is not built yet is
-listed in ``signoff/pending`` under a key of its own.
+listed in ``signoff/pending`` under a key of its own. The second review's cases were checked by
+hand against the plan's weight table and figures, and by a simulation where the part exists.
 
 First review
 ------------
@@ -73,15 +74,17 @@ First review
      - costs time
      - Both enable polarities come from the logic. The loop starts 300 ps late with the
        integrator at the fitted fraction.
-     - ``make core-timed``: 200 ns of zebrel_core with the logic in d_cosim, timed, with the
-       device count of the flattened netlist (results below).
+     - ``make core-timed CORNER=ss``: 200 ns of zebrel_core with the logic in d_cosim took 139 s
+       of CPU, with 1046 devices in the flattened netlist (results below). The whole 3.5 us loop
+       is over the 30 minutes, and the two-run method is not built yet (listed).
    * - R10
      - At N = 12 the chain of 2/3 cells gives clk_fb 4 of 12 DCO cycles high (33%), so
        half-cycle paths timed at 50% were overstated.
      - slack row could pass on a failing path
      - Retime stage with both phases at least 40%, or a constraint on the measured shortest
        phase.
-     - ``make divider-tt`` prints clk_fb's high and low times for N = 9 to 15 (results below).
+     - ``make divider-tt`` prints clk_fb's high and low times for N = 9 to 15. Both phases are at
+       least 40% at tt, ss and ff (results below).
 
 Second review
 -------------
@@ -125,8 +128,9 @@ Second review
      - Each channel gets a toggle that changes with every completed comparison. A channel whose
        toggle stops counts as saturated for locked and lol, feeds zero to the filter and blocks
        band tracking.
-     - The detector bench shows the held result with a stopped input. Lock detection is not
-       built yet.
+     - ``make detector-stopped``: with b stopped low after three comparisons in which b led by
+       150 ps, bb still reads 1.80 V five cycles later, so the case holds for the built detector.
+       Lock detection is not built yet (listed).
    * - S5
      - The model agreement figure divides the RMS difference over 100 cycles by the initial
        error, so a model with twice the loop gain scores 9%.
@@ -141,3 +145,49 @@ Second review
      - Measure FINE_PER_COARSE before the PI filter starts, by counting clk_half at two adjacent
        coarse codes and at fine codes 0 and 63. Tracking stays off until then.
      - Not built yet (sequencer). The DCO bench gives the ratio of coarse to fine step.
+
+Results
+-------
+
+R9, timed core run. ``make core-timed CORNER=ss`` fitted the band at ss and ran 200 ns of
+zebrel_core with the logic in d_cosim, a 30 ps step and trap. It took 139 s of CPU (194 s of wall
+time on a machine shared with other runs). The flattened netlist holds 1046 devices: the DCO 521,
+the detector 274 (arbiter 58, TDC 216), the divider 180, and 71 in the other blocks. The whole
+3.5 us loop at tt took 2831 s of CPU, against the plan's 23 minutes, so a corner's loop run is
+over the 30 minutes that the specification allows before the two-run method takes its place.
+
+R10, clk_fb phases. ``make divider-tt`` drives zebrel_divider and zebrel_retime from 600 MHz at
+tt (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - High (ns)
+     - Low (ns)
+   * - 9
+     - 8.261
+     - 6.740
+   * - 10
+     - 8.258
+     - 8.408
+   * - 11
+     - 9.925
+     - 8.408
+   * - 12
+     - 9.927
+     - 10.073
+   * - 13
+     - 11.593
+     - 10.073
+   * - 14
+     - 13.260
+     - 10.073
+   * - 15
+     - 14.927
+     - 10.073
+
+The shortest phase is the low phase at N = 15, 40.29% of the period at tt, 40.35% at ss and
+40.22% at ff. Each 2/3 cell's output is the OR of its count flop and a copy taken on the falling
+input edge, which lengthens the high phase, and the retime flop samples the inverted divider
+output. Timing of the clk_fb half-cycle paths uses the measured shortest phase.

@@ -113,5 +113,33 @@ def device_count(files, top):
     return count(top.lower())
 
 
+def read_columns(path, *columns):
+    """The time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        missing = [column for column in columns if column not in names]
+        if missing:
+            raise BenchError(f"{path} has no column {' '.join(missing)}")
+        indices = [names.index(column) for column in columns]
+        data = [[] for _ in range(len(columns) + 1)]
+        for line in handle:
+            words = line.split()
+            if len(words) != len(names):
+                continue
+            data[0].append(float(words[0]))
+            for slot, index in enumerate(indices, 1):
+                data[slot].append(float(words[index]))
+    return data
+
+
+def rising_edges(times, values, level):
+    """Times at which values rise through level, by linear interpolation."""
+    edges = []
+    for k in range(1, len(times)):
+        if values[k - 1] < level <= values[k]:
+            edges.append(times[k - 1] + (times[k] - times[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1]))
+    return edges
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

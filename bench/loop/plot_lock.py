@@ -2,19 +2,15 @@
 # Lock transient plot
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-
-def rising(times, values, level):
-    edges = []
-    for k in range(1, len(times)):
-        if values[k - 1] < level <= values[k]:
-            edges.append(times[k - 1] + (times[k] - times[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1]))
-    return edges
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from zebrel_bench import read_columns, rising_edges  # noqa: E402
 
 
 def main():
@@ -23,18 +19,10 @@ def main():
     wave, vdd, png, title = sys.argv[1], float(sys.argv[2]), sys.argv[3], sys.argv[4]
 
     # Read the detector inputs
-    with open(wave) as handle:
-        names = handle.readline().split()
-        a_column, b_column = names.index("v(xcore.det_a)"), names.index("v(xcore.det_b)")
-        times, a_values, b_values = [], [], []
-        for line in handle:
-            words = line.split()
-            times.append(float(words[0]))
-            a_values.append(float(words[a_column]))
-            b_values.append(float(words[b_column]))
+    times, a_values, b_values = read_columns(wave, "v(xcore.det_a)", "v(xcore.det_b)")
 
     # Pair each clk_fb edge with the nearest reference edge
-    own, other = rising(times, a_values, vdd / 2), rising(times, b_values, vdd / 2)
+    own, other = rising_edges(times, a_values, vdd / 2), rising_edges(times, b_values, vdd / 2)
     points = []
     for edge in own:
         nearest = min(other, key=lambda t: abs(t - edge))

@@ -70,8 +70,8 @@ hysteresis 226 mV at tt, 214 mV at ss and 236 mV at ff, with 3 ns input edges.
 
 Detector channel (`make detector-tt`, schematic): TDC LSB 47.7 ps at tt, first TDC threshold
 45 ps, arbiter switching point 0.16 ps with nominal devices, outputs valid 1.69 ns after the later
-edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. The earlier sizing of
-the arbiter gave an LSB of 58.8 ps at ss and 39.0 ps at ff.
+edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. With the earlier sizing of
+the arbiter, bench/detector/run gave an LSB of 58.8 ps at ss and 39.0 ps at ff (schematic).
 
 Logic (`make rtl-synth`): 2733 generic cells after Yosys synthesis, no latches.
 

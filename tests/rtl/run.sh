@@ -4,7 +4,14 @@ set -u
 
 build=${1:-build/rtl}
 shift || true
-tests=${*:-capture combiner pi sigma_delta decoders logic reset}
+
+# Take every testbench unless some are named
+if [ $# -gt 0 ]; then
+  tests=$*
+else
+  tests=$(for file in tests/rtl/tb_*.sv; do [ -e "$file" ] && basename "$file" .sv | sed 's/^tb_//'; done)
+fi
+[ -n "$tests" ] || { echo "rtl-test: no testbench found in tests/rtl"; exit 1; }
 command -v iverilog >/dev/null || { echo "rtl-test: iverilog not found"; exit 1; }
 command -v vvp >/dev/null || { echo "rtl-test: vvp not found"; exit 1; }
 mkdir -p "$build"

@@ -3,111 +3,280 @@
 module tb_pi;
   `include "checks.svh"
 
-  localparam real LSB = 1.0 / 4096.0;
-  localparam int  TOP = 64 * 4096 - 1;
+  localparam int     TOP      = 63 * 4096;
+  localparam longint TOP_WIDE = longint'(63) << 21;
 
-  logic        clk_fb = 1'b0;
-  logic        rst_n;
-  logic        enable = 1'b0;
-  logic        load = 1'b0;
-  logic [15:0] preset_fine = 16'h8000;
-  logic [3:0]  kp_mantissa = 4'd1;
-  logic [3:0]  kp_shift = 4'd2;
-  logic [3:0]  ki_mantissa = 4'd1;
-  logic [3:0]  ki_shift = 4'd7;
-  logic [8:0]  error = '0;
-  logic [17:0] x;
+  logic            clk_fb = 1'b0;
+  logic            rst_n;
+  logic            run = 1'b0;
+  logic            load = 1'b0;
+  logic [15:0]     load_fine = 16'h8000;
+  logic [26:0]     kp_gain;
+  logic [28:0]     kp_triple;
+  logic [26:0]     ki_gain;
+  logic [28:0]     ki_triple;
+  logic [3:0][5:0] low_select = '0;
+  logic [3:0][3:0] high_select = '0;
+  logic [3:0][1:0] negative = '0;
+  logic [7:0]      fine_per_coarse = 8'd120;
+  logic            step_up = 1'b0;
+  logic            step_down = 1'b0;
+  logic [17:0]     x;
+
+  int kp_mantissa;
+  int kp_shift;
+  int ki_mantissa;
+  int ki_shift;
 
   zebrel_pi #(.PRESET_FINE(16'h8000)) dut (
-    .clk_fb(clk_fb), .rst_n(rst_n), .enable(enable), .load(load), .preset_fine(preset_fine),
-    .kp_mantissa(kp_mantissa), .kp_shift(kp_shift), .ki_mantissa(ki_mantissa), .ki_shift(ki_shift),
-    .error(error), .x(x)
+    .clk_fb(clk_fb), .rst_n(rst_n), .run(run), .load(load), .load_fine(load_fine), .kp_gain(kp_gain),
+    .kp_triple(kp_triple), .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select),
+    .high_select(high_select), .negative(negative), .fine_per_coarse(fine_per_coarse),
+    .step_up(step_up), .step_down(step_down), .x(x)
   );
 
-  always #10 clk_fb = ~clk_fb;
+  always #8 clk_fb = ~clk_fb;
 
-  // Reference in units of 2^-12, from real gains and errors, floored and clamped
-  int reference_integrator;
-  int reference_x;
-
-  function automatic int step(input int mantissa, input int shift, input int quarters);
-    real value;
-    value = mantissa * (2.0 ** -shift) * (quarters / 4.0);
-    return int'($floor(value / LSB));
+  // Align a gain to 2^-21 per quarter of error as zebrel_fb does on apply, exact for shifts up to 15
+  function automatic longint aligned(input int mantissa, input int shift);
+    return (shift > 15) ? longint'(mantissa >> (shift - 15)) : longint'(mantissa) << (15 - shift);
   endfunction
 
-  function automatic int clamp(input int value);
-    return (value < 0) ? 0 : (value > TOP) ? TOP : value;
+  task automatic set_gains(input int kp_m, input int kp_s, input int ki_m, input int ki_s);
+    kp_mantissa = kp_m;
+    kp_shift = kp_s;
+    ki_mantissa = ki_m;
+    ki_shift = ki_s;
+    kp_gain = 27'(aligned(kp_m, kp_s));
+    kp_triple = 29'(3 * aligned(kp_m, kp_s));
+    ki_gain = 27'(aligned(ki_m, ki_s));
+    ki_triple = 29'(3 * aligned(ki_m, ki_s));
+  endtask
+
+  // Weight each code as the register map defines it
+  function automatic int weight(input logic [1:0] code);
+    case (code)
+      2'd0:    return 0;
+      2'd1:    return 1;
+      2'd2:    return 2;
+      default: return 4;
+    endcase
   endfunction
 
-  // Run the filter for some cycles at one error and compare every cycle
-  task automatic run(input int quarters, input int cycles, input string label);
+  // Reference: integrator exact in units of 2^-21, x = integrator + Kp e rounded half up to 2^-12, both clamped
+  // to 0 and 63.0
+  longint reference_integrator;
+  int     reference_x;
+  int     top_misses = 0;
+
+  function automatic longint clamp_wide(input longint value);
+    return (value < 0) ? 0 : (value > TOP_WIDE) ? TOP_WIDE : value;
+  endfunction
+
+  function automatic int clamp(input longint value);
+    return (value < 0) ? 0 : (value > TOP) ? TOP : int'(value);
+  endfunction
+
+  // Present odd channel errors as the capture registers them, the radix-8 digits of s (2 m + 1) with their
+  // weighted multiples, and return the combined error in quarters
+  function automatic int present(input logic [7:0] codes, input logic [3:0] stops, input int n, input int w,
+                                 input int s, input int e);
+    int value [4];
+    int quarters;
+    value = '{n, w, s, e};
+    quarters = 0;
+    for (int i = 0; i < 4; i++) begin
+      int weight_value;
+      int low;
+      int high;
+      int shift;
+      logic [4:0] bits;
+      weight_value = stops[i] ? 0 : weight(codes[2*i +: 2]);
+      shift = (weight_value == 4) ? 2 : (weight_value == 2) ? 1 : 0;
+      bits = 5'(value[i]);
+      low = 1 + 2 * int'(bits[1]) - 4 * int'(bits[2]);
+      high = int'(bits[2]) + int'(bits[3]) - 2 * int'(bits[4]);
+      low_select[i] = (weight_value == 0) ? 6'd0 : 6'd1 << (((low == 3 || low == -3) ? 3 : 0) + shift);
+      high_select[i] = (weight_value == 0 || high == 0) ? 4'd0 : 4'd1 << (((high == 2 || high == -2) ? 1 : 0) + shift);
+      negative[i] = (weight_value == 0) ? 2'd0 : {bits[4], bits[2]};
+      quarters += weight_value * value[i];
+    end
+    return quarters;
+  endfunction
+
+  // Run one cycle with the given channels and compare with the reference
+  task automatic step(input logic [7:0] codes, input logic [3:0] stops, input int n, input int w, input int s,
+                      input int e, inout int misses, input int band_step = 0);
+    int quarters;
+    longint band;
+    @(negedge clk_fb);
+    quarters = present(codes, stops, n, w, s, e);
+    step_down = band_step < 0;
+    step_up = band_step > 0;
+    band = step_down ? longint'(fine_per_coarse) << 19 : step_up ? -(longint'(fine_per_coarse) << 19) : 0;
+    @(posedge clk_fb) #1;
+    step_down = 1'b0;
+    step_up = 1'b0;
+    reference_x = clamp((reference_integrator + band + longint'(quarters) * aligned(kp_mantissa, kp_shift) + 256) >>> 9);
+    reference_integrator = clamp_wide(reference_integrator + band + longint'(quarters) * aligned(ki_mantissa, ki_shift));
+    if (int'(x) != reference_x || longint'(dut.integrator) != reference_integrator)
+      misses++;
+    if (int'(x) > TOP || longint'(dut.integrator) > TOP_WIDE)
+      top_misses++;
+  endtask
+
+  // Hold one error on N at weight 4 for some cycles
+  task automatic hold_error(input int value, input int cycles, input string label);
     int misses;
     misses = 0;
-    error = 9'(quarters);
-    for (int i = 0; i < cycles; i++) begin
-      @(posedge clk_fb) #1;
-      reference_x = clamp(reference_integrator + step(kp_mantissa, kp_shift, quarters));
-      reference_integrator = clamp(reference_integrator + step(ki_mantissa, ki_shift, quarters));
-      if (int'(x) != reference_x || int'(dut.integrator) != reference_integrator)
-        misses++;
-    end
-    check(misses == 0, $sformatf("%s: %0d of %0d cycles off the reference, last x %0.6f against %0.6f",
-                                 label, misses, cycles, x * LSB, reference_x * LSB));
+    for (int i = 0; i < cycles; i++)
+      step(8'h03, 4'b0000, value, 1, 1, 1, misses);
+    check(misses == 0, $sformatf("%s: %0d of %0d cycles off the reference, last x %0d against %0d", label,
+                                 misses, cycles, x, reference_x));
   endtask
+
+  // Load the codes with every channel stopped, so that the cycle after the load changes nothing
+  task automatic load_code(input logic [15:0] fine);
+    @(negedge clk_fb);
+    load_fine = fine;
+    load = 1'b1;
+    void'(present(8'h00, 4'b1111, 1, 1, 1, 1));
+    @(negedge clk_fb);
+    load = 1'b0;
+    reference_integrator = clamp_wide(longint'(fine) << 11);
+  endtask
+
+  int     seed = 11;
+  int     misses;
+  longint start;
+  int     mantissas [4] = '{23, 13, 5, 3};
+  int     kp_values [3] = '{4095, 77, 1001};
+  int     ki_values [3] = '{9, 4001, 255};
+  int     shifts [4] = '{9, 12, 15, 7};
+  int     value [4];
+  logic [7:0] codes;
 
   initial begin
     $display("pi: reset to the preset");
-    rst_n = 1'b0;
+    set_gains(16, 2, 16, 7);
+    rst_n = 1'b1;
+    #0.5 rst_n = 1'b0;
     #1;
-    check(x == 18'(32 * 4096) && dut.integrator == 18'(32 * 4096), "x and integrator at 32.0 in reset");
-    #30 rst_n = 1'b1;
-    enable = 1'b1;
-    reference_integrator = 32 * 4096;
+    check(x == 18'(32 * 4096) && dut.integrator == 27'(32) << 21, "x and integrator at 32.0 in reset");
+    #20 rst_n = 1'b1;
+    run = 1'b1;
+    reference_integrator = longint'(32) << 21;
 
     // First cycle of a unit error with the default gains
     $display("pi: one cycle at e = +1 with Kp = 2^-2, Ki = 2^-7");
-    run(4, 1, "first cycle");
+    hold_error(1, 1, "first cycle");
     check(x == 18'(32 * 4096 + 1024), "x = 32 + 1/4 after one cycle");
-    check(dut.integrator == 18'(32 * 4096 + 32), "integrator = 32 + 1/128 after one cycle");
+    check(dut.integrator == (27'(32) << 21) + (27'd1 << 14), "integrator = 32 + 1/128 after one cycle");
 
     // Step responses with the default gains
     $display("pi: step responses with the default gains");
-    run(4, 99, "e = +1");
-    run(-28, 100, "e = -7");
-    run(2, 50, "e = +0.5");
+    hold_error(1, 99, "e = +1");
+    hold_error(-7, 100, "e = -7");
+    hold_error(15, 50, "e = +15");
 
-    // Bidirectional gains, where Ki terms fall below 2^-12 and are floored
-    $display("pi: step responses with Kp = 3 x 2^-4, Ki = 2^-11");
-    kp_mantissa = 4'd3;
-    kp_shift = 4'd4;
-    ki_shift = 4'd11;
-    run(-3, 100, "e = -0.75");
-    run(5, 100, "e = +1.25");
+    // Bidirectional gains and weights
+    $display("pi: Kp = 3 x 2^-4, Ki = 2^-11 on N and W at weight 2");
+    set_gains(48, 4, 16, 11);
+    misses = 0;
+    for (int i = 0; i < 200; i++)
+      step(8'b0000_1010, 4'b0000, (i % 3 == 0) ? 3 : -1, (i % 5 == 0) ? -5 : 1, 1, 1, misses);
+    check(misses == 0, $sformatf("%0d of 200 cycles off the reference", misses));
+
+    // Every odd error on every channel at every weight, with the other channels stopped
+    $display("pi: every channel, weight and error");
+    set_gains(1365, 9, 2731, 13);
+    misses = 0;
+    for (int c = 0; c < 4; c++)
+      for (int code = 1; code < 4; code++)
+        for (int e = -15; e <= 15; e += 2) begin
+          load_code(16'd32 << 10);
+          value = '{1, 1, 1, 1};
+          value[c] = e;
+          step(8'(code << (2 * c)), ~(4'd1 << c), value[0], value[1], value[2], value[3], misses);
+        end
+    check(misses == 0, $sformatf("%0d of 192 single-channel errors off the reference", misses));
+
+    // Random channels, weights and stops with odd gains
+    $display("pi: 2000 random cycles");
+    for (int g = 0; g < 3; g++) begin
+      set_gains(kp_values[g], 11 + g, ki_values[g], 13 + g);
+      load_code(16'd32 << 10);
+      misses = 0;
+      for (int i = 0; i < 700; i++) begin
+        for (int k = 0; k < 4; k++)
+          value[k] = 2 * int'($urandom(seed) % 16) - 15;
+        codes = 8'($urandom(seed));
+        step(codes, 4'($urandom(seed)) & 4'($urandom(seed)), value[0], value[1], value[2], value[3], misses);
+      end
+      check(misses == 0, $sformatf("gains %0d and %0d: %0d of 700 random cycles off the reference",
+                                   kp_values[g], ki_values[g], misses));
+    end
+
+    // Alternating errors leave the integrator where it was, since it accumulates exactly
+    $display("pi: 400 cycles of alternating +1 and -1");
+    for (int g = 0; g < 4; g++) begin
+      set_gains(16, 2, mantissas[g], shifts[g]);
+      load_code(16'd32 << 10);
+      start = longint'(dut.integrator);
+      misses = 0;
+      for (int i = 0; i < 200; i++) begin
+        step(8'h03, 4'b0000, 1, 1, 1, 1, misses);
+        step(8'h03, 4'b0000, -1, 1, 1, 1, misses);
+      end
+      check(misses == 0 && longint'(dut.integrator) == start,
+            $sformatf("Ki = %0d x 2^-%0d: %0d cycles off the reference, integrator moved %0d x 2^-21 in 400 cycles",
+                      mantissas[g], shifts[g] + 4, misses, longint'(dut.integrator) - start));
+    end
+
+    // Shifts beyond the register's range drop mantissa bits
+    $display("pi: shifts above 15");
+    set_gains(4095, 16, 4095, 20);
+    hold_error(15, 10, "shifts 16 and 20");
+    set_gains(4095, 27, 4095, 31);
+    hold_error(-15, 10, "shifts 27 and 31");
 
     // Clamp at both ends of the fine range
-    $display("pi: saturation at both ends");
-    kp_mantissa = 4'd15;
-    kp_shift = 4'd0;
-    ki_mantissa = 4'd15;
-    ki_shift = 4'd0;
-    run(240, 10, "e = +60 to the top");
-    check(x == 18'(TOP) && dut.integrator == 18'(TOP), "x and integrator held at 63 + 4095/4096");
-    run(-240, 10, "e = -60 to the bottom");
-    check(x == 0 && dut.integrator == 0, "x and integrator held at 0");
+    $display("pi: clamp at 0 and 63.0");
+    set_gains(4095, 0, 4095, 0);
+    misses = 0;
+    for (int i = 0; i < 10; i++)
+      step(8'hFF, 4'b0000, 15, 15, 15, 15, misses);
+    check(misses == 0 && x == 18'(TOP) && longint'(dut.integrator) == TOP_WIDE, "x and integrator held at 63.0");
+    for (int i = 0; i < 10; i++)
+      step(8'hFF, 4'b0000, -15, -15, -15, -15, misses);
+    check(misses == 0 && x == 0 && dut.integrator == 0, "x and integrator held at 0");
+    check(top_misses == 0, $sformatf("x or the integrator above 63.0 in %0d cycles", top_misses));
 
-    // Hold while disabled, and load the preset
+    // Hold while run is low, and load the codes
     $display("pi: hold and load");
-    enable = 1'b0;
-    error = 9'd60;
+    run = 1'b0;
+    void'(present(8'h03, 4'b0000, 15, 1, 1, 1));
     repeat (3) @(posedge clk_fb);
     #1;
-    check(x == 0 && dut.integrator == 0, "disabled filter holds");
-    preset_fine = 16'd20992;
-    load = 1'b1;
-    @(posedge clk_fb) #1;
-    load = 1'b0;
-    check(x == 18'(20992 * 4) && dut.integrator == 18'(20992 * 4), "load takes the preset 20.5");
+    check(x == 0 && dut.integrator == 0, "stopped filter holds");
+    load_code(16'd20992);
+    check(x == 18'(20992 * 4) && dut.integrator == 27'(20992) << 11, "load takes 20.5");
+    load_code(16'hFFFF);
+    check(x == 18'(TOP) && longint'(dut.integrator) == TOP_WIDE, "load of 63.999 is held at 63.0");
+
+    // Move x and the integrator against a coarse step
+    $display("pi: band steps of FINE_PER_COARSE");
+    load_code(16'd4096);
+    run = 1'b1;
+    set_gains(16, 2, 16, 7);
+    misses = 0;
+    step(8'h03, 4'b0000, 1, 1, 1, 1, misses, -1);
+    check(misses == 0 && int'(x) == 4 * 4096 + 30 * 4096 + 1024 &&
+          longint'(dut.integrator) == (longint'(34) << 21) + (longint'(1) << 14),
+          $sformatf("coarse step down adds 30.0 to x and the integrator, x %0d", x));
+    fine_per_coarse = 8'd255;
+    step(8'h03, 4'b1111, 1, 1, 1, 1, misses, 1);
+    check(misses == 0 && x == 0 && dut.integrator == 0, $sformatf("coarse step up by 63.75 clamps at 0, x %0d", x));
 
     finish_test();
   end

@@ -1,0 +1,157 @@
+// Feedback clock domain
+module zebrel_fb #(
+  parameter logic [5:0]  PRESET_COARSE = 6'd32,
+  parameter logic [15:0] PRESET_FINE   = 16'h8000
+) (
+  input  logic            clk_fb,
+  input  logic            rst_n,
+  input  logic [3:0]      divide,
+  input  logic [3:0]      bb,
+  input  logic [3:0]      toggle,
+  input  logic [3:0][7:0] tdc,
+  input  logic            apply,
+  input  logic [7:0]      weights,
+  input  logic [11:0]     kp_mantissa,
+  input  logic [4:0]      kp_shift,
+  input  logic [11:0]     ki_mantissa,
+  input  logic [4:0]      ki_shift,
+  input  logic [3:0]      lock_threshold,
+  input  logic [3:0]      lock_window,
+  input  logic [7:0]      fine_per_coarse,
+  input  logic            run,
+  input  logic            track,
+  input  logic            load,
+  input  logic [5:0]      load_coarse,
+  input  logic [15:0]     load_fine,
+  input  logic            clear,
+  output logic [62:0]     coarse_en,
+  output logic [62:0]     coarse_enb,
+  output logic [62:0]     fine_en,
+  output logic [62:0]     fine_enb,
+  output logic [5:0]      coarse_code,
+  output logic [5:0]      fine_code,
+  output logic [8:0]      combined,
+  output logic            locked,
+  output logic            lol,
+  output logic [3:0]      stopped
+);
+
+  logic [7:0]      weight_code;
+  logic [26:0]     kp_gain;
+  logic [28:0]     kp_triple;
+  logic [26:0]     ki_gain;
+  logic [28:0]     ki_triple;
+  logic [3:0]      threshold;
+  logic [3:0]      window;
+  logic [7:0]      per_coarse;
+  logic            running;
+  logic            tracking;
+  logic            load_now;
+  logic            clear_now;
+  logic [3:0][2:0] magnitude;
+  logic [3:0][7:0] weighted;
+  logic [3:0][5:0] low_select;
+  logic [3:0][3:0] high_select;
+  logic [3:0][1:0] negative;
+  logic [17:0]     x;
+  logic            step_up;
+  logic            step_down;
+  logic            blocked;
+  logic            carry_fall;
+  logic            carry_rise;
+
+  // Align a gain's mantissa to 2^-21 of a fine code per quarter of error, which is exact for the register's
+  // shifts of 0 to 15. Larger shifts drop mantissa bits.
+  function automatic logic [26:0] align(input logic [11:0] mantissa, input logic [4:0] shift);
+    return (shift > 5'd15) ? 27'(mantissa >> (shift - 5'd15)) : 27'(mantissa) << (5'd15 - shift);
+  endfunction
+
+  // Keep three times the aligned gain for the radix-8 digits of the error
+  function automatic logic [28:0] triple(input logic [11:0] mantissa, input logic [4:0] shift);
+    return 29'(align(mantissa, shift)) * 29'd3;
+  endfunction
+
+  // Copy the configuration on apply
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n) begin
+      weight_code <= '0;
+      kp_gain     <= '0;
+      kp_triple   <= '0;
+      ki_gain     <= '0;
+      ki_triple   <= '0;
+      threshold   <= '0;
+      window      <= '0;
+      per_coarse  <= '0;
+      running     <= 1'b0;
+      tracking    <= 1'b0;
+    end else if (apply) begin
+      weight_code <= weights;
+      kp_gain     <= align(kp_mantissa, kp_shift);
+      kp_triple   <= triple(kp_mantissa, kp_shift);
+      ki_gain     <= align(ki_mantissa, ki_shift);
+      ki_triple   <= triple(ki_mantissa, ki_shift);
+      threshold   <= lock_threshold;
+      window      <= lock_window;
+      per_coarse  <= fine_per_coarse;
+      running     <= run;
+      tracking    <= track;
+    end
+
+  assign load_now  = apply && load;
+  assign clear_now = apply && clear;
+
+  // Capture, decode and weigh the detector, registered on the rising edge after the capture
+  zebrel_capture capture (
+    .clk_fb(clk_fb), .rst_n(rst_n), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weight_code),
+    .magnitude(magnitude), .stopped(stopped), .weighted(weighted), .low_select(low_select),
+    .high_select(high_select), .negative(negative)
+  );
+
+  // Sum the registered channels for the status. The filter forms its own sum from each channel's digits.
+  zebrel_combiner combiner (.weighted(weighted), .combined(combined));
+
+  // Judge lock per channel
+  zebrel_lock lock (
+    .clk_fb(clk_fb), .rst_n(rst_n), .magnitude(magnitude), .stopped(stopped), .weights(weight_code),
+    .threshold(threshold), .window(window), .run(running), .clear(clear_now), .locked(locked), .lol(lol)
+  );
+
+  // Filter
+  zebrel_pi #(.PRESET_FINE(PRESET_FINE)) pi (
+    .clk_fb(clk_fb), .rst_n(rst_n), .run(running), .load(load_now), .load_fine(load_fine),
+    .kp_gain(kp_gain), .kp_triple(kp_triple), .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select),
+    .high_select(high_select), .negative(negative), .fine_per_coarse(per_coarse),
+    .step_up(step_up), .step_down(step_down), .x(x)
+  );
+
+  assign fine_code = x[17:12];
+
+  // Track the band, blocked by any stopped channel that has a weight
+  always_comb begin
+    blocked = 1'b0;
+    for (int i = 0; i < 4; i++)
+      blocked |= stopped[i] && weight_code[2*i +: 2] != 2'd0;
+  end
+
+  zebrel_track band (
+    .clk_fb(clk_fb), .rst_n(rst_n), .enable(running && tracking), .restart(load_now || clear_now), .blocked(blocked),
+    .fine(fine_code), .coarse(coarse_code), .step_up(step_up), .step_down(step_down)
+  );
+
+  zebrel_coarse #(.PRESET_COARSE(PRESET_COARSE)) coarse (
+    .clk_fb(clk_fb), .rst_n(rst_n), .load(load_now), .load_code(load_coarse), .step_up(step_up),
+    .step_down(step_down), .code(coarse_code), .coarse_en(coarse_en), .coarse_enb(coarse_enb)
+  );
+
+  // Dither and decode the fine code
+  zebrel_sigma_delta sigma_delta (
+    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .x(x), .carry_fall(carry_fall),
+    .carry_rise(carry_rise)
+  );
+
+  zebrel_fine_decoder #(.PRESET_CODE(PRESET_FINE[15:10])) fine_decoder (
+    .clk_fb(clk_fb), .rst_n(rst_n), .whole(fine_code), .carry_rise(carry_rise),
+    .carry_fall(carry_fall), .fine_en(fine_en), .fine_enb(fine_enb)
+  );
+
+endmodule

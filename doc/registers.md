@@ -1,44 +1,188 @@
-# Logic register map
+# Logic registers and start-up
 
-The register block sits on ref_clk. You write a register by presenting `addr` and `wdata` with `we` high for one rising edge of ref_clk, and you read it by presenting `addr` and taking `rdata`, which is combinational. Addresses 9 to 15 read as 0 and ignore writes. Every reset value comes from a parameter of zebrel_logic, so an integrator can strap a warm start without touching the bus.
+The node logic (zebrel_logic) has three clock domains. The register block, the start-up sequencer,
+the band search and the staged configuration run on ref_clk. A free-running band counter runs on
+clk_half. The loop itself (capture, combiner, PI filter, sigma-delta, decoders, coarse register,
+lock detector and band tracking) runs on clk_fb, in zebrel_fb. The sequencer sets the loop up
+through an apply handshake, and everything the loop reports comes back through a snapshot
+handshake.
 
-## Registers
+You write a register by presenting `addr` and `wdata` with `we` high for one rising edge of
+ref_clk. You read one by presenting `addr` and taking `rdata`, which is combinational. Every reset
+value is a parameter of zebrel_logic with the name given below, so an integrator can strap a warm
+start or other settings without the bus.
 
-| Address | Name | Bits | Field | Access | Reset |
+## Register map
+
+| Addr | Name | Bits | Field | Access | Reset (parameter) |
 |---|---|---|---|---|---|
-| 0 | CTRL | 0 | enable (drives dco_en) | read/write | 1 |
-| | | 1 | ref_node | read/write | 1 |
-| | | 3:2 | mode: 0 reference, 1 unidirectional, 2 bidirectional | read/write | 0 |
-| | | 4 | warm start | read/write | 1 |
-| | | 5 | restart | write 1, reads 0 | 0 |
-| 1 | DIV | 3:0 | n, 9 to 15, taken at the next restart | read/write | 12 |
-| | | 11:8 | n in use | read only | 12 |
-| 2 | WEIGHT_UNI | 7:0 | weight codes, N in 1:0, W in 3:2, S in 5:4, E in 7:6 | read/write | 0x03 |
-| 3 | KP | 3:0 | mantissa | read/write | 1 |
-| | | 7:4 | shift | read/write | 2 |
-| 4 | KI | 3:0 | mantissa | read/write | 1 |
-| | | 7:4 | shift | read/write | 7 |
-| 5 | CAL_COARSE | 5:0 | preset coarse code | read/write | 32 |
-| 6 | CAL_FINE | 15:0 | preset fine code, 6 integer and 10 fractional bits | read/write | 0x8000 (32.0) |
-| 7 | STATUS | 5:0 | fine code (integer part of the filter output) | read only | |
-| | | 11:6 | coarse code | read only | |
-| | | 15 | bad_write | read only | 0 |
-| 8 | ERROR | 15:0 | last combined error, signed, 2 fractional bits | read only | |
+| 0 | CTRL | 0 | enable, drives dco_en | rw | 1 (ENABLE) |
+| | | 1 | ref_node | rw | 1 (REF_NODE) |
+| | | 3:2 | mode: 0 reference, 1 unidirectional, 2 bidirectional | rw | 0 (MODE) |
+| | | 4 | warm start | rw | 0 (WARM_START) |
+| | | 5 | restart, write 1 | reads 0 | |
+| 1 | DIV | 3:0 | n pending, 9 to 15, taken at restart | rw | 12 (DIVIDE) |
+| | | 11:8 | n in use | ro | 12 |
+| 2 | WEIGHT_UNI | 7:0 | weight code per channel, N in 1:0, W 3:2, S 5:4, E 7:6 | rw | 0x03 |
+| 3 | WEIGHT_BI | 7:0 | same, bidirectional set | rw | 0x03 |
+| 4 | KP | 3:0, 7:4 | mantissa, shift | rw | 0x21 (1 x 2^-2) |
+| 5 | KI | 3:0, 7:4 | mantissa, shift | rw | 0x71 (1 x 2^-7) |
+| 6 | KP_BI | 3:0, 7:4 | mantissa, shift | rw | 0x43 (3 x 2^-4) |
+| 7 | KI_BI | 3:0, 7:4 | mantissa, shift | rw | 0xB1 (1 x 2^-11) |
+| 8 | LOCK | 3:0 | threshold on \|e\| | rw | 3 |
+| | | 7:4 | log2 of the lock window in clk_fb cycles | rw | 6 (LOCK = 0x63) |
+| 9 | CAL | 7:0 | preset coarse code | rw | 32 (PRESET_COARSE) |
+| | | 11:8 | log2 of a measurement window in reference cycles | rw | 10 (CAL_WINDOW) |
+| 10 | CAL_FINE | 15:0 | preset fine code, 6 integer and 10 fractional bits | rw | 0x8000 (PRESET_FINE) |
+| 11 | FINE_PER_COARSE | 7:0 | fine codes per coarse step, 6.2 | rw | 120, 30.0 (FINE_PER_COARSE) |
+| | | 15:8 | gain scale, 4.4 | rw | 16, 1.0 (GAIN_SCALE) |
+| 12 | STATUS | 0 | locked | ro | |
+| | | 1 | lol | ro | |
+| | | 2 | cal_fail | ro | |
+| | | 3 | bad_write | ro | |
+| | | 7:4 | sequencer state (table below) | ro | |
+| | | 8 | bidirectional set in use | ro | |
+| | | 12:9 | stopped channels, N in bit 9 | ro | |
+| 13 | CODES | 5:0 | fine code (integer part of x) | ro | |
+| | | 13:8 | coarse code | ro | |
+| 14 | ERROR | 15:0 | last combined error, signed, 2 fractional bits | ro | |
+| 15 | COUNT | 15:0 | clk_half count of the last search or measurement window | ro | |
 
-A weight code of 0, 1, 2 or 3 weighs its channel by 0, 1, 2 or 4. Keep the weights of a node summing to 4. A gain is its mantissa times 2^-shift, so the defaults are Kp = 2^-2 and Ki = 2^-7.
-
-## Modes
-
-In reference mode the combiner uses channel N alone at weight 4, whatever WEIGHT_UNI holds, and ref_node routes the reference into that channel. Unidirectional mode uses WEIGHT_UNI. Bidirectional mode is accepted and, until its own weight and gain registers exist, runs with WEIGHT_UNI, KP and KI. Mode 3 is refused.
-
-## Restart and warm start
-
-Writing CTRL with restart set takes the pending n into div_p and clears bad_write. With warm start set, the same restart loads CAL_COARSE into the coarse code at once and, three or four clk_fb cycles later, loads CAL_FINE into the integrator and the filter output. With warm start clear, the restart leaves both codes where they are. After rst_n, the codes start from the reset values of CAL_COARSE and CAL_FINE.
+Reserved bits read as 0 and are ignored on write. A weight code of 0, 1, 2 or 3 weighs its channel
+by 0, 1, 2 or 4. A gain is its mantissa times the gain scale times 2^-shift. STATUS bits 0, 1 and
+12:9, CODES and ERROR come from clk_fb through the snapshot and lag the loop by a few cycles.
 
 ## Refused writes
 
-A DIV write outside 9 to 15 and a CTRL write with mode 3 are refused. The register keeps its old value and bad_write is set, both on its port and in STATUS. bad_write stays set until the next restart.
+A write that breaks one of the rules below is refused. The register keeps its old value, and
+bad_write rises on its port and in STATUS and stays set until the next restart. Only the writable
+fields are checked, so a read-modify-write of DIV that carries the read-only n in use back is
+accepted.
+
+| Register | Refused when |
+|---|---|
+| CTRL | mode is 3 (the whole write, restart included, is refused) |
+| DIV | n (bits 3:0) is below 9 |
+| WEIGHT_UNI, WEIGHT_BI | the four weights do not sum to 4 |
+| KP, KI, KP_BI, KI_BI | the mantissa is 0 |
+| LOCK | the threshold is outside 1 to 13 or the window outside 2 to 10 |
+| CAL | the preset coarse code is above 63 or the window outside 8 to 12 |
+| FINE_PER_COARSE | the fine codes per coarse step are below 4.0 (16) or the gain scale is 0 |
+| STATUS, CODES, ERROR, COUNT | always |
+
+## Modes
+
+In reference mode the loop uses channel N alone at weight 4 with KP and KI, whatever WEIGHT_UNI
+holds, and ref_node routes the reference into channel N. In unidirectional mode it uses
+WEIGHT_UNI, KP and KI.
+
+In bidirectional mode the node starts with the unidirectional set. Once mesh_locked, synchronised
+into ref_clk by two flops, has been high for 256 reference cycles in a row, the node loads
+WEIGHT_BI, KP_BI and KI_BI, and STATUS shows state 6 and bit 8. As soon as the synchronised
+mesh_locked falls, the node reloads the unidirectional set, and the 256-cycle count starts again
+from the next rise. mesh_locked is the AND of every node's locked flag, which the integrator forms.
+
+## Start-up
+
+The sequencer starts whenever the node is enabled: after reset with ENABLE = 1, after a restart
+(CTRL bit 5) with enable set, and when you set enable. With enable clear, dco_en is low, the
+oscillator stops and the sequencer stays off. A restart also takes the pending n into div_p and
+clears bad_write. Every start sends clear with its first code load, which clears locked, lol and
+the lock and tracking counters, and measures its windows with the CAL window of that moment.
+
+| State | Value | Meaning |
+|---|---|---|
+| off | 0 | disabled, or the cycle after a restart |
+| load | 1 | first code load in flight |
+| search | 2 | binary search over the coarse code |
+| pick | 3 | final band chosen |
+| measure | 4 | fine span and coarse step measured, results computed |
+| run | 5 | filter on with the reference or unidirectional set |
+| run bidirectional | 6 | filter on with the bidirectional set |
+| cal_fail | 7 | search or handshake failed, filter off |
+
+### Cold start
+
+A cold start (warm start clear) loads coarse 32 and fine 32 and runs a binary search over the
+coarse code at fine 32. Each step counts clk_half over 256 reference cycles and keeps its bit when
+the count is at most 128, which is the count of a node on target. The last kept code is the final
+band c and the last dropped one is c + 1, so the sequencer keeps whichever of the two counted
+nearer to 128. Code 0 is counted only when every trial was too fast. cal_fail rises, and the filter
+stays off, only when the search ends at code 0 with a count above 128 or at code 63 with a count
+below 128.
+
+The measurement then counts clk_half over 2^W reference cycles (W from CAL) at three points: band
+c at fine 0 (count A), band c at fine 63 (count B) and band c + 1 at fine 0 (count C). For c = 63
+the third point is band 62, and the coarse step is A - C. With the target T = 2^(W-1):
+
+| Result | Formula | Format, clamp |
+|---|---|---|
+| fine codes per coarse step | 63 (C - A) / (B - A) | 6.2, 4.0 to 63.75 |
+| gain scale | 0.0447 T / (B - A) | 4.4, 1/16 to 15.94 |
+| fine start code | 63 (T - A) / (B - A) | 6.10, 4.0 to 59.0 |
+
+The constant 0.0447 is the nominal relative fine span, 63 x 0.426 MHz / 600 MHz, so a node with
+the nominal fine step gets a gain scale of 1.0 and every node gets the nominal loop gain. The
+first two results are written into register 11. When either count difference is not positive,
+register 11 keeps its value and the fine start code is 32.0. The sequencer then loads band c with
+the fine start code and switches the filter, lock detection and band tracking on, all in one
+apply.
+
+### Warm start
+
+A warm start (warm start set) skips the search and the measurement. It loads the preset coarse
+code from CAL and the preset fine code from CAL_FINE into the coarse register, x and the
+integrator, and switches the filter on in the same apply. FINE_PER_COARSE and the gain scale are
+taken from register 11 as they stand. The clk_fb domain also resets to PRESET_COARSE and
+PRESET_FINE, so with a warm start strapped by parameters the oscillator runs at the preset codes
+from reset.
+
+### Timing
+
+Each search or measurement window costs its length plus about 17 reference cycles: the code load
+through the handshake, a settling gap of 8 cycles and the window's last sample. The three divisions
+of the measurement take about 155 cycles together.
+
+| Phase | Reference cycles |
+|---|---|
+| warm start, reset release to first apply | 5 |
+| warm start, reset release to run state | 8 |
+| cold start, start to the end of the search | about 1630 (six windows), plus 273 when code 0 is counted |
+| measurement | 3 (2^W + 17) + 155, so 1742 at W = 9 and 3278 at W = 10 |
+| cold start, start to run at W = 10 | about 4900 (98 us) |
+
+The warm start figures and the cold start at W = 9 come from tb_logic (make rtl-test), with
+clk_fb at 50 MHz: the restart write led to the search 9 cycles later, to the measurement after
+1630 and to the run state after 3365. In the same run the filter locked 303 cycles after it
+started, with the testbench's behavioural oscillator (290 MHz + 12 MHz a coarse step + 0.426 MHz a
+fine step) and an ideal detector of 40 ps a tap, from an arbitrary phase. The W = 10 figure is
+tb_sequencer's 3277-cycle measurement, in which the handshake is a 6-cycle testbench model.
 
 ## Clock crossings
 
-WEIGHT_UNI, KP, KI, the mode and CAL_FINE are used by the clk_fb logic without synchronisers. Change them while the loop is held or where one cycle of mixed old and new bits does no harm. The restart reaches clk_fb through a toggle synchroniser. STATUS and ERROR are copied from clk_fb through a request and acknowledge handshake, so they lag by a few cycles and stop updating while clk_fb is stopped.
+Configuration reaches clk_fb only through the apply handshake in zebrel_apply. The sequencer and
+the registers form the wanted configuration: weights, gains (mantissa times gain scale, with the
+shift), lock threshold and window, fine codes per coarse step, run and track. Whenever it differs
+from the configuration last sent, or a code load or clear is waiting, and no apply is in flight,
+zebrel_apply copies it into staged registers and flips a request toggle. Two clk_fb flops
+synchronise the toggle, and the cycle in which they differ from the acknowledgement toggle is the
+one-cycle apply pulse that loads zebrel_fb's shadow registers. The acknowledgement flips on the
+same edge and returns through two ref_clk flops. The staged values hold still from request to
+acknowledgement, so the shadows never take a half-changed value, and a change made during an
+apply leaves with the next one. A round trip takes about 3 clk_fb and 3 reference cycles.
+
+Nothing is sent while the sequencer is off, so a start leaves as one apply carrying its code load,
+clear and configuration. The sequencer opens no count window before its load is acknowledged. If
+an apply is not acknowledged within 64 reference cycles (for example because clk_fb has stopped),
+cal_fail rises and the filter stays off until the next start.
+
+The band counter counts clk_half in binary, keeps a Gray-coded copy, and reads the copy into ref_clk
+through two flops, so a sample can differ from the count only by the one edge in flight. Windows
+are counted by difference, so the counter runs freely and wraps at 2^16. Its bus skew must stay
+below one clk_half period.
+
+STATUS bits 0, 1 and 12:9, CODES and ERROR come through a request and acknowledge snapshot: the
+clk_fb side copies the values when a request arrives, and the ref_clk side takes the copy once the
+acknowledgement returns, then asks again. They stop updating while clk_fb is stopped. The locked
+and lol ports come straight from zebrel_fb's flops and so change on clk_fb. cal_fail and bad_write
+change on ref_clk. div_p takes the n in use, which changes only at a restart, while clk_fb runs.

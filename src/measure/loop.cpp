@@ -8,7 +8,9 @@
 #include "measure/edges.hpp"
 #include "measure/jitter.hpp"
 #include "measure/phase.hpp"
+#include "measure/settling.hpp"
 #include "measure/spectrum.hpp"
+#include "measure/trajectory.hpp"
 
 namespace zebrel::measure {
 
@@ -23,14 +25,24 @@ std::string too_few(const std::string& column, std::size_t found, std::size_t ne
            std::to_string(needed) + " (" + reason + ")";
 }
 
+void check_supply(double vdd)
+{
+    if (!(vdd > 0.0))
+        throw MeasureError("supply voltage must be positive");
+}
+
+std::vector<double> edges_of(const Waveform& waveform, const std::string& column, double vdd)
+{
+    return rising_edges(waveform.time, waveform.column(column), 0.5 * vdd, kHysteresisShare * vdd);
+}
+
 }  // namespace
 
 LoopResult measure_loop(const Waveform& waveform, const LoopSettings& settings)
 {
     // Check the columns, the settings and the window
     waveform.require_columns({settings.clock_column, settings.a_column, settings.b_column});
-    if (!(settings.vdd > 0.0))
-        throw MeasureError("supply voltage must be positive");
+    check_supply(settings.vdd);
     if (!(settings.reference_hz > 0.0))
         throw MeasureError("reference frequency must be positive");
     if (!(settings.lock_bound_ps > 0.0))
@@ -48,12 +60,10 @@ LoopResult measure_loop(const Waveform& waveform, const LoopSettings& settings)
     }
 
     // Find rising edges at half the supply
-    const double threshold = 0.5 * settings.vdd;
-    const double hysteresis = kHysteresisShare * settings.vdd;
     const auto& clock = waveform.column(settings.clock_column);
-    const auto clock_all = rising_edges(waveform.time, clock, threshold, hysteresis);
-    const auto a_all = rising_edges(waveform.time, waveform.column(settings.a_column), threshold, hysteresis);
-    const auto b_all = rising_edges(waveform.time, waveform.column(settings.b_column), threshold, hysteresis);
+    const auto clock_all = edges_of(waveform, settings.clock_column, settings.vdd);
+    const auto a_all = edges_of(waveform, settings.a_column, settings.vdd);
+    const auto b_all = edges_of(waveform, settings.b_column, settings.vdd);
     const auto clock_window = edges_in_window(clock_all, settings.from, settings.to);
     const auto a_window = edges_in_window(a_all, settings.from, settings.to);
     const auto b_window = edges_in_window(b_all, settings.from, settings.to);
@@ -76,8 +86,10 @@ LoopResult measure_loop(const Waveform& waveform, const LoopSettings& settings)
     const auto phase = measure_phase(a_all, b_all, settings.from, settings.to, settings.reference_hz, settings.lock_bound_ps);
     const auto spur = measure_spur(waveform.time, clock, settings.from, settings.to, settings.reference_hz, spur_settings);
     const auto tie = measure_tie(clock_window);
+    result.settling = measure_settling(phase.errors, a_all, settings.from, settings.to, waveform.time.front(),
+                                       waveform.time.back(), settings.reference_hz, settings.settling);
 
-    result.locked = phase.locked;
+    result.locked = phase.locked && result.settling.settled;
     result.static_phase_error_ps = phase.mean_ps;
     result.worst_phase_error_ps = phase.worst_ps;
     result.pairs = phase.pairs;
@@ -91,6 +103,18 @@ LoopResult measure_loop(const Waveform& waveform, const LoopSettings& settings)
     result.a_edges = a_window.size();
     result.b_edges = b_window.size();
     return result;
+}
+
+std::vector<ErrorPair> loop_trajectory(const Waveform& waveform, const LoopSettings& settings, double after,
+                                       std::size_t count)
+{
+    waveform.require_columns({settings.a_column, settings.b_column});
+    check_supply(settings.vdd);
+    if (!(settings.reference_hz > 0.0))
+        throw MeasureError("reference frequency must be positive");
+    const auto a_all = edges_of(waveform, settings.a_column, settings.vdd);
+    const auto b_all = edges_of(waveform, settings.b_column, settings.vdd);
+    return error_trajectory(a_all, b_all, after, count, settings.reference_hz);
 }
 
 }  // namespace zebrel::measure

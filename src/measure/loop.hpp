@@ -3,7 +3,10 @@
 
 #include <cstddef>
 #include <string>
+#include <vector>
 
+#include "measure/phase.hpp"
+#include "measure/settling.hpp"
 #include "measure/waveform.hpp"
 
 namespace zebrel::measure {
@@ -17,10 +20,12 @@ struct LoopSettings {
     std::string clock_column = "v(clk_out)";
     std::string a_column = "v(a)";
     std::string b_column = "v(b)";
+    SettlingBounds settling;
 };
 
 struct LoopResult {
     bool locked = false;
+    SettlingResult settling;
     double static_phase_error_ps = 0.0;
     double worst_phase_error_ps = 0.0;
     double ref_spur_dbc = 0.0;
@@ -35,6 +40,11 @@ struct LoopResult {
     std::size_t b_edges = 0;
 };
 
+// Locked needs every pair within the lock bound, the expected pair count and a settled window.
 LoopResult measure_loop(const Waveform& waveform, const LoopSettings& settings);
+
+// The first count pairs of the detector columns after the given time. The window is not used.
+std::vector<ErrorPair> loop_trajectory(const Waveform& waveform, const LoopSettings& settings, double after,
+                                       std::size_t count);
 
 }  // namespace zebrel::measure

@@ -10,6 +10,7 @@
 #include <sstream>
 #include <sys/wait.h>
 
+#include "measure/trajectory.hpp"
 #include "synthetic.hpp"
 
 using namespace zebrel;
@@ -82,6 +83,41 @@ void expect_failure(const std::string& file, const std::string& options, const s
 
 const char* const kShortWindow = "--from 0 --to 1e-9 --vdd 1.8";
 
+void expect_compare_failure(const std::string& transistor, const std::string& model, const std::string& problem)
+{
+    const auto run = run_tool("--transistor '" + transistor + "' --model '" + model + "'");
+    EXPECT_EQ(run.status, 1);
+    EXPECT_TRUE(run.out.empty()) << "stdout: " << run.out;
+    EXPECT_NE(run.err.find(problem), std::string::npos) << "stderr: " << run.err;
+    EXPECT_EQ(std::count(run.err.begin(), run.err.end(), '\n'), 1) << "stderr: " << run.err;
+}
+
+// Write the decay 300 x ratio^k ps of count pairs as a trajectory file
+std::string decay_file(const std::string& name, double ratio, std::size_t count)
+{
+    std::vector<measure::ErrorPair> pairs;
+    for (std::size_t k = 0; k < count; ++k)
+        pairs.push_back({23e-9 + 20e-9 * static_cast<double>(k), 300.0 * std::pow(ratio, static_cast<double>(k))});
+    const auto path = scratch(name);
+    std::ofstream output(path);
+    measure::write_trajectory(output, pairs, "a decay typed into the test");
+    return path;
+}
+
+// A loop whose a edge starts 300 ps after b and closes by a factor of 0.8 a cycle
+std::string start_waveform(const std::string& name)
+{
+    const double stop = 2.0e-6;
+    const auto decay = [](long k, double) { return 300e-12 * std::pow(0.8, static_cast<double>(k)); };
+    const auto clock = test::make_clock(600e6, 0.5, 0.3e-9, stop, test::no_shift(), test::no_shift());
+    const auto b = test::make_clock(50e6, 0.5, 3e-9, stop, test::no_shift(), test::no_shift());
+    const auto a = test::make_clock(50e6, 0.4, 3e-9, stop, decay, test::no_shift());
+    const auto grid = test::spice_grid(stop, {&clock, &a, &b}, 53);
+    const auto path = scratch(name);
+    test::write_waveform(path, test::sample({{"v(clk_out)", &clock}, {"v(a)", &a}, {"v(b)", &b}}, grid));
+    return path;
+}
+
 }  // namespace
 
 TEST(Tool, MeasuresSyntheticLoop)
@@ -110,6 +146,82 @@ TEST(Tool, MeasuresSyntheticLoop)
     EXPECT_NEAR(values.at("limit_cycle_pp_ps"), 16.0, 0.3);
     EXPECT_EQ(values.at("pairs"), 75.0);
     EXPECT_EQ(values.at("clk_edges"), 900.0);
+    EXPECT_EQ(values.at("settled"), 1.0);
+    EXPECT_NEAR(values.at("settling_spread_ps"), 0.0, 0.05);
+    EXPECT_NEAR(values.at("settling_drift_ps"), 0.0, 0.05);
+    EXPECT_NEAR(values.at("settling_slope_ps_per_us"), 0.0, 0.05);
+    EXPECT_NEAR(values.at("worst_interval_ps"), 0.0, 0.05);
+    EXPECT_EQ(values.count("start_error_ps"), 0u);
+}
+
+TEST(Tool, PrintsStartErrorAndTrajectory)
+{
+    const auto path = start_waveform("start.txt");
+    const auto trajectory = scratch("trajectory.txt");
+    const auto run = run_tool("--file '" + path + "' --vdd 1.8 --start-after 0 --trajectory '" + trajectory + "'");
+    std::printf("%s", run.out.c_str());
+    ASSERT_EQ(run.status, 0) << run.err;
+    auto values = figures(run.out);
+    EXPECT_NEAR(values.at("start_error_ps"), 300.0, 0.05);
+    EXPECT_NEAR(values.at("start_pair_ns"), 3.3, 0.001);
+    EXPECT_EQ(values.at("trajectory_pairs"), 40.0);
+    EXPECT_EQ(values.count("locked"), 0u);
+
+    // Read back the written pairs
+    const auto pairs = measure::read_trajectory(trajectory);
+    ASSERT_EQ(pairs.size(), 40u);
+    EXPECT_NEAR(pairs[1].error_ps, 240.0, 0.05);
+    EXPECT_NEAR(pairs[39].error_ps, 300.0 * std::pow(0.8, 39), 0.05);
+    EXPECT_NEAR(pairs[39].time, 3e-9 + 39 * 20e-9, 1e-12);
+
+    // Start one comparison later, with the window figures too
+    const auto later = run_tool("--file '" + path + "' --vdd 1.8 --start-after 10e-9 --from 0.5e-6 --to 2e-6");
+    ASSERT_EQ(later.status, 0) << later.err;
+    values = figures(later.out);
+    EXPECT_NEAR(values.at("start_error_ps"), 240.0, 0.05);
+    EXPECT_EQ(values.at("locked"), 1.0);
+    EXPECT_EQ(values.count("trajectory_pairs"), 0u);
+}
+
+TEST(Tool, FailsOnTooShortRunForTrajectory)
+{
+    const auto path = start_waveform("start.txt");
+    const auto run = run_tool("--file '" + path + "' --vdd 1.8 --start-after 1.5e-6 --trajectory '" +
+                              scratch("trajectory.txt") + "'");
+    EXPECT_EQ(run.status, 1);
+    EXPECT_TRUE(run.out.empty()) << run.out;
+    EXPECT_NE(run.err.find("fewer than the 40 pairs"), std::string::npos) << run.err;
+}
+
+TEST(Tool, ComparesTrajectories)
+{
+    // A first-order decay of ratio 0.874 against one with twice the gain, ratio 0.748
+    const auto nominal = decay_file("nominal.txt", 0.874, 40);
+    const auto doubled = decay_file("doubled.txt", 0.748, 40);
+    const auto same = run_tool("--transistor '" + nominal + "' --model '" + nominal + "'");
+    ASSERT_EQ(same.status, 0) << same.err;
+    EXPECT_NEAR(figures(same.out).at("model_error_pct"), 0.0, 1e-3);
+
+    const auto model_doubled = run_tool("--transistor '" + nominal + "' --model '" + doubled + "'");
+    const auto transistor_doubled = run_tool("--transistor=" + doubled + " --model=" + nominal + " --pairs=40");
+    std::printf("%s%s", model_doubled.out.c_str(), transistor_doubled.out.c_str());
+    ASSERT_EQ(model_doubled.status, 0) << model_doubled.err;
+    ASSERT_EQ(transistor_doubled.status, 0) << transistor_doubled.err;
+    EXPECT_GT(figures(model_doubled.out).at("model_error_pct"), 20.0);
+    EXPECT_GT(figures(transistor_doubled.out).at("model_error_pct"), 20.0);
+    EXPECT_EQ(figures(model_doubled.out).at("agreement_pairs"), 40.0);
+}
+
+TEST(Tool, FailsOnShortOrBrokenTrajectory)
+{
+    const auto full = decay_file("full.txt", 0.874, 40);
+    const auto short_one = decay_file("short.txt", 0.874, 39);
+    expect_compare_failure(short_one, full, "transistor trajectory has 39 pairs, fewer than 40");
+    expect_compare_failure(full, short_one, "model trajectory has 39 pairs, fewer than 40");
+    expect_compare_failure(full, case_file("garbled_trajectory.txt"), "line 4: cannot read");
+    expect_compare_failure(case_file("skipped_pair.txt"), full, "line 5: pair 3 where pair 2 was due");
+    expect_compare_failure(case_file("absent.txt"), full, "cannot open file");
+    expect_compare_failure(full, case_file("empty.txt"), "trajectory holds no pair");
 }
 
 TEST(Tool, ColumnNamesAreOptions)
@@ -178,7 +290,13 @@ TEST(Tool, FailsOnWindowOutsideData)
 TEST(Tool, FailsOnUsageErrors)
 {
     for (const char* arguments : {"--file x --from 0 --to 1e-8", "--file x --from zero --to 1e-8 --vdd 1.8",
-                                  "--file x --from 0 --to 1e-8 --vdd 1.8 --speed 3", "--from 0 --to 1e-8 --vdd 1.8"}) {
+                                  "--file x --from 0 --to 1e-8 --vdd 1.8 --speed 3", "--from 0 --to 1e-8 --vdd 1.8",
+                                  "--file x --from 0 --vdd 1.8", "--file x --vdd 1.8",
+                                  "--file x --from 0 --to 1e-8 --vdd 1.8 --trajectory y",
+                                  "--file x --vdd 1.8 --start-after 0 --trajectory-pairs 40",
+                                  "--file x --vdd 1.8 --start-after 0 --trajectory y --trajectory-pairs 0",
+                                  "--transistor x", "--model y", "--transistor x --model y --pairs 2.5",
+                                  "--transistor x --model y --file z", "--file x --from 0 --to 1e-8 --vdd 1.8 --pairs 40"}) {
         const auto run = run_tool(arguments);
         EXPECT_EQ(run.status, 2) << arguments;
         EXPECT_TRUE(run.out.empty()) << arguments;

@@ -1,0 +1,113 @@
+// Detector error trajectory
+#include "measure/trajectory.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <charconv>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+
+#include "measure/waveform.hpp"
+
+namespace zebrel::measure {
+
+namespace {
+
+bool parse_number(const std::string& text, double& value)
+{
+    const char* first = text.data();
+    const char* last = first + text.size();
+    if (first != last && *first == '+')
+        ++first;
+    auto [end, error] = std::from_chars(first, last, value);
+    return error == std::errc() && end == last && std::isfinite(value);
+}
+
+}  // namespace
+
+std::vector<ErrorPair> error_trajectory(const std::vector<double>& a_edges, const std::vector<double>& b_edges,
+                                        double after, std::size_t count, double reference_hz)
+{
+    if (count == 0)
+        throw MeasureError("a trajectory needs at least one pair");
+
+    // Take the a edges that follow the given time
+    const auto first = std::upper_bound(a_edges.begin(), a_edges.end(), after);
+    const auto available = static_cast<std::size_t>(a_edges.end() - first);
+    if (available < count) {
+        std::ostringstream message;
+        message << "a has " << available << " rising edges after " << after * 1e9 << " ns, fewer than the " << count
+                << " pairs asked for";
+        throw MeasureError(message.str());
+    }
+
+    std::vector<ErrorPair> pairs;
+    for (auto edge = first; edge != first + static_cast<long>(count); ++edge)
+        pairs.push_back(pair_with_nearest(*edge, b_edges, reference_hz));
+    return pairs;
+}
+
+void write_trajectory(std::ostream& output, const std::vector<ErrorPair>& pairs, const std::string& source)
+{
+    output << "# Zebrel detector error trajectory, a - b of each counted pair, written by zebrel-measure\n";
+    output << "# from " << source << "\n";
+    output << "# pair INDEX TIME_S ERROR_S\n";
+    char line[96];
+    for (std::size_t k = 0; k < pairs.size(); ++k) {
+        std::snprintf(line, sizeof line, "pair %zu %.12e %.6e\n", k, pairs[k].time, pairs[k].error_ps * 1e-12);
+        output << line;
+    }
+}
+
+std::vector<ErrorPair> parse_trajectory(std::istream& input)
+{
+    std::vector<ErrorPair> pairs;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        const auto label = "line " + std::to_string(number) + ": ";
+
+        // Drop the comment and split the fields
+        line = line.substr(0, line.find('#'));
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        for (std::string field; stream >> field;)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+
+        // Read one pair record
+        if (fields[0] != "pair")
+            throw MeasureError(label + "record '" + fields[0] + "' is not 'pair'");
+        if (fields.size() != 4)
+            throw MeasureError(label + "has " + std::to_string(fields.size()) + " fields, a pair record has 4");
+        double index = 0.0;
+        ErrorPair pair;
+        double error_s = 0.0;
+        if (!parse_number(fields[1], index) || !parse_number(fields[2], pair.time) || !parse_number(fields[3], error_s))
+            throw MeasureError(label + "cannot read the pair record's numbers");
+        if (index != static_cast<double>(pairs.size()))
+            throw MeasureError(label + "pair " + fields[1] + " where pair " + std::to_string(pairs.size()) + " was due");
+        if (!pairs.empty() && !(pair.time > pairs.back().time))
+            throw MeasureError(label + "time does not increase");
+        pair.error_ps = error_s * 1e12;
+        pairs.push_back(pair);
+    }
+    if (pairs.empty())
+        throw MeasureError("trajectory holds no pair");
+    return pairs;
+}
+
+std::vector<ErrorPair> read_trajectory(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw MeasureError(std::string("cannot open file (") + std::strerror(errno) + ")");
+    return parse_trajectory(input);
+}
+
+}  // namespace zebrel::measure

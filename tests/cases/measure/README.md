@@ -1,6 +1,6 @@
-# Malformed waveform cases
+# Malformed input cases
 
-These files are typed by hand in the layout that ngspice's `wrdata` writes with `wr_singlescale` and `wr_vecnames`. The unit tests run `zebrel-measure` on each of them and expect a non-zero exit, one message on standard error that names the file, and nothing on standard output.
+These files are typed by hand. The waveform files follow the layout that ngspice's `wrdata` writes with `wr_singlescale` and `wr_vecnames`, and the trajectory files follow the `pair INDEX TIME_S ERROR_S` records that `zebrel-measure --trajectory` writes. The unit tests run `zebrel-measure` on each of them and expect a non-zero exit, one message on standard error that names the file, and nothing on standard output. The bench library's tests (tests/unit/test_bench_lib.py) read the waveform files through `read_columns` and expect an error too.
 
 | File | Fault | Expected message |
 |---|---|---|
@@ -11,5 +11,7 @@ These files are typed by hand in the layout that ngspice's `wrdata` writes with 
 | short_row.txt | a row with three fields under a four-column header | has 3 fields |
 | time_backwards.txt | a repeated time point on line 4 | does not increase |
 | few_edges.txt | two clk_out edges in a 10 ns window | rising edges in the window |
+| garbled_trajectory.txt | a letter O for a zero in the error of line 4 | cannot read the pair record's numbers |
+| skipped_pair.txt | pair 2 left out | pair 3 where pair 2 was due |
 
 Synthetic waveforms with known answers are not stored here, because the tests generate them in code.

@@ -1,0 +1,63 @@
+// Model scenarios of the zebrel-model tool
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "model/engine.hpp"
+#include "model/logic.hpp"
+#include "model/table.hpp"
+
+namespace zebrel::model {
+
+struct ScenarioOptions {
+    unsigned long seed = 1;
+    int starts = 500;
+    int divide = 12;
+    int coarse = -1;
+    double fine = -1.0;
+    double error_ps = 300.0;
+    int pairs = 40;
+    std::string out = "step_trajectory.txt";
+    int fine_per_coarse_register = -1;
+    int slides = 8;
+    int fractions = 16;
+    double logic_delay_s = 0.4e-9;
+};
+
+// Mismatch per seed. Frequency: 1% of a node's DCO, a generous bound on local mismatch of a
+// ring this size, which puts neighbours in different bands. Arbiter: 20/3 ps, the largest the
+// offset row allows at 3 sigma. Links: the table's sigma on the difference between a link and
+// its copy on input a.
+struct Mismatch {
+    double frequency_sigma = 0.01;
+    double arbiter_sigma_s = 20e-12 / 3.0;
+    double reset_spread_cycles = 2.0;
+};
+
+extern const std::vector<std::string> scenario_names;
+
+// Run one scenario (or "all"), printing `name = value` lines on out and progress on progress. A
+// scenario that cannot run throws.
+void run_scenario(const std::string& name, const Table& table, const LogicFactory& logic,
+                  const ScenarioOptions& options, std::ostream& out, std::ostream& progress);
+
+// Draw the mismatch and start conditions of every node of a mesh from one seed.
+std::vector<NodeSetup> draw_mesh(const Table& table, int rows, int columns, int divide, unsigned long seed,
+                                 const Mismatch& mismatch, double& reference_phase);
+
+// Step response of one node from a warm start: the error a - b (ps) of the counted pairs, the
+// first being the first comparison that the logic acts on, with its error solved to error_ps.
+struct StepResult {
+    std::vector<double> error_ps;
+    std::vector<double> time_s;
+    long first_counted = 0;
+    double reference_shift_s = 0.0;
+    int coarse = 0;
+    double fine = 0.0;
+};
+StepResult step_response(const Table& table, const LogicFactory& logic, const ScenarioOptions& options,
+                         std::ostream& progress);
+
+}  // namespace zebrel::model

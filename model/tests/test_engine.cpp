@@ -1,0 +1,178 @@
+// Engine tests with the proportional stand-in
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <vector>
+
+#include "model/engine.hpp"
+#include "standin.hpp"
+
+namespace zebrel::model {
+namespace {
+
+const std::string typed = std::string(ZEBREL_MODEL_CASES) + "/typed_tt.table";
+
+TEST(DetectorChannel, StrobesOnTheLaterRisingEdge) {
+    std::printf("detector channel: a first, then b\n");
+    DetectorChannel channel;
+    EXPECT_FALSE(channel.input(side_a, true, 1.0e-9));
+    EXPECT_TRUE(channel.input(side_b, true, 1.1e-9));
+    EXPECT_NEAR(channel.rise_b() - channel.rise_a(), 0.1e-9, 1e-18);
+
+    std::printf("detector channel: b first\n");
+    DetectorChannel other;
+    EXPECT_FALSE(other.input(side_b, true, 2.0e-9));
+    EXPECT_TRUE(other.input(side_a, true, 2.3e-9));
+    EXPECT_NEAR(other.rise_b() - other.rise_a(), -0.3e-9, 1e-18);
+}
+
+TEST(DetectorChannel, ReleasesWhenTheFirstInputFallsAlone) {
+    std::printf("detector channel: a pulses and falls before b rises\n");
+    DetectorChannel channel;
+    EXPECT_FALSE(channel.input(side_a, true, 0.0));
+    EXPECT_FALSE(channel.input(side_a, false, 1.0e-9));
+    EXPECT_FALSE(channel.input(side_b, true, 2.0e-9));
+    EXPECT_TRUE(channel.input(side_a, true, 2.5e-9));
+    EXPECT_NEAR(channel.rise_b() - channel.rise_a(), -0.5e-9, 1e-18);
+}
+
+TEST(DetectorTransfer, FollowsTheTableSigns) {
+    Table table = read_table(typed);
+    std::printf("detector transfer: b 200 ps late, then 50 ps early\n");
+    const DetectorTransfer transfer(table);
+    const Decision late = transfer.decide(200e-12, 0.0);
+    EXPECT_EQ(late.count, 4);
+    EXPECT_EQ(late.bb, unsigned(table.arbiter_bb_when_a_leads));
+    const Decision early = transfer.decide(-50e-12, 0.0);
+    EXPECT_EQ(early.count, 1);
+    EXPECT_EQ(early.bb, 1u - unsigned(table.arbiter_bb_when_a_leads));
+
+    std::printf("detector transfer: swapped grants in the table swap bb\n");
+    table.arbiter_bb_when_a_leads = 1 - table.arbiter_bb_when_a_leads;
+    EXPECT_EQ(DetectorTransfer(table).decide(200e-12, 0.0).bb, 1u - late.bb);
+
+    std::printf("detector transfer: an arbiter offset moves the switching point\n");
+    EXPECT_EQ(transfer.decide(5e-12, 10e-12).bb, early.bb);
+    EXPECT_EQ(transfer.decide(15e-12, 10e-12).bb, late.bb);
+}
+
+TEST(Engine, EnablePairChecks) {
+    EXPECT_EQ(ones(0x7), 3);
+    EXPECT_TRUE(thermometer(0x7));
+    EXPECT_FALSE(thermometer(0x5));
+    EXPECT_TRUE(thermometer(0));
+}
+
+struct StepRun {
+    std::vector<Comparison> comparisons;
+    std::vector<std::pair<double, int>> codes;
+};
+
+// Run the stand-in loop with a 300 ps start error (reference leading)
+StepRun run_step(const Table& table, int gain, long cycles) {
+    const int coarse = 22;
+    const int fine = 38;
+    EngineOptions options;
+    Mesh mesh(table, 1, 1, [&] { return std::make_unique<testing::ProportionalLogic>(coarse, fine, gain, 12); },
+              options);
+    const double first_rise = options.logic_delay_s + 1.0 / mesh.curve().frequency(coarse, fine);
+    const double clock_delay = table.tree_delay_s + table.divider_delay_s;
+    mesh.set_reference_phase(first_rise + clock_delay - table.receiver_delay_s - 300e-12);
+
+    StepRun run;
+    mesh.on_comparison = [&](const Comparison& comparison) {
+        if (comparison.channel == north) {
+            run.comparisons.push_back(comparison);
+        }
+    };
+    mesh.on_code = [&](int, double time, int, int code) { run.codes.emplace_back(time, code); };
+    mesh.run(cycles);
+    return run;
+}
+
+TEST(Engine, FirstOrderStepFollowsTheDifferenceEquation) {
+    const Table table = read_table(typed);
+    const DcoCurve curve(table);
+    const int coarse = 22;
+    const int fine0 = 38;
+    const int gain = 1;
+    const double logic_delay = EngineOptions{}.logic_delay_s;
+    const double clock_delay = table.tree_delay_s + table.divider_delay_s;
+    const int high = table.divider_phase.at(12).high;
+    const int low = table.divider_phase.at(12).low;
+
+    std::printf("engine: proportional stand-in, 60 reference cycles\n");
+    const StepRun run = run_step(table, gain, 60);
+    ASSERT_GE(run.comparisons.size(), 50u);
+
+    // Start the difference equation from the first comparison after reset release
+    const std::size_t first = 4;
+    double rise = run.comparisons[first].t_a - clock_delay - table.mux_delay_s;
+    int code = fine0;
+    for (const auto& [time, value] : run.codes) {
+        if (time <= rise) {
+            code = value;
+        }
+    }
+    const double first_b = run.comparisons[first].t_b;
+
+    std::vector<double> expected;
+    for (std::size_t k = first; k < first + 40; ++k) {
+        // Pair k: the reference edge is exactly one period after the last
+        const double t_a = rise + clock_delay + table.mux_delay_s;
+        const double t_b = first_b + double(k - first) * 20e-9;
+        const double error = t_a - t_b;
+        expected.push_back(error);
+
+        // Detector as the table gives it
+        const double b_minus_a = -error;
+        int count = 0;
+        for (int j = 0; j < 8; ++j) {
+            const double threshold =
+                (b_minus_a >= 0 ? table.tdc_threshold_plus_s : table.tdc_threshold_minus_s)[std::size_t(j)];
+            count += std::abs(b_minus_a) >= threshold ? 1 : 0;
+        }
+        const bool a_leads = b_minus_a > table.arbiter_switch_s;
+        const int bb = a_leads ? table.arbiter_bb_when_a_leads : 1 - table.arbiter_bb_when_a_leads;
+        const int e = (bb ? 1 : -1) * (2 * std::min(count, 7) + 1);
+
+        // DCO: the new code lands a logic delay after the falling edge of clk_fb
+        const double old_hz = curve.frequency(coarse, code);
+        const double fall = rise + high / old_hz;
+        const double change = fall + clock_delay + logic_delay;
+        code = std::clamp(fine0 + gain * e, 0, 63);
+        const double new_hz = curve.frequency(coarse, code);
+        rise = change + (low - old_hz * (clock_delay + logic_delay)) / new_hz;
+    }
+
+    std::printf("engine: compare 40 pairs, first %.3f ps\n", expected.front() * 1e12);
+    EXPECT_NEAR(expected.front(), 277.2e-12, 1e-13);
+    for (std::size_t k = 0; k < expected.size(); ++k) {
+        const Comparison& comparison = run.comparisons[first + k];
+        EXPECT_NEAR(comparison.t_a - comparison.t_b, expected[k], 1e-16) << "pair " << k;
+    }
+
+    // Check that the step settled into the proportional loop's small cycle
+    for (std::size_t k = 10; k < expected.size(); ++k) {
+        EXPECT_LT(std::abs(expected[k]), 60e-12) << "pair " << k;
+    }
+}
+
+TEST(Engine, SwappedArbiterGrantsReachTheLoop) {
+    Table table = read_table(typed);
+    table.arbiter_bb_when_a_leads = 1 - table.arbiter_bb_when_a_leads;
+    std::printf("engine: the stand-in loop with the arbiter grants swapped in the table\n");
+    const StepRun run = run_step(table, 1, 60);
+    ASSERT_GE(run.comparisons.size(), 40u);
+    double worst = 0.0;
+    for (std::size_t k = 20; k < 40; ++k) {
+        worst = std::max(worst, std::abs(run.comparisons[k].t_a - run.comparisons[k].t_b));
+    }
+    std::printf("engine: largest error of pairs 20 to 39 is %.1f ps\n", worst * 1e12);
+    EXPECT_GT(worst, 1e-9);
+}
+
+}  // namespace
+}  // namespace zebrel::model

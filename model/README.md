@@ -1,0 +1,110 @@
+# Zebrel loop model
+
+The loop model runs the node's logic, verilated from `rtl/zebrel_*.sv`, inside an event-driven
+simulation of the analog blocks. Time is continuous. The engine keeps one event queue for every
+node of a mesh and acts only at edges: both edges of ref_clk, clk_fb and clk_half, each input
+edge of a detector channel, each update of a detector's outputs, and each new code at the DCO.
+The analog blocks come from a table of one corner (see Tables), which bench/model/fit writes from
+block runs at that corner.
+
+## Blocks
+
+| Block | Model |
+|---|---|
+| DCO | Frequency from the table's `dco_point` records: the band ends are interpolated between the measured coarse codes, and the fine code follows the shape of the band with the most fine points. The phase advances at a constant frequency between code changes, so every edge time is solved exactly. dco_en stops and starts the phase. |
+| Codes | The counts of ones in coarse_en and fine_en after each evaluation of the logic, applied 0.4 ns later (`--logic-delay`). Every evaluation in which en and enb are not complements, or en is not a thermometer code, is counted as an enable-pair violation. |
+| Divider | N = 8 + div_p, read at each rising edge. clk_fb rises every N DCO cycles and falls after the high phase of `divider_phase`, both tree_delay_s + divider_delay_s after the DCO edge. clk_half toggles once a divided cycle. |
+| Reference | 50 MHz, received ref_clk receiver_delay_s after ref_in, with phase steps on request. |
+| Detector | Input a is the node's clk_fb through the mux, and through the copy of the link in neighbour mode. Input b is ref_clk through the mux, or a neighbour's clk_fb through the link, its mismatch and the mux. The strobe is the rising edge of a AND b, which compares the last rising edge of each input. bb follows arbiter_switch_s (plus the channel's offset) and arbiter_bb_when_a_leads, the count follows tdc_threshold_s on the side of t_b - t_a, and bb, the count and the toggle change detector_valid_s after the strobe. |
+| Register bus | Writes and reads, one a reference cycle, presented half a cycle before the rising edge and started three cycles after the node's reset release. While idle the bus reads STATUS, so the bidirectional flag is known every cycle. |
+| Mesh | Node (0,0) is the reference node. Every other node runs in bidirectional mode with the weights of the plan's table, written at start with DIV and CTRL. mesh_locked is the AND of every node's locked. |
+
+The sign of the detector comes from the table only, so a fault that swaps the arbiter's grants in
+the circuit reaches the model through the fit.
+
+## Mismatch and start conditions
+
+Every mesh start draws these from its seed, with a generator written out in `random.hpp`, so a
+seed gives the same start on any machine.
+
+| Quantity | Draw | Reason |
+|---|---|---|
+| DCO frequency of each node | normal, sigma 1% | larger than the local mismatch expected of a ring this size, and enough to put neighbours in different bands |
+| Arbiter offset of each channel | normal, sigma 6.67 ps | the largest that the arbiter offset row (20 ps at 3 sigma) allows |
+| Link into each channel's b | normal, link_mismatch_sigma_s | difference between a link and its copy on input a |
+| DCO start phase and divider count | uniform | |
+| Reset release | uniform over 2 reference cycles | |
+| Reference phase | uniform over a period | |
+
+The single-node scenarios (step, cold, relock, sweep, drift, margins) use a nominal node.
+
+## Tables
+
+The tool reads the text format of the model tables (one record a line, `#` comments, SI units).
+Every record must be there once, `divider_phase` for N = 9 to 15 with high + low = N, both sides
+of `tdc_threshold_s` for K = 1 to 8 in rising order, and fine 0 and 63 at two coarse codes or
+more. A missing, repeated, unknown or garbled record stops the tool with the file and line.
+`tests/cases/model/typed_tt.table` is typed for the tests from the DCO and detector benches at
+tt, with rounded delays.
+
+## Commands
+
+Build the tool and the tests (`build/bin/zebrel-model`), then run the tests:
+
+```
+make model-build
+make model-test
+```
+
+Run a scenario, or all of them, at one corner:
+
+```
+build/bin/zebrel-model mesh2 --table tables.txt --starts 500
+build/bin/zebrel-model all --table tables.txt
+```
+
+`build/bin/zebrel-model --help` lists the options. The rebuild verilates the logic again
+whenever a file in `rtl/` changes.
+
+## Scenarios
+
+Each scenario prints `name = value` lines on stdout and its progress on stderr, and stops at a
+count of reference cycles, never at a time.
+
+| Scenario | What it runs | Main figures |
+|---|---|---|
+| step | one node from a warm start (given codes and fraction, or the table's band nearest mid-scale) with the given error on the first counted pair; writes the error a - b of 40 pairs as `pair INDEX TIME_S ERROR_S` records | step_first_pair_ps, step_trajectory |
+| cold | cold starts at N = 9, 12 and 15 with the target slid over one coarse step in 8 places, and one target no band reaches | cold_N*_lock_us, cold_cal_fail, fine_per_coarse_error_codes, cold_unreachable_cal_fail |
+| mesh2 | seeded 2x2 two-step starts to bidirectional lock, then a restart of one node chosen by the seed and the return to bidirectional lock | mesh_good_starts, mesh_good_two_step_starts, mesh_good_restarts, mesh_miss |
+| relock | one node locked, then a 5 ns reference phase step | relock_us, relock_lol |
+| mesh4 | 4x4 start to bidirectional lock, then 1024 cycles of clk_fb edges | mesh4_neighbour_error_ps |
+| margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, 2.5 cycles of latency, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets | margin_*_least_deg |
+| sweep | one node at N = 9 to 15 with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps |
+| drift | one node locked from cold while its DCO slows by one fine code each 256 cycles, through a band change | drift_excursion_ps, drift_lol |
+| stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high | stopped_lol, stopped_feeds_zero |
+
+The first counted pair of `step` is the first comparison that the logic acts on. The model finds
+it by changing one comparison at a time and seeing whether the codes move. Until the filter
+starts, the node runs on the held warm codes, so the DCO path up to that pair is that of a
+preset run, and the reference edge of that pair alone is moved to give the wanted error.
+
+Budgets, in reference cycles: 12000 for a cold start to lock and for each 2x2 phase, 40000 for
+the 4x4, 4096 for the relock. A bidirectional lock counts once every node has been locked, with
+the bidirectional set in use on every neighbour-mode node, for 256 cycles. In `stopped`, lol
+must rise within 16 cycles of the stop, and the fine code must stay within 4 codes with the
+coarse code still and channel W within 50 ps of zero on average.
+
+## Known misses
+
+Both are faults of the logic or the detector that the model shows, and stay listed until fixed.
+
+- A restart of any node that another node follows raises lol on that node (failure note "A
+  restarted node raises lol on its downstream neighbour", design review S3).
+- A neighbour clock that stops high is not seen as stopped, and its saturated error is fed to the
+  filter (failure note "A neighbour clock stopped high is not seen as stopped", design review S4).
+
+## Not modelled
+
+The model has no noise: random jitter, supply and temperature effects other than the scripted
+drift are not in it, so the random jitter estimate is not made here. Detector metastability is
+not modelled beyond the switching point and its offset.

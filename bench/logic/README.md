@@ -1,0 +1,73 @@
+# Logic bench
+
+The logic bench runs the Verilated zebrel_logic inside the loop model's DCO, divider, detector
+and reference, and checks the logic's outputs and registers against expectations that the bench
+works out for itself from the register map and the model tables. It then runs the Icarus reset
+test. The sign-off command runs it as the command bench `logic`, whose figure logic.failures must
+be 0.
+
+The bench program, zebrel-logic-bench, is built by the project's CMake from the model library and
+the same Verilated logic as zebrel-model, so any change in rtl/ reaches it at the next build.
+
+## Running
+
+```
+bench/local tt bench/logic/run
+make logic-bench
+signoff sim signoff/zebrel.toml logic --corner tt
+```
+
+bench/logic/run configures and builds the program in build/cmake, runs every case with
+tests/cases/model/tables_tt.txt (typed_tt.table until the fitted table exists) and
+tests/cases/model/tables_ff.txt, and runs tests/rtl/run.sh with tb_reset alone. A missing ff table
+fails the ff cold starts, and a reset test that cannot run counts as a failure. The script exits
+non-zero when the build, the program or the reset test cannot run.
+
+You can run one case of the program on its own:
+
+```
+build/bin/zebrel-logic-bench --table-tt FILE --table-ff FILE --case combiner
+```
+
+## Cases
+
+Each case prints its name, one line for every check with pass or FAIL, and its result. Detector
+errors are forced through the model's detector, which keeps its timing and toggle and only takes
+the bench's decision.
+
+| Case | Set-up | Checks |
+|---|---|---|
+| cold_start | one node in reference mode at N 9, 12 and 15 (tt) and N 9 (ff), its DCO scaled so that the target slides over one coarse step in 8 places | the coarse code at the DCO in each search window follows the binary search on the logic's own COUNT values; each count lies within 2 of the table; the nearer of the final band and the one above is kept, and its fine span holds the target; the sequencer states; the measurement windows; register 11 within one LSB of the result of the logic's counts, and within the range that counts within 2 of the table give; locked within 12000 cycles without lol; enable pairs |
+| cal_fail | N x 50 MHz 10% beyond the slowest code (N 15) and the fastest (N 9); clk_fb stopped in the third search window | the search ends at code 63 or 0 on the wrong side; cal_fail and state 7; no change of the enables and CODES at fine 32 for 512 cycles; cal_fail within 345 cycles of the stop |
+| refused_writes | a stopped node | reset values; every word of CTRL, DIV, the weights, the gains, LOCK and CAL, the boundaries of FINE_PER_COARSE, some words of CAL_FINE and of the read-only registers: a refused word leaves the value and raises bad_write (port and STATUS) until a restart clears it, an accepted one reads back without its reserved bits; a read-modify-write of DIV is accepted, and DIV is taken at restart |
+| stopped_input | node (0,1) of a locked unidirectional 2x2 halted with clk_fb low, then high | node (1,1) flags channel N as stopped and raises lol within 16 cycles; with channel W forced to +-1, ERROR reads +-2 quarter codes, so channel N feeds zero |
+| band_change | one node locked from cold at N 12, its DCO slowing by one fine step every 256 cycles | one coarse step up; the coarse enables and the fine code move in the same evaluation, at a falling clk_fb edge, by FINE_PER_COARSE within 2 codes; no other fine step of 3 codes within 8 cycles; no saturated comparison from 64 cycles before the step; no lol |
+| mesh_restart | a 2x2 in bidirectional lock, each node restarted in turn | mesh_locked falls within 16 cycles; every other node drops the bidirectional set within 4 cycles of that; the set returns 256 to 260 cycles after mesh_locked rises again; no lol on the restarted node |
+| opposite_channels | node (1,1) of a locked unidirectional 2x2 (N 2, W 2) restarted warm with N forced to +15 and W to -15 | ERROR reads 0, both channels live, locked and lol stay low for 1024 cycles; with +1 and -1 instead, locked rises |
+| combiner | centre node of a 3x3 with 13 weight sets that put every code on every channel, least gains, and 6 forced error vectors each | ERROR equals the sum of weight times error over four, with weights 0, 1, 2 and 4 |
+
+A lol on a node that follows a restarted node is printed but not judged, since that node has lost
+its input while the restarted node searches its band.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| bench_checks | checks that the program made |
+| bench_failures | checks that failed |
+| reset_failures | failures of tb_reset, at least 1 when it could not run |
+| cpu_s | CPU of the program and the reset test, build excluded |
+| failures | bench_failures + reset_failures, the figure of the logic_bench row |
+
+## Known misses
+
+The stopped_input case fails its two checks for a clock stopped high (failure note "A neighbour
+clock stopped high still feeds the filter"): the detector keeps flipping its toggle while input b
+is held high, so channel N is neither flagged nor dropped. The case stays in the bench.
+
+## Planted fault
+
+tests/faults/combiner_weight_three.patch makes the combiner weigh code 3 by 3 instead of 4. In a
+copy of the tree with the fitted tt and ff tables of the day (model), `bench/logic/run` failed only the
+two stopped-high checks without the patch (bench_failures 2) and, with it, also four checks of the
+combiner case, the four weight sets with code 3 (bench_failures 6).

@@ -16,7 +16,7 @@ Outside the sign-off command, `bench/dco/run_corner.sh CORNER [FOLDER]` writes t
 
 ## Method
 
-Each frequency point starts from the held ring (en low, so the operating point is static), raises en at 0.2 ns with a 100 ps edge, skips two rising edges at the tree and averages the period over the next five. The time step is a fiftieth of the expected period, with trap integration. A point whose period cannot be measured is rerun three times longer, and the bench exits non-zero if it still has none or if any ngspice run fails.
+Each frequency point starts from the held ring (en low, so the operating point is static), raises en at 0.2 ns with a 100 ps edge, skips two rising edges at the tree and averages the period over the next three. The time step is a fiftieth of the expected period, with trap integration and the loop bench's solver options (KLU, reltol 2e-3 and its looser charge and current floors). A point whose period cannot be measured is rerun three times longer, and the bench exits non-zero if it still has none or if any ngspice run fails.
 
 The bench measures both ends (fine code 0 and 63) of all 64 coarse bands, then sweeps the fine code in steps of 8 in the band whose middle lies nearest 600 MHz. A last run holds en low at full code and reports the swing left on the ring node. The points go to dco_table.csv (coarse, fine, mhz) in SIGNOFF_DIR.
 

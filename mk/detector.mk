@@ -1,9 +1,10 @@
 # Detector channel bench
 
 DETECTOR_BENCH := bench/detector
+DETECTOR_CORNERS := tt ss ff
 
-.PHONY: detector-tt
+.PHONY: $(addprefix detector-,$(DETECTOR_CORNERS))
 
-# Run the detector bench at typical
-detector-tt:
-	$(DETECTOR_BENCH)/tt
+# Run the detector bench at one corner
+$(addprefix detector-,$(DETECTOR_CORNERS)): detector-%:
+	RUN_DIR=build/detector/$* bench/local $* $(DETECTOR_BENCH)/run

@@ -4,7 +4,6 @@
 
 * Junctions are 0.29 um long: as = ad = 0.29 w um^2, ps = pd = 2 (w + 0.29) um.
 * The a and b halves are mirror images, device for device, so their delays match.
-* Wire loads, not modelled: each buffered input about 3 fF, each latch node 1 fF.
 
 * Buffer input a
 * Buffer and latch devices are twice the width that speed needs, because their
@@ -100,5 +99,17 @@ xmirror_tn grant_a strobe_n mirror vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=
 xmirror_tp grant_a strobe mirror vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xmirror_ip mirror_n mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xmirror_in mirror_n mirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* Estimate wire loads
+* Each buffered input runs about 15 um to its latch and the strobe gate. The other nets are
+* local, and every a-side net has its b-side twin, so the loads add no offset.
+cwire_a_buf a_buf vss 3f
+cwire_b_buf b_buf vss 3f
+cwire_latch_a latch_a vss 1f
+cwire_latch_b latch_b vss 1f
+cwire_grant_a grant_a vss 1f
+cwire_grant_b grant_b vss 1f
+cwire_strobe strobe vss 1f
+cwire_strobe_n strobe_n vss 1f
 
 .ends zebrel_arbiter

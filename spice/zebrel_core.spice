@@ -17,7 +17,7 @@
 + fenb19 fenb20 fenb21 fenb22 fenb23 fenb24 fenb25 fenb26 fenb27 fenb28 fenb29 fenb30 fenb31 fenb32
 + fenb33 fenb34 fenb35 fenb36 fenb37 fenb38 fenb39 fenb40 fenb41 fenb42 fenb43 fenb44 fenb45 fenb46
 + fenb47 fenb48 fenb49 fenb50 fenb51 fenb52 fenb53 fenb54 fenb55 fenb56 fenb57 fenb58 fenb59 fenb60
-+ fenb61 fenb62 clk_out tree_fb clk_fb clk_half ref_clk bb t0 t1 t2 t3 t4 t5 t6 t7
++ fenb61 fenb62 clk_out tree_fb clk_fb clk_half ref_clk bb t0 t1 t2 t3 t4 t5 t6 t7 toggle
 
 * Reference receiver
 xrx vdd vss ref_in ref_clk zebrel_schmitt
@@ -47,10 +47,11 @@ xdiv vdd vss tree_fb p0 p1 p2 div_out clk_half zebrel_divider
 xretime vdd vss div_out tree_fb clk_fb zebrel_retime
 
 * Channel N input muxes
-* The copy on a keeps a fixed select so both detector inputs see one mux delay.
-xmux_a vdd vss vss clk_fb vdd det_a zebrel_mux
+* The copy on a takes clk_fb on both inputs and shares the select, so a and b pass the same
+* leg of their muxes in either mode and see one delay.
+xmux_a vdd vss clk_fb clk_fb ref_node det_a zebrel_mux
 xmux_b vdd vss nbr_n ref_clk ref_node det_b zebrel_mux
-xdet vdd vss det_a det_b bb t0 t1 t2 t3 t4 t5 t6 t7 zebrel_detector
+xdet vdd vss det_a det_b bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_detector
 
 * Supply decoupling
 xdecap vdd vss zebrel_decap

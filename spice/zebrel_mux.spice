@@ -3,7 +3,6 @@
 .subckt zebrel_mux vdd vss in0 in1 sel out
 
 * Junctions are 0.29 um long: as = ad = 0.29 w um^2, ps = pd = 2 (w + 0.29) um.
-* Wire load, not modelled: the output runs about 20 um to its detector (about 4 fF).
 
 * Invert the select
 * minimum, the select is static
@@ -31,5 +30,11 @@ xout_p1 out gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.48
 xout_p0 out gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xout_n1 out gate1 out_mid vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xout_n0 out_mid gate0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+
+* Estimate wire loads
+* The output runs about 20 um to its detector. Both gate nodes are local and equal.
+cwire_out out vss 4f
+cwire_gate1 gate1 vss 0.5f
+cwire_gate0 gate0 vss 0.5f
 
 .ends zebrel_mux

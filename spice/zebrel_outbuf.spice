@@ -14,4 +14,9 @@ xn2 mid2 mid1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=
 xp3 out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 200 fF edges near 115 ps at tt, margin for ss
 xn3 out mid2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ three times narrower than the pfet for equal edges
 
+* Estimate wire loads
+* The first stage sits at the ring node, and the second spans the wide final stage, about 10 um.
+cwire_mid1 mid1 vss 1f
+cwire_mid2 mid2 vss 2f
+
 .ends zebrel_outbuf

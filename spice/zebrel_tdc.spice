@@ -1,9 +1,8 @@
 * Zebrel tapped-buffer TDC
 
-.subckt zebrel_tdc vdd vss a b t0 t1 t2 t3 t4 t5 t6 t7
+.subckt zebrel_tdc vdd vss a b t0 t1 t2 t3 t4 t5 t6 t7 toggle
 
 * Junctions are 0.29 um long: as = ad = 0.29 w um^2, ps = pd = 2 (w + 0.29) um.
-* Wire loads, not modelled: the sample clocks about 8 fF each, every tap about 1 fF.
 
 * Start on the first edge
 * Two pfet stacks with the inputs swapped give a and b the same load and delay.
@@ -14,8 +13,9 @@ xstart_p2a start_n a start_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2
 * one nfet per input, twice minimum, sets the fast falling edge
 xstart_na start_n a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xstart_nb start_n b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-* drives the first line buffer
-xstart_ip start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* drives the first line buffer, with a narrow pfet that delays the rising start by about 12 ps
+* so that the first threshold stays one LSB from zero under the sample clocks' wire load
+xstart_ip start start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.186 ad=0.186 ps=1.86 pd=1.86
 xstart_in start start_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * Stop on the second edge
@@ -37,11 +37,11 @@ xstop_delayed_p stop_delayed_n stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xstop_delayed_n stop_delayed_n stop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 
 * Drive the sample clocks
-* three times minimum for eight flops and the clock wire
-xsample_p sample stop_delayed_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.731 ad=0.731 ps=5.62 pd=5.62
-xsample_n sample stop_delayed_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
-xsample_n_p sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 as=0.731 ad=0.731 ps=5.62 pd=5.62
-xsample_n_n sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
+* four times minimum for nine flops and 9 fF of clock wire
+xsample_p sample stop_delayed_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.974 ad=0.974 ps=7.3 pd=7.3
+xsample_n sample stop_delayed_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xsample_n_p sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.974 ad=0.974 ps=7.3 pd=7.3
+xsample_n_n sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 
 * Delay the start through eight buffers
 * Each buffer is skewed for the rising start edge, so one buffer with its flop load is near 45 ps.
@@ -269,5 +269,52 @@ xflop7_sfn2 slave7 sample_n slave7_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xflop7_sfn1 slave7_fn slave7_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xflop7_qp t7 slave7_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xflop7_qn t7 slave7_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* Flip the comparison toggle
+* A sampling flop whose input is its own inverted state, so it changes once per comparison.
+* It has no reset and may come up in either state, because the logic only looks for a change.
+* same sizes as the sampling flops, it drives only its own feedback and a logic input
+xtoggle_mtn toggle_next sample_n toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mtp toggle_next sample toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mip toggle_master_n toggle_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xtoggle_min toggle_master_n toggle_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mfp1 toggle_master_fp toggle_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mfp2 toggle_master sample_n toggle_master_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mfn2 toggle_master sample toggle_master_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mfn1 toggle_master_fn toggle_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_oip toggle_master_out toggle_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xtoggle_oin toggle_master_out toggle_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_stn toggle_master_out sample toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_stp toggle_master_out sample_n toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sip toggle_slave_n toggle_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xtoggle_sin toggle_slave_n toggle_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sfp1 toggle_slave_fp toggle_slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sfp2 toggle_slave sample toggle_slave_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sfn2 toggle_slave sample_n toggle_slave_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sfn1 toggle_slave_fn toggle_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_qp toggle toggle_slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xtoggle_qn toggle toggle_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Feed the inverted state back
+* minimum balanced, the master input is its only load
+xtoggle_np toggle_next toggle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xtoggle_nn toggle_next toggle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* Estimate wire loads
+* Each sample clock runs about 45 um along the nine flops, each tap about 5 um to its flop and
+* the next buffer, and the other nets are local to their gates.
+cwire_start start vss 1f
+cwire_stop stop vss 1f
+cwire_stop_delayed stop_delayed_n vss 1f
+cwire_sample sample vss 9f
+cwire_sample_n sample_n vss 9f
+cwire_tap0 tap0 vss 1f
+cwire_tap1 tap1 vss 1f
+cwire_tap2 tap2 vss 1f
+cwire_tap3 tap3 vss 1f
+cwire_tap4 tap4 vss 1f
+cwire_tap5 tap5 vss 1f
+cwire_tap6 tap6 vss 1f
+cwire_tap7 tap7 vss 1f
+cwire_toggle_next toggle_next vss 1f
 
 .ends zebrel_tdc

@@ -1,174 +1,317 @@
 #!/usr/bin/env python3
 # Divider and retime bench
 
-import os
+import argparse
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from zebrel_bench import SPICE, BenchError, Corner, figure, measures, ngspice, parallel, say  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
 MODULI = range(9, 16)
-NUMBER = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.M)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|aborted", re.I | re.M)
+BAND = (450e6, 750e6)
+SETTLE_CYCLES = 4
+SWEEP_CYCLES = 8
+END_CYCLES = 3
+WINDOW_CLOCK = 750e6
+WORKERS = 2
 
-DECK = """* Divider bench, N = {n}, {label}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/zebrel_divider.spice"
-.param period={period}
-
-* Supply through the package, with the node's decoupling
-vsupply supply 0 {{vdd}}
-rsupply supply supply_r 1
-lsupply supply_r vdd_dut 1n
-xdecap vdd_dut 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* Clock source and the buffer pair standing in for the oscillator's output buffer
-vdriver vdd_driver 0 {{vdd}}
-vclock source 0 pulse(0 {{vdd}} 0 100p 100p {{period/2-100p}} {{period}})
-rsource source buffer_in 100
-xb1 buffer_mid buffer_in vdd_driver vdd_driver sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb2 buffer_mid buffer_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3 tree_fb buffer_mid vdd_driver vdd_driver sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xb4 tree_fb buffer_mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* Modulus bits
-vp0 p0 0 {p0}
-vp1 p1 0 {p1}
-vp2 p2 0 {p2}
-
-* Blocks under test
-xdivider vdd_dut 0 tree_fb p0 p1 p2 div_out clk_half zebrel_divider
-xretime vdd_dut 0 div_out tree_fb clk_fb zebrel_retime
-
-* Load the logic clock with its net and two detector input muxes, and the half clock with its counter
-cfb_wire clk_fb 0 20f
-vload vdd_load 0 {{vdd}}
-xmux_a vdd_load 0 0 clk_fb vdd_load mux_a zebrel_mux
-xmux_b vdd_load 0 0 clk_fb vdd_load mux_b zebrel_mux
-cmux_a mux_a 0 4f
-cmux_b mux_b 0 4f
-chalf clk_half 0 10f
-
-.tran {step} {stop}
-
-.control
-run
-let half = {vdd}/2
-meas tran rise1 when v({probe})=$&half rise=1 td={settle}
-meas tran rise2 when v({probe})=$&half rise=2 td={settle}
-meas tran rise3 when v({probe})=$&half rise=3 td={settle}
-meas tran rise4 when v({probe})=$&half rise=4 td={settle}
-meas tran fall1 when v({probe})=$&half fall=1 td=$&rise1
-meas tran clock1 when v(tree_fb)=$&half rise=1 td={settle}
-meas tran clock11 when v(tree_fb)=$&half rise=11 td={settle}
-meas tran half1 when v(clk_half)=$&half rise=1 td={settle}
-meas tran half2 when v(clk_half)=$&half rise=2 td={settle}
-meas tran supply avg i(vsupply) from=$&rise1 to=$&rise4
-let clock = (clock11 - clock1) / 10
-let ratio1 = (rise2 - rise1) / clock
-let ratio2 = (rise3 - rise2) / clock
-let ratio3 = (rise4 - rise3) / clock
-let high = (fall1 - rise1) * 1e9
-let low = (rise2 - fall1) * 1e9
-let half_ratio = (half2 - half1) / clock
-let lag = rise1 - clock1
-let clock_to_q = (lag - clock * floor(lag / clock)) * 1e12
-let power = -supply * {vdd} * 1e3
-echo "ratio1 = $&ratio1"
-echo "ratio2 = $&ratio2"
-echo "ratio3 = $&ratio3"
-echo "high = $&high"
-echo "low = $&low"
-echo "half_ratio = $&half_ratio"
-echo "clock_to_q = $&clock_to_q"
-echo "power = $&power"
-.endc
-.end
-"""
+PHASE_TABLE = HERE.parents[1] / "rtl" / "zebrel_phase_table.sv"
 
 
-def environment():
-    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    missing = [name for name in names if not os.environ.get(name)]
+def fill(name, corner, **values):
+    """A deck from its template beside this script, every @field@ filled."""
+    text = (HERE / name).read_text()
+    values = {"corner": corner.name, "header": corner.header.resolve(), "netlist": corner.netlist.resolve(),
+              "divider": SPICE / "zebrel_divider.spice", **values}
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@(\w+)@", text)))
+    if left:
+        raise BenchError(f"{name}: no value for {' '.join(left)}")
+    return text
+
+
+def logic_phases():
+    """High and low phases in DCO cycles by N, as the logic's sigma-delta weights its edges."""
+    text = PHASE_TABLE.read_text()
+    rows = {int(n): (int(high), int(low)) for n, high, low in
+            re.findall(r"4'd(\d+):\s*\{high, low\} = \{4'd(\d+), 4'd(\d+)\}", text)}
+    default = re.findall(r"default:\s*\{high, low\} = \{4'd(\d+), 4'd(\d+)\}", text)
+    if len(default) == 1:
+        rows.setdefault(12, tuple(int(value) for value in default[0]))
+    missing = [n for n in MODULI if n not in rows]
     if missing:
-        sys.exit(f"divider bench: {', '.join(missing)} not set")
-    return {name: os.environ[name] for name in names}
+        raise BenchError(f"{PHASE_TABLE}: no phases read for N = {' '.join(map(str, missing))}")
+    return rows
 
 
-def simulate(folder, n, frequency, label, env, probe):
+def modulus_bits(n, vdd):
     code = n - 8
-    vdd = float(env["SIGNOFF_VDD"])
+    return {"p0": vdd * (code & 1), "p1": vdd * (code >> 1 & 1), "p2": vdd * (code >> 2 & 1)}
+
+
+def fixed_deck(corner, n, frequency, probe):
     period = 1.0 / frequency
-    cycles = 7 * n
     settle = 4 * n * period
-    deck = DECK.format(
-        n=n, label=label, header=Path(env["SIGNOFF_HEADER"]).resolve(),
-        netlist=Path(env["SIGNOFF_NETLIST"]).resolve(), root=ROOT, period=period, vdd=vdd,
-        p0=vdd * (code & 1), p1=vdd * (code >> 1 & 1), p2=vdd * (code >> 2 & 1),
-        step=period / 50, stop=settle + cycles * period, settle=settle, probe=probe)
-    path = folder / f"{label}_n{n}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    values = {name: float(value) for name, value in NUMBER.findall(log)}
-    wanted = ["ratio1", "ratio2", "ratio3", "half_ratio", "clock_to_q", "high", "low", "power"]
-    problem = FAILURE.search(log)
-    if done.returncode != 0 or problem or any(name not in values for name in wanted):
-        reason = problem.group(0).strip() if problem else f"exit {done.returncode} or a missing value"
-        raise RuntimeError(f"{path.name} failed ({reason}); see {path.with_suffix('.log')}")
-    return values
+    return fill("divider.spice", corner, n=n, frequency_mhz=f"{frequency / 1e6:g}", period=f"{period:.6e}",
+                step=f"{period / 50:.4e}", stop=f"{settle + 7 * n * period:.6e}", settle=f"{settle:.6e}",
+                probe=probe, vdd=corner.vdd, **modulus_bits(n, corner.vdd))
+
+
+def chirp_times(n):
+    """End of the settling cycles at the lowest frequency, end of the sweep, and end of the run."""
+    low, high = BAND
+    settle = SETTLE_CYCLES * n / low
+    sweep = settle + SWEEP_CYCLES * n / ((low + high) / 2)
+    return settle, sweep, sweep + END_CYCLES * n / high
+
+
+def chirp_deck(corner, n):
+    """Output cycles at the lowest frequency, over the linear sweep and at the highest."""
+    low, high = BAND
+    settle, sweep, stop = chirp_times(n)
+    return fill("chirp.spice", corner, n=n, f_start=f"{low:.4e}", f_stop=f"{high:.4e}", settle=f"{settle:.6e}",
+                sweep=f"{sweep - settle:.6e}", stop=f"{stop:.6e}", step=f"{1 / high / 50:.4e}",
+                **modulus_bits(n, corner.vdd))
+
+
+def window_deck(corner, direction):
+    period = 1.0 / WINDOW_CLOCK
+    high, low = f"{corner.vdd}", "0"
+    # The gate copy inverts, so the source moves opposite to d
+    before, after = (high, low) if direction == "rising" else (low, high)
+    return fill("retime_window.spice", corner, direction=direction, period=f"{period:.6e}",
+                edge_time=f"{2.5 * period + 50e-12:.6e}", stop=f"{4.2 * period:.6e}", step=f"{period / 100:.4e}",
+                source_before=before, source_after=after, sign=1 if direction == "rising" else -1,
+                half_vdd=corner.vdd / 2)
+
+
+def read_waves(path, names):
+    """Time and named columns of a wrdata file; a malformed line is an error."""
+    rows = path.read_text().split("\n")
+    header = rows[0].split()
+    if header[1:] != [f"v({name})" for name in names]:
+        raise BenchError(f"{path}: unexpected columns {header}")
+    columns = [[] for _ in range(len(names) + 1)]
+    for row in rows[1:]:
+        if not row.strip():
+            continue
+        words = row.split()
+        if len(words) != len(names) + 1:
+            raise BenchError(f"{path}: unparsed line {row!r}")
+        for column, word in zip(columns, words):
+            column.append(float(word))
+    return columns[0], dict(zip(names, columns[1:]))
+
+
+def crossings(times, values, level):
+    """(time, +1 or -1) where a sampled wave crosses level, by linear interpolation."""
+    found = []
+    for i in range(1, len(times)):
+        low, high = values[i - 1] - level, values[i] - level
+        if (low < 0) != (high < 0):
+            fraction = low / (low - high)
+            found.append((times[i - 1] + fraction * (times[i] - times[i - 1]), 1 if high > low else -1))
+    return found
+
+
+def inside(frequency):
+    """Inside the band, with a margin for the measured period of a swept clock."""
+    return 0.995 * BAND[0] <= frequency <= 1.005 * BAND[1]
+
+
+def after(edges, time):
+    return next((t for t in edges if t > time), None)
+
+
+def before(edges, time):
+    return next((t for t in reversed(edges) if t < time), None)
+
+
+def swept(n, times, waves, vdd, need):
+    """Slack of every divider output change inside the band, the phases of clk_fb and its sampling edges."""
+    half = vdd / 2
+    sampling = [t for t, sense in crossings(times, waves["tree_fb"], half) if sense < 0]
+    changes = crossings(times, waves["div_out"], half)
+    outputs = crossings(times, waves["clk_fb"], half)
+    rises = [t for t, sense in outputs if sense > 0]
+
+    def local(time):
+        earlier, later = before(sampling, time), after(sampling, time)
+        return None if earlier is None or later is None else 1.0 / (later - earlier)
+
+    # Skip the first three output cycles while the divider settles
+    start = rises[2] if len(rises) > 3 else None
+    if start is None:
+        raise BenchError(f"N = {n}: clk_fb gave {len(rises)} rising edges in the sweep")
+    result = {"setup": [], "hold": [], "wrong_edges": 0, "phases": set(), "shortest": 100.0, "miscounts": 0,
+              "lowest": BAND[1] * 2, "highest": 0.0}
+    for time, sense in changes:
+        frequency = local(time)
+        if time < start or frequency is None or not inside(frequency):
+            continue
+        result["lowest"], result["highest"] = min(result["lowest"], frequency), max(result["highest"], frequency)
+        direction = "rising" if sense > 0 else "falling"
+        edge, previous = after(sampling, time), before(sampling, time)
+        result["setup"].append((edge - time - need[direction]["setup"], frequency, direction))
+        result["hold"].append((time - previous - need[direction]["hold"], frequency, direction))
+
+        # The retime must follow on that edge, not a later one
+        follow = next((t for t, s in outputs if t > time and s == sense), None)
+        if follow is None or not edge < follow < edge + 0.5 / frequency:
+            result["wrong_edges"] += 1
+
+    # Count DCO cycles in each phase of clk_fb
+    for rise, fall, next_rise in zip(rises, [after([t for t, s in outputs if s < 0], r) for r in rises], rises[1:]):
+        frequency = local(rise)
+        if rise < start or fall is None or fall > next_rise or frequency is None \
+                or not inside(frequency):
+            continue
+        high = sum(1 for t in sampling if rise < t <= fall)
+        low = sum(1 for t in sampling if fall < t <= next_rise)
+        result["phases"].add((high, low))
+        if high + low != n:
+            result["miscounts"] += 1
+
+        # Take the phases as a share of the period only where the clock frequency is constant
+        settle, sweep, _ = chirp_times(n)
+        if next_rise < settle or rise > sweep:
+            result["shortest"] = min(result["shortest"], 100 * (fall - rise) / (next_rise - rise),
+                                     100 * (next_rise - fall) / (next_rise - rise))
+    if not result["setup"] or not result["phases"] or result["shortest"] == 100.0:
+        raise BenchError(f"N = {n}: no divider output change inside {BAND[0] / 1e6:g} to {BAND[1] / 1e6:g} MHz")
+    return result
+
+
+def options():
+    parser = argparse.ArgumentParser(description="Zebrel divider and retime at one corner")
+    parser.add_argument("--full", action="store_true",
+                        help="also divide every N at 250 MHz, 600 MHz and 1.8 GHz, with power "
+                             "(about twelve more minutes of CPU)")
+    return parser.parse_args()
 
 
 def main():
-    env = environment()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "divider")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    print(f"divider bench at {env['SIGNOFF_CORNER']} ({env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C) in {folder}", flush=True)
+    chosen = options()
+    corner = Corner()
+    say(f"divider bench at {corner.name} ({corner.vdd} V, {corner.temp} C) in {corner.folder}")
 
-    # Run the logic clock at 600 MHz, and the divider alone at 1.8 GHz and at 250 MHz
-    jobs = [(n, 600e6, "f600m", "clk_fb") for n in MODULI] + [(n, 1.8e9, "f1g8", "div_out") for n in MODULI]
-    jobs += [(n, 250e6, "f250m", "div_out") for n in MODULI]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {job: pool.submit(simulate, folder, *job[:3], env, job[3]) for job in jobs}
-        results = {}
-        for job, future in futures.items():
-            try:
-                results[job] = future.result()
-            except RuntimeError as error:
-                sys.exit(f"divider bench: {error}")
-            print(f"  {job[2]} N = {job[0]} done", flush=True)
+    # Write the decks, longest first
+    jobs = [(f"chirp_n{n}", chirp_deck(corner, n)) for n in reversed(MODULI)]
+    jobs += [(f"window_{direction}", window_deck(corner, direction)) for direction in ("rising", "falling")]
+    fixed = []
+    if chosen.full:
+        fixed = [(n, 600e6, "f600m", "clk_fb") for n in MODULI] + [(n, 1.8e9, "f1g8", "div_out") for n in MODULI]
+        fixed += [(n, 250e6, "f250m", "div_out") for n in MODULI]
+    jobs += [(f"{label}_n{n}", fixed_deck(corner, n, frequency, probe)) for n, frequency, label, probe in fixed]
+    say(f"{len(jobs)} runs, at most {WORKERS} at once")
 
-    # Report phases and ratios at 600 MHz
-    shortest = 100.0
-    for n in MODULI:
-        values = results[(n, 600e6, "f600m", "clk_fb")]
-        print(f"n{n}_ratio = {values['ratio1']:.3f}")
-        print(f"n{n}_high_ns = {values['high']:.3f}")
-        print(f"n{n}_low_ns = {values['low']:.3f}")
-        period = values["high"] + values["low"]
-        shortest = min(shortest, 100 * values["high"] / period, 100 * values["low"] / period)
-    print(f"min_phase_pct = {shortest:.2f}")
-    print(f"power_mw_n12 = {results[(12, 600e6, 'f600m', 'clk_fb')]['power']:.4f}")
-    print(f"n12_clock_to_q_ps = {results[(12, 600e6, 'f600m', 'clk_fb')]['clock_to_q']:.1f}")
+    def run(job):
+        name, text = job
+        log = ngspice(text, corner.folder, name)
+        say(f"{name} done")
+        return log
 
-    # Check every modulus over three output periods, and the half clock over one
-    for frequency, label, probe, name in [(600e6, "f600m", "clk_fb", "divides_600m"), (1.8e9, "f1g8", "div_out", "divides_1g8"),
-                                          (250e6, "f250m", "div_out", "divides_250m")]:
-        divides = 1
+    logs = dict(zip((name for name, _ in jobs), parallel(run, jobs, workers=WORKERS)))
+    results = {}
+    for n, frequency, label, probe in fixed:
+        results[label, n] = measures(logs[f"{label}_n{n}"], "ratio1", "ratio2", "ratio3", "half_ratio", "high", "low",
+                                     "clock_to_q", "power")
+
+    # Report power and delay at 600 MHz and N = 12, phases at 600 MHz, and check every modulus over
+    # three output periods and the half clock over one
+    if chosen.full:
+        figure("power_mw_n12", results["f600m", 12]["power"])
+        figure("n12_clock_to_q_ps", results["f600m", 12]["clock_to_q"])
+        shortest = 100.0
         for n in MODULI:
-            values = results[(n, frequency, label, probe)]
-            ratios = [values[f"ratio{k}"] for k in (1, 2, 3)]
-            good = all(abs(ratio - n) < 0.05 for ratio in ratios) and abs(values["half_ratio"] - 2 * n) < 0.1
-            print(f"  {label} N = {n}: ratios {' '.join(f'{ratio:.3f}' for ratio in ratios)},"
-                  f" half {values['half_ratio']:.3f}", "divides" if good else "FAILS")
-            divides &= good
-        print(f"{name} = {int(divides)}")
+            values = results["f600m", n]
+            figure(f"n{n}_ratio", values["ratio1"])
+            figure(f"n{n}_high_ns", values["high"])
+            figure(f"n{n}_low_ns", values["low"])
+            period = values["high"] + values["low"]
+            shortest = min(shortest, 100 * values["high"] / period, 100 * values["low"] / period)
+        figure("min_phase_pct", shortest)
+        for label, name in (("f600m", "divides_600m"), ("f1g8", "divides_1g8"), ("f250m", "divides_250m")):
+            divides = 1
+            for n in MODULI:
+                values = results[label, n]
+                ratios = [values[f"ratio{k}"] for k in (1, 2, 3)]
+                good = all(abs(ratio - n) < 0.05 for ratio in ratios) and abs(values["half_ratio"] - 2 * n) < 0.1
+                say(f"{label} N = {n}: ratios {' '.join(f'{ratio:.3f}' for ratio in ratios)}, "
+                    f"half {values['half_ratio']:.3f}, {'divides' if good else 'FAILS'}")
+                divides &= good
+            figure(name, int(divides))
+
+    # Read the retime's setup and hold need at the sampling edge
+    # A window deck changes d in its own direction for the setup search, and returns it the other
+    # way for the hold search, so its hold need belongs to the opposite direction.
+    need = {"rising": {}, "falling": {}}
+    for direction, opposite in (("rising", "falling"), ("falling", "rising")):
+        found = measures(logs[f"window_{direction}"], "clock_to_q_ps", "setup_need_ps", "hold_need_ps",
+                         "setup_boundary_ps", "hold_boundary_ps")
+        for name, low, high in (("setup_boundary_ps", -200, 600), ("hold_boundary_ps", -300, 600)):
+            if not low + 1 < found[name] < high - 1:
+                raise BenchError(f"{direction} d: {name} {found[name]:.1f} ps is at the end of its search")
+        need[direction]["setup"] = found["setup_need_ps"] * 1e-12
+        need[opposite]["hold"] = found["hold_need_ps"] * 1e-12
+        figure(f"retime_clock_to_q_{direction}_ps", found["clock_to_q_ps"])
+    for direction in ("rising", "falling"):
+        say(f"{direction} d: setup need {need[direction]['setup'] * 1e12:.1f} ps, "
+            f"hold need {need[direction]['hold'] * 1e12:.1f} ps at {WINDOW_CLOCK / 1e6:g} MHz")
+        figure(f"retime_setup_need_{direction}_ps", need[direction]["setup"] * 1e12)
+        figure(f"retime_hold_need_{direction}_ps", need[direction]["hold"] * 1e12)
+
+    # Sweep the clock over the band at every modulus
+    table = logic_phases()
+    worst = {"setup": (1.0, 0, 0, ""), "hold": (1.0, 0, 0, "")}
+    wrong_edges = miscounts = changes = table_mismatches = 0
+    swept_shortest, lowest, highest = 100.0, BAND[1] * 2, 0.0
+    for n in MODULI:
+        times, waves = read_waves(corner.folder / f"chirp_n{n}" / "waves.txt", ["tree_fb", "div_out", "clk_fb"])
+        result = swept(n, times, waves, corner.vdd, need)
+        changes += len(result["setup"])
+        wrong_edges += result["wrong_edges"]
+        miscounts += result["miscounts"]
+        swept_shortest = min(swept_shortest, result["shortest"])
+        lowest, highest = min(lowest, result["lowest"]), max(highest, result["highest"])
+        for kind in ("setup", "hold"):
+            slack, frequency, direction = min(result[kind])
+            say(f"N = {n}: worst {kind} slack {slack * 1e12:.1f} ps at {frequency / 1e6:.1f} MHz, {direction} d")
+            if slack < worst[kind][0]:
+                worst[kind] = (slack, n, frequency, direction)
+        phases = sorted(result["phases"])
+        if len(phases) != 1:
+            say(f"N = {n}: clk_fb phases vary over the band: {phases}")
+            table_mismatches += 1
+        elif phases[0] != table[n]:
+            say(f"N = {n}: clk_fb high {phases[0][0]} and low {phases[0][1]} DCO cycles, "
+                f"the logic's table has {table[n][0]} and {table[n][1]}")
+            table_mismatches += 1
+        high, low = phases[0]
+        figure(f"n{n}_high_cycles", high)
+        figure(f"n{n}_low_cycles", low)
+    if lowest > 1.005 * BAND[0] or highest < 0.995 * BAND[1]:
+        raise BenchError(f"the sweep covered {lowest / 1e6:.1f} to {highest / 1e6:.1f} MHz only")
+
+    for kind in ("setup", "hold"):
+        slack, n, frequency, direction = worst[kind]
+        figure(f"retime_{kind}_slack_ps", slack * 1e12)
+        figure(f"retime_{kind}_slack_n", n)
+        figure(f"retime_{kind}_slack_mhz", frequency / 1e6)
+    figure("retime_changes_checked", changes)
+    figure("retime_wrong_edges", wrong_edges)
+    figure("swept_miscounts", miscounts)
+    figure("min_phase_band_pct", swept_shortest)
+    figure("phase_table_mismatches", table_mismatches)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        say(f"error: {error}")
+        sys.exit(1)

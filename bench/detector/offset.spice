@@ -1,0 +1,108 @@
+* Zebrel detector bench, arbiter switching point at @corner@
+.include "@header@"
+.include "@netlist@"
+.include "@detector@"
+
+* Feed the supply through the package
+vsupply supply 0 {vdd}
+rsupply supply supply_l 1
+lsupply supply_l vdd 1n
+xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* Strap the channel select, 1 for the reference and 0 for a neighbour
+vselect sel 0 @select@
+
+* Drive clk_fb into both inputs of its mux
+vsource_a source_a 0 pulse(0 {vdd} 1n 100p 100p 6.5667n 20n)
+rsource_a source_a mux_a_in 1k
+xmux_a vdd 0 mux_a_in mux_a_in sel da zebrel_mux
+
+* Drive b into the selected leg of the channel mux, the other leg held low
+* The first comparison sets the arbiter's history, and the second is at the skew under test.
+* A behavioural source gives the simulator no breakpoints at the corners.
+.param previous=@previous@ skew=0
+bsource_b source_b 0 v=pwl(time, 0, 0, {1n+previous}, 0, {1.1n+previous}, {vdd}, {11n+previous}, {vdd},
++ {11.1n+previous}, 0, {21n+skew}, 0, {21.1n+skew}, {vdd}, {31n+skew}, {vdd}, {31.1n+skew}, 0)
+rsource_b source_b mux_b_in 1k
+xmux_b vdd 0 @b_in0@ @b_in1@ sel db zebrel_mux
+
+* Compare
+xdet vdd 0 da db bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_detector
+
+* Load each output with a logic input
+xload_bb_p load_bb bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_bb_n load_bb bb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t0_p load_t0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t0_n load_t0 t0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t1_p load_t1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t1_n load_t1 t1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t2_p load_t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t2_n load_t2 t2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t3_p load_t3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t3_n load_t3 t3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t4_p load_t4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t4_n load_t4 t4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t5_p load_t5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t5_n load_t5 t5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t6_p load_t6 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t6_n load_t6 t6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t7_p load_t7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t7_n load_t7 t7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_toggle_p load_toggle toggle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_toggle_n load_toggle toggle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+.options method=trap
+
+.control
+save v(bb) v(mux_a_in) v(mux_b_in)
+
+* Check that bb flips inside the window
+set low = -30e-12
+set high = 30e-12
+alterparam skew = $low
+reset
+tran 0.5p 27.2n 0 2p
+meas tran bb_low find v(bb) at=27.167n
+set bb_low = "$&bb_low"
+alterparam skew = $high
+reset
+tran 0.5p 27.2n 0 2p
+meas tran bb_high find v(bb) at=27.167n
+set bb_high = "$&bb_high"
+
+* Bisect the skew at which bb flips
+repeat 11
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam skew = $middle
+  reset
+  tran 0.5p 27.2n 0 2p
+  meas tran bb_middle find v(bb) at=27.167n
+  if bb_middle > @half_vdd@
+    set low = "$middle"
+  else
+    set high = "$middle"
+  end
+  destroy all
+end
+
+* Refer the switching point to the mux input pins
+let middle = ($low + $high) / 2
+set middle = "$&middle"
+alterparam skew = $middle
+reset
+tran 0.5p 27.2n 0 2p
+meas tran a_pin when v(mux_a_in)=@half_vdd@ rise=2
+meas tran b_pin when v(mux_b_in)=@half_vdd@ rise=2
+let bb_low = $bb_low
+let bb_high = $bb_high
+let offset_ps = $middle * 1e12
+let pin_offset_ps = (b_pin - a_pin) * 1e12
+let width_ps = ($high - $low) * 1e12
+print bb_low
+print bb_high
+print offset_ps
+print pin_offset_ps
+print width_ps
+.endc
+.end

@@ -1,0 +1,65 @@
+* Zebrel detector bench, transfer sweep at @corner@
+.include "@header@"
+.include "@netlist@"
+.include "@detector@"
+
+* Feed the supply through the package
+vsupply supply 0 {vdd}
+rsupply supply supply_l 1
+lsupply supply_l vdd 1n
+xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* Strap the channel select, 1 for the reference and 0 for a neighbour
+vselect sel 0 @select@
+
+* Drive clk_fb into both inputs of its mux
+vsource_a source_a 0 pulse(0 {vdd} 1n 100p 100p 6.5667n 20n)
+rsource_a source_a mux_a_in 1k
+xmux_a vdd 0 mux_a_in mux_a_in sel da zebrel_mux
+
+* Drive b into the selected leg of the channel mux, the other leg held low
+* Its rising edge in cycle k trails a's by the k-th delay of the sweep. A behavioural source
+* gives the simulator no breakpoints at its corners, since one of those stopped a run with
+* "timestep too small" at tt.
+bsource_b source_b 0 v=pwl(time,
+@b_points@
++ )
+rsource_b source_b mux_b_in 1k
+xmux_b vdd 0 @b_in0@ @b_in1@ sel db zebrel_mux
+
+* Compare
+xdet vdd 0 da db bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_detector
+
+* Load each output with a logic input
+xload_bb_p load_bb bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_bb_n load_bb bb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t0_p load_t0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t0_n load_t0 t0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t1_p load_t1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t1_n load_t1 t1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t2_p load_t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t2_n load_t2 t2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t3_p load_t3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t3_n load_t3 t3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t4_p load_t4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t4_n load_t4 t4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t5_p load_t5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t5_n load_t5 t5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t6_p load_t6 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t6_n load_t6 t6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_t7_p load_t7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_t7_n load_t7 t7 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xload_toggle_p load_toggle toggle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xload_toggle_n load_toggle toggle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+.options method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(mux_a_in) v(mux_b_in) v(da) v(db) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle)
+tran 1p @stop@ 0 @max_step@
+wrdata waves.txt v(mux_a_in) v(mux_b_in) v(da) v(db) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle)
+.endc
+.end

@@ -57,15 +57,25 @@ module zebrel_capture (
             carry_low ^ carry_high ^ carry_top ^ carry_ones, sum_ones};
   endfunction
 
-  // Weigh s (2 m + 1) by 0, 1, 2 or 4 with shifts, where negating an odd number only inverts the bits above bit 0
-  function automatic logic [7:0] weigh(input logic [4:0] value, input logic [1:0] code);
+  // Map a weight code to its weight
+  function automatic logic [2:0] weight(input logic [1:0] code);
+    case (code)
+      2'd0:    return 3'd0;
+      2'd1:    return 3'd1;
+      2'd2:    return 3'd2;
+      default: return 3'd4;
+    endcase
+  endfunction
+
+  // Weigh s (2 m + 1) by its weight with shifts, where negating an odd number only inverts the bits above bit 0
+  function automatic logic [7:0] weigh(input logic [4:0] value, input logic [2:0] scale);
     logic [7:0] wide;
     wide = 8'($signed(value));
-    case (code)
-      2'd0:    return '0;
-      2'd1:    return wide;
-      2'd2:    return wide << 1;
-      default: return wide << 2;
+    case (scale)
+      3'd1:    return wide;
+      3'd2:    return wide << 1;
+      3'd4:    return wide << 2;
+      default: return '0;
     endcase
   endfunction
 
@@ -74,23 +84,23 @@ module zebrel_capture (
   // magnitudes depend on m alone, |d0| = 3 when m1 differs from m0 and |d1| = m2 + m1.
   for (genvar i = 0; i < 4; i++) begin : channel
     logic [4:0] value;
-    logic [1:0] code;
+    logic [2:0] scale;
     logic       three;
     logic [1:0] size;
     assign count[i]  = taps(tdc_held[i]);
     assign halted[i] = toggle_held[i] == toggle_last[i];
     assign value     = {~bb_held[i], count[i] ^ {3{~bb_held[i]}}, 1'b1};
-    assign code      = halted[i] ? 2'd0 : weights[2*i +: 2];
-    assign term[i]   = weigh(value, code);
+    assign scale     = halted[i] ? 3'd0 : weight(weights[2*i +: 2]);
+    assign term[i]   = weigh(value, scale);
     assign three     = count[i][1] ^ count[i][0];
     assign size      = {count[i][2] & count[i][1], count[i][2] ^ count[i][1]};
-    assign low_next[i]  = {{3{code != 2'd0}} & ({code == 2'd3, code == 2'd2, code == 2'd1} & {3{three}}),
-                           {3{code != 2'd0}} & ({code == 2'd3, code == 2'd2, code == 2'd1} & {3{!three}})};
-    assign high_next[i] = {code == 2'd3 && size == 2'd2,
-                           (code == 2'd3 && size == 2'd1) || (code == 2'd2 && size == 2'd2),
-                           (code == 2'd2 && size == 2'd1) || (code == 2'd1 && size == 2'd2),
-                           code == 2'd1 && size == 2'd1};
-    assign negative_next[i] = {code != 2'd0 && !bb_held[i], code != 2'd0 && (count[i][1] ^ !bb_held[i])};
+    assign low_next[i]  = {{scale == 3'd4, scale == 3'd2, scale == 3'd1} & {3{three}},
+                           {scale == 3'd4, scale == 3'd2, scale == 3'd1} & {3{!three}}};
+    assign high_next[i] = {scale == 3'd4 && size == 2'd2,
+                           (scale == 3'd4 && size == 2'd1) || (scale == 3'd2 && size == 2'd2),
+                           (scale == 3'd2 && size == 2'd1) || (scale == 3'd1 && size == 2'd2),
+                           scale == 3'd1 && size == 2'd1};
+    assign negative_next[i] = {scale != 3'd0 && !bb_held[i], scale != 3'd0 && (count[i][1] ^ !bb_held[i])};
   end
 
   // Register the decoded channels on the next rising edge. A channel whose toggle did not move since the last

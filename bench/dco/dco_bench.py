@@ -17,6 +17,12 @@ MEASURED_PERIODS = 3
 # The loop's solver options: 16 band ends took 37% less CPU than with the defaults, and their
 # periods moved by at most 0.05%.
 OPTIONS = ".options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13"
+# Eleven consecutive single steps of each array, in the coarse codes of the 450 to 750 MHz bands at
+# tt and the fine codes around mid-scale. That is enough to show a pattern that repeats every five
+# units, because unit k sits in stage k mod 5.
+STEP_COARSE_CODES = list(range(15, 27))
+STEP_FINE_BAND = 24
+STEP_FINE_CODES = list(range(26, 38))
 
 
 def fail(message):
@@ -243,9 +249,34 @@ def hold_check(cfg):
     return float(found[0])
 
 
+def single_steps(cfg):
+    """Single-code coarse and fine steps over consecutive codes, each of which must be positive."""
+    coarse_points = [(k, 0) for k in STEP_COARSE_CODES]
+    fine_points = [(STEP_FINE_BAND, f) for f in STEP_FINE_CODES]
+    print(f"dco bench: single steps at coarse {STEP_COARSE_CODES[0]} to {STEP_COARSE_CODES[-1]} and fine "
+          f"{STEP_FINE_CODES[0]} to {STEP_FINE_CODES[-1]} in band {STEP_FINE_BAND}", flush=True)
+    table = measure(coarse_points + fine_points, "steps", cfg)
+
+    # Reduce to the smallest and largest single step of each array
+    coarse = [table[(k + 1, 0)]["mhz"] - table[(k, 0)]["mhz"] for k in STEP_COARSE_CODES[:-1]]
+    fine = [table[(STEP_FINE_BAND, f + 1)]["mhz"] - table[(STEP_FINE_BAND, f)]["mhz"] for f in STEP_FINE_CODES[:-1]]
+    for name, steps, codes in (("coarse", coarse, STEP_COARSE_CODES), ("fine", fine, STEP_FINE_CODES)):
+        smallest = min(steps)
+        print(f"{name}_single_step_min_mhz = {smallest:.4f}")
+        print(f"{name}_single_step_min_code = {codes[steps.index(smallest)]}")
+        print(f"{name}_single_step_max_mhz = {max(steps):.4f}")
+        print(f"{name}_single_steps = {len(steps)}")
+
+
 def main():
     cfg = settings()
     os.makedirs(cfg["dir"], exist_ok=True)
+    if sys.argv[1:] == ["--steps"]:
+        print(f"dco bench: corner {cfg['corner']}, vdd {cfg['vdd']} V, {cfg['jobs']} ngspice jobs", flush=True)
+        single_steps(cfg)
+        return
+    if sys.argv[1:]:
+        fail("usage: dco_bench.py [--steps]")
     print(f"dco bench: corner {cfg['corner']}, vdd {cfg['vdd']} V, {cfg['jobs']} ngspice jobs", flush=True)
 
     # Measure both ends of every coarse band

@@ -39,3 +39,8 @@ The bench measures both ends (fine code 0 and 63) of all 64 coarse bands, then s
 | hold_swing_v | peak-to-peak swing of the DCO output from 5 to 20 ns with en low and every unit on |
 
 The plot script `plot_tuning.py TABLE PNG` draws the band ends and the fine sweep from a table. It needs matplotlib.
+
+## Single steps
+
+`dco_bench.py --steps` is the short bench `dco_steps`. It measures the frequency at coarse codes 15 to 26 with fine code 0, and at fine codes 26 to 37 in band 24, one code apart, on the same circuit and with the same method as the band ends. Eleven consecutive single steps of each array show a step pattern that repeats every five units, which the band ends and the 8-code fine sweep cannot. It prints the smallest and largest single step of each array (coarse_single_step_min_mhz, fine_single_step_min_mhz and so on) with the code where the smallest lies. The rows dco_coarse_monotonic and dco_fine_monotonic hold both smallest steps above zero, and the planted fault with swapped enables on coarse unit 20 is aimed at the coarse row, because a fault reruns its rows at every corner.
+

@@ -37,7 +37,7 @@ xstop_delayed_p stop_delayed_n stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xstop_delayed_n stop_delayed_n stop vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 
 * Drive the sample clocks
-* four times minimum for nine flops and 9 fF of clock wire
+* four times minimum for eight flops and 9 fF of clock wire
 xsample_p sample stop_delayed_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.974 ad=0.974 ps=7.3 pd=7.3
 xsample_n sample stop_delayed_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 xsample_n_p sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.974 ad=0.974 ps=7.3 pd=7.3
@@ -270,27 +270,36 @@ xflop7_sfn1 slave7_fn slave7_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=
 xflop7_qp t7 slave7_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xflop7_qn t7 slave7_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* Flip the comparison toggle
-* A sampling flop whose input is its own inverted state, so it changes once per comparison.
+* Buffer b into the toggle clock
+* minimum balanced, drives the second inverter and four clock gates
+xclock_b_n_p b_n b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xclock_b_n_n b_n b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* minimum balanced, drives four clock gates
+xclock_b_p_p b_p b_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xclock_b_p_n b_p b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* Flip the toggle at every rising edge of b
+* A flop whose input is its own inverted state, clocked by b alone rather than by the sample
+* clock. A b held high then stops it, although every rising edge of a still strobes a comparison.
 * It has no reset and may come up in either state, because the logic only looks for a change.
 * same sizes as the sampling flops, it drives only its own feedback and a logic input
-xtoggle_mtn toggle_next sample_n toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_mtp toggle_next sample toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mtn toggle_next b_n toggle_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mtp toggle_next b_p toggle_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_mip toggle_master_n toggle_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xtoggle_min toggle_master_n toggle_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_mfp1 toggle_master_fp toggle_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_mfp2 toggle_master sample_n toggle_master_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_mfn2 toggle_master sample toggle_master_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mfp2 toggle_master b_n toggle_master_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_mfn2 toggle_master b_p toggle_master_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_mfn1 toggle_master_fn toggle_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_oip toggle_master_out toggle_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xtoggle_oin toggle_master_out toggle_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_stn toggle_master_out sample toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_stp toggle_master_out sample_n toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_stn toggle_master_out b_p toggle_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_stp toggle_master_out b_n toggle_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_sip toggle_slave_n toggle_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xtoggle_sin toggle_slave_n toggle_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_sfp1 toggle_slave_fp toggle_slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_sfp2 toggle_slave sample toggle_slave_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xtoggle_sfn2 toggle_slave sample_n toggle_slave_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sfp2 toggle_slave b_p toggle_slave_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xtoggle_sfn2 toggle_slave b_n toggle_slave_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_sfn1 toggle_slave_fn toggle_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xtoggle_qp toggle toggle_slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xtoggle_qn toggle toggle_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -299,9 +308,40 @@ xtoggle_qn toggle toggle_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 xtoggle_np toggle_next toggle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xtoggle_nn toggle_next toggle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
+* Load a like b
+* The same clock buffer and a copy of the toggle flop, so that a and b see the same gate load
+* and the arbiter and the TDC stay symmetric. The copy's output is not used.
+xclock_a_n_p a_n a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xclock_a_n_n a_n a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xclock_a_p_p a_p a_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xclock_a_p_n a_p a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mtn dummy_next a_n dummy_master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mtp dummy_next a_p dummy_master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mip dummy_master_n dummy_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xdummy_min dummy_master_n dummy_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mfp1 dummy_master_fp dummy_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mfp2 dummy_master a_n dummy_master_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mfn2 dummy_master a_p dummy_master_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_mfn1 dummy_master_fn dummy_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_oip dummy_master_out dummy_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xdummy_oin dummy_master_out dummy_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_stn dummy_master_out a_p dummy_slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_stp dummy_master_out a_n dummy_slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_sip dummy_slave_n dummy_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xdummy_sin dummy_slave_n dummy_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_sfp1 dummy_slave_fp dummy_slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_sfp2 dummy_slave a_p dummy_slave_fp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_sfn2 dummy_slave a_n dummy_slave_fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_sfn1 dummy_slave_fn dummy_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_qp dummy dummy_slave_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xdummy_qn dummy dummy_slave_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xdummy_np dummy_next dummy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xdummy_nn dummy_next dummy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
 * Estimate wire loads
-* Each sample clock runs about 45 um along the nine flops, each tap about 5 um to its flop and
-* the next buffer, and the other nets are local to their gates.
+* Each sample clock runs up to 45 um along the eight flops, each tap about 5 um to its flop and
+* the next buffer, each toggle clock phase about 5 um to its flop, and the other nets are local
+* to their gates.
 cwire_start start vss 1f
 cwire_stop stop vss 1f
 cwire_stop_delayed stop_delayed_n vss 1f
@@ -316,5 +356,10 @@ cwire_tap5 tap5 vss 1f
 cwire_tap6 tap6 vss 1f
 cwire_tap7 tap7 vss 1f
 cwire_toggle_next toggle_next vss 1f
+cwire_dummy_next dummy_next vss 1f
+cwire_b_n b_n vss 1f
+cwire_b_p b_p vss 1f
+cwire_a_n a_n vss 1f
+cwire_a_p a_p vss 1f
 
 .ends zebrel_tdc

@@ -9,11 +9,11 @@ rsupply supply supply_l 1
 lsupply supply_l vdd 1n
 vground vss 0 0
 
-* Let b lead a by 150 ps for three cycles, then hold b low
+* Let b lead a by 150 ps for three cycles, then hold b @level@
 va a_source 0 pulse(0 {vdd} 2.15n 100p 100p 6.567n 20n)
 ra a_source a_in 200
 vb b_source 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0
-+ 42n 0 42.1n {vdd} 52n {vdd} 52.1n 0)
++ @b_tail@)
 rb b_source b_in 200
 
 * Pass both inputs through their muxes as in the core, reference selected
@@ -37,7 +37,12 @@ ctoggle toggle vss 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(det_a) v(det_b) v(bb) v(t0) v(t7) v(toggle) v(xdet.xtdc.sample)
 tran 10p 185n 0 30p
+wrdata waves.txt v(det_a) v(det_b) v(bb) v(t0) v(t7) v(toggle) v(xdet.xtdc.sample)
 meas tran bb_running avg v(bb) from=60n to=65n
 meas tran bb_stopped avg v(bb) from=165n to=185n
 meas tran t0_running avg v(t0) from=60n to=65n

@@ -4,19 +4,29 @@
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 
+HERE = os.path.dirname(os.path.abspath(__file__))
+TEMPLATE = os.path.join(HERE, "dco_bench.spice")
 BITS = 63
 CORNER_SPEED = {"tt": 1.0, "ss": 0.7, "ff": 1.3}
 SKIP_RISES = 2
 # Three periods read the same frequency as five within 0.02% over 16 band ends at tt, for a
 # quarter less simulated time.
 MEASURED_PERIODS = 3
-# The loop's solver options: 16 band ends took 37% less CPU than with the defaults, and their
-# periods moved by at most 0.05%.
-OPTIONS = ".options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13"
+EN_RISE = 0.2e-9
+EDGE = 100e-12
+# Fifty steps a cycle of a ring up to 1.2 times faster than its guess
+STEPS_PER_GUESS = 60
+# A code's run stops a twentieth after the last measured rise of an earlier code in the same run,
+# scaled by their guesses. The time step does not depend on the stop time, so the
+# waveform up to that rise is the one a longer run gives. A code that misses its rise is rerun.
+STOP_MARGIN = 1.05
+# Loading the kit costs 6 to 12 s of CPU a run, so each run takes at least 32 codes
+CODES_PER_RUN = 32
 # Eleven consecutive single steps of each array, in the coarse codes of the 450 to 750 MHz bands at
 # tt and the fine codes around mid-scale. That is enough to show a pattern that repeats every five
 # units, because unit k sits in stage k mod 5.
@@ -48,106 +58,120 @@ def settings():
     }
 
 
+def enable_nets():
+    return [f"{group}{k}" for group in ("cen", "cenb", "fen", "fenb") for k in range(BITS)]
+
+
 def enable_levels(coarse, fine, vdd):
     levels = {}
     for k in range(BITS):
-        on = vdd if k < coarse else 0.0
-        levels[f"cen{k}"] = on
-        levels[f"cenb{k}"] = vdd - on
-        on = vdd if k < fine else 0.0
-        levels[f"fen{k}"] = on
-        levels[f"fenb{k}"] = vdd - on
+        levels[f"cen{k}"] = vdd if k < coarse else 0.0
+        levels[f"cenb{k}"] = 0.0 if k < coarse else vdd
+        levels[f"fen{k}"] = vdd if k < fine else 0.0
+        levels[f"fenb{k}"] = 0.0 if k < fine else vdd
     return levels
 
 
-def timing(coarse, speed, stretch):
-    # Guess the frequency from a straight line, then leave room for a slower ring.
-    guess = speed * (300e6 + 12.5e6 * coarse)
-    period = 1.0 / guess
-    stop = 0.5e-9 + stretch * 1.2 * (SKIP_RISES + MEASURED_PERIODS + 1) * period
-    step = 1.0 / (50 * 1.2 * guess)
-    return stop, step
+def guess_hz(coarse, speed):
+    return speed * (300e6 + 12.5e6 * coarse)
 
 
-def circuit_lines(title, cfg, levels, en_wave):
-    vdd = cfg["vdd"]
-    ports = (["vdd", "0", "en"] + [f"cen{k}" for k in range(BITS)] + [f"cenb{k}" for k in range(BITS)]
-             + [f"fen{k}" for k in range(BITS)] + [f"fenb{k}" for k in range(BITS)] + ["out"])
-    lines = [f"* {title}", f".include {cfg['header']}", f".include {cfg['netlist']}", OPTIONS, ""]
+def wrap(words, width=110):
+    lines, line = [], ""
+    for word in words.split():
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    return "\n".join([*lines, line])
 
-    lines.append("* Feed both supplies through 1 ohm and 1 nH")
-    lines.append(f"vsupply supply 0 dc {vdd}")
-    lines.append("rsupply supply supply_r 1")
-    lines.append("lsupply supply_r vdd 1n")
-    lines.append(f"vbuffer buffer_supply 0 dc {vdd}")
-    lines.append("rbuffer buffer_supply buffer_r 1")
-    lines.append("lbuffer buffer_r vdd_buffer 1n")
-    lines.append("")
 
-    lines.append("* Place the oscillator with its buffer, tree load and decap")
-    lines.append("xdco " + " ".join(ports[:3]))
-    for i in range(3, len(ports), 12):
-        lines.append("+ " + " ".join(ports[i:i + 12]))
-    lines.append("+ zebrel_dco")
-    lines.append("xbuffer vdd_buffer 0 out tree zebrel_outbuf")
-    lines.append("xtree tree 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=9.7")
-    lines.append("xdecap vdd 0 zebrel_decap")
-    lines.append("")
+def fill(values):
+    with open(TEMPLATE) as handle:
+        text = handle.read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if leftover:
+        fail(f"{TEMPLATE}: no value for {' '.join(leftover)}")
+    return text
 
-    # Drive every enable through about 1 kohm of kit poly, as the logic's output would.
-    lines.append("* Drive the enables through kit resistors")
-    lines.append(f"ven en_source 0 {en_wave}")
-    lines.append("xren en_source en sky130_fd_pr__res_generic_po w=0.33 l=5.7")
-    for name, level in levels.items():
-        lines.append(f"v{name} {name}_source 0 dc {level:g}")
-        lines.append(f"xr{name} {name}_source {name} sky130_fd_pr__res_generic_po w=0.33 l=5.7")
-    lines.append("")
+
+def dco_line():
+    return wrap("xdco vdd 0 en " + " ".join(enable_nets()) + " out zebrel_dco")
+
+
+def fallback_stop(coarse, speed, stretch):
+    # Guess the frequency from a straight line, then leave room for a slower ring
+    return 0.5e-9 + stretch * 1.2 * (SKIP_RISES + MEASURED_PERIODS + 1) / guess_hz(coarse, speed)
+
+
+def point_lines(index, coarse, fine, history, speed, stretch, vdd):
+    """One transient from the held ring at one code, stopped shortly after its last measured rise."""
+    step = 1.0 / (STEPS_PER_GUESS * guess_hz(coarse, speed))
+    lines = [f"let stop = {fallback_stop(coarse, speed, stretch):.6e}"]
+    if history is not None:
+        previous, previous_coarse = history
+        scale = STOP_MARGIN * guess_hz(previous_coarse, speed) / guess_hz(coarse, speed)
+        lines += [f"if last_{previous} > 0", f"let stop = {scale:.6f} * last_{previous}", "end"]
+    lines.append(f"tran {step:.4g} $&stop 0 {step:.4g}")
+
+    first_rise, last_rise = SKIP_RISES, SKIP_RISES + MEASURED_PERIODS
+    names = ["t_first", "t_last", "i_dco", "i_buffer", "t_rise", "t_fall", "t_high"]
+    lines += [f"let {name} = -1" for name in names]
+    lines += [
+        f"meas tran t_first when v(tree)={vdd / 2:g} rise={first_rise}",
+        f"meas tran t_last when v(tree)={vdd / 2:g} rise={last_rise}",
+        "meas tran i_dco avg i(vsupply) from=t_first to=t_last",
+        "meas tran i_buffer avg i(vbuffer) from=t_first to=t_last",
+        f"meas tran t_rise trig v(tree) val={0.1 * vdd:g} rise={first_rise} "
+        f"targ v(tree) val={0.9 * vdd:g} rise={first_rise}",
+        f"meas tran t_fall trig v(tree) val={0.9 * vdd:g} fall={first_rise} "
+        f"targ v(tree) val={0.1 * vdd:g} fall={first_rise}",
+        # The ring node starts high while the ring is held, so its first crossing is a fall
+        f"meas tran t_high trig v(out) val={vdd / 2:g} rise={first_rise} "
+        f"targ v(out) val={vdd / 2:g} fall={first_rise + 1}",
+        f"let last_{index} = t_last",
+        f'echo "POINT {coarse} {fine} ' + " ".join(f"$&{name}" for name in names) + '"',
+        "destroy all",
+    ]
     return lines
 
 
-def write_deck(path, title, points, cfg, speed, stretch):
-    vdd = cfg["vdd"]
-    first = enable_levels(points[0][0], points[0][1], vdd)
-    lines = circuit_lines(title, cfg, first, f"pwl(0 0 0.2n 0 0.3n {vdd})")
-
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    previous = first
-    for coarse, fine in points:
+def run_lines(points, speed, stretch, vdd):
+    """Sorted codes, each stop predicted from the last code with the same fine code, or else with the
+    same coarse code and a lower fine code, which runs slower."""
+    lines, same_fine, same_coarse = [], {}, {}
+    for index, (coarse, fine) in enumerate(points):
         levels = enable_levels(coarse, fine, vdd)
-        for name, level in levels.items():
-            if level != previous[name]:
-                lines.append(f"alter v{name} dc={level:g}")
-        previous = levels
-        stop, step = timing(coarse, speed, stretch)
-        first_rise = SKIP_RISES
-        last_rise = SKIP_RISES + MEASURED_PERIODS
-        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        lines.append("let t_first = -1")
-        lines.append("let t_last = -1")
-        lines.append("let i_dco = 0")
-        lines.append("let i_buffer = 0")
-        lines.append("let t_rise = -1")
-        lines.append("let t_fall = -1")
-        lines.append(f"meas tran t_first when v(tree)={vdd / 2:g} rise={first_rise}")
-        lines.append(f"meas tran t_last when v(tree)={vdd / 2:g} rise={last_rise}")
-        lines.append("meas tran i_dco avg i(vsupply) from=t_first to=t_last")
-        lines.append("meas tran i_buffer avg i(vbuffer) from=t_first to=t_last")
-        lines.append(f"meas tran t_rise trig v(tree) val={0.1 * vdd:g} rise={first_rise} "
-                     f"targ v(tree) val={0.9 * vdd:g} rise={first_rise}")
-        lines.append(f"meas tran t_fall trig v(tree) val={0.9 * vdd:g} fall={first_rise} "
-                     f"targ v(tree) val={0.1 * vdd:g} fall={first_rise}")
-        lines.append("let t_high = -1")
-        # The ring node starts high while the ring is held, so its first crossing is a fall.
-        lines.append(f"meas tran t_high trig v(out) val={vdd / 2:g} rise={first_rise} "
-                     f"targ v(out) val={vdd / 2:g} fall={first_rise + 1}")
-        lines.append(f'echo "POINT {coarse} {fine} $&t_first $&t_last $&i_dco $&i_buffer $&t_rise $&t_fall $&t_high"')
-        lines.append("destroy all")
-    lines.append("quit")
-    lines.append(".endc")
-    lines.append(".end")
+        lines += [f"alter v{net} dc={level:g}" for net, level in levels.items()]
+        lines.append(f"let last_{index} = -1")
+        # Give a rerun the whole fallback length, since a predicted stop has failed it once
+        history = same_fine.get(fine, same_coarse.get(coarse)) if stretch == 1.0 else None
+        lines += point_lines(index, coarse, fine, history, speed, stretch, vdd)
+        same_fine[fine] = same_coarse[coarse] = (index, coarse)
+    return lines
+
+
+def hold_lines(vdd):
+    lines = [f"alter v{net} dc={level:g}" for net, level in enable_levels(BITS, BITS, vdd).items()]
+    lines += ["alter @ven[pwl] = [ 0 0 ]", "tran 20p 20n 0 20p", "let swing = -1",
+              "meas tran swing pp v(out) from=5n to=20n", 'echo "HOLD $&swing"', "destroy all"]
+    return lines
+
+
+def write_deck(path, title, analysis, cfg):
+    vdd = cfg["vdd"]
+    sources = "\n".join(
+        f"v{net} {net}_source 0 dc {level:g}\nxr{net} {net}_source {net} sky130_fd_pr__res_generic_po w=0.33 l=5.7"
+        for net, level in enable_levels(0, 0, vdd).items())
+    text = fill({
+        "TITLE": title, "HEADER": cfg["header"], "NETLIST": cfg["netlist"], "VDD": f"{vdd:g}",
+        "DCO": dco_line(), "EN": f"pwl(0 0 {EN_RISE:.6e} 0 {EN_RISE + EDGE:.6e} {vdd:g})",
+        "ENABLES": sources, "ANALYSIS": "\n".join(analysis),
+    })
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text)
 
 
 POINT_LINE = re.compile(r"^POINT (\d+) (\d+)" + r" (\S+)" * 7 + r"\s*$")
@@ -175,73 +199,80 @@ def parse_log(path, expected):
     return {key: value for key, value in results.items() if key in expected}
 
 
-def simulate(points, tag, cfg, stretch=1.0):
-    speed = CORNER_SPEED.get(cfg["corner"], 0.7)
-    # Split a long list finer than the job count so the slow low codes spread out.
-    chunks = 2 * cfg["jobs"] if len(points) > 8 * cfg["jobs"] else cfg["jobs"]
-    chunks = max(1, min(len(points), chunks))
-    groups = [points[i::chunks] for i in range(chunks)]
-    pending = []
-    for index, group in enumerate(groups):
-        deck = os.path.join(cfg["dir"], f"{tag}_{index}.sp")
-        write_deck(deck, f"DCO {tag} part {index}", sorted(group), cfg, speed, stretch)
-        pending.append((deck, set(group)))
-
-    results = {}
-    running = []
+def run_decks(decks, cfg):
+    """Run (deck, log) pairs, at most cfg jobs at once, and stop at the first failed run."""
+    pending, running = list(decks), []
     started = time.time()
     while pending or running:
         while pending and len(running) < cfg["jobs"]:
-            deck, group = pending.pop(0)
-            log = deck[:-3] + ".log"
+            deck, log = pending.pop(0)
             handle = open(log, "w")
             process = subprocess.Popen(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
                                        cwd=cfg["dir"])
-            running.append((process, handle, deck, log, group))
+            running.append((process, handle, deck, log))
         time.sleep(0.5)
         for item in list(running):
-            process, handle, deck, log, group = item
+            process, handle, deck, log = item
             if process.poll() is None:
                 continue
             handle.close()
             running.remove(item)
-            found = parse_log(log, group)
-            results.update(found)
-            print(f"dco bench: {os.path.basename(deck)} done, {len(found)} of {len(group)} points, "
-                  f"exit {process.returncode}, {time.time() - started:.0f} s", flush=True)
+            print(f"dco bench: {os.path.basename(deck)} done, exit {process.returncode}, "
+                  f"{time.time() - started:.0f} s", flush=True)
             if process.returncode != 0:
                 for other in running:
                     other[0].kill()
                     other[0].wait()
                 fail(f"ngspice exit {process.returncode} on {deck}, see {log}")
-    return results
 
 
-def measure(points, tag, cfg):
-    results = simulate(points, tag, cfg)
+def simulate(points, tag, cfg, stretch=1.0, hold=False):
+    speed = CORNER_SPEED.get(cfg["corner"], 0.7)
+    points = sorted(points)
+
+    # Split the codes into runs of neighbours with about equal simulated time
+    count = max(1, min(cfg["jobs"], len(points) // CODES_PER_RUN))
+    cost = [fallback_stop(coarse, speed, 1.0) / (1.0 / (STEPS_PER_GUESS * guess_hz(coarse, speed)))
+            for coarse, _ in points]
+    runs, share, total = [[]], sum(cost) / count, 0.0
+    for point, weight in zip(points, cost):
+        if total >= share * len(runs) and len(runs) < count:
+            runs.append([])
+        runs[-1].append(point)
+        total += weight
+
+    decks = []
+    for index, run in enumerate(runs):
+        analysis = run_lines(run, speed, stretch, cfg["vdd"])
+        if hold and index == 0:
+            analysis += hold_lines(cfg["vdd"])
+        deck = os.path.join(cfg["dir"], f"{tag}_{index}.sp")
+        write_deck(deck, f"DCO {tag} part {index}", analysis, cfg)
+        decks.append((deck, deck[:-3] + ".log", set(run)))
+    print(f"dco bench: {len(points)} codes in {len(decks)} runs", flush=True)
+    run_decks([(deck, log) for deck, log, _ in decks], cfg)
+
+    results = {}
+    for deck, log, expected in decks:
+        found = parse_log(log, expected)
+        print(f"dco bench: {os.path.basename(deck)} measured {len(found)} of {len(expected)} codes", flush=True)
+        results.update(found)
+    return results, [log for _, log, _ in decks]
+
+
+def measure(points, tag, cfg, hold=False):
+    results, logs = simulate(points, tag, cfg, hold=hold)
     missing = [point for point in points if point not in results]
     if missing:
         print(f"dco bench: {len(missing)} points gave no period, rerunning them three times longer", flush=True)
-        results.update(simulate(missing, tag + "_retry", cfg, stretch=3.0))
+        results.update(simulate(missing, tag + "_retry", cfg, stretch=3.0)[0])
         missing = [point for point in points if point not in results]
         if missing:
             fail("no period measured at " + ", ".join(f"coarse {c} fine {f}" for c, f in missing))
-    return results
+    return results, logs
 
 
-def hold_check(cfg):
-    deck = os.path.join(cfg["dir"], "hold.sp")
-    log = os.path.join(cfg["dir"], "hold.log")
-    lines = circuit_lines("DCO held by en at full code", cfg, enable_levels(BITS, BITS, cfg["vdd"]), "dc 0")
-    lines += [".control", "set num_threads=1", "tran 20p 20n 0 20p", "let swing = -1",
-              "meas tran swing pp v(out) from=5n to=20n", 'echo "HOLD $&swing"', "quit", ".endc", ".end"]
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
-                              cwd=cfg["dir"]).returncode
-    if code != 0:
-        fail(f"ngspice exit {code} on {deck}, see {log}")
+def hold_swing(log):
     with open(log) as handle:
         found = [line.split()[1] for line in handle if line.startswith("HOLD ")]
     if len(found) != 1 or float(found[0]) < 0:
@@ -249,13 +280,18 @@ def hold_check(cfg):
     return float(found[0])
 
 
+def report_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"dco bench: ngspice CPU {usage.ru_utime + usage.ru_stime:.0f} s", flush=True)
+
+
 def single_steps(cfg):
-    """Single-code coarse and fine steps over consecutive codes, each of which must be positive."""
     coarse_points = [(k, 0) for k in STEP_COARSE_CODES]
     fine_points = [(STEP_FINE_BAND, f) for f in STEP_FINE_CODES]
     print(f"dco bench: single steps at coarse {STEP_COARSE_CODES[0]} to {STEP_COARSE_CODES[-1]} and fine "
           f"{STEP_FINE_CODES[0]} to {STEP_FINE_CODES[-1]} in band {STEP_FINE_BAND}", flush=True)
-    table = measure(coarse_points + fine_points, "steps", cfg)
+    table = measure(coarse_points + fine_points, "steps", cfg)[0]
+    report_cpu()
 
     # Reduce to the smallest and largest single step of each array
     coarse = [table[(k + 1, 0)]["mhz"] - table[(k, 0)]["mhz"] for k in STEP_COARSE_CODES[:-1]]
@@ -282,21 +318,21 @@ def main():
     # Measure both ends of every coarse band
     ends = [(k, f) for k in range(BITS + 1) for f in (0, BITS)]
     print(f"dco bench: measuring {len(ends)} band ends", flush=True)
-    table = measure(ends, "ends", cfg)
+    table = measure(ends, "ends", cfg)[0]
 
     low = {k: table[(k, 0)]["mhz"] for k in range(BITS + 1)}
     high = {k: table[(k, BITS)]["mhz"] for k in range(BITS + 1)}
     middle = {k: (low[k] + high[k]) / 2 for k in low}
     coarse_600 = min(middle, key=lambda k: abs(middle[k] - 600.0))
 
-    # Sweep the fine code in the band nearest 600 MHz
+    # Sweep the fine code in the band nearest 600 MHz, then hold the ring with en low at full code
     sweep = [(coarse_600, f) for f in (8, 16, 24, 32, 40, 48, 56)]
-    print(f"dco bench: sweeping the fine code in band {coarse_600}", flush=True)
-    table.update(measure(sweep, "fine", cfg))
-
-    # Check that en low holds the ring at full code
-    print("dco bench: holding the ring with en low at full code", flush=True)
-    hold_swing = hold_check(cfg)
+    print(f"dco bench: sweeping the fine code in band {coarse_600}, then holding the ring with en low "
+          f"at full code", flush=True)
+    found, logs = measure(sweep, "fine", cfg, hold=True)
+    table.update(found)
+    swing = hold_swing(logs[0])
+    report_cpu()
 
     # Write the tuning table
     with open(os.path.join(cfg["dir"], "dco_table.csv"), "w", newline="") as handle:
@@ -338,7 +374,7 @@ def main():
         ("tree_rise_ps", power_point["t_rise"] * 1e12),
         ("tree_fall_ps", power_point["t_fall"] * 1e12),
         ("ring_duty_pct", power_point["duty"] * 100),
-        ("hold_swing_v", hold_swing),
+        ("hold_swing_v", swing),
     ]
     for name, value in figures:
         if isinstance(value, int):

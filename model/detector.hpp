@@ -34,9 +34,14 @@ private:
 
 // The NAND latch holds whichever input rose first while both were low, and lets go when that
 // input falls before the other rises. The strobe is the rising edge of a AND b, so the pair it
-// compares is always the last rising edge of each input.
+// compares is always the last rising edge of each input. The toggle follows b alone: it flips at
+// every rising edge of b, so that a b input held at either level stops it, while a b held high
+// still strobes a comparison at every rising edge of a.
 class DetectorChannel {
 public:
+    // Whether this edge is a rising edge of b, which flips the toggle
+    bool flips_toggle(Side side, bool level) const { return side == side_b && level && !b_; }
+
     // Returns true when this edge strobes a comparison.
     bool input(Side side, bool level, double time) {
         const bool both_before = a_ && b_;

@@ -87,8 +87,37 @@ void Mesh::read(int node, unsigned address, std::function<void(unsigned)> done) 
     nodes_[std::size_t(node)].bus.push_back(BusOperation{address, 0, false, std::move(done)});
 }
 
+void Mesh::apply(const DetectorUpdate& update, LogicInputs& inputs) {
+    const unsigned bit = 1u << update.channel;
+    if (update.toggle) {
+        inputs.toggle ^= bit;
+        return;
+    }
+    inputs.bb = (inputs.bb & ~bit) | (update.decision.bb ? bit : 0u);
+    inputs.tdc[std::size_t(update.channel)] = std::uint8_t((1u << update.decision.count) - 1u);
+}
+
+LogicInputs Mesh::inputs(int i) const {
+    const Node& node = nodes_[std::size_t(i)];
+    LogicInputs settled = node.in;
+    for (const DetectorUpdate& update : node.detector_updates) {
+        if (update.time > now_) {
+            break;
+        }
+        apply(update, settled);
+    }
+    return settled;
+}
+
 void Mesh::evaluate(int i) {
     Node& node = nodes_[std::size_t(i)];
+
+    // Take the detector outputs that have settled by now. The logic reads them only when it is
+    // evaluated, so they need no events of their own.
+    while (!node.detector_updates.empty() && node.detector_updates.front().time <= now_) {
+        apply(node.detector_updates.front(), node.in);
+        node.detector_updates.pop_front();
+    }
     node.logic->evaluate(node.in, node.out);
     ++evaluations_;
     take_outputs(i);
@@ -98,26 +127,38 @@ void Mesh::take_outputs(int i) {
     Node& node = nodes_[std::size_t(i)];
     const LogicOutputs& out = node.out;
 
-    // Check the enable pairs
+    // Check the enable pairs and count the codes, again only when the enables change
     auto check = [&](std::uint64_t enable, std::uint64_t complement, const char* name) {
-        std::string fault;
-        if (((enable ^ complement) & enable_mask) != enable_mask) {
-            fault = std::string(name) + "_en and " + name + "_enb are not complements";
-        } else if (!thermometer(enable & enable_mask)) {
-            fault = std::string(name) + "_en is not a thermometer code";
+        const bool paired = ((enable ^ complement) & enable_mask) == enable_mask;
+        if (paired && thermometer(enable & enable_mask)) {
+            return;
         }
-        if (!fault.empty()) {
-            if (node.violation.count++ == 0) {
-                node.violation.first_time = now_;
-                node.violation.first = fault;
-            }
+        if (node.enable_faults++ == 0) {
+            node.enable_fault = paired ? std::string(name) + "_en is not a thermometer code"
+                                       : std::string(name) + "_en and " + name + "_enb are not complements";
         }
     };
-    check(out.coarse_en, out.coarse_enb, "coarse");
-    check(out.fine_en, out.fine_enb, "fine");
+    const std::array<std::uint64_t, 4> enables{out.coarse_en, out.coarse_enb, out.fine_en, out.fine_enb};
+    if (!node.enables_known || enables != node.enables) {
+        node.enables_known = true;
+        node.enables = enables;
+        node.enable_faults = 0;
+        check(out.coarse_en, out.coarse_enb, "coarse");
+        check(out.fine_en, out.fine_enb, "fine");
+        node.enabled = {ones(out.coarse_en & enable_mask), ones(out.fine_en & enable_mask)};
+    }
+
+    // Count every evaluation that leaves a fault in the enables
+    if (node.enable_faults > 0) {
+        if (node.violation.count == 0) {
+            node.violation.first_time = now_;
+            node.violation.first = node.enable_fault;
+        }
+        node.violation.count += node.enable_faults;
+    }
 
     // Send new codes to the DCO after the logic delay
-    const CodeChange change{ones(out.coarse_en & enable_mask), ones(out.fine_en & enable_mask), out.dco_en};
+    const CodeChange change{node.enabled[0], node.enabled[1], out.dco_en};
     if (change.coarse != node.wanted.coarse || change.fine != node.wanted.fine ||
         change.dco_en != node.wanted.dco_en) {
         node.wanted = change;
@@ -186,7 +227,6 @@ void Mesh::on_milestone(int i) {
                                      ", which the divider table does not hold");
         }
         push(now_ + clock_delay(), Kind::clk_fb, i, 0, 0, true);
-        push(now_ + clock_delay(), Kind::clk_half, i);
         node.next_milestone += found->second.high;
         node.next_is_rise = false;
     } else {
@@ -199,7 +239,14 @@ void Mesh::on_milestone(int i) {
 
 void Mesh::on_clock(int i, bool level) {
     Node& node = nodes_[std::size_t(i)];
+
+    // Toggle clk_half on the same rising edge, in the same evaluation: it clocks nothing but the
+    // band counter, so one evaluation for both edges gives the logic the same state as two
     node.in.clk_fb = level;
+    if (level) {
+        node.half = !node.half;
+        node.in.clk_half = node.half;
+    }
     evaluate(i);
     if (on_clk_fb) {
         on_clk_fb(i, now_, level);
@@ -233,11 +280,14 @@ void Mesh::on_clock(int i, bool level) {
 void Mesh::on_input(int i, int channel, Side side, bool level) {
     Node& node = nodes_[std::size_t(i)];
     DetectorChannel& detector = node.channels[std::size_t(channel)];
+    if (detector.flips_toggle(side, level)) {
+        node.detector_updates.push_back({now_ + table_.detector_valid_s, channel, true, {}});
+    }
     if (!detector.input(side, level, now_)) {
         return;
     }
 
-    // Strobe: hold the decision and the count, flip the toggle after the valid delay
+    // Strobe: hold the decision and the count until the valid delay has passed
     Comparison comparison;
     comparison.node = i;
     comparison.channel = channel;
@@ -252,8 +302,7 @@ void Mesh::on_input(int i, int channel, Side side, bool level) {
     if (on_comparison) {
         on_comparison(comparison);
     }
-    node.results[std::size_t(channel)].push_back(comparison.decision);
-    push(now_ + table_.detector_valid_s, Kind::result, i, channel);
+    node.detector_updates.push_back({now_ + table_.detector_valid_s, channel, false, comparison.decision});
 }
 
 void Mesh::on_reference(bool level) {
@@ -344,23 +393,9 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
         case Kind::clk_fb:
             on_clock(event.node, event.level != 0);
             break;
-        case Kind::clk_half:
-            node.half = !node.half;
-            node.in.clk_half = node.half;
-            evaluate(event.node);
-            break;
         case Kind::input:
             on_input(event.node, event.channel, Side(event.side), event.level != 0);
             break;
-        case Kind::result: {
-            const Decision decision = node.results[event.channel].front();
-            node.results[event.channel].pop_front();
-            const unsigned bit = 1u << event.channel;
-            node.in.bb = (node.in.bb & ~bit) | (decision.bb ? bit : 0u);
-            node.in.tdc[event.channel] = std::uint8_t((1u << decision.count) - 1u);
-            node.in.toggle ^= bit;
-            break;
-        }
         case Kind::code: {
             const CodeChange change = node.pending_codes.front();
             node.pending_codes.pop_front();

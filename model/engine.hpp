@@ -94,6 +94,7 @@ public:
     double frequency(int node) const { return nodes_[node].hz; }
     bool clk_fb(int node) const { return nodes_[node].in.clk_fb; }
     double frequency_factor(int node) const { return nodes_[node].factor; }
+    LogicInputs inputs(int node) const;  // with the detector outputs settled by now
     const LogicOutputs& outputs(int node) const { return nodes_[node].out; }
     unsigned status(int node) const { return nodes_[node].status; }
     bool mesh_locked() const { return mesh_locked_; }
@@ -110,7 +111,7 @@ public:
     std::function<void(int node, double time, int coarse, int fine)> on_code;
 
 private:
-    enum class Kind : std::uint8_t { reference, milestone, clk_fb, clk_half, input, result, code, release, action };
+    enum class Kind : std::uint8_t { reference, milestone, clk_fb, input, code, release, action };
 
     struct Event {
         double time;
@@ -132,6 +133,14 @@ private:
         int coarse;
         int fine;
         bool dco_en;
+    };
+
+    // A detector output that changes at a given time: a new result, or a flip of the toggle
+    struct DetectorUpdate {
+        double time;
+        int channel;
+        bool toggle;
+        Decision decision;
     };
 
     struct BusOperation {
@@ -171,7 +180,7 @@ private:
         // Detector channels and their neighbours (-1 for none)
         std::array<DetectorChannel, 4> channels;
         std::array<int, 4> neighbour{-1, -1, -1, -1};
-        std::array<std::deque<Decision>, 4> results;
+        std::deque<DetectorUpdate> detector_updates;
         std::array<long, 4> comparisons{};
 
         // Register bus
@@ -183,11 +192,19 @@ private:
 
         double lol_time = -1.0;
         CodeViolation violation;
+
+        // Enables of the last evaluation, their faults and their counts of ones
+        bool enables_known = false;
+        std::array<std::uint64_t, 4> enables{};
+        int enable_faults = 0;
+        std::string enable_fault;
+        std::array<int, 2> enabled{};
     };
 
     void push(double time, Kind kind, int node, int channel = 0, int side = 0, bool level = false,
               std::uint32_t generation = 0);
     void evaluate(int node);
+    static void apply(const DetectorUpdate& update, LogicInputs& inputs);
     void take_outputs(int node);
     void advance_phase(Node& node);
     void retune(int node);

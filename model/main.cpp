@@ -24,7 +24,7 @@ const char* const usage =
     "  cold      cold starts at N = 9, 12 and 15, the target slid over one coarse step\n"
     "  mesh2     seeded 2x2 two-step starts, each followed by the restart of one node\n"
     "  relock    one node in lock, then a quarter-period reference phase step\n"
-    "  mesh4     4x4 mesh in bidirectional lock, clk_fb error between neighbours\n"
+    "  mesh4     4x4 mesh in bidirectional lock, clock error between neighbours\n"
     "  margins   phase margin of every mode of the linearised loop, N = 9 to 15\n"
     "  sweep     limit cycle against the integrator fraction, N = 9 to 15\n"
     "  drift     DCO drift through a band change\n"
@@ -41,10 +41,15 @@ const char* const usage =
     "                          band nearest mid-scale for N x 50 MHz)\n"
     "  --error-ps E            step: error a - b of the first counted pair (default 300)\n"
     "  --pairs K               step: pairs written (default 40)\n"
-    "  --out FILE              step: trajectory file (default step_trajectory.txt)\n"
+    "  --out FILE              step and all: trajectory file (required there)\n"
     "  --fine-per-coarse W     step: register 11 word for the warm start (default: reset value)\n"
     "  --slides K              cold: target positions over one coarse step (default 8)\n"
     "  --fractions K           sweep: integrator fractions over one fine code (default 16)\n"
+    "  --kp W --ki W           sweep: KP and KI register words, {shift, mantissa} (default: reset values)\n"
+    "  --gain-scale G          sweep: gain scale in 4.4 written with register 11 (default: the one the\n"
+    "                          cold start measured at each N)\n"
+    "  --arbiter-sigma-ps S    mesh2, mesh4, stopped: sigma of each arbiter's offset (default 6.667)\n"
+    "  --frequency-sigma-pct S mesh2, mesh4, stopped: sigma of each node's DCO frequency (default 1)\n"
     "  --logic-delay S         clock edge to new enables at the DCO (default 0.4e-9)\n";
 
 double number(const std::string& option, const char* text) {
@@ -112,6 +117,17 @@ int main(int argc, char** argv) {
                 options.slides = int(whole(option, value));
             } else if (option == "--fractions") {
                 options.fractions = int(whole(option, value));
+            } else if (option == "--kp" || option == "--ki" || option == "--gain-scale") {
+                const long word = whole(option, value);
+                if (word < 1 || word > 255) {
+                    throw std::invalid_argument(option + " must lie in 1..255");
+                }
+                (option == "--kp" ? options.kp_register
+                                  : option == "--ki" ? options.ki_register : options.gain_scale) = int(word);
+            } else if (option == "--arbiter-sigma-ps") {
+                options.mismatch.arbiter_sigma_s = number(option, value) * 1e-12;
+            } else if (option == "--frequency-sigma-pct") {
+                options.mismatch.frequency_sigma = number(option, value) * 1e-2;
             } else if (option == "--logic-delay") {
                 options.logic_delay_s = number(option, value);
             } else {
@@ -123,6 +139,12 @@ int main(int argc, char** argv) {
         }
         if ((options.coarse < 0) != (options.fine < 0.0)) {
             throw std::invalid_argument("--coarse and --fine go together");
+        }
+        if ((scenario == "step" || scenario == "all") && options.out.empty()) {
+            throw std::invalid_argument(scenario + " writes the step trajectory and needs --out FILE");
+        }
+        if (options.mismatch.arbiter_sigma_s < 0.0 || options.mismatch.frequency_sigma < 0.0) {
+            throw std::invalid_argument("a mismatch sigma cannot be negative");
         }
         if (options.pairs < 1 || options.slides < 1 || options.fractions < 1 || options.starts < 1) {
             throw std::invalid_argument("--pairs, --slides, --fractions and --starts must be at least 1");

@@ -43,6 +43,8 @@ constexpr long relock_budget = 4096;
 constexpr long mesh4_window = 1024;
 constexpr long sweep_settle = 1024;
 constexpr long sweep_window = 1024;
+// The transistor loop bench reads its limit cycle over 0.6 us, 30 reference cycles
+constexpr long sweep_short_window = 30;
 // The drift needs one more fine code every 256 reference cycles (140 ppm/us at tt), far faster
 // than any temperature drift so that a band change comes within 15000 cycles, and slow enough
 // that the lag it adds to the type II loop stays near 12 ps.
@@ -428,6 +430,9 @@ namespace {
 void scenario_step(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
                    std::ostream& progress) {
     const double begin = cpu_seconds();
+    if (options.out.empty()) {
+        throw std::invalid_argument("step: no trajectory file given (--out)");
+    }
     const StepResult result = step_response(table, logic, options, progress);
 
     // Write the trajectory in the loop bench's format
@@ -541,9 +546,13 @@ void scenario_cold(const Table& table, const LogicFactory& logic, const Scenario
     figures.count("cold_runs", runs);
     figures.count("cold_locked", locked_runs);
     figures.count("cold_cal_fail", failed);
-    figures.number("cold_lock_us_worst", worst_lock_us, 2);
-    figures.number("fine_per_coarse_error_codes", worst_error, 2);
-    figures.text("fine_per_coarse_error_case", worst_error_case);
+
+    // Leave out the figures of locked runs when none locked, so that their row is not read as zero
+    if (locked_runs > 0) {
+        figures.number("cold_lock_us_worst", worst_lock_us, 2);
+        figures.number("fine_per_coarse_error_codes", worst_error, 2);
+        figures.text("fine_per_coarse_error_case", worst_error_case);
+    }
     figures.count("cold_unreachable_cal_fail", unreachable->outputs(0).cal_fail ? 1 : 0);
     figures.count("cold_budget_cycles", cold_budget);
     figures.count("cold_code_violations", violation_count);
@@ -568,7 +577,7 @@ void scenario_mesh2(const Table& table, const LogicFactory& logic, const Scenari
         const unsigned long seed = options.seed + static_cast<unsigned long>(start);
         Mesh mesh(table, 2, 2, logic, engine_options(options));
         double reference_phase = 0.0;
-        const auto setups = draw_mesh(table, 2, 2, options.divide, seed, Mismatch{}, reference_phase);
+        const auto setups = draw_mesh(table, 2, 2, options.divide, seed, options.mismatch, reference_phase);
         for (int node = 0; node < mesh.size(); ++node) {
             mesh.set_node(node, setups[std::size_t(node)]);
         }
@@ -681,44 +690,47 @@ void scenario_relock(const Table& table, const LogicFactory& logic, const Scenar
 
 // ---------------------------------------------------------------- mesh4
 
-void scenario_mesh4(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
-                    std::ostream& progress) {
-    const double begin = cpu_seconds();
-    Mesh mesh(table, 4, 4, logic, engine_options(options));
-    double reference_phase = 0.0;
-    const auto setups = draw_mesh(table, 4, 4, options.divide, options.seed, Mismatch{}, reference_phase);
-    for (int node = 0; node < mesh.size(); ++node) {
-        mesh.set_node(node, setups[std::size_t(node)]);
+// DCO edges (integer phases) of the piecewise-linear phase inside a window
+std::vector<double> dco_edges(const std::vector<std::array<double, 3>>& segments, double from, double to) {
+    std::vector<double> edges;
+    for (std::size_t k = 0; k < segments.size(); ++k) {
+        const double start = segments[k][0];
+        const double phase = segments[k][1];
+        const double hz = segments[k][2];
+        const double end = k + 1 < segments.size() ? segments[k + 1][0] : to;
+        if (hz <= 0.0 || end <= from || start >= to) {
+            continue;
+        }
+        for (double cycle = std::floor(phase) + 1.0;; cycle += 1.0) {
+            const double time = start + (cycle - phase) / hz;
+            if (time > end || time > to) {
+                break;
+            }
+            if (time >= from) {
+                edges.push_back(time);
+            }
+        }
     }
-    mesh.set_reference_phase(reference_phase);
-    program_mesh(mesh, options.divide);
+    return edges;
+}
 
-    const Outcome outcome = await_bidirectional(mesh, mesh4_budget, bidirectional_hold);
-    progress << "mesh4: " << (outcome.good ? "bidirectional lock" : outcome.reason) << " at cycle " << outcome.cycle
-             << "\n";
-
-    // Record clk_fb rising edges over the window
-    std::vector<std::vector<double>> edges(std::size_t(mesh.size()));
-    mesh.on_clk_fb = [&](int node, double time, bool level) {
-        if (level) {
-            edges[std::size_t(node)].push_back(time);
-        }
-    };
-    bool lol = false;
-    const double window_start = mesh.now();
-    mesh.run(mesh4_window, [&] {
-        for (int node = 0; node < mesh.size(); ++node) {
-            lol = lol || mesh.outputs(node).lol;
-        }
-        return true;
-    });
-
-    // Pair each edge with the neighbour's nearest edge, leaving a period at each end of the window
-    const double window_end = mesh.now();
+struct NeighbourError {
     double worst = 0.0;
+    double rms = 0.0;
+    std::string worst_pair = "none";
+    double largest_mean = 0.0;  // mean of a pair's error, the largest in magnitude
+    std::string largest_mean_pair = "none";
+    double largest_spread = 0.0;  // peak to peak of a pair's error, the largest
+    std::string largest_spread_pair = "none";
+};
+
+// Pair each edge of a node between from and to with the nearest edge of its right and lower
+// neighbours, and take the error (theirs less mine) of every pair of nodes
+NeighbourError neighbour_error(const Mesh& mesh, const std::vector<std::vector<double>>& edges, double from,
+                               double to) {
+    NeighbourError result;
     double square = 0.0;
     long pairs = 0;
-    std::string worst_pair = "none";
     for (int node = 0; node < mesh.size(); ++node) {
         for (int other : {node + 1, node + mesh.columns()}) {
             const bool right = other == node + 1 && (node % mesh.columns()) + 1 < mesh.columns();
@@ -729,10 +741,15 @@ void scenario_mesh4(const Table& table, const LogicFactory& logic, const Scenari
             const auto& mine = edges[std::size_t(node)];
             const auto& theirs = edges[std::size_t(other)];
             if (mine.size() < 2 || theirs.size() < 2) {
-                throw std::runtime_error("mesh4: a node made no clk_fb edges in the window");
+                throw std::runtime_error("mesh4: a node made no clock edges in the window");
             }
+            const std::string name = position(mesh, node) + "-" + position(mesh, other);
+            double sum = 0.0;
+            double lowest = std::numeric_limits<double>::infinity();
+            double highest = -lowest;
+            long count = 0;
             for (double edge : mine) {
-                if (edge < window_start + period_s || edge > window_end - period_s) {
+                if (edge < from || edge > to) {
                     continue;
                 }
                 const auto after = std::lower_bound(theirs.begin(), theirs.end(), edge);
@@ -745,22 +762,94 @@ void scenario_mesh4(const Table& table, const LogicFactory& logic, const Scenari
                 }
                 square += nearest * nearest;
                 ++pairs;
-                if (std::abs(nearest) > worst) {
-                    worst = std::abs(nearest);
-                    worst_pair = position(mesh, node) + "-" + position(mesh, other);
+                sum += nearest;
+                ++count;
+                lowest = std::min(lowest, nearest);
+                highest = std::max(highest, nearest);
+                if (std::abs(nearest) > result.worst) {
+                    result.worst = std::abs(nearest);
+                    result.worst_pair = name;
                 }
+            }
+
+            // Split the pair's error into its mean and its spread about it
+            const double mean = sum / double(std::max(1L, count));
+            if (std::abs(mean) > std::abs(result.largest_mean)) {
+                result.largest_mean = mean;
+                result.largest_mean_pair = name;
+            }
+            if (highest - lowest > result.largest_spread) {
+                result.largest_spread = highest - lowest;
+                result.largest_spread_pair = name;
             }
         }
     }
+    result.rms = std::sqrt(square / double(std::max(1L, pairs)));
+    return result;
+}
+
+void scenario_mesh4(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
+                    std::ostream& progress) {
+    const double begin = cpu_seconds();
+    Mesh mesh(table, 4, 4, logic, engine_options(options));
+    double reference_phase = 0.0;
+    const auto setups = draw_mesh(table, 4, 4, options.divide, options.seed, options.mismatch, reference_phase);
+    for (int node = 0; node < mesh.size(); ++node) {
+        mesh.set_node(node, setups[std::size_t(node)]);
+    }
+    mesh.set_reference_phase(reference_phase);
+    program_mesh(mesh, options.divide);
+
+    const Outcome outcome = await_bidirectional(mesh, mesh4_budget, bidirectional_hold);
+    progress << "mesh4: " << (outcome.good ? "bidirectional lock" : outcome.reason) << " at cycle " << outcome.cycle
+             << "\n";
+
+    // Record the clk_fb rising edges and the DCO phase of every node over the window; a retune at
+    // the window start anchors each node's first phase segment
+    std::vector<std::vector<double>> fb_edges(std::size_t(mesh.size()));
+    std::vector<std::vector<std::array<double, 3>>> segments(std::size_t(mesh.size()));
+    mesh.on_clk_fb = [&](int node, double time, bool level) {
+        if (level) {
+            fb_edges[std::size_t(node)].push_back(time);
+        }
+    };
+    mesh.on_dco = [&](int node, double time, double phase, double hz) {
+        segments[std::size_t(node)].push_back({time, phase, hz});
+    };
+    const double window_start = mesh.now();
+    for (int node = 0; node < mesh.size(); ++node) {
+        mesh.set_frequency_factor(node, 1.0);
+    }
+    bool lol = false;
+    mesh.run(mesh4_window, [&] {
+        for (int node = 0; node < mesh.size(); ++node) {
+            lol = lol || mesh.outputs(node).lol;
+        }
+        return true;
+    });
+    const double window_end = mesh.now();
+
+    // The routers take the DCO's clock, so every DCO edge counts, not only the divided ones
+    std::vector<std::vector<double>> edges;
+    for (const auto& each : segments) {
+        edges.push_back(dco_edges(each, window_start, window_end));
+    }
+    const NeighbourError dco = neighbour_error(mesh, edges, window_start + period_s, window_end - period_s);
+    const NeighbourError fb = neighbour_error(mesh, fb_edges, window_start + period_s, window_end - period_s);
 
     figures.count("mesh4_locked", outcome.good ? 1 : 0);
     if (!outcome.good) {
         figures.text("mesh4_miss", outcome.reason + ", cycle " + std::to_string(outcome.cycle));
     }
     figures.number("mesh4_lock_us", outcome.cycle * period_s * 1e6, 2);
-    figures.number("mesh4_neighbour_error_ps", worst * 1e12, 2);
-    figures.number("mesh4_neighbour_error_rms_ps", std::sqrt(square / double(std::max(1L, pairs))) * 1e12, 2);
-    figures.text("mesh4_worst_pair", worst_pair);
+    figures.number("mesh4_neighbour_error_ps", dco.worst * 1e12, 2);
+    figures.number("mesh4_neighbour_error_rms_ps", dco.rms * 1e12, 2);
+    figures.text("mesh4_worst_pair", dco.worst_pair);
+    figures.number("mesh4_largest_mean_ps", dco.largest_mean * 1e12, 2);
+    figures.text("mesh4_largest_mean_pair", dco.largest_mean_pair);
+    figures.number("mesh4_largest_spread_ps", dco.largest_spread * 1e12, 2);
+    figures.text("mesh4_largest_spread_pair", dco.largest_spread_pair);
+    figures.number("mesh4_clk_fb_error_ps", fb.worst * 1e12, 2);
     figures.count("mesh4_window_cycles", mesh4_window);
     figures.count("mesh4_lol", lol ? 1 : 0);
     figures.count("mesh4_seed", long(options.seed));
@@ -872,30 +961,6 @@ void scenario_margins(const Table& table, const LogicFactory& logic, const Scena
 
 // ---------------------------------------------------------------- sweep
 
-// DCO edges (integer phases) of the piecewise-linear phase inside a window
-std::vector<double> dco_edges(const std::vector<std::array<double, 3>>& segments, double from, double to) {
-    std::vector<double> edges;
-    for (std::size_t k = 0; k < segments.size(); ++k) {
-        const double start = segments[k][0];
-        const double phase = segments[k][1];
-        const double hz = segments[k][2];
-        const double end = k + 1 < segments.size() ? segments[k + 1][0] : to;
-        if (hz <= 0.0 || end <= from || start >= to) {
-            continue;
-        }
-        for (double cycle = std::floor(phase) + 1.0;; cycle += 1.0) {
-            const double time = start + (cycle - phase) / hz;
-            if (time > end || time > to) {
-                break;
-            }
-            if (time >= from) {
-                edges.push_back(time);
-            }
-        }
-    }
-    return edges;
-}
-
 void scenario_sweep(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
                     std::ostream& progress) {
     const double begin = cpu_seconds();
@@ -903,6 +968,9 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
     double worst = 0.0;
     int worst_divide = 0;
     double worst_fraction = 0.0;
+    double worst_short = 0.0;
+    int worst_short_divide = 0;
+    double worst_short_fraction = 0.0;
     long unlocked = 0;
     long lol_count = 0;
 
@@ -912,12 +980,17 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
         if (cold_start(*calibration, divide, cold_budget) < 0) {
             throw std::runtime_error("sweep: the node did not lock from cold at N " + std::to_string(divide));
         }
-        const unsigned register11 = read_register(*calibration, 0, reg_fine_per_coarse);
+        unsigned register11 = read_register(*calibration, 0, reg_fine_per_coarse);
+        if (options.gain_scale >= 0) {
+            register11 = (register11 & 0xffu) | (unsigned(options.gain_scale) << 8);
+        }
         const Target target = target_for(curve, divide);
         const double base = std::floor(target.fine);
 
         double worst_here = 0.0;
         double fraction_here = 0.0;
+        double short_here = 0.0;
+        double short_fraction_here = 0.0;
         for (int step = 0; step < options.fractions; ++step) {
             // Scale the DCO so that the loop must hold this fraction of a fine code
             const double fraction = double(step) / options.fractions;
@@ -928,6 +1001,12 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
             mesh->write(0, reg_cal, cal_word(target.coarse));
             mesh->write(0, reg_cal_fine, fine_word(fine));
             mesh->write(0, reg_fine_per_coarse, register11);
+            if (options.kp_register >= 0) {
+                mesh->write(0, reg_kp, unsigned(options.kp_register));
+            }
+            if (options.ki_register >= 0) {
+                mesh->write(0, reg_ki, unsigned(options.ki_register));
+            }
             mesh->write(0, reg_ctrl, control_word(true, mode_reference, true));
             drain_bus(*mesh);
             check_writes(*mesh);
@@ -938,37 +1017,80 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
             mesh->on_dco = [&](int, double time, double phase, double hz) { segments.push_back({time, phase, hz}); };
             const double from = mesh->now();
             mesh->set_frequency_factor(0, 1.0);
+
+            // Watch the flags, the band and the detector error, to explain a run that loses lock
             bool locked = true;
             bool lol = false;
+            int band_changes = 0;
+            int coarse = mesh->coarse(0);
+            double largest_error = 0.0;
+            mesh->on_comparison = [&](const Comparison& comparison) {
+                if (comparison.channel == north) {
+                    largest_error = std::max(largest_error, std::abs(comparison.t_a - comparison.t_b));
+                }
+            };
             mesh->run(sweep_window, [&] {
                 locked = locked && mesh->outputs(0).locked;
                 lol = lol || mesh->outputs(0).lol;
+                band_changes += mesh->coarse(0) != coarse ? 1 : 0;
+                coarse = mesh->coarse(0);
                 return true;
             });
             const auto edges = dco_edges(segments, from, mesh->now());
             const auto tie = measure::measure_tie(edges);
+            const double short_tie =
+                worst_window_tie_ps(edges, from, mesh->now(), sweep_short_window * period_s, period_s, short_here);
             unlocked += locked ? 0 : 1;
             lol_count += lol ? 1 : 0;
+            if (!locked || lol) {
+                const unsigned status = read_register(*mesh, 0, reg_status);
+                const unsigned codes = read_register(*mesh, 0, reg_codes);
+                char line[256];
+                std::snprintf(line, sizeof line,
+                              "sweep: N %d, fraction %.4f: %s%sin the window, %.2f ps, %d band changes, largest "
+                              "error %.1f ps, then STATUS 0x%04x, coarse %u, fine %u\n",
+                              divide, fraction, locked ? "" : "not locked ", lol ? "lol " : "", tie.peak_to_peak_ps,
+                              band_changes, largest_error * 1e12, status, (codes >> 8) & 63u, codes & 63u);
+                progress << line;
+            }
             if (tie.peak_to_peak_ps > worst_here) {
                 worst_here = tie.peak_to_peak_ps;
                 fraction_here = fraction;
             }
+            if (short_tie > short_here) {
+                short_here = short_tie;
+                short_fraction_here = fraction;
+            }
         }
-        progress << "sweep: N " << divide << ", worst " << worst_here << " ps at fraction " << fraction_here << "\n";
-        figures.number("sweep_N" + std::to_string(divide) + "_pp_ps", worst_here, 2);
-        figures.number("sweep_N" + std::to_string(divide) + "_fraction", fraction_here, 4);
+        progress << "sweep: N " << divide << ", worst " << worst_here << " ps at fraction " << fraction_here << ", "
+                 << short_here << " ps over " << sweep_short_window << " cycles at fraction " << short_fraction_here
+                 << "\n";
+        const std::string at = "sweep_N" + std::to_string(divide);
+        figures.number(at + "_pp_ps", worst_here, 2);
+        figures.number(at + "_fraction", fraction_here, 4);
+        figures.number(at + "_short_pp_ps", short_here, 2);
+        figures.number(at + "_short_fraction", short_fraction_here, 4);
         if (worst_here > worst) {
             worst = worst_here;
             worst_divide = divide;
             worst_fraction = fraction_here;
+        }
+        if (short_here > worst_short) {
+            worst_short = short_here;
+            worst_short_divide = divide;
+            worst_short_fraction = short_fraction_here;
         }
     }
 
     figures.number("sweep_worst_pp_ps", worst, 2);
     figures.count("sweep_worst_divide", worst_divide);
     figures.number("sweep_worst_fraction", worst_fraction, 4);
+    figures.number("sweep_short_worst_pp_ps", worst_short, 2);
+    figures.count("sweep_short_worst_divide", worst_short_divide);
+    figures.number("sweep_short_worst_fraction", worst_short_fraction, 4);
     figures.count("sweep_fractions", options.fractions);
     figures.count("sweep_window_cycles", sweep_window);
+    figures.count("sweep_short_window_cycles", sweep_short_window);
     figures.count("sweep_unlocked_runs", unlocked);
     figures.count("sweep_lol_runs", lol_count);
     figures.number("sweep_cpu_s", cpu_seconds() - begin, 2);
@@ -1062,7 +1184,7 @@ void scenario_stopped(const Table& table, const LogicFactory& logic, const Scena
         const std::string name = stop_high ? "stopped_high" : "stopped_low";
         Mesh mesh(table, 2, 2, logic, engine_options(options));
         double reference_phase = 0.0;
-        const auto setups = draw_mesh(table, 2, 2, options.divide, options.seed, Mismatch{}, reference_phase);
+        const auto setups = draw_mesh(table, 2, 2, options.divide, options.seed, options.mismatch, reference_phase);
         for (int node = 0; node < mesh.size(); ++node) {
             mesh.set_node(node, setups[std::size_t(node)]);
         }
@@ -1166,6 +1288,106 @@ std::vector<NodeSetup> draw_mesh(const Table& table, int rows, int columns, int 
         setup.reset_release_s = random.uniform() * mismatch.reset_spread_cycles * period_s;
     }
     return setups;
+}
+
+double worst_window_tie_ps(const std::vector<double>& edges, double from, double to, double window_s, double step_s,
+                           double beyond_ps) {
+    // Sum the times and the index-weighted times from the first edge on, so that each window's
+    // line comes from two differences. The weighted sum reaches about 1e3 s over a sweep window,
+    // and its rounding over some 15000 additions in double could move a window's line by a tenth
+    // of a picosecond, hence the long double.
+    const std::size_t total = edges.size();
+    if (total < 3) {
+        throw std::runtime_error("a time-interval error needs 3 edges or more");
+    }
+    std::vector<long double> sum(total + 1, 0.0L);
+    std::vector<long double> weighted(total + 1, 0.0L);
+    for (std::size_t i = 0; i < total; ++i) {
+        const long double time = edges[i] - edges.front();
+        sum[i + 1] = sum[i] + time;
+        weighted[i + 1] = weighted[i] + (long double)(i) * time;
+    }
+    auto period_over = [&](std::size_t first, std::size_t last) {
+        const std::size_t count = last - first;
+        const long double times = sum[last] - sum[first];
+        const long double moments = weighted[last] - weighted[first] - (long double)(first) * times;
+        const double mean_index = 0.5 * double(count - 1);
+        const double variance = double(count) * (double(count) * double(count) - 1.0) / 12.0;
+        return double((moments - mean_index * times) / variance);
+    };
+
+    // Take the largest and smallest error about the line of all the edges in each block of 32
+    // edges. About a window's own line, the errors of a block move by the change of slope times
+    // the index, so each block bounds them from its extremes and its ends. Only the windows whose
+    // bound passes the worst found need a pass of their own.
+    constexpr std::size_t block = 32;
+    const double overall = period_over(0, total);
+    std::vector<double> block_high((total + block - 1) / block, -std::numeric_limits<double>::infinity());
+    std::vector<double> block_low(block_high.size(), std::numeric_limits<double>::infinity());
+    for (std::size_t i = 0; i < total; ++i) {
+        const double error = edges[i] - edges.front() - overall * double(i);
+        block_high[i / block] = std::max(block_high[i / block], error);
+        block_low[i / block] = std::min(block_low[i / block], error);
+    }
+
+    struct Window {
+        std::size_t first;
+        std::size_t last;
+        double period;
+        double bound;
+    };
+    std::vector<Window> windows;
+    std::size_t first = 0;
+    std::size_t last = 0;
+    for (long j = 0; from + double(j) * step_s + window_s <= to; ++j) {
+        // Find the edges of this window
+        const double start = from + double(j) * step_s;
+        while (first < total && edges[first] < start) {
+            ++first;
+        }
+        last = std::max(last, first);
+        while (last < total && edges[last] <= start + window_s) {
+            ++last;
+        }
+        if (last - first < 3) {
+            throw std::runtime_error("a time-interval error window holds fewer than 3 edges");
+        }
+
+        // Bound its spread, and keep it when the bound passes the floor
+        const double period = period_over(first, last);
+        const double change = period - overall;
+        double high = -std::numeric_limits<double>::infinity();
+        double low = std::numeric_limits<double>::infinity();
+        for (std::size_t b = first / block; b <= (last - 1) / block; ++b) {
+            const double begin = -change * double(b * block);
+            const double end = -change * double(b * block + block - 1);
+            high = std::max(high, block_high[b] + std::max(begin, end));
+            low = std::min(low, block_low[b] + std::min(begin, end));
+        }
+        const double bound = high - low;
+        if (bound * 1e12 > beyond_ps) {
+            windows.push_back({first, last, period, bound});
+        }
+    }
+
+    // Measure the windows from the highest bound down, until no bound passes the worst
+    std::sort(windows.begin(), windows.end(), [](const Window& x, const Window& y) { return x.bound > y.bound; });
+    double worst = beyond_ps * 1e-12;
+    for (const Window& window : windows) {
+        if (window.bound <= worst) {
+            break;
+        }
+        const double origin = edges[window.first];
+        double low = std::numeric_limits<double>::infinity();
+        double high = -low;
+        for (std::size_t k = 0; k < window.last - window.first; ++k) {
+            const double each = edges[window.first + k] - origin - window.period * double(k);
+            low = std::min(low, each);
+            high = std::max(high, each);
+        }
+        worst = std::max(worst, high - low);
+    }
+    return worst * 1e12;
 }
 
 void run_scenario(const std::string& name, const Table& table, const LogicFactory& logic,

@@ -11,21 +11,6 @@
 
 namespace zebrel::model {
 
-struct ScenarioOptions {
-    unsigned long seed = 1;
-    int starts = 500;
-    int divide = 12;
-    int coarse = -1;
-    double fine = -1.0;
-    double error_ps = 300.0;
-    int pairs = 40;
-    std::string out = "step_trajectory.txt";
-    int fine_per_coarse_register = -1;
-    int slides = 8;
-    int fractions = 16;
-    double logic_delay_s = 0.4e-9;
-};
-
 // Mismatch per seed. Frequency: 1% of a node's DCO, a generous bound on local mismatch of a
 // ring this size, which puts neighbours in different bands. Arbiter: 20/3 ps, the largest the
 // offset row allows at 3 sigma. Links: the table's sigma on the difference between a link and
@@ -34,6 +19,25 @@ struct Mismatch {
     double frequency_sigma = 0.01;
     double arbiter_sigma_s = 20e-12 / 3.0;
     double reset_spread_cycles = 2.0;
+};
+
+struct ScenarioOptions {
+    unsigned long seed = 1;
+    int starts = 500;
+    int divide = 12;
+    int coarse = -1;
+    double fine = -1.0;
+    double error_ps = 300.0;
+    int pairs = 40;
+    std::string out;  // trajectory file of step, which must be given
+    int fine_per_coarse_register = -1;
+    int slides = 8;
+    int fractions = 16;
+    int kp_register = -1;  // sweep: KP and KI words written before the restart, when given
+    int ki_register = -1;
+    int gain_scale = -1;   // sweep: gain scale (4.4) written into register 11 in place of the measured one
+    Mismatch mismatch;     // draws of mesh2, mesh4 and stopped
+    double logic_delay_s = 0.4e-9;
 };
 
 extern const std::vector<std::string> scenario_names;
@@ -46,6 +50,13 @@ void run_scenario(const std::string& name, const Table& table, const LogicFactor
 // Draw the mismatch and start conditions of every node of a mesh from one seed.
 std::vector<NodeSetup> draw_mesh(const Table& table, int rows, int columns, int divide, unsigned long seed,
                                  const Mismatch& mismatch, double& reference_phase);
+
+// Worst peak-to-peak time-interval error of the edges over every window of window_s that starts
+// at from + j step_s and ends by to, each against its own least-squares line, as measure_tie does.
+// Windows that cannot pass beyond_ps are not measured, so a result of beyond_ps says only that
+// no window passes it.
+double worst_window_tie_ps(const std::vector<double>& edges, double from, double to, double window_s, double step_s,
+                           double beyond_ps = 0.0);
 
 // Step response of one node from a warm start: the error a - b (ps) of the counted pairs, the
 // first being the first comparison that the logic acts on, with its error solved to error_ps.

@@ -4,9 +4,12 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <vector>
 
+#include "measure/jitter.hpp"
 #include "model/engine.hpp"
+#include "model/scenarios.hpp"
 #include "standin.hpp"
 
 namespace zebrel::model {
@@ -38,6 +41,23 @@ TEST(DetectorChannel, ReleasesWhenTheFirstInputFallsAlone) {
     EXPECT_NEAR(channel.rise_b() - channel.rise_a(), -0.5e-9, 1e-18);
 }
 
+TEST(DetectorChannel, ToggleFlipsOnTheRisingEdgesOfB) {
+    std::printf("detector channel: only a rising edge of b flips the toggle\n");
+    DetectorChannel channel;
+    EXPECT_FALSE(channel.flips_toggle(side_a, true));
+    EXPECT_TRUE(channel.flips_toggle(side_b, true));
+    channel.input(side_b, true, 1.0e-9);
+    EXPECT_FALSE(channel.flips_toggle(side_b, true));
+    EXPECT_FALSE(channel.flips_toggle(side_b, false));
+
+    std::printf("detector channel: b held high still strobes at each rising edge of a\n");
+    for (int k = 0; k < 3; ++k) {
+        EXPECT_TRUE(channel.input(side_a, true, (2.0 + k) * 1e-9));
+        EXPECT_FALSE(channel.input(side_a, false, (2.5 + k) * 1e-9));
+        EXPECT_FALSE(channel.flips_toggle(side_b, true));
+    }
+}
+
 TEST(DetectorTransfer, FollowsTheTableSigns) {
     Table table = read_table(typed);
     std::printf("detector transfer: b 200 ps late, then 50 ps early\n");
@@ -56,6 +76,34 @@ TEST(DetectorTransfer, FollowsTheTableSigns) {
     std::printf("detector transfer: an arbiter offset moves the switching point\n");
     EXPECT_EQ(transfer.decide(5e-12, 10e-12).bb, early.bb);
     EXPECT_EQ(transfer.decide(15e-12, 10e-12).bb, late.bb);
+}
+
+TEST(Sweep, WindowTieMatchesTheMeasurement) {
+    std::printf("sweep: worst 30-cycle window against measure_tie on each window\n");
+    std::vector<double> edges;
+    for (int k = 0; k < 3000; ++k) {
+        edges.push_back(1e-6 + k / 600e6 + 12e-12 * std::sin(0.013 * k) + 5e-12 * std::sin(0.31 * k));
+    }
+    const double window = 30 * 20e-9;
+    double expected = 0.0;
+    for (int j = 0; 1e-6 + j * 20e-9 + window <= edges.back(); ++j) {
+        const double start = 1e-6 + j * 20e-9;
+        std::vector<double> part;
+        for (double edge : edges) {
+            if (edge >= start && edge <= start + window) {
+                part.push_back(edge);
+            }
+        }
+        expected = std::max(expected, measure::measure_tie(part).peak_to_peak_ps);
+    }
+    const double worst = worst_window_tie_ps(edges, 1e-6, edges.back(), window, 20e-9);
+    std::printf("sweep: %.4f ps against %.4f ps\n", worst, expected);
+    EXPECT_NEAR(worst, expected, 1e-6);
+    EXPECT_GT(worst, 10.0);
+
+    std::printf("sweep: a floor under the worst leaves it, one over it comes back\n");
+    EXPECT_NEAR(worst_window_tie_ps(edges, 1e-6, edges.back(), window, 20e-9, expected - 1.0), expected, 1e-6);
+    EXPECT_EQ(worst_window_tie_ps(edges, 1e-6, edges.back(), window, 20e-9, expected + 1.0), expected + 1.0);
 }
 
 TEST(Engine, EnablePairChecks) {
@@ -157,6 +205,92 @@ TEST(Engine, FirstOrderStepFollowsTheDifferenceEquation) {
     // Check that the step settled into the proportional loop's small cycle
     for (std::size_t k = 10; k < expected.size(); ++k) {
         EXPECT_LT(std::abs(expected[k]), 60e-12) << "pair " << k;
+    }
+}
+
+// Toggle bit of node 0's channel E at each falling clk_fb edge of node 0, where the logic captures
+struct ToggleRun {
+    std::vector<unsigned> before;
+    std::vector<unsigned> after;
+    long strobes_after = 0;
+    long flips_checked = 0;
+    long flips_on_time = 0;
+};
+
+// Node 1 of a 1x2 feeds input b of node 0's channel E, and stops with its clk_fb at the given level
+ToggleRun run_stopped_neighbour(const Table& table, bool stop_high) {
+    Mesh mesh(table, 1, 2, [] { return std::make_unique<testing::ProportionalLogic>(22, 38, 0, 12); });
+    const unsigned bit = 1u << east;
+    const double valid = table.detector_valid_s;
+
+    ToggleRun run;
+    bool halted = false;
+    mesh.on_comparison = [&](const Comparison& comparison) {
+        if (comparison.node != 0 || comparison.channel != east) {
+            return;
+        }
+        if (halted) {
+            ++run.strobes_after;
+            return;
+        }
+
+        // Check that the toggle flips within 1 ps of the valid delay after b rose
+        const double flip = comparison.t_b + valid;
+        if (run.flips_checked < 4 && flip - 1e-12 > mesh.now()) {
+            auto before = std::make_shared<unsigned>(0);
+            ++run.flips_checked;
+            mesh.schedule(flip - 1e-12, [&mesh, before, bit] { *before = mesh.inputs(0).toggle & bit; });
+            mesh.schedule(flip + 1e-12, [&mesh, &run, before, bit] {
+                run.flips_on_time += (mesh.inputs(0).toggle & bit) != *before ? 1 : 0;
+            });
+        }
+    };
+    mesh.on_clk_fb = [&](int node, double, bool level) {
+        if (node == 0 && !level) {
+            (halted ? run.after : run.before).push_back(mesh.inputs(0).toggle & bit);
+        }
+    };
+    mesh.run(24);
+
+    auto stop = mesh.on_clk_fb;
+    mesh.on_clk_fb = [&, stop](int node, double time, bool level) {
+        stop(node, time, level);
+        if (!halted && node == 1 && level == stop_high) {
+            mesh.halt(1);
+            halted = true;
+        }
+    };
+    mesh.run(24);
+    return run;
+}
+
+TEST(Engine, ToggleStopsWithAStoppedNeighbour) {
+    const Table table = read_table(typed);
+    for (const bool stop_high : {false, true}) {
+        std::printf("engine: neighbour clk_fb stopped %s, toggle of channel E\n", stop_high ? "high" : "low");
+        const ToggleRun run = run_stopped_neighbour(table, stop_high);
+        EXPECT_EQ(run.flips_checked, 4);
+        EXPECT_EQ(run.flips_on_time, run.flips_checked);
+
+        // Check a flip at every capture once both nodes run
+        ASSERT_GE(run.before.size(), 20u);
+        for (std::size_t k = 8; k < run.before.size(); ++k) {
+            EXPECT_NE(run.before[k], run.before[k - 1]) << "capture " << k << " before the stop";
+        }
+
+        // Check that the toggle holds after the flips in flight
+        ASSERT_GE(run.after.size(), 20u);
+        for (std::size_t k = 3; k < run.after.size(); ++k) {
+            EXPECT_EQ(run.after[k], run.after[k - 1]) << "capture " << k << " after the stop";
+        }
+
+        // A b held high still strobes once a cycle; a b held low strobes no more
+        std::printf("engine: %ld strobes after the stop\n", run.strobes_after);
+        if (stop_high) {
+            EXPECT_GE(run.strobes_after, 20);
+        } else {
+            EXPECT_EQ(run.strobes_after, 0);
+        }
     }
 }
 

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <sstream>
+#include <stdexcept>
 
 #include "measure/agreement.hpp"
 #include "measure/trajectory.hpp"
@@ -109,6 +110,16 @@ TEST(LogicLoop, StepWritesATrajectoryTheMeasurementReads) {
     EXPECT_NEAR(pairs.front().error_ps, 300.0, 1e-3);
 }
 
+TEST(LogicLoop, StepNeedsATrajectoryFile) {
+    const Table table = read_table(typed);
+    ScenarioOptions options = step_options(table);
+    options.out.clear();
+    std::printf("logic loop: step scenario without a trajectory file\n");
+    std::ostringstream out;
+    std::ostringstream progress;
+    EXPECT_THROW(run_scenario("step", table, verilated_logic(), options, out, progress), std::invalid_argument);
+}
+
 TEST(LogicLoop, ColdStartLocksAndUnreachableFails) {
     const Table table = read_table(typed);
     ScenarioOptions options;
@@ -120,6 +131,20 @@ TEST(LogicLoop, ColdStartLocksAndUnreachableFails) {
     const std::string text = out.str();
     for (const char* line : {"cold_N9_locked = 1", "cold_N12_locked = 1", "cold_N15_locked = 1", "cold_cal_fail = 0",
                              "cold_unreachable_cal_fail = 1", "cold_code_violations = 0"}) {
+        EXPECT_NE(text.find(line), std::string::npos) << line << "\n" << text;
+    }
+}
+
+TEST(LogicLoop, StoppedNeighbourIsFedAsZero) {
+    const Table table = read_table(typed);
+    std::printf("logic loop: node (0,1) of a locked 2x2 stops with clk_fb low, then high\n");
+    std::ostringstream out;
+    std::ostringstream progress;
+    run_scenario("stopped", table, verilated_logic(), ScenarioOptions{}, out, progress);
+    std::printf("%s", progress.str().c_str());
+    const std::string text = out.str();
+    for (const char* line : {"stopped_low_lol = 1", "stopped_high_lol = 1", "stopped_low_feeds_zero = 1",
+                             "stopped_high_feeds_zero = 1", "stopped_code_violations = 0"}) {
         EXPECT_NE(text.find(line), std::string::npos) << line << "\n" << text;
     }
 }

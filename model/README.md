@@ -2,8 +2,9 @@
 
 The loop model runs the node's logic, verilated from `rtl/zebrel_*.sv`, inside an event-driven
 simulation of the analog blocks. Time is continuous. The engine keeps one event queue for every
-node of a mesh and acts only at edges: both edges of ref_clk, clk_fb and clk_half, each input
-edge of a detector channel, each update of a detector's outputs, and each new code at the DCO.
+node of a mesh and acts only at edges: both edges of ref_clk and clk_fb, each input edge of a
+detector channel, and each new code at the DCO. The logic is evaluated at every clock edge that
+it sees, and takes the detector outputs that have settled by then.
 The analog blocks come from a table of one corner (see Tables), which bench/model/fit writes from
 block runs at that corner.
 
@@ -13,9 +14,9 @@ block runs at that corner.
 |---|---|
 | DCO | Frequency from the table's `dco_point` records: the band ends are interpolated between the measured coarse codes, and the fine code follows the shape of the band with the most fine points. The phase advances at a constant frequency between code changes, so every edge time is solved exactly. dco_en stops and starts the phase. |
 | Codes | The counts of ones in coarse_en and fine_en after each evaluation of the logic, applied 0.4 ns later (`--logic-delay`). Every evaluation in which en and enb are not complements, or en is not a thermometer code, is counted as an enable-pair violation. |
-| Divider | N = 8 + div_p, read at each rising edge. clk_fb rises every N DCO cycles and falls after the high phase of `divider_phase`, both tree_delay_s + divider_delay_s after the DCO edge. clk_half toggles once a divided cycle. |
+| Divider | N = 8 + div_p, read at each rising edge. clk_fb rises every N DCO cycles and falls after the high phase of `divider_phase`, both tree_delay_s + divider_delay_s after the DCO edge. clk_half toggles at each rising edge of clk_fb, in the same evaluation, because it clocks only the band counter. |
 | Reference | 50 MHz, received ref_clk receiver_delay_s after ref_in, with phase steps on request. |
-| Detector | Input a is the node's clk_fb through the mux, and through the copy of the link in neighbour mode. Input b is ref_clk through the mux, or a neighbour's clk_fb through the link, its mismatch and the mux. The strobe is the rising edge of a AND b, which compares the last rising edge of each input. bb follows arbiter_switch_s (plus the channel's offset) and arbiter_bb_when_a_leads, the count follows tdc_threshold_s on the side of t_b - t_a, and bb, the count and the toggle change detector_valid_s after the strobe. |
+| Detector | Input a is the node's clk_fb through the mux, and through the copy of the link in neighbour mode. Input b is ref_clk through the mux, or a neighbour's clk_fb through the link, its mismatch and the mux. The strobe is the rising edge of a AND b, which compares the last rising edge of each input. bb follows arbiter_switch_s (plus the channel's offset) and arbiter_bb_when_a_leads, the count follows tdc_threshold_s on the side of t_b - t_a, and bb and the count change detector_valid_s after the strobe. The toggle flips detector_valid_s after every rising edge of b, whatever a does, so a b input that stops high or low stops it. A b held high still strobes a saturated comparison at every rising edge of a. |
 | Register bus | Writes and reads, one a reference cycle, presented half a cycle before the rising edge and started three cycles after the node's reset release. While idle the bus reads STATUS, so the bidirectional flag is known every cycle. |
 | Mesh | Node (0,0) is the reference node. Every other node runs in bidirectional mode with the weights of the plan's table, written at start with DIV and CTRL. mesh_locked is the AND of every node's locked. |
 
@@ -60,8 +61,14 @@ Run a scenario, or all of them, at one corner:
 
 ```
 build/bin/zebrel-model mesh2 --table tables.txt --starts 500
-build/bin/zebrel-model all --table tables.txt
+build/bin/zebrel-model all --table tables.txt --out build/model/step_trajectory.txt
 ```
+
+`step`, and `all` with it, write the step trajectory to the file that `--out` names, and refuse
+to run without one. A few options serve experiments on the loop: `--kp` and `--ki` write the KP
+and KI words before the sweep's warm restarts, `--gain-scale` replaces the measured gain scale in
+register 11, and `--arbiter-sigma-ps` and `--frequency-sigma-pct` change the mismatch draws of the
+mesh scenarios.
 
 `build/bin/zebrel-model --help` lists the options. The rebuild verilates the logic again
 whenever a file in `rtl/` changes.
@@ -77,9 +84,9 @@ count of reference cycles, never at a time.
 | cold | cold starts at N = 9, 12 and 15 with the target slid over one coarse step in 8 places, and one target no band reaches | cold_N*_lock_us, cold_cal_fail, fine_per_coarse_error_codes, cold_unreachable_cal_fail |
 | mesh2 | seeded 2x2 two-step starts to bidirectional lock, then a restart of one node chosen by the seed and the return to bidirectional lock | mesh_good_starts, mesh_good_two_step_starts, mesh_good_restarts, mesh_miss |
 | relock | one node locked, then a 5 ns reference phase step | relock_us, relock_lol |
-| mesh4 | 4x4 start to bidirectional lock, then 1024 cycles of clk_fb edges | mesh4_neighbour_error_ps |
+| mesh4 | 4x4 start to bidirectional lock, then 1024 cycles in which every DCO edge of a node is paired with the nearest edge of each neighbour | mesh4_neighbour_error_ps, with the largest mean and spread of a pair |
 | margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, 2.5 cycles of latency, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets | margin_*_least_deg |
-| sweep | one node at N = 9 to 15 with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps |
+| sweep | one node at N = 9 to 15 with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps over the 1024 cycles, sweep_short_worst_pp_ps over the worst 30 cycles |
 | drift | one node locked from cold while its DCO slows by one fine code each 256 cycles, through a band change | drift_excursion_ps, drift_lol |
 | stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high | stopped_lol, stopped_feeds_zero |
 
@@ -94,14 +101,20 @@ the bidirectional set in use on every neighbour-mode node, for 256 cycles. In `s
 must rise within 16 cycles of the stop, and the fine code must stay within 4 codes with the
 coarse code still and channel W within 50 ps of zero on average.
 
+The sweep reads the time-interval error of every DCO edge against one least-squares line over
+the 1024 measured cycles. The transistor loop bench reads it over 0.6 us, so the sweep also
+slides a window of 30 reference cycles over the same edges, one cycle at a time, each window
+with its own line, and prints the worst. The 4x4 error is read between the DCO edges of neighbours, because the routers take the
+DCO's clock and the phases drift apart between divided edges; the divided-edge figure is printed
+beside it as mesh4_clk_fb_error_ps. A sweep run that is not locked through its window, or raises
+lol, is reported on stderr with its band changes, its largest detector error and its STATUS.
+
 ## Known misses
 
-Both are faults of the logic or the detector that the model shows, and stay listed until fixed.
+This is a fault that the model shows, and it stays listed until fixed.
 
 - A restart of any node that another node follows raises lol on that node (failure note "A
   restarted node raises lol on its downstream neighbour", design review S3).
-- A neighbour clock that stops high is not seen as stopped, and its saturated error is fed to the
-  filter (failure note "A neighbour clock stopped high is not seen as stopped", design review S4).
 
 ## Not modelled
 

@@ -61,9 +61,9 @@ its input while the restarted node searches its band.
 
 ## Known misses
 
-The stopped_input case fails its two checks for a clock stopped high (failure note "A neighbour
-clock stopped high still feeds the filter"): the detector keeps flipping its toggle while input b
-is held high, so channel N is neither flagged nor dropped. The case stays in the bench.
+None. The stopped_input case failed its two checks for a clock stopped high until the detector's
+toggle was made to follow input b (failure note "A neighbour clock stopped high still feeds the
+filter").
 
 ## Planted fault
 

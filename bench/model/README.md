@@ -131,6 +131,16 @@ numeric figure of the fit and the model through. Text lines of the model, such a
 start with its seed, are printed as plain lines. It adds `margin_least_deg`, the least margin over
 every mode that margins prints, and `bench_cpu_s`, the CPU time of the fit and the model together.
 
+A scenario that fails (the model exits non-zero, or prints a line that cannot be read) prints
+none of its figures, and the bench goes on with the next one. The rows of that scenario are then
+not measured, so they fail, while the rows of the other scenarios are judged. The bench names the
+failed scenarios and the missing row figures at its end, and prints `scenarios_failed`, the
+number of scenarios that failed to run (0 in a normal run). It exits non-zero only when the fit
+fails or the model tool is missing. A planted fault that stops the loop locking, such as swapped
+arbiter grants, therefore reads as a missed mesh_start row rather than as a bench that gave no
+value. The cold scenario leaves out `fine_per_coarse_error_codes` and `cold_lock_us_worst` when
+no cold start locked.
+
 | Figure | Row |
 |---|---|
 | `mesh_good_starts` | mesh_start |
@@ -141,14 +151,25 @@ every mode that margins prints, and `bench_cpu_s`, the CPU time of the fit and t
 | `drift_excursion_ps`, `drift_lol` | model_band_change_excursion (at most 50 ps), model_band_change_lol |
 | `stopped_lol`, `stopped_feeds_zero` | model_stopped_neighbour_lol, model_stopped_neighbour_zero |
 | `fine_per_coarse_error_codes` | model_fine_per_coarse_error (gates nothing) |
+| `scenarios_failed` | scenarios that failed to run, 0 |
 
 The model bench prints no `random_jitter_ps`, so the random jitter row stays unmeasured.
 
 ## CPU time
 
-`make model-cases` took 268 s of CPU for the fit at ss, 274 s at ff and 382 s at tt. Two runs of
-`signoff sim signoff/zebrel.toml model --corner tt` took 386 s and 256 s for the whole bench, of
-which the fit took 332 s and 215 s and the 500 starts of mesh2 54 s and 40 s. Other runs shared
-the machine, and one DCO deck took 28.5 s of CPU at a load near 2.6 and 39.8 s at a load near 5,
-so these times move with what else runs. The detector
-sweeps take about 40% of the fit, the oscillator runs 40% and the clocks run the rest.
+One run of `signoff sim signoff/zebrel.toml model` at each corner, with the tables fitted from the
+final TDC netlist, took the CPU times below (seconds). Other runs shared the machine at a load near
+10 of 8 cores, so these times move with what else runs.
+
+| Corner | fit_cpu_s | mesh2_cpu_s | mesh2 a start | Other scenarios | bench_cpu_s |
+|---|---|---|---|---|---|
+| tt | 240.0 | 169.2 | 0.339 | 5.0 | 412.2 |
+| ss | 221.4 | 173.4 | 0.347 | 5.5 | 397.9 |
+| ff | 261.0 | 198.0 | 0.396 | 6.2 | 462.9 |
+
+Nearly all of mesh2 is the Verilated logic on the rising edge of clk_fb. A profile of two starts
+at tt (valgrind callgrind) put 88% of the instructions in the logic and about 70% in the six
+38-bit carry trees of the PI filter, which Verilator unrolls into one update of a whole word for
+every bit of every level. The enable-pair check and the detector updates took under 3%. With the
+carry trees written as whole-word shifts (same sums, checked on 200000 random pairs) a copy of the
+model ran 3.4 times fewer instructions a start and printed the same mesh2 figures for 20 seeds.

@@ -17,7 +17,7 @@ far, so the toggle keeps flipping once a cycle and the channel looks live and sa
 model's own stopped scenario shows the same (failure note "A neighbour clock stopped high is not
 seen as stopped").
 
-Fix: the detector is being changed so that its toggle follows input b, and the model's detector
-must follow that change (it flips the toggle with each result) before the case can pass. Until
-then the two checks (stopped flag, fed as zero) fail and stay in the bench as a listed miss, and
-logic.failures counts them.
+Fix: the detector's toggle now flips at every rising edge of input b, and the model's detector
+follows it (failure note "A neighbour clock stopped high is not seen as stopped"). With that
+change the logic bench (`signoff sim signoff/zebrel.toml logic --corner tt`, model) passed all
+475 checks, the stopped-high case included, with logic.failures = 0.

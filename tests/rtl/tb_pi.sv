@@ -156,7 +156,44 @@ module tb_pi;
   int     value [4];
   logic [7:0] codes;
 
+  int          adder_seed = 5;
+
+  // Draw a 38-bit word, with runs of ones and zeros often enough to carry across the whole width
+  function automatic logic [37:0] random_word();
+    case ($urandom(adder_seed) % 4)
+      0:       return '1 << ($urandom(adder_seed) % 38);
+      1:       return ~('1 << ($urandom(adder_seed) % 38));
+      default: return {6'($urandom(adder_seed)), 32'($urandom(adder_seed))};
+    endcase
+  endfunction
+
+  logic [37:0] first_word;
+  logic [37:0] second_word;
+  logic [37:0] limit_word;
+  logic [37:0] total;
+  logic [1:0]  flags;
+  int          sum_misses;
+  int          bound_misses;
+
   initial begin
+    $display("pi: 200000 random sums against a plain adder");
+    sum_misses = 0;
+    bound_misses = 0;
+    for (int i = 0; i < 200000; i++) begin
+      first_word = random_word();
+      second_word = random_word();
+      limit_word = random_word();
+      total = first_word + second_word;
+      if (dut.add(first_word, second_word) != total ||
+          dut.carries(first_word, second_word) != (total ^ first_word ^ second_word))
+        sum_misses++;
+      flags = dut.bounds(first_word, second_word, limit_word);
+      if (flags != {!1'((total - limit_word - 38'd1) >> 37), total[37]})
+        bound_misses++;
+    end
+    check(sum_misses == 0, $sformatf("%0d of 200000 sums or carry words off a plain adder", sum_misses));
+    check(bound_misses == 0, $sformatf("%0d of 200000 limit and sign flags off a plain adder", bound_misses));
+
     $display("pi: reset to the preset");
     set_gains(16, 2, 16, 7);
     rst_n = 1'b1;

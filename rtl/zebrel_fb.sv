@@ -44,6 +44,9 @@ module zebrel_fb #(
   logic [3:0]      threshold;
   logic [3:0]      window;
   logic [7:0]      per_coarse;
+  logic            measuring;
+  logic            probing;
+  logic            settled;
   logic            running;
   logic            tracking;
   logic            load_now;
@@ -81,7 +84,6 @@ module zebrel_fb #(
       ki_triple   <= '0;
       threshold   <= '0;
       window      <= '0;
-      per_coarse  <= '0;
       running     <= 1'b0;
       tracking    <= 1'b0;
     end else if (apply) begin
@@ -92,7 +94,6 @@ module zebrel_fb #(
       ki_triple   <= triple(ki_mantissa, ki_shift);
       threshold   <= lock_threshold;
       window      <= lock_window;
-      per_coarse  <= fine_per_coarse;
       running     <= run;
       tracking    <= track;
     end
@@ -110,11 +111,15 @@ module zebrel_fb #(
   // Sum the registered channels for the status. The filter forms its own sum from each channel's digits.
   zebrel_combiner combiner (.weighted(weighted), .combined(combined));
 
-  // Judge lock per channel
+  // Judge lock per channel. The detector is held clear while the coarse step is measured, so that locked rises only
+  // after the measurement, from a fresh window.
   zebrel_lock lock (
     .clk_fb(clk_fb), .rst_n(rst_n), .magnitude(magnitude), .stopped(stopped), .weights(weight_code),
-    .threshold(threshold), .window(window), .run(running), .clear(clear_now), .locked(locked), .lol(lol)
+    .threshold(threshold), .window(window), .run(running), .clear(clear_now || probing),
+    .locked(settled), .lol(lol)
   );
+
+  assign locked = settled && !measuring;
 
   // Filter
   zebrel_pi #(.PRESET_FINE(PRESET_FINE)) pi (
@@ -134,8 +139,10 @@ module zebrel_fb #(
   end
 
   zebrel_track band (
-    .clk_fb(clk_fb), .rst_n(rst_n), .enable(running && tracking), .restart(load_now || clear_now), .blocked(blocked),
-    .fine(fine_code), .coarse(coarse_code), .step_up(step_up), .step_down(step_down)
+    .clk_fb(clk_fb), .rst_n(rst_n), .enable(running), .trusted(tracking), .restart(load_now || clear_now),
+    .apply(apply), .blocked(blocked), .settled(settled), .register_step(fine_per_coarse), .x(x),
+    .coarse(coarse_code), .fine_per_coarse(per_coarse), .measuring(measuring), .probing(probing),
+    .step_up(step_up), .step_down(step_down)
   );
 
   zebrel_coarse #(.PRESET_COARSE(PRESET_COARSE)) coarse (

@@ -141,9 +141,11 @@ module zebrel_sequencer #(
     .multiplier(quotient_multiplier), .divisor(fine_span), .done(quotient_done), .quotient(quotient)
   );
 
-  // Wanted loop settings. A warm start runs the filter from the apply that loads its codes.
+  // Wanted loop settings. A warm start runs the filter from the apply that loads its codes and tracks the band with
+  // register 11 at once. After a cold start the feedback domain measures the coarse step in closed loop before it
+  // tracks, because the counted FINE_PER_COARSE can be several codes off.
   assign run           = state == RUN || state == RUN_BI || (state == LOAD && warm);
-  assign track         = run;
+  assign track         = run && warm;
   assign bidirectional = state == RUN_BI;
 
   // Send nothing while off, so that a start leaves as one apply with its load

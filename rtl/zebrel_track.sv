@@ -1,38 +1,86 @@
 // Band tracking
-module zebrel_track (
-  input  logic       clk_fb,
-  input  logic       rst_n,
-  input  logic       enable,
-  input  logic       restart,
-  input  logic       blocked,
-  input  logic [5:0] fine,
-  input  logic [5:0] coarse,
-  output logic       step_up,
-  output logic       step_down
+module zebrel_track #(
+  parameter int SETTLE_LOG2 = 10
+) (
+  input  logic        clk_fb,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        trusted,
+  input  logic        restart,
+  input  logic        apply,
+  input  logic        blocked,
+  input  logic        settled,
+  input  logic [7:0]  register_step,
+  input  logic [17:0] x,
+  input  logic [5:0]  coarse,
+  output logic [7:0]  fine_per_coarse,
+  output logic        measuring,
+  output logic        probing,
+  output logic        step_up,
+  output logic        step_down
 );
+
+  localparam logic [2:0] IDLE   = 3'd0;
+  localparam logic [2:0] WAIT   = 3'd1;
+  localparam logic [2:0] BEFORE = 3'd2;
+  localparam logic [2:0] SETTLE = 3'd3;
+  localparam logic [2:0] AFTER  = 3'd4;
+  localparam logic [2:0] BACK   = 3'd5;
+
+  localparam logic [17:0] TOP         = 18'(63 << 12);
+  localparam int          TIMER_BITS  = (SETTLE_LOG2 > 8) ? SETTLE_LOG2 : 8;
+  localparam logic [TIMER_BITS-1:0] AVERAGE_LAST = TIMER_BITS'(255);
+  localparam logic [TIMER_BITS-1:0] SETTLE_LAST  = TIMER_BITS'((1 << SETTLE_LOG2) - 1);
 
   logic       low;
   logic       high;
   logic       upward;
   logic [3:0] count;
   logic       fire;
+  logic       known;
+
+  logic [2:0]            phase;
+  logic [TIMER_BITS-1:0] timer;
+  logic                  probe_up;
+  logic                  spoiled;
+  logic                  done;
+  logic                  refined;
+  logic [25:0]           sum_before;
+  logic [25:0]           sum_after;
+  logic [25:0]           sum_last;
+  logic [26:0]           moved;
+  logic [8:0]            measured;
+  logic                  usable;
+  logic                  probe;
+  logic                  probe_back;
+
+  // Track once the step is trusted from the register or measured here
+  assign known = enable && (trusted || done) && phase == IDLE;
 
   // Watch for the fine code within 4 of either end
-  assign low  = fine <= 6'd4;
-  assign high = fine >= 6'd59;
+  assign low  = x[17:12] <= 6'd4;
+  assign high = x[17:12] >= 6'd59;
 
   // Step on the 16th consecutive cycle at one end, if the coarse code can move. A load on the same edge takes precedence.
-  assign fire      = enable && !blocked && (low || high) && count == 4'd15 && high == upward &&
-                     (high ? coarse != 6'd63 : coarse != 6'd0);
-  assign step_up   = fire && high;
-  assign step_down = fire && low;
+  assign fire = known && !blocked && (low || high) && count == 4'd15 && high == upward &&
+                (high ? coarse != 6'd63 : coarse != 6'd0);
+
+  // Step out at the end of the first average and back after the second
+  assign probe      = phase == BEFORE && timer == AVERAGE_LAST;
+  assign probe_back = phase == BACK;
+
+  assign step_up   = (fire && high) || (probe && probe_up) || (probe_back && !probe_up);
+  assign step_down = (fire && low) || (probe && !probe_up) || (probe_back && probe_up);
+
+  assign measuring = phase != IDLE;
+  assign probing   = phase != IDLE && phase != WAIT;
 
   // Count consecutive cycles at the same end
   always_ff @(posedge clk_fb or negedge rst_n)
     if (!rst_n) begin
       count  <= '0;
       upward <= 1'b0;
-    end else if (restart || !enable || blocked || !(low || high) || fire) begin
+    end else if (restart || !known || blocked || !(low || high) || fire) begin
       count  <= '0;
       upward <= high;
     end else if (count != 4'd0 && high != upward) begin
@@ -42,6 +90,93 @@ module zebrel_track (
       if (count != 4'd15)
         count <= count + 4'd1;
       upward <= high;
+    end
+
+  // Read the settled change of x across one coarse step, averaged over 256 cycles on either side, in quarter codes.
+  // The step goes up from the upper half of the fine range and down from the lower half, so the loop can settle.
+  assign sum_last = sum_after + 26'(x);
+  assign moved    = probe_up ? {1'b0, sum_before} - {1'b0, sum_last} : {1'b0, sum_last} - {1'b0, sum_before};
+  assign measured = 9'((moved + 27'(1 << 17)) >> 18);
+  assign usable   = !moved[26] && measured >= 9'd16 && measured <= 9'd255;
+
+  // Measure the coarse step in closed loop before the first band change. A stopped channel or a clamped x spoils
+  // the reading, and the register value is kept then.
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n) begin
+      phase           <= IDLE;
+      timer           <= '0;
+      probe_up        <= 1'b0;
+      spoiled         <= 1'b0;
+      done            <= 1'b0;
+      refined         <= 1'b0;
+      sum_before      <= '0;
+      sum_after       <= '0;
+      fine_per_coarse <= '0;
+    end else begin
+      if (apply && (restart || !refined))
+        fine_per_coarse <= register_step;
+
+      if (restart) begin
+        phase   <= IDLE;
+        done    <= 1'b0;
+        refined <= 1'b0;
+      end else if (!enable)
+        phase <= IDLE;
+      else
+        case (phase)
+          IDLE:
+            if (!trusted && !done)
+              phase <= WAIT;
+
+          WAIT:
+            if (trusted)
+              phase <= IDLE;
+            else if (settled) begin
+              phase      <= BEFORE;
+              timer      <= '0;
+              probe_up   <= (x[17] && coarse != 6'd63) || coarse == 6'd0;
+              spoiled    <= 1'b0;
+              sum_before <= '0;
+            end
+
+          BEFORE: begin
+            sum_before <= sum_before + 26'(x);
+            spoiled    <= spoiled || blocked;
+            timer      <= timer + 1'b1;
+            if (timer == AVERAGE_LAST) begin
+              phase <= SETTLE;
+              timer <= '0;
+            end
+          end
+
+          SETTLE: begin
+            spoiled <= spoiled || blocked;
+            timer   <= timer + 1'b1;
+            if (timer == SETTLE_LAST) begin
+              phase     <= AFTER;
+              timer     <= '0;
+              sum_after <= '0;
+            end
+          end
+
+          AFTER: begin
+            sum_after <= sum_last;
+            spoiled   <= spoiled || blocked || x == '0 || x == TOP;
+            timer     <= timer + 1'b1;
+            if (timer == AVERAGE_LAST) begin
+              phase <= BACK;
+              if (usable && !(spoiled || blocked || x == '0 || x == TOP)) begin
+                fine_per_coarse <= measured[7:0];
+                refined         <= 1'b1;
+              end
+            end
+          end
+
+          default: begin
+            phase <= IDLE;
+            done  <= 1'b1;
+          end
+        endcase
     end
 
 endmodule

@@ -264,6 +264,7 @@ module tb_fb;
     // Lock with e = +-1 on N alone, then lose it when N stops
     $display("fb: lock, stopped channel and lol");
     weights = 8'h03;
+    track = 1'b1;
     first = comparisons;
     configure(1'b1, 1'b1);
     hits = 0;
@@ -304,6 +305,38 @@ module tb_fb;
     repeat (100) @(posedge clk_fb);
     #0.1;
     check(int'(dut.x) == first && !locked, "x held and no lock while run is low");
+
+    // Without a trusted register 11, step the coarse code out and back before locked rises
+    $display("fb: locked waits for the closed-loop coarse step");
+    run = 1'b1;
+    track = 1'b0;
+    load_coarse = 6'd20;
+    load_fine = 16'(40 << 10);
+    configure(1'b1, 1'b1);
+    begin
+      int cycles;
+      int coarse_seen [$];
+      logic locked_early;
+      logic lol_seen;
+      cycles = 0;
+      locked_early = 1'b0;
+      lol_seen = 1'b0;
+      while (!locked && cycles < 2000) begin
+        @(negedge clk_fb);
+        set_errors((cycles % 2 == 0) ? 1 : -1, 15, 15, 15);
+        if (coarse_seen.size() == 0 || coarse_seen[$] != int'(coarse_code))
+          coarse_seen.push_back(int'(coarse_code));
+        locked_early |= locked && dut.measuring;
+        lol_seen |= lol;
+        cycles++;
+      end
+      check(locked && !lol_seen && !locked_early,
+            $sformatf("locked %0d cycles after the start, never during the measurement, no lol", cycles));
+      check(cycles >= 64 + 256 + 1024 + 256 + 64, "not before both averages, the settling and a fresh window");
+      check(coarse_seen.size() == 3 && coarse_seen[0] == 20 && coarse_seen[1] == 21 && coarse_seen[2] == 20,
+            $sformatf("coarse code took %0d values, up from fine 40 and back", coarse_seen.size()));
+      check(fine_code == 6'd40, $sformatf("fine code %0d after the return", fine_code));
+    end
 
     check(pair_misses == 0, $sformatf("an enable pair agreed in %0d of %0d samples", pair_misses, samples));
     finish_test();

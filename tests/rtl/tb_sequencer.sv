@@ -204,7 +204,8 @@ module tb_sequencer;
     wait_state(RUN, 5000, measure_cycles);
     repeat (acknowledge_delay + 2) @(posedge ref_clk);
     $display("  search and pick %0d cycles, measurement %0d cycles", search_cycles, measure_cycles);
-    check(run && track && !cal_fail && run_loads == 1, "run from the apply that loads the start code");
+    check(run && !cal_fail && run_loads == 1, "run from the apply that loads the start code");
+    check(!track, "band tracking left to the closed-loop step measurement after a cold start");
 
     // The measurement arithmetic against the counts it saw
     begin
@@ -303,6 +304,7 @@ module tb_sequencer;
     check(state == RUN && loads_requested == 1 && coarse == 20 && fine == 25.0 && run_loads == 1,
           $sformatf("one load of coarse %0d, fine %0.2f, filter on from it, run %0d cycles after", coarse,
                     fine, cycles));
+    check(track, "a warm start tracks the band with register 11 at once");
 
     // Bidirectional set after 256 cycles of mesh_locked
     $display("sequencer: bidirectional switching");

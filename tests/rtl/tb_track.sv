@@ -59,8 +59,34 @@ module tb_track;
     end
   end
 
+  // Closed loop: a DCO whose coarse step is STEP_TRUE fine codes, and a detector phase that gathers the frequency
+  // error at PS_PER_CODE a cycle and counts it in LSB_PS steps
+  localparam real STEP_TRUE   = 31.0;
+  localparam real PS_PER_CODE = 17.0;
+  localparam real LSB_PS      = 40.0;
+
+  logic closed = 1'b0;
+  real  target = 0.0;
+  real  phase_ps = 0.0;
+  int   error_now = -1;
+
+  function automatic int loop_error(input real phase);
+    int count;
+    real size;
+    size = (phase < 0.0) ? -phase : phase;
+    count = int'($floor(size / LSB_PS));
+    if (count > 7)
+      count = 7;
+    return (phase > 0.0) ? 2 * count + 1 : -(2 * count + 1);
+  endfunction
+
+  always @(posedge clk_fb)
+    if (closed) begin
+      phase_ps = phase_ps + PS_PER_CODE * (target - (real'(coarse_code) * STEP_TRUE + real'(dut.x) / 4096.0));
+      error_now = loop_error(phase_ps);
+    end
+
   // Detector: the same error on every channel, 3 ns after each comparison, toggles flipping unless halted
-  int         error_now = -1;
   logic [3:0] halted = '0;
 
   always @(posedge clk_fb) begin
@@ -188,18 +214,97 @@ module tb_track;
     check(coarse_moves == moves + 1, "stopped S without weight leaves tracking on");
     halted = 4'b0000;
 
-    // No step with track low, nor below coarse 0
-    $display("track: track low and the end of the coarse range");
+    // No step before the coarse step is known, nor below coarse 0
+    $display("track: untrusted register 11 and the end of the coarse range");
     track = 1'b0;
     configure(1'b1, 6'd32, 16'(3 << 10));
     moves = coarse_moves;
     repeat (60) @(posedge clk_fb);
-    check(coarse_moves == moves, "no step with track low");
+    check(coarse_moves == moves, "no step before the coarse step is measured");
     track = 1'b1;
     configure(1'b1, 6'd0, 16'(3 << 10));
     moves = coarse_moves;
     repeat (60) @(posedge clk_fb);
     check(coarse_moves == moves && coarse_code == 6'd0, "no step below coarse 0");
+
+    // Closed loop from cold with register 11 at 27.50 against a true step of 31.00
+    $display("track: closed-loop coarse step with FINE_PER_COARSE 3.5 codes low");
+    ki_shift = 5'd7;
+    track = 1'b0;
+    fine_per_coarse = 8'd110;
+    target = 36.0 * STEP_TRUE + 40.3;
+    phase_ps = 0.0;
+    closed = 1'b1;
+    configure(1'b1, 6'd36, 16'(40 << 10));
+    moves = coarse_moves;
+    count = 0;
+    while (!(locked && !dut.measuring) && count < 4000) begin
+      @(posedge clk_fb) #0.2;
+      count++;
+    end
+    check(locked && !lol, $sformatf("locked %0d cycles after the start", count));
+    check(coarse_moves == moves + 2 && coarse_code == 6'd36,
+          $sformatf("coarse code stepped out and back (%0d moves), now %0d", coarse_moves - moves, coarse_code));
+    $display("  locked after %0d cycles, FINE_PER_COARSE in use %0.2f", count, dut.per_coarse / 4.0);
+    check(dut.per_coarse >= 8'd123 && dut.per_coarse <= 8'd125,
+          $sformatf("FINE_PER_COARSE in use %0.2f against 31.00", dut.per_coarse / 4.0));
+
+    // The value holds while the band does not move, and through an apply without a load
+    $display("track: no change while the band holds");
+    moves = coarse_moves;
+    begin
+      logic [7:0] refined;
+      refined = dut.per_coarse;
+      repeat (1000) @(posedge clk_fb);
+      configure(1'b0, 6'd0, 16'd0);
+      repeat (200) @(posedge clk_fb);
+      #0.2;
+      check(coarse_moves == moves && dut.per_coarse == refined && locked && !dut.measuring,
+            $sformatf("band still, FINE_PER_COARSE %0.2f, locked", dut.per_coarse / 4.0));
+    end
+
+    // Drift the target up through a band change, which the refined value corrects to within one count of the TDC
+    $display("track: band change with the refined value");
+    begin
+      real worst_ps;
+      int since;
+      worst_ps = 0.0;
+      since = -1;
+      count = 0;
+      while (count < 8000 && (since < 0 || since < 300)) begin
+        @(posedge clk_fb) #0.2;
+        target = target + 1.0 / 256.0;
+        count++;
+        if (since < 0 && coarse_moves != moves)
+          since = 0;
+        else if (since >= 0) begin
+          since++;
+          if (phase_ps > worst_ps)
+            worst_ps = phase_ps;
+          if (-phase_ps > worst_ps)
+            worst_ps = -phase_ps;
+        end
+      end
+      check(coarse_moves == moves + 1 && coarse_code == 6'd37, $sformatf("one step up to %0d", coarse_code));
+      check(fine_before - fine_after >= 30 && fine_before - fine_after <= 32,
+            $sformatf("fine code %0d -> %0d on the coarse edge", fine_before, fine_after));
+      $display("  fine %0d -> %0d, largest phase %0.1f ps after the change", fine_before, fine_after, worst_ps);
+      check(worst_ps < LSB_PS && !lol, $sformatf("largest phase %0.1f ps in 300 cycles after the change", worst_ps));
+    end
+
+    // A trusted register 11 tracks at once and is never replaced
+    $display("track: trusted register 11");
+    track = 1'b1;
+    target = 36.0 * STEP_TRUE + 40.3;
+    phase_ps = 0.0;
+    configure(1'b1, 6'd36, 16'(40 << 10));
+    moves = coarse_moves;
+    repeat (2000) @(posedge clk_fb);
+    #0.2;
+    check(coarse_moves == moves && dut.per_coarse == 8'd110 && locked && !dut.measuring,
+          $sformatf("no coarse step, FINE_PER_COARSE %0.2f, locked", dut.per_coarse / 4.0));
+    closed = 1'b0;
+
     check(pair_misses == 0, $sformatf("an enable pair agreed at %0d of %0d edges", pair_misses, edges));
 
     finish_test();

@@ -1,0 +1,78 @@
+# Followers left outside the pull-in range after a restart at ff
+
+## Seen
+
+The model bench at ff (`signoff sim signoff/zebrel.toml model --corner ff`, tables fitted by that
+bench) read mesh_good_starts = 497 of 500, under the 498 that the specification asks for. Every
+seed reached bidirectional lock from the two-step start. The restart of node (0,0) did not return
+to bidirectional lock within 12000 cycles for seeds 234, 364 and 404. The same tables with the
+logic of the last commit, run by `zebrel-model mesh2 --table TABLE` from a separate build, repeat
+the three misses cycle for cycle. The ff table in tests/cases/model/ gives 498 with the logic that
+was in the working tree then. Its misses, seeds 353 and 431, show the same signature (locked 1010,
+no bidirectional set) but were not traced.
+
+## Cause
+
+Seed 234 was traced with the status of every node read each reference cycle and the detector
+comparisons of node (1,0) logged.
+
+1. The restart of (0,0) at cycle 5762 loads coarse 32, so its clk_fb leaves the mesh at once.
+   locked of (0,0) falls, mesh_locked falls, and the three followers return to their
+   unidirectional sets at cycle 5770, as the design intends. (0,1) and (1,0) raise lol 20 cycles
+   after the restart, and (1,1) at cycle 5936.
+2. The followers keep their filters and band tracking running with lol set. During the search
+   their error slips too fast to move them far (fine 56 at most on coarse 12). The second
+   measurement window of (0,0), at coarse 12 and fine 63, runs at 617.6 MHz for 1024 cycles. (0,1) and
+   (1,0) follow it and band tracking moves both to coarse 13.
+3. The third window of (0,0), at coarse 13 and fine 0, runs at 597.2 MHz, and (0,0) then locks at
+   600.1 MHz at cycle 10789. (0,1) pulls in slowly and locks at cycle 14324. (1,0) stays on coarse
+   13 between fine 46 and 52 (619 to 623 MHz) until the budget ends.
+4. At 3.3% the comparison on channel N of (1,0) moves by about 650 ps a reference cycle, so it
+   slips a whole cycle every 30 cycles. Its error is saturated in nearly every comparison and
+   changes sign about every 15 cycles, so its mean is close to zero. The integrator and band
+   tracking get no net pull, and the proportional term moves x by 3 codes at most.
+5. locked of (1,0) needs |e| <= 3 on channel N for 64 cycles, which a slipping channel never
+   gives. (1,1), which weighs (1,0), cannot lock either, so mesh_locked stays low and no node loads
+   its bidirectional set.
+
+Seeds 404 and 364 follow the same path. In seed 364 the followers did pull in through the slips,
+and every node was locked at cycle 17823, but the 256 cycles of mesh_locked that the switch needs
+ended after the budget (cycle 17925). The misses come and go with DCO points that differ by 0.03%,
+because the distance at which a follower is left after the measurement windows decides whether
+it pulls in within the budget.
+
+The fault lies in the logic, not in the scenario or the model. The restart of one node is the
+design review's case S3, which asks the mesh to come back to bidirectional lock. The model's
+detector strobes on the AND of its inputs, as the NAND latch of the circuit does, so neither has
+any frequency detection. No transistor run of this case was made.
+
+## Fix tried
+
+The filter was given a hold input that keeps the integrator (x still takes the proportional term)
+and blocks band tracking. In zebrel_fb it was driven by lol together with a saturated or stopped
+weighted channel, so that a follower keeps its last frequency while a neighbour runs away. Seeds
+234 and 364 then passed. Seed 404 still missed, with (1,0) at the right frequency and its
+comparison held at 5.2 ns, because the held integrator sat one saturated proportional step away
+from the mesh frequency after a short lock to the 598.2 MHz measurement window. Releasing the hold
+once the combined error kept its sign for 64 cycles passed all three seeds, but over 500 seeds
+it read 490 with the bench's ff table and 489 with the ff table in tests/cases/model/. In seed 128
+(restart of (1,0)) node (1,1) was left about 1% fast, its error changed sign every 62 cycles or so,
+and the hold never let go. Neither change was
+kept.
+
+## Status
+
+Not fixed. A fix must give a follower a frequency pull that does not depend on the mean of a
+slipping phase error, or keep the restarted node's clock away from its followers until it has
+finished its measurement. Two candidates, neither of them tried:
+
+- Count cycle slips per channel and move the integrator by a fixed number of fine codes towards
+  the neighbour at each slip on a weighted channel. A slip shows as a capture at which the toggle
+  has not changed (no or two rising edges of b in one cycle), and its direction is the sign of the
+  saturated error after it. The sign change alone cannot mark it, because above about 1.5% the
+  zero crossing also jumps from one saturated sign to the other (seed 234, cycle 12030).
+- Let the sequencer of a follower with lol and mesh_locked low restart it warm from the band and
+  fine start of its last cold start once mesh_locked has been low for a set time.
+
+Either change sits in the feedback domain (zebrel_fb and its capture) or in the sequencer, and
+needs the 500 seeds at tt, ss and ff run again.

@@ -76,3 +76,12 @@ finished its measurement. Two candidates, neither of them tried:
 
 Either change sits in the feedback domain (zebrel_fb and its capture) or in the sequencer, and
 needs the 500 seeds at tt, ss and ff run again.
+
+## Status after the closed-loop coarse step
+
+With the closed-loop measurement of the coarse step (failure note "Band change with a
+counted FINE_PER_COARSE"), the cold start of the restarted node takes about 1600 reference cycles longer.
+`zebrel-model mesh2 --table tests/cases/model/tables_C.txt` (500 starts, model) then read 500 at
+tt, 500 at ss and 498 at ff. The two ff misses, seeds 5 and 126, show the same signature (every
+node locked or one node slipping, no bidirectional set within the 12000-cycle budget). The ff row
+is met with no margin, and the fault above stays open until followers gain a frequency pull.

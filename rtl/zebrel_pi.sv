@@ -112,10 +112,14 @@ module zebrel_pi #(
     logic [37:0] propagated;
     generated  = first_word & second_word;
     propagated = first_word ^ second_word;
-    for (int span = 1; span < 38; span *= 2) begin
-      generated  = generated | (propagated & (generated << span));
-      propagated = propagated & (propagated << span);
-    end
+    // Update the prefix bit by bit. The same levels written as whole-vector shifts, with or without the
+    // propagate bits below the span, were mapped into a slower filter path, which missed setup at ss by 0.5 to
+    // 1.0 ns once placed.
+    for (int span = 1; span < 38; span *= 2)
+      for (int bit_index = 37; bit_index >= span; bit_index--) begin
+        generated[bit_index]  = generated[bit_index] | (propagated[bit_index] & generated[bit_index - span]);
+        propagated[bit_index] = propagated[bit_index] & propagated[bit_index - span];
+      end
     return {generated[36:0], 1'b0};
   endfunction
 

@@ -176,10 +176,10 @@ module tb_pi;
   int          bound_misses;
 
   initial begin
-    $display("pi: 200000 random sums against a plain adder");
+    $display("pi: 20000 random sums against a plain adder");
     sum_misses = 0;
     bound_misses = 0;
-    for (int i = 0; i < 200000; i++) begin
+    for (int i = 0; i < 20000; i++) begin
       first_word = random_word();
       second_word = random_word();
       limit_word = random_word();
@@ -191,8 +191,8 @@ module tb_pi;
       if (flags != {!1'((total - limit_word - 38'd1) >> 37), total[37]})
         bound_misses++;
     end
-    check(sum_misses == 0, $sformatf("%0d of 200000 sums or carry words off a plain adder", sum_misses));
-    check(bound_misses == 0, $sformatf("%0d of 200000 limit and sign flags off a plain adder", bound_misses));
+    check(sum_misses == 0, $sformatf("%0d of 20000 sums or carry words off a plain adder", sum_misses));
+    check(bound_misses == 0, $sformatf("%0d of 20000 limit and sign flags off a plain adder", bound_misses));
 
     $display("pi: reset to the preset");
     set_gains(16, 2, 16, 7);

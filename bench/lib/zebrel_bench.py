@@ -1,10 +1,12 @@
 # Zebrel bench support
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -44,23 +46,59 @@ class Corner:
         return "\n".join(lines)
 
 
+def fill(template, **values):
+    """The text of a deck template with every @field@ filled; a field left without a value is an error."""
+    text = Path(template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@(\w+)@", text)))
+    if left:
+        raise BenchError(f"{template}: no value for {' '.join(left)}")
+    return text
+
+
 def say(text):
     print(f"[{Path(sys.argv[0]).parent.name}] {text}", file=sys.stderr, flush=True)
 
 
-def ngspice(deck, folder, name):
-    """Run one batch deck in its own folder and return its log."""
+def counted(command, cwd, output, errors, env=None):
+    """Run command with its output and errors into files, and return its exit code, CPU and wall seconds.
+
+    The CPU time is the process's own and its children's, read from wait4, so runs started from
+    several threads are each timed apart."""
+    started = time.time()
+    with open(output, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, stdin=subprocess.DEVNULL,
+                                   env=env)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, time.time() - started
+
+
+def ngspice(deck, folder, name, usage=None):
+    """Run one batch deck in its own folder and return its log. A dict given as usage receives the
+    run's cpu_s and wall_s."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     path = folder / f"{name}.spice"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    output, errors = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    code, cpu, wall = counted(["ngspice", "-b", path.name], folder, output, errors)
+    log = output.read_text(errors="replace") + errors.read_text(errors="replace")
+    output.unlink()
+    errors.unlink()
     (folder / f"{name}.log").write_text(log)
+    if usage is not None:
+        usage.update(cpu_s=cpu, wall_s=wall)
     fatal = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|simulation\(s\) aborted|Timestep too small", log)
-    if done.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed in {folder}: {fatal[0] if fatal else 'exit ' + str(done.returncode)}")
+    if code != 0 or fatal:
+        raise BenchError(f"ngspice failed in {folder}: {fatal[0] if fatal else 'exit ' + str(code)}")
     return log
 
 
@@ -114,22 +152,49 @@ def device_count(files, top):
 
 
 def read_columns(path, *columns):
-    """The time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
+    """The time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames.
+    A row with the wrong field count, a field that is not a finite number or a time that does not
+    increase is an error, as in zebrel-measure."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise BenchError(f"{path}: cannot open file ({error.strerror})") from None
+    with handle:
         names = handle.readline().split()
+        if not names or names[0] != "time":
+            raise BenchError(f"{path}: line 1 is not a header that starts with 'time'")
         missing = [column for column in columns if column not in names]
         if missing:
             raise BenchError(f"{path} has no column {' '.join(missing)}")
         indices = [names.index(column) for column in columns]
         data = [[] for _ in range(len(columns) + 1)]
-        for line in handle:
+        for number, line in enumerate(handle, 2):
             words = line.split()
-            if len(words) != len(names):
+            if not words:
                 continue
-            data[0].append(float(words[0]))
+            if len(words) != len(names):
+                raise BenchError(f"{path}: line {number} has {len(words)} fields, header has {len(names)}")
+            try:
+                row = [float(word) for word in words]
+            except ValueError:
+                row = []
+            if len(row) != len(words) or not all(math.isfinite(value) for value in row):
+                raise BenchError(f"{path}: line {number}: a field is not a number")
+            if data[0] and not row[0] > data[0][-1]:
+                raise BenchError(f"{path}: line {number}: time {row[0]:.12g} s does not increase")
+            data[0].append(row[0])
             for slot, index in enumerate(indices, 1):
-                data[slot].append(float(words[index]))
+                data[slot].append(row[index])
+    if len(data[0]) < 2:
+        raise BenchError(f"{path} has {len(data[0])} data rows, fewer than 2")
     return data
+
+
+def require_within(name, value, centre, tolerance):
+    """value, when it lies within centre +- tolerance; otherwise an error."""
+    if not abs(value - centre) <= tolerance:
+        raise BenchError(f"{name} = {value:.6g} lies outside {centre:.6g} +- {tolerance:.6g}")
+    return value
 
 
 def rising_edges(times, values, level):

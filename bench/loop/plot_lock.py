@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Lock transient plot
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,16 +11,36 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from zebrel_bench import read_columns, rising_edges  # noqa: E402
+from zebrel_bench import BenchError, read_columns, rising_edges  # noqa: E402
+
+LOCK_BOUND_PS = 100
+
+
+def run_conditions(run, name):
+    """Corner, N and supply of a loop run, from its deck title and header."""
+    deck = run / name / f"{name}.spice"
+    if not deck.is_file():
+        raise BenchError(f"{deck} does not exist")
+    title = deck.read_text().split("\n", 1)[0]
+    found = re.fullmatch(r"\* Zebrel closed loop at (\S+), N = (\d+), (\w+) run", title.strip())
+    if not found:
+        raise BenchError(f"{deck}: title line '{title}' names no corner, N and run")
+    supply = re.search(r"(?m)^\.param vdd=(\S+)", (run / "header.spice").read_text())
+    if not supply:
+        raise BenchError(f"{run / 'header.spice'} sets no vdd")
+    return found[1], int(found[2]), float(supply[1])
 
 
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: plot_lock.py WAVE VDD PNG TITLE")
-    wave, vdd, png, title = sys.argv[1], float(sys.argv[2]), sys.argv[3], sys.argv[4]
-
-    # Read the detector inputs
-    times, a_values, b_values = read_columns(wave, "v(xcore.det_a)", "v(xcore.det_b)")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_lock.py RUN_FOLDER PNG [step|whole]")
+    run, png = Path(sys.argv[1]), sys.argv[2]
+    name = sys.argv[3] if len(sys.argv) == 4 else "step"
+    try:
+        corner, divide, vdd = run_conditions(run, name)
+        times, a_values, b_values = read_columns(run / name / "wave.txt", "v(xcore.det_a)", "v(xcore.det_b)")
+    except (BenchError, OSError) as error:
+        sys.exit(f"plot_lock.py: {error}")
 
     # Pair each clk_fb edge with the nearest reference edge
     own, other = rising_edges(times, a_values, vdd / 2), rising_edges(times, b_values, vdd / 2)
@@ -29,15 +50,16 @@ def main():
         if abs(nearest - edge) < 10e-9:
             points.append((edge * 1e6, (edge - nearest) * 1e12))
     if not points:
-        sys.exit("no edge pairs")
+        sys.exit("plot_lock.py: no edge pairs")
 
     # Plot the error at each comparison
     figure, axes = plt.subplots(figsize=(8, 3.2))
     axes.plot([p[0] for p in points], [p[1] for p in points], ".-", markersize=3, linewidth=0.8)
-    axes.axhspan(-100, 100, color="0.9", label="lock window, 100 ps")
+    axes.axhspan(-LOCK_BOUND_PS, LOCK_BOUND_PS, color="0.9", label=f"lock window, {LOCK_BOUND_PS} ps")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("clk_fb - reference (ps)")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(f"Lock transient, {corner}, N = {divide}: transistor loop, logic in d_cosim "
+                   f"({name} run in {run}, bench loop, schematic)", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

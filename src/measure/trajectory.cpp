@@ -50,6 +50,29 @@ std::vector<ErrorPair> error_trajectory(const std::vector<double>& a_edges, cons
     return pairs;
 }
 
+LockEntry lock_entry(const std::vector<ErrorPair>& pairs, std::size_t count, double lock_bound_ps)
+{
+    if (count == 0)
+        throw MeasureError("lock entry needs at least one pair");
+    if (!(lock_bound_ps > 0.0))
+        throw MeasureError("lock bound must be positive");
+    if (pairs.size() < count) {
+        std::ostringstream message;
+        message << "lock entry needs the last " << count << " pairs, the trajectory has " << pairs.size();
+        throw MeasureError(message.str());
+    }
+
+    LockEntry entry;
+    entry.entered = true;
+    for (auto pair = pairs.end() - static_cast<long>(count); pair != pairs.end(); ++pair) {
+        if (pair == pairs.end() - static_cast<long>(count) || std::fabs(pair->error_ps) > std::fabs(entry.worst_ps))
+            entry.worst_ps = pair->error_ps;
+        if (!(std::fabs(pair->error_ps) <= lock_bound_ps))
+            entry.entered = false;
+    }
+    return entry;
+}
+
 void write_trajectory(std::ostream& output, const std::vector<ErrorPair>& pairs, const std::string& source)
 {
     output << "# Zebrel detector error trajectory, a - b of each counted pair, written by zebrel-measure\n";

@@ -9,6 +9,8 @@
 #include <vector>
 
 #include "measure/agreement.hpp"
+#include "measure/detector_check.hpp"
+#include "measure/edges.hpp"
 #include "measure/loop.hpp"
 #include "measure/trajectory.hpp"
 #include "measure/waveform.hpp"
@@ -17,7 +19,12 @@ namespace {
 
 const char* const kUsage =
     "usage: zebrel-measure --file FILE --vdd VOLTS [--from SECONDS --to SECONDS]\n"
-    "                      [--start-after SECONDS [--trajectory OUT] [--trajectory-pairs COUNT]]\n"
+    "                      [--start-after SECONDS [--trajectory OUT] [--trajectory-pairs COUNT]\n"
+    "                       [--entry-pairs COUNT]\n"
+    "                       [--tables FILE --coarse C --fine F --up-column NAME --down-column NAME\n"
+    "                        [--count-pairs COUNT] [--bb-margin-ps PS] [--tdc-a-column NAME]\n"
+    "                        [--tdc-b-column NAME] [--sample-column NAME] [--bb-column NAME]\n"
+    "                        [--tdc-columns NAME,...]]]\n"
     "                      [--fref HZ] [--lock-bound-ps PS]\n"
     "                      [--clk-column NAME] [--a-column NAME] [--b-column NAME]\n"
     "       zebrel-measure --transistor FILE --model FILE [--pairs COUNT]\n"
@@ -27,11 +34,29 @@ const char* const kUsage =
     "--start-after prints the error a - b of the first counted pair after that time\n"
     "(start_error_ps), and --trajectory writes that pair and the ones after it (40 unless\n"
     "--trajectory-pairs says otherwise) as records \"pair INDEX TIME_S ERROR_S\".\n"
+    "--entry-pairs prints entered = 1 when each of the trajectory's last COUNT pairs lies\n"
+    "within the lock bound (100 ps unless --lock-bound-ps says otherwise), and the worst of\n"
+    "them as entry_worst_ps.\n"
+    "--tables checks the detector and the first correction against the model tables. For\n"
+    "each of the first counted comparisons (10 unless --count-pairs says otherwise), t0..t7\n"
+    "(--tdc-columns) are read at the next falling edge of the sample column, and their count\n"
+    "of ones must be the one that the tdc_threshold_s records give for t_b - t_a of the\n"
+    "--tdc-a-column and --tdc-b-column edges (the a and b columns unless given), or,\n"
+    "when the difference lies within half the mean LSB of a threshold (count_margin_ps),\n"
+    "either count on each side of that threshold: count_ok. bb_misses counts the readings\n"
+    "whose bb disagrees with the arbiter records beyond 3 ps (--bb-margin-ps) of its\n"
+    "switching point. The first change of the fine code after the first counted comparison,\n"
+    "a rise of --up-column or a fall of --down-column within 4 reference periods, must move\n"
+    "the frequency of band --coarse at fine code --fine (dco_point records) so that a - b\n"
+    "of the first pair shrinks: sign_ok.\n"
     "\n"
     "The second form reads two such trajectories and prints model_error_pct, which is\n"
     "100 x RMS(model - transistor) / RMS(transistor) over the first 40 pairs.\n";
 
 constexpr std::size_t kAgreementPairs = 40;
+constexpr std::size_t kCountPairs = 10;
+constexpr double kBbMarginPs = 3.0;
+constexpr double kResponsePeriods = 4.0;
 
 class UsageError : public std::exception {
 public:
@@ -71,11 +96,40 @@ struct Arguments {
     std::optional<double> start_after;
     std::string trajectory;
     std::size_t trajectory_pairs = kAgreementPairs;
+    std::size_t entry_pairs = 0;
     std::string transistor;
     std::string model;
     std::size_t pairs = kAgreementPairs;
+    std::string tables;
+    std::optional<double> coarse;
+    std::optional<double> fine;
+    std::string up_column;
+    std::string down_column;
+    std::size_t count_pairs = kCountPairs;
+    double bb_margin_ps = kBbMarginPs;
+    std::string tdc_a_column;
+    std::string tdc_b_column;
+    std::string sample_column;
+    std::string bb_column = "v(bb)";
+    std::vector<std::string> tdc_columns{"v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(t5)", "v(t6)", "v(t7)"};
+    bool check_options = false;
     bool help = false;
 };
+
+std::vector<std::string> split_names(const std::string& option, const std::string& text)
+{
+    std::vector<std::string> names;
+    std::size_t start = 0;
+    while (true) {
+        const auto comma = text.find(',', start);
+        names.push_back(text.substr(start, comma == std::string::npos ? std::string::npos : comma - start));
+        if (names.back().empty())
+            throw UsageError("option " + option + " has an empty name in '" + text + "'");
+        if (comma == std::string::npos)
+            return names;
+        start = comma + 1;
+    }
+}
 
 Arguments parse_arguments(int argc, char** argv)
 {
@@ -142,13 +196,50 @@ Arguments parse_arguments(int argc, char** argv)
         else if (option == "--trajectory-pairs") {
             arguments.trajectory_pairs = parse_count(option, take());
             has_trajectory_pairs = true;
-        } else if (option == "--transistor")
+        } else if (option == "--entry-pairs")
+            arguments.entry_pairs = parse_count(option, take());
+        else if (option == "--transistor")
             arguments.transistor = take();
         else if (option == "--model")
             arguments.model = take();
         else if (option == "--pairs") {
             arguments.pairs = parse_count(option, take());
             has_pairs = true;
+        } else if (option == "--tables")
+            arguments.tables = take();
+        else if (option == "--coarse") {
+            arguments.coarse = parse_value(option, take());
+            arguments.check_options = true;
+        } else if (option == "--fine") {
+            arguments.fine = parse_value(option, take());
+            arguments.check_options = true;
+        } else if (option == "--up-column") {
+            arguments.up_column = take();
+            arguments.check_options = true;
+        } else if (option == "--down-column") {
+            arguments.down_column = take();
+            arguments.check_options = true;
+        } else if (option == "--count-pairs") {
+            arguments.count_pairs = parse_count(option, take());
+            arguments.check_options = true;
+        } else if (option == "--bb-margin-ps") {
+            arguments.bb_margin_ps = parse_value(option, take());
+            arguments.check_options = true;
+        } else if (option == "--tdc-a-column") {
+            arguments.tdc_a_column = take();
+            arguments.check_options = true;
+        } else if (option == "--tdc-b-column") {
+            arguments.tdc_b_column = take();
+            arguments.check_options = true;
+        } else if (option == "--sample-column") {
+            arguments.sample_column = take();
+            arguments.check_options = true;
+        } else if (option == "--bb-column") {
+            arguments.bb_column = take();
+            arguments.check_options = true;
+        } else if (option == "--tdc-columns") {
+            arguments.tdc_columns = split_names(option, take());
+            arguments.check_options = true;
         } else
             throw UsageError("unknown option '" + option + "'");
     }
@@ -159,7 +250,8 @@ Arguments parse_arguments(int argc, char** argv)
     if (!arguments.transistor.empty() || !arguments.model.empty()) {
         if (arguments.transistor.empty() || arguments.model.empty())
             throw UsageError("--transistor and --model go together");
-        if (!arguments.file.empty() || has_from || has_to || has_vdd || arguments.start_after || !arguments.trajectory.empty())
+        if (!arguments.file.empty() || has_from || has_to || has_vdd || arguments.start_after || !arguments.trajectory.empty() ||
+            arguments.entry_pairs > 0 || !arguments.tables.empty() || arguments.check_options)
             throw UsageError("--transistor and --model take no waveform options");
         return arguments;
     }
@@ -178,8 +270,33 @@ Arguments parse_arguments(int argc, char** argv)
         throw UsageError("--trajectory needs --start-after");
     if (has_trajectory_pairs && arguments.trajectory.empty())
         throw UsageError("--trajectory-pairs needs --trajectory");
+    if (arguments.entry_pairs > 0 && arguments.trajectory.empty())
+        throw UsageError("--entry-pairs needs --trajectory");
     if (!has_vdd)
         throw UsageError("missing --vdd");
+
+    // Detector and sign checks
+    if (arguments.check_options && arguments.tables.empty())
+        throw UsageError("--coarse, --fine, the check columns and --count-pairs need --tables");
+    if (!arguments.tables.empty()) {
+        if (!arguments.start_after)
+            throw UsageError("--tables needs --start-after");
+        if (!arguments.coarse || !arguments.fine || arguments.up_column.empty() || arguments.down_column.empty())
+            throw UsageError("--tables needs --coarse, --fine, --up-column and --down-column");
+        if (*arguments.coarse != std::floor(*arguments.coarse) || *arguments.coarse < 0 || *arguments.coarse > 63)
+            throw UsageError("--coarse needs a whole code from 0 to 63");
+        if (!(arguments.bb_margin_ps >= 0.0))
+            throw UsageError("--bb-margin-ps must not be negative");
+        if (arguments.tdc_columns.size() != 8)
+            throw UsageError("--tdc-columns needs 8 names, got " + std::to_string(arguments.tdc_columns.size()));
+        auto& settings = arguments.settings;
+        if (arguments.tdc_a_column.empty())
+            arguments.tdc_a_column = settings.a_column;
+        if (arguments.tdc_b_column.empty())
+            arguments.tdc_b_column = settings.b_column;
+        if (arguments.sample_column.empty())
+            arguments.sample_column = arguments.tdc_a_column;
+    }
     return arguments;
 }
 
@@ -211,11 +328,42 @@ int compare(const Arguments& arguments)
     return 0;
 }
 
+// Count of the first counted comparisons and the sign of the first correction
+void check_detector(const Arguments& arguments, const zebrel::measure::Waveform& waveform,
+                    const zebrel::measure::ErrorPair& first, std::vector<zebrel::measure::TdcReading>& readings,
+                    zebrel::measure::CountCheck& counts, zebrel::measure::SignCheck& sign)
+{
+    const auto& settings = arguments.settings;
+    const auto tables = zebrel::measure::read_detector_tables(arguments.tables);
+    readings = zebrel::measure::tdc_readings(waveform, arguments.tdc_a_column, arguments.tdc_b_column,
+                                             arguments.sample_column, arguments.bb_column, arguments.tdc_columns,
+                                             settings.vdd, *arguments.start_after, arguments.count_pairs,
+                                             settings.reference_hz);
+    counts = zebrel::measure::check_counts(tables, readings, arguments.bb_margin_ps * 1e-12);
+
+    // Changes of the fine code out of its dither band
+    waveform.require_columns({arguments.up_column, arguments.down_column});
+    const double vdd = settings.vdd;
+    const auto up = zebrel::measure::rising_edges(waveform.time, waveform.column(arguments.up_column), 0.5 * vdd,
+                                                  0.1 * vdd);
+    std::vector<double> inverted = waveform.column(arguments.down_column);
+    for (auto& value : inverted)
+        value = -value;
+    const auto down = zebrel::measure::rising_edges(waveform.time, inverted, -0.5 * vdd, 0.1 * vdd);
+    const double slope = zebrel::measure::fine_slope_hz(tables, static_cast<int>(*arguments.coarse), *arguments.fine);
+    sign = zebrel::measure::check_sign(first.error_ps * 1e-12, slope, first.time, up, down,
+                                       kResponsePeriods / settings.reference_hz);
+}
+
 int measure(const Arguments& arguments)
 {
     // Measure everything before printing, so a failure prints no figure
     zebrel::measure::LoopResult result;
     std::vector<zebrel::measure::ErrorPair> start;
+    zebrel::measure::LockEntry entry;
+    std::vector<zebrel::measure::TdcReading> readings;
+    zebrel::measure::CountCheck counts;
+    zebrel::measure::SignCheck sign;
     try {
         const auto waveform = zebrel::measure::read_waveform(arguments.file);
         if (arguments.window)
@@ -224,6 +372,10 @@ int measure(const Arguments& arguments)
             const std::size_t count = arguments.trajectory.empty() ? 1 : arguments.trajectory_pairs;
             start = zebrel::measure::loop_trajectory(waveform, arguments.settings, *arguments.start_after, count);
         }
+        if (arguments.entry_pairs > 0)
+            entry = zebrel::measure::lock_entry(start, arguments.entry_pairs, arguments.settings.lock_bound_ps);
+        if (!arguments.tables.empty())
+            check_detector(arguments, waveform, start.front(), readings, counts, sign);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "zebrel-measure: error: %s: %s\n", arguments.file.c_str(), error.what());
         return 1;
@@ -265,6 +417,29 @@ int measure(const Arguments& arguments)
     }
     if (!arguments.trajectory.empty())
         std::printf("trajectory_pairs = %zu\n", start.size());
+    if (arguments.entry_pairs > 0) {
+        std::printf("entered = %d\n", entry.entered ? 1 : 0);
+        std::printf("entry_worst_ps = %.3f\n", entry.worst_ps);
+        std::printf("entry_pairs = %zu\n", arguments.entry_pairs);
+    }
+    if (!arguments.tables.empty()) {
+        for (std::size_t k = 0; k < readings.size(); ++k)
+            std::fprintf(stderr, "comparison %zu at %.4f ns: t_b - t_a %.2f ps, count %d (allowed %d to %d), bb %d%s\n",
+                         k, readings[k].t_a * 1e9, (readings[k].t_b - readings[k].t_a) * 1e12, readings[k].count,
+                         counts.allowed[k].lowest, counts.allowed[k].highest, readings[k].bb,
+                         readings[k].decided ? "" : ", an output undecided");
+        std::printf("count_ok = %d\n", counts.ok ? 1 : 0);
+        std::printf("count_pairs = %zu\n", counts.readings);
+        std::printf("count_misses = %zu\n", counts.misses);
+        std::printf("count_margin_ps = %.3f\n", counts.margin_s * 1e12);
+        std::printf("count_first = %d\n", readings.front().count);
+        std::printf("count_first_expected = %d\n", counts.allowed.front().expected);
+        std::printf("bb_misses = %zu\n", counts.bb_misses);
+        std::printf("sign_ok = %d\n", sign.ok ? 1 : 0);
+        std::printf("sign_wanted = %d\n", sign.wanted);
+        std::printf("sign_direction = %d\n", sign.direction);
+        std::printf("sign_response_ns = %.4f\n", sign.response_s * 1e9);
+    }
     return 0;
 }
 

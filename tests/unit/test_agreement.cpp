@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "measure/agreement.hpp"
+#include "measure/detector_check.hpp"
 #include "measure/loop.hpp"
 #include "measure/trajectory.hpp"
 #include "synthetic.hpp"
@@ -45,6 +46,44 @@ std::vector<measure::ErrorPair> parse(const std::string& text)
 {
     std::istringstream input(text);
     return measure::parse_trajectory(input);
+}
+
+// Thresholds 50 ps apart where b is later and 60 ps apart where b is earlier, so that a swapped
+// side reads a different count
+const char* const kTables =
+    "tdc_threshold_s + 1 50e-12\ntdc_threshold_s + 2 100e-12\ntdc_threshold_s + 3 150e-12\n"
+    "tdc_threshold_s + 4 200e-12\ntdc_threshold_s + 5 250e-12\ntdc_threshold_s + 6 300e-12\n"
+    "tdc_threshold_s + 7 350e-12\ntdc_threshold_s + 8 400e-12\n"
+    "tdc_threshold_s - 1 60e-12\ntdc_threshold_s - 2 120e-12\ntdc_threshold_s - 3 180e-12\n"
+    "tdc_threshold_s - 4 240e-12\ntdc_threshold_s - 5 300e-12\ntdc_threshold_s - 6 360e-12\n"
+    "tdc_threshold_s - 7 420e-12\ntdc_threshold_s - 8 480e-12\n"
+    "arbiter_switch_s 0\narbiter_bb_when_a_leads 0\n"
+    "dco_point 22 0 584e6  # band 22\ndco_point 22 32 598e6\ndco_point 22 40 602e6\ndco_point 22 63 611e6\n"
+    "corner tt\nmux_delay_s 1.3e-10\n";
+
+measure::DetectorTables tables(const std::string& text = kTables)
+{
+    std::istringstream input(text);
+    return measure::parse_detector_tables(input);
+}
+
+std::string replaced(const std::string& from, const std::string& to)
+{
+    std::string text = kTables;
+    const auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::logic_error("no '" + from + "' in the typed tables");
+    return text.replace(at, from.size(), to);
+}
+
+measure::TdcReading reading(double b_minus_a_ps, int count, int bb)
+{
+    measure::TdcReading one;
+    one.t_a = 100e-9;
+    one.t_b = one.t_a + b_minus_a_ps * 1e-12;
+    one.count = count;
+    one.bb = bb;
+    return one;
 }
 
 }  // namespace
@@ -178,4 +217,245 @@ TEST(Trajectory, RefusesMissingFile)
 {
     EXPECT_NE(error_of([] { measure::read_trajectory("/nonexistent/zebrel/trajectory.txt"); }).find("cannot open file"),
               std::string::npos);
+}
+
+TEST(LockEntry, EntersWhenTheLastPairsStayInside)
+{
+    // 300 x 0.8^k ps falls inside 100 ps from pair 5 on
+    std::vector<measure::ErrorPair> pairs;
+    for (int k = 0; k < 40; ++k)
+        pairs.push_back({3e-9 + k * 20e-9, 300.0 * std::pow(0.8, k)});
+    const auto entry = measure::lock_entry(pairs, 10, 100.0);
+    EXPECT_TRUE(entry.entered);
+    EXPECT_NEAR(entry.worst_ps, 300.0 * std::pow(0.8, 30), 1e-9);
+
+    // Only the last ten count: pair 29 may lie outside, pair 30 may not
+    pairs[29].error_ps = -150.0;
+    EXPECT_TRUE(measure::lock_entry(pairs, 10, 100.0).entered);
+    pairs[30].error_ps = -101.0;
+    const auto late = measure::lock_entry(pairs, 10, 100.0);
+    EXPECT_FALSE(late.entered);
+    EXPECT_DOUBLE_EQ(late.worst_ps, -101.0);
+    EXPECT_TRUE(measure::lock_entry(pairs, 9, 100.0).entered);
+}
+
+TEST(LockEntry, BoundIsInclusive)
+{
+    std::vector<measure::ErrorPair> pairs;
+    for (int k = 0; k < 12; ++k)
+        pairs.push_back({k * 20e-9, k == 6 ? 100.0 : 10.0});
+    EXPECT_TRUE(measure::lock_entry(pairs, 10, 100.0).entered);
+    pairs[6].error_ps = -100.5;
+    EXPECT_FALSE(measure::lock_entry(pairs, 10, 100.0).entered);
+    EXPECT_TRUE(measure::lock_entry(pairs, 10, 101.0).entered);
+}
+
+TEST(LockEntry, WorstKeepsLargerMagnitudeInBothOrders)
+{
+    struct Case {
+        double first_ps;
+        double second_ps;
+        double worst_ps;
+    };
+    for (const auto& item : {Case{60.0, -80.0, -80.0}, Case{-80.0, 60.0, -80.0}, Case{-60.0, 80.0, 80.0},
+                             Case{80.0, -60.0, 80.0}}) {
+        std::vector<measure::ErrorPair> pairs;
+        for (int k = 0; k < 10; ++k)
+            pairs.push_back({k * 20e-9, k == 3 ? item.first_ps : k == 7 ? item.second_ps : 5.0});
+        const auto entry = measure::lock_entry(pairs, 10, 100.0);
+        EXPECT_TRUE(entry.entered);
+        EXPECT_DOUBLE_EQ(entry.worst_ps, item.worst_ps) << item.first_ps << ", " << item.second_ps;
+    }
+}
+
+TEST(LockEntry, RefusesTooFewPairsAndBadSettings)
+{
+    const std::vector<measure::ErrorPair> pairs(9, measure::ErrorPair{0.0, 0.0});
+    EXPECT_EQ(error_of([&] { measure::lock_entry(pairs, 10, 100.0); }),
+              "lock entry needs the last 10 pairs, the trajectory has 9");
+    EXPECT_EQ(error_of([&] { measure::lock_entry(pairs, 0, 100.0); }), "lock entry needs at least one pair");
+    EXPECT_EQ(error_of([&] { measure::lock_entry(pairs, 5, 0.0); }), "lock bound must be positive");
+    auto garbled = pairs;
+    garbled[8].error_ps = std::nan("");
+    EXPECT_FALSE(measure::lock_entry(garbled, 5, 100.0).entered);
+}
+
+TEST(DetectorCount, ReadsEachSideOfTheThresholds)
+{
+    const auto typed = tables();
+    EXPECT_EQ(measure::allowed_counts(typed, 115e-12, 3e-12).expected, 2);
+    EXPECT_EQ(measure::allowed_counts(typed, -115e-12, 3e-12).expected, 1);
+    EXPECT_EQ(measure::allowed_counts(typed, 20e-12, 3e-12).expected, 0);
+    EXPECT_EQ(measure::allowed_counts(typed, -500e-12, 3e-12).expected, 8);
+    EXPECT_EQ(measure::allowed_counts(typed, 300e-12, 0.0).expected, 6);
+    EXPECT_EQ(measure::allowed_counts(typed, -300e-12, 0.0).expected, 5);
+    ASSERT_EQ(typed.dco_points.size(), 4u);
+}
+
+TEST(DetectorCount, AllowsTheNeighbourOnlyNearAThreshold)
+{
+    const auto typed = tables();
+    auto range = measure::allowed_counts(typed, 101e-12, 3e-12);
+    EXPECT_EQ(range.lowest, 1);
+    EXPECT_EQ(range.highest, 2);
+    range = measure::allowed_counts(typed, 148e-12, 3e-12);
+    EXPECT_EQ(range.lowest, 2);
+    EXPECT_EQ(range.highest, 3);
+    range = measure::allowed_counts(typed, 104e-12, 3e-12);
+    EXPECT_EQ(range.lowest, 2);
+    EXPECT_EQ(range.highest, 2);
+    range = measure::allowed_counts(typed, -178e-12, 3e-12);
+    EXPECT_EQ(range.lowest, 2);
+    EXPECT_EQ(range.highest, 3);
+}
+
+TEST(DetectorCount, PassesTheRightCountsAndCatchesWrongOnes)
+{
+    const auto typed = tables();
+
+    // Counts as the thresholds give them, on both sides
+    std::vector<measure::TdcReading> readings{reading(-310, 5, 1), reading(-250, 4, 1), reading(-130, 2, 1),
+                                              reading(40, 0, 0), reading(260, 5, 0)};
+    auto check = measure::check_counts(typed, readings, 3e-12);
+    EXPECT_TRUE(check.ok);
+    EXPECT_EQ(check.readings, 5u);
+    EXPECT_EQ(check.misses, 0u);
+    EXPECT_EQ(check.bb_misses, 0u);
+
+    // Twice the count, and the count of the other side
+    auto doubled = readings;
+    doubled[2].count = 4;
+    check = measure::check_counts(typed, doubled, 3e-12);
+    EXPECT_FALSE(check.ok);
+    EXPECT_EQ(check.misses, 1u);
+    auto swapped = readings;
+    swapped[0].count = 6;
+    EXPECT_FALSE(measure::check_counts(typed, swapped, 3e-12).ok);
+
+    // An undecided output fails the reading, and a swapped bb counts as a bb miss alone
+    auto undecided = readings;
+    undecided[1].decided = false;
+    EXPECT_EQ(measure::check_counts(typed, undecided, 3e-12).misses, 1u);
+    auto flipped = readings;
+    flipped[4].bb = 1;
+    check = measure::check_counts(typed, flipped, 3e-12);
+    EXPECT_TRUE(check.ok);
+    EXPECT_EQ(check.bb_misses, 1u);
+
+    EXPECT_THROW(measure::check_counts(typed, {}, 3e-12), measure::MeasureError);
+}
+
+TEST(DetectorCount, HoldsEachCountToHalfTheMeanLsb)
+{
+    const auto typed = tables();
+    EXPECT_NEAR(measure::mean_lsb_s(typed), 55e-12, 1e-18);
+    auto check = [&](double b_minus_a_ps, int count) {
+        return measure::check_counts(typed, {reading(b_minus_a_ps, count, b_minus_a_ps > 0.0 ? 0 : 1)}, 3e-12);
+    };
+    EXPECT_NEAR(check(40, 0).margin_s, 27.5e-12, 1e-18);
+
+    // Known answers far from every threshold, on both sides
+    EXPECT_TRUE(check(-150, 2).ok);
+    EXPECT_FALSE(check(-150, 1).ok);
+    EXPECT_FALSE(check(-150, 3).ok);
+    EXPECT_TRUE(check(-330, 5).ok);
+    EXPECT_FALSE(check(-330, 6).ok);
+    EXPECT_TRUE(check(20, 0).ok);
+    EXPECT_FALSE(check(20, 1).ok);
+
+    // Within half an LSB of a threshold, either count on each side of it
+    EXPECT_TRUE(check(130, 2).ok);
+    EXPECT_TRUE(check(130, 3).ok);
+    EXPECT_FALSE(check(130, 4).ok);
+    EXPECT_FALSE(check(130, 1).ok);
+    EXPECT_TRUE(check(-95, 1).ok);
+    EXPECT_TRUE(check(-95, 2).ok);
+    EXPECT_FALSE(check(-95, 3).ok);
+
+    // Near two thresholds at once, the counts either side of both
+    auto range = measure::allowed_counts(typed, 325e-12, 27.5e-12);
+    EXPECT_EQ(range.expected, 6);
+    EXPECT_EQ(range.lowest, 5);
+    EXPECT_EQ(range.highest, 7);
+
+    // Twice and half the count fail from a count of 4 on
+    EXPECT_FALSE(check(-250, 8).ok);
+    EXPECT_FALSE(check(-250, 2).ok);
+    EXPECT_FALSE(check(-310, 2).ok);
+    EXPECT_FALSE(check(220, 8).ok);
+    EXPECT_FALSE(check(220, 2).ok);
+
+    // The other side's count fails where the two sides part
+    EXPECT_TRUE(check(330, 6).ok);
+    EXPECT_TRUE(check(330, 7).ok);
+    EXPECT_FALSE(check(330, 5).ok);
+    EXPECT_FALSE(check(-330, 7).ok);
+
+    // A difference that is not a number, or a negative bb margin, is refused
+    EXPECT_THROW(check(std::nan(""), 0), measure::MeasureError);
+    EXPECT_THROW(measure::check_counts(typed, {reading(40, 0, 0)}, -1e-12), measure::MeasureError);
+}
+
+TEST(DetectorCount, RefusesGarbledOrIncompleteTables)
+{
+    EXPECT_NE(error_of([] { tables(replaced("+ 3 150e-12", "+ 3 15O-12")); }).find("line 3: cannot read"),
+              std::string::npos);
+    EXPECT_NE(error_of([] { tables(replaced("tdc_threshold_s - 8 480e-12\n", "")); })
+                  .find("missing record 'tdc_threshold_s - 8'"),
+              std::string::npos);
+    EXPECT_NE(error_of([] { tables(replaced("- 8 480e-12", "- 7 480e-12")); }).find("given twice"), std::string::npos);
+    EXPECT_NE(error_of([] { tables(replaced("+ 4 200e-12", "+ 4 140e-12")); }).find("does not rise at K = 4"),
+              std::string::npos);
+    EXPECT_NE(error_of([] { tables(replaced("arbiter_bb_when_a_leads 0", "arbiter_bb_when_a_leads 2")); })
+                  .find("must be 0 or 1"),
+              std::string::npos);
+    EXPECT_NE(error_of([] { tables(replaced("dco_point 22 63 611e6", "dco_point 22 63")); })
+                  .find("cannot read the dco_point record"),
+              std::string::npos);
+    EXPECT_NE(error_of([] { measure::read_detector_tables("/nonexistent/tables.txt"); }).find("cannot open file"),
+              std::string::npos);
+}
+
+TEST(DetectorCount, FineSlopeFromTheBracketingPoints)
+{
+    const auto typed = tables();
+    EXPECT_NEAR(measure::fine_slope_hz(typed, 22, 38.7), 0.5e6, 1.0);
+    EXPECT_NEAR(measure::fine_slope_hz(typed, 22, 12.0), 14e6 / 32, 1.0);
+    EXPECT_THROW(measure::fine_slope_hz(typed, 23, 30.0), measure::MeasureError);
+    EXPECT_THROW(measure::fine_slope_hz(typed, 22, 63.0), measure::MeasureError);
+}
+
+TEST(CorrectionSign, FollowsTheErrorAndTheSlope)
+{
+    const double first = 100e-9;
+    const double limit = 80e-9;
+    const std::vector<double> early_up{first + 50e-9};
+    const std::vector<double> late_down{first + 60e-9};
+    const std::vector<double> early_down{first + 50e-9};
+    const std::vector<double> late_up{first + 60e-9};
+
+    // A late a needs a faster DCO, so the code rises where the slope is positive
+    auto check = measure::check_sign(300e-12, 0.45e6, first, early_up, late_down, limit);
+    EXPECT_TRUE(check.ok);
+    EXPECT_EQ(check.wanted, 1);
+    EXPECT_EQ(check.direction, 1);
+    EXPECT_NEAR(check.response_s, 50e-9, 1e-15);
+    check = measure::check_sign(300e-12, 0.45e6, first, late_up, early_down, limit);
+    EXPECT_FALSE(check.ok);
+    EXPECT_EQ(check.direction, -1);
+
+    // An early a, or a negative slope, wants the code to fall
+    EXPECT_TRUE(measure::check_sign(-300e-12, 0.45e6, first, late_up, early_down, limit).ok);
+    EXPECT_FALSE(measure::check_sign(-300e-12, 0.45e6, first, early_up, late_down, limit).ok);
+    EXPECT_TRUE(measure::check_sign(300e-12, -0.45e6, first, late_up, early_down, limit).ok);
+
+    // Changes before the first pair are ignored, and none within the limit fails
+    EXPECT_TRUE(measure::check_sign(300e-12, 0.45e6, first, {first - 5e-9, first + 50e-9}, {first - 1e-9}, limit).ok);
+    check = measure::check_sign(300e-12, 0.45e6, first, {first + 90e-9}, {}, limit);
+    EXPECT_FALSE(check.ok);
+    EXPECT_EQ(check.direction, 0);
+
+    // A zero error or slope leaves no sign to check
+    EXPECT_THROW(measure::check_sign(0.0, 0.45e6, first, early_up, late_down, limit), measure::MeasureError);
+    EXPECT_THROW(measure::check_sign(300e-12, 0.0, first, early_up, late_down, limit), measure::MeasureError);
 }

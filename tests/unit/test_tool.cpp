@@ -118,6 +118,31 @@ std::string start_waveform(const std::string& name)
     return path;
 }
 
+// A loop held with a 260 ps late, its TDC outputs at levels and its fine code rising 50 ns after
+// the first comparison. ones sets how many of t0..t7 are high.
+std::string detector_waveform(const std::string& name, int ones)
+{
+    const double stop = 1.0e-6;
+    const auto b = test::make_clock(50e6, 0.5, 3e-9, stop, test::no_shift(), test::no_shift());
+    const auto a = test::make_clock(50e6, 0.5, 3e-9 + 260e-12, stop, test::no_shift(), test::no_shift());
+    test::Clock high;
+    high.low = high.high;
+    const test::Clock low;
+    test::Clock rise;
+    rise.edges = {{3.26e-9 + 50e-9, true}};
+    std::vector<std::pair<std::string, const test::Clock*>> columns{{"v(a)", &a}, {"v(b)", &b}, {"v(bb)", &high}};
+    for (int k = 0; k < 8; ++k)
+        columns.push_back({"v(t" + std::to_string(k) + ")", k < ones ? &high : &low});
+    columns.push_back({"v(up)", &rise});
+    columns.push_back({"v(down)", &high});
+    const auto grid = test::spice_grid(stop, {&a, &b, &rise}, 57);
+    const auto path = scratch(name);
+    test::write_waveform(path, test::sample(columns, grid));
+    return path;
+}
+
+const char* const kCheckOptions = " --vdd 1.8 --start-after 0 --coarse 22 --fine 38.7";
+
 }  // namespace
 
 TEST(Tool, MeasuresSyntheticLoop)
@@ -191,6 +216,37 @@ TEST(Tool, FailsOnTooShortRunForTrajectory)
     EXPECT_EQ(run.status, 1);
     EXPECT_TRUE(run.out.empty()) << run.out;
     EXPECT_NE(run.err.find("fewer than the 40 pairs"), std::string::npos) << run.err;
+}
+
+TEST(Tool, PrintsLockEntry)
+{
+    // Pairs 30 to 39 of the decay read 0.371 ps down to 0.050 ps
+    const auto path = start_waveform("start.txt");
+    const auto trajectory = scratch("trajectory.txt");
+    const auto options = "--file '" + path + "' --vdd 1.8 --start-after 0 --trajectory '" + trajectory + "' --entry-pairs 10";
+    const auto run = run_tool(options);
+    std::printf("%s", run.out.c_str());
+    ASSERT_EQ(run.status, 0) << run.err;
+    auto values = figures(run.out);
+    EXPECT_EQ(values.at("entered"), 1.0);
+    EXPECT_NEAR(values.at("entry_worst_ps"), 300.0 * std::pow(0.8, 30), 0.05);
+    EXPECT_EQ(values.at("entry_pairs"), 10.0);
+
+    // A bound between pairs 30 and 31 leaves the first of the last ten outside
+    const auto tight = run_tool(options + " --lock-bound-ps 0.33");
+    ASSERT_EQ(tight.status, 0) << tight.err;
+    values = figures(tight.out);
+    EXPECT_EQ(values.at("entered"), 0.0);
+    EXPECT_NEAR(values.at("entry_worst_ps"), 300.0 * std::pow(0.8, 30), 0.05);
+
+    // More pairs than the trajectory holds, and no trajectory at all
+    const auto beyond = run_tool(options + " --trajectory-pairs 8");
+    EXPECT_EQ(beyond.status, 1);
+    EXPECT_TRUE(beyond.out.empty()) << beyond.out;
+    EXPECT_NE(beyond.err.find("lock entry needs the last 10 pairs, the trajectory has 8"), std::string::npos) << beyond.err;
+    const auto alone = run_tool("--file '" + path + "' --vdd 1.8 --start-after 0 --entry-pairs 10");
+    EXPECT_EQ(alone.status, 2);
+    EXPECT_NE(alone.err.find("--entry-pairs needs --trajectory"), std::string::npos) << alone.err;
 }
 
 TEST(Tool, ComparesTrajectories)
@@ -302,4 +358,79 @@ TEST(Tool, FailsOnUsageErrors)
         EXPECT_TRUE(run.out.empty()) << arguments;
         EXPECT_NE(run.err.find("zebrel-measure: error:"), std::string::npos) << arguments;
     }
+}
+
+TEST(Tool, ChecksTheDetectorCountAndTheCorrectionSign)
+{
+    // b leads by 260 ps, which the typed thresholds read as count 4 with bb high
+    const auto tables = " --tables '" + case_file("detector_tables.txt") + "'";
+    const auto right = detector_waveform("right.txt", 4);
+    const auto run = run_tool("--file '" + right + "'" + kCheckOptions + tables + " --up-column 'v(up)' --down-column 'v(down)'");
+    std::printf("%s", run.out.c_str());
+    ASSERT_EQ(run.status, 0) << run.err;
+    auto values = figures(run.out);
+    EXPECT_NEAR(values.at("start_error_ps"), 260.0, 0.05);
+    EXPECT_EQ(values.at("count_ok"), 1.0);
+    EXPECT_EQ(values.at("count_pairs"), 10.0);
+    EXPECT_EQ(values.at("count_first"), 4.0);
+    EXPECT_EQ(values.at("count_first_expected"), 4.0);
+    EXPECT_NEAR(values.at("count_margin_ps"), 27.5, 0.001);
+    EXPECT_EQ(values.at("bb_misses"), 0.0);
+    EXPECT_EQ(values.at("sign_ok"), 1.0);
+    EXPECT_EQ(values.at("sign_wanted"), 1.0);
+    EXPECT_EQ(values.at("sign_direction"), 1.0);
+    EXPECT_NEAR(values.at("sign_response_ns"), 50.0, 0.01);
+
+    // Count 5 for the same difference, and the enables swapped, so that the code falls first
+    const auto wrong = detector_waveform("wrong.txt", 5);
+    const auto miscounted = run_tool("--file '" + wrong + "'" + kCheckOptions + tables + " --up-column 'v(up)' --down-column 'v(down)'");
+    ASSERT_EQ(miscounted.status, 0) << miscounted.err;
+    values = figures(miscounted.out);
+    EXPECT_EQ(values.at("count_ok"), 0.0);
+    EXPECT_EQ(values.at("count_misses"), 10.0);
+
+    // Twice and half the count
+    for (const int count : {8, 2}) {
+        const auto scaled = detector_waveform("scaled.txt", count);
+        const auto scaled_run = run_tool("--file '" + scaled + "'" + kCheckOptions + tables +
+                                         " --up-column 'v(up)' --down-column 'v(down)'");
+        ASSERT_EQ(scaled_run.status, 0) << scaled_run.err;
+        EXPECT_EQ(figures(scaled_run.out).at("count_ok"), 0.0) << count;
+    }
+    const auto reversed = run_tool("--file '" + right + "'" + kCheckOptions + tables +
+                                   " --up-column 'v(down)' --down-column 'v(up)'");
+    ASSERT_EQ(reversed.status, 0) << reversed.err;
+    values = figures(reversed.out);
+    EXPECT_EQ(values.at("count_ok"), 1.0);
+    EXPECT_EQ(values.at("sign_ok"), 0.0);
+    EXPECT_EQ(values.at("sign_direction"), 0.0);
+}
+
+TEST(Tool, DetectorCheckFailsOnGarbledTablesOrMissingColumns)
+{
+    const auto path = detector_waveform("right.txt", 4);
+    const auto garbled = case_file("garbled_tables.txt");
+    auto run = run_tool("--file '" + path + "'" + kCheckOptions + " --tables '" + garbled +
+                        "' --up-column 'v(up)' --down-column 'v(down)'");
+    EXPECT_EQ(run.status, 1);
+    EXPECT_TRUE(run.out.empty()) << run.out;
+    EXPECT_NE(run.err.find(garbled + ": line 28: cannot read the tdc_threshold_s record"), std::string::npos) << run.err;
+
+    run = run_tool("--file '" + path + "'" + kCheckOptions + " --tables '" + case_file("detector_tables.txt") +
+                   "' --up-column 'v(up)' --down-column 'v(gone)'");
+    EXPECT_EQ(run.status, 1);
+    EXPECT_TRUE(run.out.empty()) << run.out;
+    EXPECT_NE(run.err.find("header has no column 'v(gone)'"), std::string::npos) << run.err;
+
+    run = run_tool("--file '" + path + "' --vdd 1.8 --start-after 0 --tables '" + case_file("detector_tables.txt") +
+                   "' --up-column 'v(up)' --down-column 'v(down)'");
+    EXPECT_EQ(run.status, 2);
+    EXPECT_NE(run.err.find("--tables needs --coarse, --fine"), std::string::npos) << run.err;
+    run = run_tool("--file '" + path + "' --vdd 1.8 --start-after 0 --coarse 22");
+    EXPECT_EQ(run.status, 2);
+    EXPECT_NE(run.err.find("need --tables"), std::string::npos) << run.err;
+    run = run_tool("--file '" + path + "'" + kCheckOptions + " --tables '" + case_file("detector_tables.txt") +
+                   "' --up-column 'v(up)' --down-column 'v(down)' --tdc-columns 'v(t0),v(t1)'");
+    EXPECT_EQ(run.status, 2);
+    EXPECT_NE(run.err.find("--tdc-columns needs 8 names, got 2"), std::string::npos) << run.err;
 }

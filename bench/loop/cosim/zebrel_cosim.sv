@@ -9,11 +9,13 @@
 //   252 to 254 div_p[0] to [2], 255 dco_en, 256 ref_node, 257 locked, 258 lol, 259 cal_fail,
 //   260 bad_write, 261 to 276 rdata[0] to rdata[15]
 module zebrel_cosim #(
-  parameter int PRESET_COARSE = 32,
-  parameter int PRESET_FINE   = 32768,
-  parameter int N             = 12,
-  parameter int MODE          = 0,
-  parameter int WARM_START    = 1
+  parameter int PRESET_COARSE   = 32,
+  parameter int PRESET_FINE     = 32768,
+  parameter int N               = 12,
+  parameter int MODE            = 0,
+  parameter int WARM_START      = 1,
+  parameter int FINE_PER_COARSE = 120,    // 6.2
+  parameter int GAIN_SCALE      = 16      // 4.4
 ) (
   input  logic [17:0] din_0,
   input  logic [17:0] din_1,
@@ -53,10 +55,11 @@ module zebrel_cosim #(
   // d_cosim holds every output at 0 through the operating point. With rst_n low from time 0, the reset
   // takes effect at the first evaluation (build.sh), so the preset codes appear one delay after time 0.
 
-  // Logic with channels W, S and E idle at weight 0
+  // Logic with channels W, S and E idle at weight 0. A warm start reads FINE_PER_COARSE and the gain scale
+  // from register 11, so its reset value must be the word that a cold start at the corner would measure.
   zebrel_logic #(
     .MODE(2'(MODE)), .WARM_START(1'(WARM_START)), .DIVIDE(4'(N)), .PRESET_COARSE(6'(PRESET_COARSE)),
-    .PRESET_FINE(16'(PRESET_FINE))
+    .PRESET_FINE(16'(PRESET_FINE)), .FINE_PER_COARSE(8'(FINE_PER_COARSE)), .GAIN_SCALE(8'(GAIN_SCALE))
   ) logic_core (
     .ref_clk(din[1]), .clk_fb(din[2]), .clk_half(din[3]), .rst_n(din[0]),
     .bb({3'b000, din[4]}), .toggle({3'b000, din[5]}), .tdc_n(din[13:6]), .tdc_w(8'd0),

@@ -1,0 +1,106 @@
+* Zebrel closed loop at @corner@, N = @divide@, @run@ run
+@models@
+.include "@cells@"
+
+* Supply through 1 ohm and 1 nH
+vsupply supply 0 @vdd@
+rsupply supply supply_l 1
+lsupply supply_l vdd 1n
+vground vss 0 0
+
+* Reference with 3 ns edges through 50 ohm
+vref ref_source 0 pulse(0 @vdd@ @reference_delay@ 3n 3n @reference_high@ @period@)
+rref ref_source ref_in 50
+@marks@
+
+* Reset released after the first nanosecond
+vreset rst_n 0 pwl(0 0 1n 0 1.1n @vdd@)
+
+* Node with channel N on the reference
+xcore vdd vss ref_in ref_node vss dco_en p0 p1 p2 cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9
++ cen10 cen11 cen12 cen13 cen14 cen15 cen16 cen17 cen18 cen19 cen20 cen21 cen22 cen23 cen24 cen25
++ cen26 cen27 cen28 cen29 cen30 cen31 cen32 cen33 cen34 cen35 cen36 cen37 cen38 cen39 cen40 cen41
++ cen42 cen43 cen44 cen45 cen46 cen47 cen48 cen49 cen50 cen51 cen52 cen53 cen54 cen55 cen56 cen57
++ cen58 cen59 cen60 cen61 cen62 cenb0 cenb1 cenb2 cenb3 cenb4 cenb5 cenb6 cenb7 cenb8 cenb9 cenb10
++ cenb11 cenb12 cenb13 cenb14 cenb15 cenb16 cenb17 cenb18 cenb19 cenb20 cenb21 cenb22 cenb23 cenb24
++ cenb25 cenb26 cenb27 cenb28 cenb29 cenb30 cenb31 cenb32 cenb33 cenb34 cenb35 cenb36 cenb37 cenb38
++ cenb39 cenb40 cenb41 cenb42 cenb43 cenb44 cenb45 cenb46 cenb47 cenb48 cenb49 cenb50 cenb51 cenb52
++ cenb53 cenb54 cenb55 cenb56 cenb57 cenb58 cenb59 cenb60 cenb61 cenb62 fen0 fen1 fen2 fen3 fen4
++ fen5 fen6 fen7 fen8 fen9 fen10 fen11 fen12 fen13 fen14 fen15 fen16 fen17 fen18 fen19 fen20 fen21
++ fen22 fen23 fen24 fen25 fen26 fen27 fen28 fen29 fen30 fen31 fen32 fen33 fen34 fen35 fen36 fen37
++ fen38 fen39 fen40 fen41 fen42 fen43 fen44 fen45 fen46 fen47 fen48 fen49 fen50 fen51 fen52 fen53
++ fen54 fen55 fen56 fen57 fen58 fen59 fen60 fen61 fen62 fenb0 fenb1 fenb2 fenb3 fenb4 fenb5 fenb6
++ fenb7 fenb8 fenb9 fenb10 fenb11 fenb12 fenb13 fenb14 fenb15 fenb16 fenb17 fenb18 fenb19 fenb20
++ fenb21 fenb22 fenb23 fenb24 fenb25 fenb26 fenb27 fenb28 fenb29 fenb30 fenb31 fenb32 fenb33 fenb34
++ fenb35 fenb36 fenb37 fenb38 fenb39 fenb40 fenb41 fenb42 fenb43 fenb44 fenb45 fenb46 fenb47 fenb48
++ fenb49 fenb50 fenb51 fenb52 fenb53 fenb54 fenb55 fenb56 fenb57 fenb58 fenb59 fenb60 fenb61 fenb62
++ clk_out clk_out clk_fb clk_half ref_clk bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_core
+
+* Local clock tree, 200 fF at the far end
+xtree clk_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Load the detector outputs as the logic does
+* Each output feeds the D pin of one capture flop. inv_1 stands for that pin with somewhat more
+* gate (0.65 and 1.0 um against 0.42 and 0.42 um), and 15 fF for about 100 um of wire to the logic.
+xload_bb bb vss vss vdd vdd load_bb sky130_fd_sc_hd__inv_1
+xload_t0 t0 vss vss vdd vdd load_t0 sky130_fd_sc_hd__inv_1
+xload_t1 t1 vss vss vdd vdd load_t1 sky130_fd_sc_hd__inv_1
+xload_t2 t2 vss vss vdd vdd load_t2 sky130_fd_sc_hd__inv_1
+xload_t3 t3 vss vss vdd vdd load_t3 sky130_fd_sc_hd__inv_1
+xload_t4 t4 vss vss vdd vdd load_t4 sky130_fd_sc_hd__inv_1
+xload_t5 t5 vss vss vdd vdd load_t5 sky130_fd_sc_hd__inv_1
+xload_t6 t6 vss vss vdd vdd load_t6 sky130_fd_sc_hd__inv_1
+xload_t7 t7 vss vss vdd vdd load_t7 sky130_fd_sc_hd__inv_1
+xload_toggle toggle vss vss vdd vdd load_toggle sky130_fd_sc_hd__inv_1
+cwire_bb bb vss 15f
+cwire_t0 t0 vss 15f
+cwire_t1 t1 vss 15f
+cwire_t2 t2 vss 15f
+cwire_t3 t3 vss 15f
+cwire_t4 t4 vss 15f
+cwire_t5 t5 vss 15f
+cwire_t6 t6 vss 15f
+cwire_t7 t7 vss 15f
+cwire_toggle toggle vss 15f
+
+* Load the band-counter clock
+* clk_half clocks only the Gray counter's few flops, through one small buffer (clkbuf_1 input)
+* and about 100 um of wire.
+xload_half clk_half vss vss vdd vdd load_half sky130_fd_sc_hd__clkbuf_1
+cwire_half clk_half vss 15f
+
+* Load the logic clocks with their tree roots
+* clkbuf_16 is the root of the clk_fb tree (about 300 flops) and clkbuf_8 of the ref_clk tree
+* (about 150 flops). 20 fF stands for about 130 um of wire from the analog edge to each root, and
+* 100 fF and 50 fF for the first level of each tree behind its root.
+xroot_fb clk_fb vss vss vdd vdd tree_fb_logic sky130_fd_sc_hd__clkbuf_16
+xroot_ref ref_clk vss vss vdd vdd tree_ref_logic sky130_fd_sc_hd__clkbuf_8
+cwire_fb clk_fb vss 20f
+cwire_ref ref_clk vss 20f
+cwire_tree_fb tree_fb_logic vss 100f
+cwire_tree_ref tree_ref_logic vss 50f
+
+* Logic through d_cosim, with the source resistance of its drivers
+* One bridge per output, since a single bridge line this wide does not parse. The register bus
+* and mesh_locked are tied low, and the status flags drive bare nodes that are only saved.
+@logic@
+atie low_d tie_low
+.model tie_low d_pulldown
+.model to_logic adc_bridge(in_low=@logic_low@ in_high=@logic_high@ rise_delay=1p fall_delay=1p)
+.model from_logic dac_bridge(out_low=0 out_high=@vdd@ out_undef=@logic_middle@ t_rise=100p t_fall=100p)
+.model logic d_cosim(simulation="@library@" delay=300p)
+
+* KLU and a looser charge and current floor cut the loop's CPU time by half against the defaults.
+.options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+
+.control
+set num_threads=1
+save @save@
+@halt@
+tran @step@ @stop@ 0 @step@
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata wave.txt @save@
+.endc
+.end

@@ -9,97 +9,174 @@ rate.
 
 The analog blocks are hand-written SPICE subcircuits on the kit's devices, in `spice/`. The logic
 is synthesisable SystemVerilog, in `rtl/`, and is co-simulated with the transistors through
-ngspice's d_cosim and Verilator. The loop measurements are C++, in `src/`.
+ngspice's d_cosim and Verilator. The event-driven loop model, in `model/`, runs the same logic,
+Verilated, around tables fitted from the blocks. The loop measurements are C++, in `src/`. The
+design guide "Zebrel node design" describes the loop, the clock domains and the start-up, and the
+guide "Logic registers and start-up" the register map.
 
 ## Block diagram
 
 ```
- ref_in --> [zebrel_schmitt] --> ref_clk -----------------------------> registers, coarse code (ref_clk)
+ ref_in --> [zebrel_schmitt] --> ref_clk ------------------------> registers, sequencer, band search (ref_clk)
                                     |
- nbr_n ------------------------> [zebrel_mux] -> b --+
-                                                     [zebrel_detector: arbiter + TDC] -> bb, t[7:0]
- clk_fb -----------------------> [zebrel_mux] -> a --+                                      |
-                                                                                            v
-                                         capture, decode, combiner, PI, sigma-delta, fine code (clk_fb)
-                                                                                            |
- [zebrel_dco: 5-stage ring, 63 coarse + 63 fine tristate units] <-- coarse and fine enables -+
+                                    v in1
+ nbr_n ---------------------> in0 [zebrel_mux b] -> b --+
+                                  sel = ref_node         [zebrel_detector: arbiter + TDC] -> bb, t[7:0], toggle
+ clk_fb ------------> in0, in1 [zebrel_mux a] -> a -----+                                          |
+                                  sel = ref_node                                                    v
+                           capture, decode, combiner, PI, sigma-delta, coarse and fine decoders (clk_fb)
+                                                                                                    |
+ [zebrel_dco: 5-stage ring, 63 coarse + 63 fine tristate units] <------ coarse and fine enables ----+
       |
-      +--> [zebrel_outbuf] --> clk_out --> 200 fF local tree --> tree_fb
-                                                                   |
-             [zebrel_divider: three div 2/3 cells, halving stage] <+--> [zebrel_retime] --> clk_fb
-                       |
-                       +--> clk_half (band counter)
+      +--> [zebrel_outbuf] --> clk_out --> 200 fF local tree --> tree_fb --+-------------------------+
+                                                                            |                         | falling edge
+                                                                            v                         v
+                         [zebrel_divider: three div 2/3 cells, halving stage] --> div_out --> [zebrel_retime] --> clk_fb
+                                     |
+                                     +--> clk_half --> band counter (clk_half)
 ```
 
-zebrel_core holds one node with its channel N. zebrel_decap decouples the node's supply.
+mux_a takes clk_fb on both inputs with the same select as mux_b, so inputs a and b pass the same
+leg in either mode. The detector's toggle flips at every rising edge of b, and the logic flags the
+channel as stopped when the toggle stops. zebrel_core holds one node with its channel N.
+zebrel_decap decouples the node's supply.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/zebrel.toml` on a clean clone (the CI run
-of the commit that closed the loop), with each block simulated from its schematic with junction
-areas and estimated wire loads. No block is drawn yet and the loop model is not built yet, so no
-figure comes from an extracted layout or from the model.
+The table gives every row of the specification and the project's own model rows at tt, ss and ff.
+Block figures come from the schematics, simulated with junction areas and estimated wire loads.
+Model figures come from the event-driven loop model around the Verilated logic, with tables fitted
+from the schematics at the corner. No block is drawn yet, so no figure comes from an extracted
+layout. Each run is named by its bench (`signoff sim signoff/zebrel.toml BENCH --corner C`, or
+the command given) and was made on the logic and netlists of this revision.
 
 | Row | Limit | tt | ss | ff | Run, netlist | Status |
 |---|---|---|---|---|---|---|
-| dco_range_low, lowest DCO frequency | at most 450 MHz | 285.3 | 222.3 | 369.2 | bench dco, schematic | met |
-| dco_range_high, highest DCO frequency | at least 750 MHz | 1124.2 | 862.5 | 1461.8 | bench dco, schematic | met |
-| dco_band_overlap, least band overlap | at least 1% | 54.8 | 41.7 | 74.4 | bench dco, schematic | met |
-| lock_typical, transistor loop locks at tt | 1 | 1 | | | bench loop, schematic | met |
-| lock_corners, transistor loop locks | 1 | 1 | 1 | 1 | bench loop, schematic | met |
-| static_phase_error | within ±50 ps | 0.26 | -1.82 | 2.06 | bench loop, schematic | met |
-| ref_spur at 600 MHz | at most -33 dBc | -63.4 | -69.4 | -61.7 | bench loop, schematic | met |
-| limit_cycle_jitter, peak to peak | at most 45 ps | 23.5 | 44.98 | 33.7 | bench loop, schematic | met, no margin at ss |
-| model_agreement | at most 20% | | | | loop model not built | pending |
+| dco_range_low, lowest DCO frequency | at most 450 MHz | 285.26 | 222.12 | 369.2 | bench dco, schematic | met |
+| dco_range_high, highest DCO frequency | at least 750 MHz | 1123.73 | 862.08 | 1462.7 | bench dco, schematic | met |
+| dco_band_overlap, least band overlap | at least 1% | 55.42 | 41.27 | 74.14 | bench dco, schematic | met |
+| dco_coarse_monotonic, least single coarse step | at least 0 MHz | 12.16 | 9.39 | 15.78 | bench dco_steps, schematic | met |
+| dco_fine_monotonic, least single fine step | at least 0 MHz | 0.320 | 0.131 | 0.515 | bench dco_steps, schematic | met |
+| retime_setup_slack | at least 0 ps | 251.6 | 113.8 | 347.8 | bench divider, schematic | met |
+| retime_hold_slack | at least 0 ps | 490.7 | 631.3 | 388.7 | bench divider, schematic | met |
+| clk_fb_min_phase | at least 40% | 40.20 | 40.28 | 40.17 | bench divider, schematic | met |
+| clk_fb_phase_table, mismatches | 0 | 0 | 0 | 0 | bench divider, schematic | met |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | bench loop, step and settling runs | met |
+| static_phase_error | within ±50 ps | -0.32 | 0.02 | 0.75 | bench loop, settling run | met |
+| ref_spur at 600 MHz | at most -33 dBc | -55.7 | -65.4 | -63.3 | bench loop, settling run | met |
+| limit_cycle_jitter, peak to peak | at most 45 ps | 35.9 | 27.4 | 27.5 | bench loop, settling run | met |
+| model_agreement | at most 20% | 13.2 | 11.1 | 14.2 | bench loop, step run on transistors against the model | met |
+| mesh_start, good 2x2 starts of 500 | at least 498 | 500 | 500 | 498 | model | met, no margin at ff |
+| relock (stretch) | at most 5 us | 3.53 | 3.59 | 3.67 | model | met |
+| mesh_neighbour_error (stretch) | at most 60 ps | 79.7 | 91.0 | 64.1 | model | not met, gates nothing |
+| model_phase_margin, least over every mode | at least 45 deg | 52.9 | 55.4 | 47.5 | model | met |
+| model_limit_cycle_sweep, worst | at most 45 ps | 42.5 | 33.6 | 43.6 | model | met |
+| model_band_change_excursion | at most 50 ps | 20.5 | 19.3 | 47.9 | model | met, little margin at ff |
+| model_band_change_lol | 0 | 0 | 0 | 0 | model | met |
+| model_stopped_neighbour_lol, _zero | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model | met |
+| model_fine_per_coarse_error (stretch) | within ±6 codes | -3.43 | 3.94 | -1.80 | model | met |
+| logic_bench failures | 0 | 0 | | | bench logic (475 checks and the Icarus reset test) | met |
 | power at 600 MHz | at most 22 mW | | | | power bench not built | pending |
 | arbiter_offset, 3 sigma | within ±20 ps | | | | arbiter not drawn | pending |
-| random_jitter (estimate) | at most 15 ps rms | | | | loop model not built | pending |
-| mesh_start, good 2x2 starts | at least 498 of 500 | | | | loop model not built | pending |
-| relock (stretch) | at most 5 us | | | | loop model not built | pending |
-| mesh_neighbour_error (stretch) | at most 60 ps | | | | loop model not built | pending |
-| logic_bench failures | 0 | | | | logic bench not built | pending |
-| logic setup and hold slack, route and antenna violations | 0 ns, 0 | | | | flow script not built | pending |
+| random_jitter (estimate) | at most 15 ps rms | | | | no noise in the model yet | pending |
+| logic setup and hold slack | at least 0 ns | +0.133 setup (ss_100C_1v60), +0.197 hold (ff_n40C_1v95) | | | `make flow-place`, placement only | pending, not routed |
+| logic route and antenna violations | 0 | | | | routing not built | pending |
 
-The loop runs 3.5 us from a 300 ps start error with the band and fine code fitted at the corner,
-and measures the last 1.5 us. The limit cycle is that of the sigma-delta loop, taken as the
-time-interval error of clk_out. At tt the error came inside 100 ps after 9 comparisons (0.20 us)
-and stayed there. Each corner's loop took 43 to 60 minutes of CPU. The lock transient at tt is
-in doc/plots/lock_transient.png, and the DCO's tuning curves at tt in doc/plots/dco_tuning.png.
+The loop bench follows the specification's two-run method, because a whole 3.5 us loop on
+transistors takes about an hour of CPU a corner. The step run has every block on transistors and
+the logic in d_cosim. It starts 300 ps late with the fitted codes and the register 11 that the
+node's own cold start would measure, and runs 40 counted comparisons: lock entry, the TDC count and
+the sign of the correction are checked, and the model runs from the same start for the agreement
+figure. The settling run lasts 3.5 us from the same start with every analog block a behavioural
+stand-in fitted at the corner, and gives the lock judgement with its settling test, the static
+error, the spur and the limit cycle (time-interval error of clk_out). Its detector is behavioural
+too, because with the transistor detector that run took 1192 s of CPU at tt. The loop figures
+above come from `bench/local C bench/loop/run` (runs build/loop-gain/C). The lock transient of
+the tt step run is in doc/plots/lock_transient.png, and the DCO's tuning curves at tt in
+doc/plots/dco_tuning.png. The model figures come from `zebrel-model all` with the tables of
+tests/cases/model/ (`make model-cases`), and the model bench prints the same rows from its own fit.
+`make loop-corners` keeps the whole 3.5 us run on transistors at each corner, with its results
+in bench/loop/README.md.
 
 ## Commands
 
-Build everything and run the closed loop at the typical corner:
+Build everything and run the closed transistor loop at the typical corner (the step run and the
+hold run at N = 12, with their figures in build/loop/tt-n12/loop.out):
 
 ```
 make loop-tt
 ```
 
-Run the tests (unit tests of the measurements and the logic, then the sign-off command on every
-configuration in `signoff/`, then the list of what is not met yet):
+Run the tests (unit tests of the measurements and the logic, lint and synthesis of the logic, then
+the sign-off command on every configuration in `signoff/`, then the list of what is not met yet):
 
 ```
 make test
 ```
+
+Run one bench of the sign-off configuration at one corner while you work on it:
+
+```
+signoff sim signoff/zebrel.toml BENCH --corner tt
+```
+
+The benches are dco, dco_steps, divider, loop, model and logic. `CORNER=tt|ss|ff` (tt by default) sets
+the corner of model-fit, model-fit-check, model-bench, loop, loop-standin, loop-swaps, core-timed,
+lock-plot and detector-stopped. Every target writes under `build/`, except the plots and
+`make model-cases`.
+
+| Target | What it runs |
+|---|---|
+| `make build` | everything that CMake builds: the loop measurements and their tool, the loop model, the logic bench and the unit tests |
+| `make measure-test` | every CMake unit test (measurements and model) |
+| `make rtl-test` | the Icarus testbenches of the logic, the reset test included |
+| `make rtl-lint`, `make rtl-synth` | Verilator lint of the logic and the d_cosim wrapper, Yosys synthesis with no latch allowed |
+| `make rtl-cosim` | builds the d_cosim library of the logic and checks it in ngspice |
+| `make model-build`, `make model-test` | the loop model (`build/bin/zebrel-model`) and its tests alone |
+| `make model-fit` | fits the model tables at `CORNER` into build/model-fit/CORNER/tables.txt |
+| `make model-fit-check` | the fit with every coarse code measured, and how well the sparse codes interpolate |
+| `make model-cases` | refits tt, ss and ff into tests/cases/model/tables_CORNER.txt |
+| `make model-bench` | fits at `CORNER` and runs the model's scenarios, as the sign-off command does |
+| `make logic-bench` | the logic bench around the model, then the reset test |
+| `make flow-place` | the logic through the stock OpenROAD flow to placement, slack at ss_100C_1v60 and ff_n40C_1v95 |
+| `make loop` | the step and hold runs at `LOOP_CORNER` and `LOOP_DIVIDE` (default `CORNER` and 12) |
+| `make loop-tt` | the same at tt and N = 12 |
+| `make loop-corners` | the whole 3.5 us transistor loop at tt, ss and ff (`loop-corner-tt` and so on for one), recorded in build/loop-corners, a failed run too |
+| `make lock-plot` | doc/plots/lock_transient.png from the step run, running it if it is missing |
+| `make loop-standin` | the closed loop with behavioural stand-ins around the real logic |
+| `make loop-swaps` | the stand-in loop, swapped to transistors one block at a time |
+| `make core-timed` | 200 ns of zebrel_core with d_cosim, timed, with its device count |
+| `make dco-tt`, `make dco-corners` | DCO tuning table at tt, or at tt, ss and ff |
+| `make dco-plot` | the tt DCO bench, then doc/plots/dco_tuning.png |
+| `make divider-tt`, `-ss`, `-ff`, `-ss_cold`, `-ff_hot` | divider duty, division ratio and retime slack at one corner |
+| `make schmitt-tt` | reference receiver thresholds at tt |
+| `make detector-tt`, `-ss`, `-ff` | detector transfer, TDC LSB and arbiter switching point at one corner |
+| `make detector-stopped-tt`, `-ss`, `-ff`, `make detector-stopped` | detector with its b input stopped low and high |
+| `make pending` | prints signoff/pending |
+
+The DCO's single-step bench runs only through the sign-off command, as the bench dco_steps.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges every row of the specification
 from the project's benches. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run
 that ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`, and is not
-signed off. The current verdict is `SIGNOFF OPEN`, and `make test` prints the pending list at
-its end. The project also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, CMake and a
-C++17 compiler, FFTW and GoogleTest. `.ci/run` installs the Debian packages.
+signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` are failures, and `SIGNOFF PARTIAL` marks a run
+that left checks out. While `signoff/pending` lists anything, no run is signed off, and
+`make test` prints the pending list at its end.
 
-Other make targets:
+The project also needs these tools:
 
-| Target | What it runs |
+| Tool | Used for |
 |---|---|
-| `make dco-tt`, `make dco-corners` | DCO tuning table at one or all corners |
-| `make divider-tt`, `make schmitt-tt` | divider duty and division ratio, receiver thresholds |
-| `make detector-tt` | detector transfer, TDC LSB and arbiter switching point |
-| `make detector-stopped` | detector with its b input stopped after three comparisons |
-| `make loop-standin` | closed loop with behavioural stand-ins around the real logic |
-| `make loop-swaps` | the stand-in loop, swapped to transistors one block at a time |
-| `make core-timed` | 200 ns of zebrel_core with d_cosim, timed, with its device count |
-| `make rtl-test`, `make rtl-lint`, `make rtl-synth` | logic tests, lint and synthesis |
-| `make measure-test` | unit tests of the loop measurements |
+| ngspice 45 with d_cosim | every circuit bench and the transistor loop |
+| Verilator | the d_cosim library of the logic, the loop model and the lint |
+| Icarus Verilog | the logic testbenches and the reset test |
+| Yosys | synthesis of the logic |
+| OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`) | `make flow-place` only |
+| CMake, a C++17 compiler | the measurements, the model and the logic bench |
+| FFTW, GoogleTest, Eigen | the measurements, the unit tests and the model |
+
+`.ci/run` installs the Debian packages (CMake, g++, Eigen, FFTW, GoogleTest, pkg-config and
+Python 3) and checks that ngspice, Verilator, Icarus Verilog, Yosys and `signoff` are on the path.
+The plot targets need a Python with matplotlib (`PLOT_PYTHON`, /usr/bin/python3 by default).

@@ -2,9 +2,13 @@
 
 Zebrel is an all-digital PLL clock node for the fabric clock of a network on chip, in SKY130 at
 1.8 V. It multiplies a 50 MHz reference by N = 9 to 15 and aligns its divided clock with the
-reference or with its neighbours. Every figure below comes from a simulation of the schematic
-with junction areas and estimated wire loads. No block has been drawn or extracted yet, and the
-loop model is not built yet, so no figure comes from a layout or from the model.
+reference or with its neighbours. A ring DCO with 63 coarse and 63 fine units drives the local
+clock tree, a detector channel compares the divided clock with the reference or a neighbour's,
+and the node logic filters the error, finds the band at start-up and reports lock. Every figure
+below names the run that made it and says whether it comes from the schematic (blocks simulated
+with junction areas and estimated wire loads) or from the model (the event-driven loop model
+around the Verilated logic, with tables fitted from the schematics). No block has been drawn or
+extracted yet, so no figure comes from a layout.
 
 ## Operating conditions
 
@@ -19,32 +23,84 @@ loop model is not built yet, so no figure comes from a layout or from the model.
 Corners: tt is 1.8 V and 27 C, ss is 1.71 V and 125 C with high resistance and capacitance, and ff
 is 1.89 V and -40 C with low resistance and capacitance.
 
+## Pins
+
+The node is built from two parts, the analog core zebrel_core (one node with channel N) and the
+logic zebrel_logic. zebrel_node, which adds channels W, S and E, is not built yet.
+
+### zebrel_core
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground of every block |
+| ref_in | input | reference from the chip's reference net |
+| ref_node | input | 1 routes the reference to input b of channel N, 0 routes nbr_n |
+| nbr_n | input | clk_fb of the neighbour on channel N |
+| dco_en | input | runs the DCO |
+| p0, p1, p2 | input | division N = 8 + 4 p2 + 2 p1 + p0 |
+| cen0 to cen62, cenb0 to cenb62 | input | coarse unit enables and their complements |
+| fen0 to fen62, fenb0 to fenb62 | input | fine unit enables and their complements |
+| clk_out | output | DCO clock into the local tree |
+| tree_fb | input | far end of the local tree, clocks the divider and the retime flop |
+| clk_fb | output | retimed divided clock, the logic clock and the clock sent to the neighbours |
+| clk_half | output | divided clock halved, for the band counter |
+| ref_clk | output | received reference |
+| bb, t0 to t7, toggle | output | arbiter sign (1 when b leads), TDC taps and toggle of channel N |
+
+### zebrel_logic
+
+| Pin | Direction | Clock | Function |
+|---|---|---|---|
+| ref_clk | input | | received reference, 50 MHz |
+| clk_fb | input | | loop clock |
+| clk_half | input | | band counter clock |
+| rst_n | input | asynchronous | reset, released in each domain after two clock edges |
+| bb[3:0], toggle[3:0] | input | clk_fb | arbiter sign and toggle per channel, N in bit 0 |
+| tdc_n, tdc_w, tdc_s, tdc_e [7:0] | input | clk_fb | TDC taps per channel |
+| mesh_locked | input | asynchronous | AND of every node's locked, synchronised inside |
+| addr[3:0], wdata[15:0], we | input | ref_clk | register bus |
+| rdata[15:0] | output | ref_clk | read data, combinational from addr |
+| coarse_en, coarse_enb, fine_en, fine_enb [62:0] | output | clk_fb | unit enables, to zebrel_core |
+| div_p[2:0] | output | ref_clk | N - 8, changes only at a restart |
+| dco_en | output | ref_clk | CTRL enable |
+| ref_node | output | ref_clk | CTRL ref_node |
+| locked, lol | output | clk_fb | lock and loss of lock |
+| cal_fail, bad_write | output | ref_clk | start-up failure and refused write |
+
+Every reset value is a parameter of zebrel_logic (ENABLE, REF_NODE, MODE, WARM_START, DIVIDE,
+WEIGHT_UNI, WEIGHT_BI, KP, KI, KP_BI, KI_BI, LOCK, CAL_WINDOW, PRESET_COARSE, PRESET_FINE,
+FINE_PER_COARSE, GAIN_SCALE), so you can strap a configuration without the bus.
+
 ## Specification rows
 
-The rows below come from one `signoff run signoff/zebrel.toml` (benches dco and loop, schematic).
-Rows that are not measured yet are listed as pending with their reason in `signoff/pending`.
+Each figure names its run. Block and loop figures come from the schematics (junction areas and
+estimated wire loads), model figures from the loop model with tables fitted from the schematics.
+Rows that are not measured yet are listed with their reason in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Lowest DCO frequency | at most 450 MHz | 285.3 MHz | 222.3 MHz | 369.2 MHz | met |
-| Highest DCO frequency | at least 750 MHz | 1124.2 MHz | 862.5 MHz | 1461.8 MHz | met |
-| Least overlap of adjacent coarse bands | at least 1% | 54.8% | 41.7% | 74.4% | met |
-| Transistor loop locks | 1 | 1 | 1 | 1 | met |
-| Static phase error | within ±50 ps | 0.26 ps | -1.82 ps | 2.06 ps | met |
-| Reference spur at 600 MHz | at most -33 dBc | -63.4 dBc | -69.4 dBc | -61.7 dBc | met |
-| Limit cycle, peak to peak | at most 45 ps | 23.5 ps | 44.98 ps | 33.7 ps | met, no margin at ss |
-| Model agreement | at most 20% | | | | pending, no model |
-| Power at 600 MHz | at most 22 mW | | | | pending, no power bench |
-| Arbiter offset, 3 sigma | within ±20 ps | | | | pending, not drawn |
-| Random jitter (estimate) | at most 15 ps rms | | | | pending, no model |
-| 2x2 mesh starts | at least 498 of 500 | | | | pending, no model |
-| Relock (stretch) | at most 5 us | | | | pending, no model |
-| 4x4 neighbour error (stretch) | at most 60 ps | | | | pending, no model |
+| Row | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| Lowest DCO frequency | at most 450 MHz | 285.26 MHz | 222.12 MHz | 369.2 MHz | bench dco | met |
+| Highest DCO frequency | at least 750 MHz | 1123.73 MHz | 862.08 MHz | 1462.7 MHz | bench dco | met |
+| Least overlap of adjacent coarse bands | at least 1% | 55.42% | 41.27% | 74.14% | bench dco | met |
+| Transistor loop locks | 1 | 1 | 1 | 1 | bench loop, step and settling runs | met |
+| Static phase error | within ±50 ps | -0.32 ps | 0.02 ps | 0.75 ps | bench loop, settling run | met |
+| Reference spur at 600 MHz | at most -33 dBc | -55.7 dBc | -65.4 dBc | -63.3 dBc | bench loop, settling run | met |
+| Limit cycle, peak to peak | at most 45 ps | 35.9 ps | 27.4 ps | 27.5 ps | bench loop, settling run | met |
+| Model agreement | at most 20% | 13.2% | 11.1% | 14.2% | bench loop, step run against the model | met |
+| 2x2 mesh starts | at least 498 of 500 | 500 | 500 | 498 | model | met, no margin at ff |
+| Relock (stretch) | at most 5 us | 3.53 us | 3.59 us | 3.67 us | model | met |
+| 4x4 neighbour error (stretch) | at most 60 ps | 79.7 ps | 91.0 ps | 64.1 ps | model | not met |
+| Logic bench failures | 0 | 0 | | | bench logic | met |
+| Power at 600 MHz | at most 22 mW | | | | | pending, no power bench |
+| Arbiter offset, 3 sigma | within ±20 ps | | | | | pending, not drawn |
+| Random jitter (estimate) | at most 15 ps rms | | | | | pending, no noise in the model |
+| Logic slack, route and antenna | 0 | | | | | pending, placed but not routed |
 
-The ss limit cycle meets its row by 0.02 ps, so it has no margin. At ss the fine step is 0.31 MHz
-and the TDC LSB is 59 ps, so the loop gain is about 0.6 of tt's. The detector error at ss still
-moves from -40 ps to 0 between 2.0 and 2.25 us, inside the measured window, and the time-interval
-error of that window carries the ramp as well as the limit cycle.
+The loop runs are `bench/local C bench/loop/run` (build/loop-gain/C), the model figures come
+from `zebrel-model all` with the tables of tests/cases/model/, and the block benches are run by
+`signoff sim signoff/zebrel.toml BENCH --corner C`. The loop's step run has every block on
+transistors, and its settling run has every analog block a behavioural stand-in fitted at the
+corner (the specification's two-run method, described in the design guide).
 
 ## Block figures
 
@@ -73,28 +129,93 @@ Detector channel (`make detector-tt`, schematic): TDC LSB 47.7 ps at tt, first T
 edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. With the earlier sizing of
 the arbiter, bench/detector/run gave an LSB of 58.8 ps at ss and 39.0 ps at ff (schematic).
 
-Logic (`make rtl-synth`): 2733 generic cells after Yosys synthesis, no latches.
+Logic: the Yosys script of `make rtl-synth` (build/rtl/synth.log), run on the logic with the
+closed-loop coarse step, gives 17427 generic cells, of which 1603 are flops, and no latches. The
+stock OpenROAD flow's synthesis for sky130hd gave 15911 cells in the placement of the same logic
+(`make flow-place`, run build/flow-final3), whose worst clk_fb setup slack is +0.133 ns at
+ss_100C_1v60 and worst hold slack +0.197 ns at ff_n40C_1v95, after placement. The design guide "Zebrel node design", section
+Timing of the logic, gives every slack of that run.
+
+## Registers
+
+The register bus runs on ref_clk. The guide "Logic registers and start-up" gives every field, its
+reset value and the rules by which a write is refused. A refused write keeps the old value and
+raises bad_write until the next restart.
+
+| Addr | Name | Contents |
+|---|---|---|
+| 0 | CTRL | enable, ref_node, mode (0 reference, 1 unidirectional, 2 bidirectional), warm start, restart |
+| 1 | DIV | N pending (9 to 15, taken at restart), N in use |
+| 2, 3 | WEIGHT_UNI, WEIGHT_BI | weight code per channel, weights summing to 4 |
+| 4 to 7 | KP, KI, KP_BI, KI_BI | gain mantissa and shift |
+| 8 | LOCK | lock threshold and log2 of the lock window |
+| 9 | CAL | preset coarse code, log2 of the measurement window |
+| 10 | CAL_FINE | preset fine code |
+| 11 | FINE_PER_COARSE | fine codes per coarse step and gain scale, as counted by the cold start |
+| 12 | STATUS | locked, lol, cal_fail, bad_write, sequencer state, bidirectional set, stopped channels |
+| 13 | CODES | fine and coarse code |
+| 14 | ERROR | last combined error |
+| 15 | COUNT | clk_half count of the last search or measurement window |
+
+## Start-up
+
+After reset, or after a restart, an enabled node starts on its own. A cold start (the default)
+searches the coarse band against the reference, counts the fine span and the coarse step, and then
+runs the loop with Kp and Ki normalised by the counted fine step. At its first lock, with locked
+still low, the node measures the coarse step again in closed loop, from the settled x on either side
+of one coarse step, and band tracking uses that value. Register 11 still reads the counted value,
+not the one in use. A warm start loads preset codes and runs the loop and band tracking at once,
+with the FINE_PER_COARSE of register 11. A node in bidirectional mode runs the unidirectional set
+until mesh_locked has been high for 256 reference cycles. The design guide "Zebrel node design"
+describes each step.
+
+| Event | Time | Run |
+|---|---|---|
+| warm start, reset release to the run state | 8 reference cycles | tb_logic, `make rtl-test`, behavioural oscillator |
+| warm start, 300 ps start error inside 100 ps at tt | 0.20 us (9 comparisons) | transistor loop, schematic |
+| cold start, restart to the run state, CAL window 2^9 | 3365 reference cycles (67 us) | tb_logic, `make rtl-test`, behavioural oscillator |
+| cold start, restart to the run state, CAL window 2^10 (default) | about 4900 reference cycles (98 us) | tb_sequencer, `make rtl-test` (search 1631, measurement 3277) |
+| cold start, restart to locked, CAL window 2^9 | 5270 reference cycles (105 us), 1905 of them after the run state | tb_logic, `make rtl-test`, behavioural oscillator |
+| closed-loop coarse step, first lock to locked | about 1600 clk_fb cycles | zebrel_track (256 + 1024 + 256 cycles and a lock window of 64), and the model's cold starts below |
+| cold start, restart to locked, N = 9, 12 and 15 | at worst 136.5 us at tt, 136.7 us at ss, 135.7 us at ff | `zebrel-model cold`, model, 24 starts a corner |
+| cal_fail, target beyond the slowest or fastest band | 1639 and 1892 reference cycles after the restart | logic bench, model |
+| cal_fail, clk_fb stopped | 64 reference cycles without an acknowledgement (69 after reset release) | tb_reset, `make rtl-test` |
+
+The cold starts to locked come from the model's cold scenario with the tables in
+tests/cases/model/ (tables_tt.txt, tables_ss.txt and tables_ff.txt), which slides the target over
+one coarse step in 8 places at each N. Before the closed-loop coarse step the worst was about
+104 us. The cal_fail figures of the logic bench come from `signoff sim signoff/zebrel.toml logic --corner tt`, which
+runs the logic around the model with the tt and ff tables of `make model-cases`. The 0.20 us
+figure comes from the whole 3.5 us transistor loop of the sign-off run above.
 
 ## Integration notes
 
-- Feed ref_in from the chip's reference net. Every node needs it, because each band search counts
-  against it, whatever its skew.
-- Load clk_out with the local tree and bring the tree's far end back on tree_fb. The divider
-  then takes its input after the tree, so the tree delay lies inside the loop.
+- Feed ref_in from the chip's reference net. Every node needs it, because its band search counts
+  against it.
+- Load clk_out with the local tree and bring the tree's far end back on tree_fb. The divider then
+  takes its input after the tree, so the tree delay lies inside the loop.
 - clk_fb is the only clock that leaves the node. Route it to the neighbours' channel inputs and
-  keep those links matched. The link delay is not compensated yet (see the design review, S1).
-- The logic needs ref_clk, clk_fb and rst_n. Hold rst_n low at power-up. The coarse and fine codes
-  show the presets of CAL_COARSE and CAL_FINE from reset on, so the DCO starts on its band.
-- The clk_fb domain has two half-cycle paths: capture to the PI filter (falling to rising edge)
-  and the filter output to the falling-edge sigma-delta flops. Time them with the measured
-  shortest phase of clk_fb (40.2% at ff, N = 15), not with 50%.
-- Change KP, KI, WEIGHT_UNI and the mode only while the loop is held, because they cross into the
-  clk_fb domain without synchronisers.
-- The registers are described in the logic register map guide.
-
-## Start-up timing
-
-A warm start needs no search. After rst_n rises, the reset synchronisers release the clk_fb
-domain within three clk_fb cycles, and the loop pulls a 300 ps start error inside 100 ps in
-0.20 us (9 comparisons) at tt (transistor loop). The cold start with band search, the sequencer and lock
-detection are not built yet, so their timing is not given.
+  keep those links matched. The link delay is not compensated yet, because zebrel_node, which puts
+  a copy of the link on each channel's input a, is not built (design review, case S1).
+- Form mesh_locked as the AND of every node's locked. It may arrive asynchronously.
+- Hold rst_n low at power-up. From reset the enables hold PRESET_COARSE and PRESET_FINE, and
+  dco_en follows CTRL enable, which is high during reset when ENABLE = 1.
+- For a reference node, set mode 0 and ref_node together. The mode alone does not route the
+  reference into channel N.
+- For a warm start, strap or write WARM_START, the preset codes in CAL and CAL_FINE, and
+  FINE_PER_COARSE and the gain scale in register 11, with values measured on the part (the loop
+  bench fits its presets at its corner). A warm start tracks the band with register 11 as it
+  stands. After a cold start, register 11 holds the counted value, which can be about four codes off,
+  and the value measured in closed loop cannot be read back.
+- You can change gains, weights, the lock settings and the mode while the loop runs. Each change
+  reaches the clk_fb domain through the apply handshake. A new N takes effect only at a restart.
+- locked and lol change on clk_fb, and cal_fail and bad_write on ref_clk. Synchronise them into
+  your own clock before you use them.
+- Time the logic with the measured shortest phase of clk_fb, 40% of the period (6.4 ns at the
+  16 ns that the flow uses), not with 50%. The paths from the falling-edge capture to the next
+  rising edge and from x to the falling-edge enable flops have one phase each. The constraints of
+  `make flow-place` (bench/flow/zebrel_logic.sdc) give the detector inputs 3 ns after the
+  comparing edge of clk_fb and derate every path by 5%.
+- Keep the skew of the band counter's Gray bus below one clk_half period.
+- A restart of a node raises lol on a node that follows it in the unidirectional set (failure note
+  "A restarted node raises lol on its downstream neighbour"). This is a listed miss of the model.

@@ -2,17 +2,25 @@
 
 The loop was first closed with behavioural stand-ins around the real logic, and the blocks were
 then put on transistors one at a time, each step keeping the ones before it. The stand-ins are in
-`bench/loop/standin.spice` (a `d_osc` oscillator, `d_fdiv` dividers, digital flops, a 50 ps tapped
-line for the TDC), and `make loop-swaps` runs the series at tt. Each step runs the loop bench for
-2 us from the same 300 ps start and measures the last 1 us. The logic is in d_cosim at every step.
+`bench/loop/standin.spice` (a `d_osc` oscillator, `d_fdiv` dividers, digital flops, a TDC with its
+thresholds 50 ps apart), and `make loop-swaps` runs the series at tt. Each step is one whole run of
+the loop bench, 2 us from the same 300 ps start with the last 1 us measured:
+
+```
+RUN_DIR=build/loop-swaps/tt/STEP bench/local tt bench/loop/run --standin CELLS --whole --stop 2e-6 --window 1e-6 --jobs 1
+```
+
+CELLS lists the stand-ins left at that step, separated by commas. `--standin`, `--stop` and
+`--window` need `--whole`, because the default mode sets its own stand-ins. The logic is in d_cosim
+at every step.
 
 ## Series at tt
 
 Steps 0 to 8 were run with `make loop-swaps` at tt (schematic for the swapped blocks). Steps 0
 to 7 ran with the retime flop and the arbiter as they were before their last edits, and with
 stand-ins that had no input load. Step 2b repeats step 2 after the stand-ins were given their
-transistor cells' gate loads, with `bench/local tt bench/loop/run --stop 2e-6 --window 1e-6` and
-the same stand-ins.
+transistor cells' gate loads, with `bench/local tt bench/loop/run --standin CELLS --whole --stop 2e-6
+--window 1e-6` and the same stand-ins.
 
 | Step | Block put on transistors | Locked | Static phase error | Spur | Limit cycle | CPU |
 |---|---|---|---|---|---|---|
@@ -35,4 +43,6 @@ for the sign-off run, and its figures are the loop bench's figures at tt in the 
 The stand-in rows show a larger limit cycle and phase error than the transistor rows, because the
 stand-in TDC quantises to 50 ps and its arbiter decides on a's edge with no settling time. They
 are a check that the logic and the benches work, and no figure of the specification comes from
-them.
+them. The rows were made before the stand-ins took their delays and TDC thresholds as parameters
+and before the receiver stand-in read the reference at a time point placed at each mid-swing
+crossing, and the series has not been run again since.

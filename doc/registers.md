@@ -34,7 +34,7 @@ start or other settings without the bus.
 | 9 | CAL | 7:0 | preset coarse code | rw | 32 (PRESET_COARSE) |
 | | | 11:8 | log2 of a measurement window in reference cycles | rw | 10 (CAL_WINDOW) |
 | 10 | CAL_FINE | 15:0 | preset fine code, 6 integer and 10 fractional bits | rw | 0x8000 (PRESET_FINE) |
-| 11 | FINE_PER_COARSE | 7:0 | fine codes per coarse step, 6.2 | rw | 120, 30.0 (FINE_PER_COARSE) |
+| 11 | FINE_PER_COARSE | 7:0 | fine codes per coarse step, 6.2, as counted at cold start | rw | 120, 30.0 (FINE_PER_COARSE) |
 | | | 15:8 | gain scale, 4.4 | rw | 16, 1.0 (GAIN_SCALE) |
 | 12 | STATUS | 0 | locked | ro | |
 | | | 1 | lol | ro | |
@@ -51,6 +51,10 @@ start or other settings without the bus.
 Reserved bits read as 0 and are ignored on write. A weight code of 0, 1, 2 or 3 weighs its channel
 by 0, 1, 2 or 4. A gain is its mantissa times the gain scale times 2^-shift. STATUS bits 0, 1 and
 12:9, CODES and ERROR come from clk_fb through the snapshot and lag the loop by a few cycles.
+
+Register 11 reads the FINE_PER_COARSE that the cold start counted, or the value you wrote, not the
+one in use. After a cold start, band tracking uses the step measured in closed loop (section
+Closed-loop coarse step), which has no path back to the register block and cannot be read.
 
 ## Refused writes
 
@@ -73,8 +77,8 @@ accepted.
 ## Modes
 
 In reference mode the loop uses channel N alone at weight 4 with KP and KI, whatever WEIGHT_UNI
-holds, and ref_node routes the reference into channel N. In unidirectional mode it uses
-WEIGHT_UNI, KP and KI.
+holds. The mode does not set ref_node (CTRL bit 1), which routes the reference into channel N, so
+you must set both for a reference node. In unidirectional mode the loop uses WEIGHT_UNI, KP and KI.
 
 In bidirectional mode the node starts with the unidirectional set. Once mesh_locked, synchronised
 into ref_clk by two flops, has been high for 256 reference cycles in a row, the node loads
@@ -125,17 +129,37 @@ The constant 0.0447 is the nominal relative fine span, 63 x 0.426 MHz / 600 MHz,
 the nominal fine step gets a gain scale of 1.0 and every node gets the nominal loop gain. The
 first two results are written into register 11. When either count difference is not positive,
 register 11 keeps its value and the fine start code is 32.0. The sequencer then loads band c with
-the fine start code and switches the filter, lock detection and band tracking on, all in one
-apply.
+the fine start code and switches the filter and lock detection on, in one apply. The apply carries
+track low, so band tracking waits for the closed-loop coarse step.
+
+### Closed-loop coarse step
+
+One count moves the counted FINE_PER_COARSE by about four codes, which is too coarse for a band
+change under drift. After a cold start the clk_fb domain (zebrel_track) therefore measures the
+step in closed loop before locked rises:
+
+1. At the first lock after the start load, locked is held low at the port.
+2. x is averaged over 256 clk_fb cycles, and the coarse code steps once with the counted
+   FINE_PER_COARSE, up if x is in the upper half of the fine range and down otherwise.
+3. After 1024 cycles, x is averaged over 256 cycles again. The difference of the two averages,
+   rounded to a quarter code, becomes the FINE_PER_COARSE used by band tracking.
+4. The coarse code steps back with the new value, the lock detector starts a fresh window, and
+   band tracking starts.
+
+The lock detector is held clear from the first average to the step back, so neither locked nor
+lol can rise during the measurement. The counted value is kept when a channel with a non-zero
+weight stops, when x reaches 0 or 63.0 in the second average, or when the result lies outside 4.00
+to 63.75 codes. The value in use holds until the next start. Register 11 keeps the counted value
+throughout.
 
 ### Warm start
 
-A warm start (warm start set) skips the search and the measurement. It loads the preset coarse
-code from CAL and the preset fine code from CAL_FINE into the coarse register, x and the
-integrator, and switches the filter on in the same apply. FINE_PER_COARSE and the gain scale are
-taken from register 11 as they stand. The clk_fb domain also resets to PRESET_COARSE and
-PRESET_FINE, so with a warm start strapped by parameters the oscillator runs at the preset codes
-from reset.
+A warm start (warm start set) skips the search and the measurement. It loads the preset coarse code
+from CAL and the preset fine code from CAL_FINE into the coarse register, x and the integrator, and
+switches the filter and band tracking on in the same apply. FINE_PER_COARSE and the gain scale are
+taken from register 11 as they stand, and no closed-loop step is measured. The clk_fb domain also
+resets to PRESET_COARSE and PRESET_FINE, so with a warm start strapped by parameters the oscillator
+runs at the preset codes from reset.
 
 ### Timing
 
@@ -150,26 +174,34 @@ of the measurement take about 155 cycles together.
 | cold start, start to the end of the search | about 1630 (six windows), plus 273 when code 0 is counted |
 | measurement | 3 (2^W + 17) + 155, so 1742 at W = 9 and 3278 at W = 10 |
 | cold start, start to run at W = 10 | about 4900 (98 us) |
+| closed-loop coarse step, first lock to locked | about 1600 clk_fb cycles (256 + 1024 + 256, then a lock window of 64 by default) |
+| cold start, start to locked at W = 10 | at worst 6826 (136.5 us) at tt, 6834 (136.7 us) at ss and 6787 (135.7 us) at ff |
 
-The warm start figures and the cold start at W = 9 come from tb_logic (make rtl-test), with
+The warm start figures and the cold start at W = 9 come from tb_logic (`make rtl-test`), with
 clk_fb at 50 MHz: the restart write led to the search 9 cycles later, to the measurement after
-1630 and to the run state after 3365. In the same run the filter locked 303 cycles after it
-started, with the testbench's behavioural oscillator (290 MHz + 12 MHz a coarse step + 0.426 MHz a
-fine step) and an ideal detector of 40 ps a tap, from an arbitrary phase. The W = 10 figure is
-tb_sequencer's 3277-cycle measurement, in which the handshake is a 6-cycle testbench model.
+1630 and to the run state after 3365. In the same run locked rose 1905 cycles after the filter
+started, closed-loop coarse step included, with the testbench's behavioural oscillator (290 MHz +
+12 MHz a coarse step + 0.426 MHz a fine step) and an ideal detector of 40 ps a tap, from an
+arbitrary phase. The W = 10 figure is tb_sequencer's 3277-cycle measurement, in which the
+handshake is a 6-cycle testbench model. The times to locked come from the model's cold scenario
+(`zebrel-model cold` with tests/cases/model/tables_tt.txt, tables_ss.txt and tables_ff.txt,
+model), 24 starts at each corner at N = 9, 12 and 15. Before the closed-loop coarse step the worst
+was about 104 us.
 
 ## Clock crossings
 
-Configuration reaches clk_fb only through the apply handshake in zebrel_apply. The sequencer and
-the registers form the wanted configuration: weights, gains (mantissa times gain scale, with the
-shift), lock threshold and window, fine codes per coarse step, run and track. Whenever it differs
-from the configuration last sent, or a code load or clear is waiting, and no apply is in flight,
-zebrel_apply copies it into staged registers and flips a request toggle. Two clk_fb flops
-synchronise the toggle, and the cycle in which they differ from the acknowledgement toggle is the
-one-cycle apply pulse that loads zebrel_fb's shadow registers. The acknowledgement flips on the
-same edge and returns through two ref_clk flops. The staged values hold still from request to
-acknowledgement, so the shadows never take a half-changed value, and a change made during an
-apply leaves with the next one. A round trip takes about 3 clk_fb and 3 reference cycles.
+Configuration reaches clk_fb only through the apply handshake in zebrel_apply. The sequencer and the
+registers form the wanted configuration: weights, gains (mantissa times gain scale, with the shift),
+lock threshold and window, fine codes per coarse step of register 11, run and track. Track is high
+only in a warm start (track = run and warm), and tells the clk_fb domain to track the band with
+register 11 at once instead of measuring the step. Whenever it differs from the configuration last
+sent, or a code load or clear is waiting, and no apply is in flight, zebrel_apply copies it into
+staged registers and flips a request toggle. Two clk_fb flops synchronise the toggle, and the cycle
+in which they differ from the acknowledgement toggle is the one-cycle apply pulse that loads
+zebrel_fb's shadow registers. The acknowledgement flips on the same edge and returns through two
+ref_clk flops. The staged values hold still from request to acknowledgement, so the shadows never
+take a half-changed value, and a change made during an apply leaves with the next one. A round trip
+takes about 3 clk_fb and 3 reference cycles.
 
 Nothing is sent while the sequencer is off, so a start leaves as one apply carrying its code load,
 clear and configuration. The sequencer opens no count window before its load is acknowledged. If

@@ -173,3 +173,8 @@ at tt (valgrind callgrind) put 88% of the instructions in the logic and about 70
 every bit of every level. The enable-pair check and the detector updates took under 3%. With the
 carry trees written as whole-word shifts (same sums, checked on 200000 random pairs) a copy of the
 model ran 3.4 times fewer instructions a start and printed the same mesh2 figures for 20 seeds.
+The logic now has its carry levels written that way (tb_pi compares them with a plain adder on
+200000 random sums). With the ff table, the 500 starts of mesh2 then took 66 s of CPU against
+198 s before, with the same figures (`zebrel-model mesh2`, model). With the closed-loop coarse
+step as well, mesh2 took 80, 82 and 86 s at tt, ss and ff (`zebrel-model mesh2` with the tables
+of tests/cases/model/). The table above was taken before both changes.

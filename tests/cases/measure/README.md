@@ -13,5 +13,6 @@ These files are typed by hand. The waveform files follow the layout that ngspice
 | few_edges.txt | two clk_out edges in a 10 ns window | rising edges in the window |
 | garbled_trajectory.txt | a letter O for a zero in the error of line 4 | cannot read the pair record's numbers |
 | skipped_pair.txt | pair 2 left out | pair 3 where pair 2 was due |
+| garbled_tables.txt | a letter O for a zero in the `tdc_threshold_s - 5` record of line 28 | cannot read the tdc_threshold_s record |
 
-Synthetic waveforms with known answers are not stored here, because the tests generate them in code.
+detector_tables.txt holds model tables typed with round figures (thresholds 50 ps apart where b is later and 60 ps apart where b is earlier) for the detector count and correction sign checks, and garbled_tables.txt is the same file with its one fault. Synthetic waveforms with known answers are not stored here, because the tests generate them in code.

@@ -1,0 +1,222 @@
+# Loop bench
+
+The bench closes the loop of one node at one corner. zebrel_core (receiver, DCO, output buffer,
+divider, retime, channel N muxes, detector and decap) drives the 200 fF local tree, and the logic
+runs through d_cosim, verilated from rtl/ with WARM_START = 1 and the fitted presets as its reset
+values. The reference enters through 50 ohm with 3 ns edges, the supply through 1 ohm and 1 nH, and
+the detector outputs and logic clocks carry the loads of the logic (see bench/loop/loop.spice).
+Every run starts from reset with the same presets, N = 12 (600 MHz) unless `--divide` says
+otherwise, and a start error of 300 ps at the detector (reference leads).
+
+The presets come from the model tables that bench/model/fit writes at the same corner: the band
+nearest 600 MHz and the fine code with its fraction that gives 600 MHz there. The loop bench runs
+that fit itself, as the model bench does, because benches share no results. Register 11 is reset
+to the word that the node's cold start would measure at the corner: FINE_PER_COARSE = 252 x coarse
+step / fine span and the gain scale FINE_SPAN_NOMINAL x 600 MHz / fine span, rounded and clamped as
+the sequencer does them, from the `dco_point` records of the preset band (fine 0 and 63) and the
+band above (fine 0). The model's step run gets the same word through `--fine-per-coarse`, and the
+bench prints it as warm_register_11, warm_gain_scale and warm_fine_per_coarse.
+
+## Runs
+
+The specification asks for the closed loop on transistors at every corner until the start error
+has settled. That run takes over 30 minutes a corner, so two runs serve in its place, as the
+specification allows: a short run with every block on transistors, which shows the right detector
+count and a correction of the right sign, and a settling run with behavioural blocks fitted at the
+corner. This is the bench's default mode, which the sign-off command runs.
+
+The step run is the run on transistors alone. In the settling run every analog block except the
+decap is a behavioural stand-in fitted at the corner from the model tables: the oscillator, output
+buffer, divider and retime, and also the receiver, the channel N muxes and the detector. The
+detector is behavioural there because the settling run with the transistor detector took 1192 s of
+CPU at tt (build/loop-default/tt-2), and the detector accounted for about three quarters of it.
+
+| Run | Blocks | Length | Gives |
+|---|---|---|---|
+| start | every block on transistors | until the filter first acts, about 170 ns | the time of the first counted comparison and its error, from which the step run's reference delay is set |
+| step | every block on transistors | to 41 cycles after the first counted comparison, about 0.94 us | start error, 40-pair trajectory, lock entry, detector count, correction sign, model agreement |
+| settle_start | as settle | about 170 ns | the reference delay of the settling run |
+| settle | every analog block a fitted stand-in, the decap on transistors | 3.5 us, window the last 1.5 us | the lock judgement and the loop figures |
+
+The step run and the settling run (each after its own start run) run at the same time, one core
+each.
+
+### Placing the reference
+
+Until the filter acts, clk_fb runs from the presets alone, so the first counted comparison falls
+on the same clk_fb edge at any reference delay. The start run finds it: the first fine enable
+outside the dither band of the preset changes 2.5 cycles after it, and the run stops there. The
+reference is then delayed so that this comparison reads 300 ps. In the start runs on transistors
+the first counted comparison is the sixth rising edge of clk_fb at tt, ss and ff. The stand-ins
+start up otherwise, so the settling run places its reference from its own start run.
+
+The start run could not be replaced by a prediction from the model. The model's step scenario
+starts from a bus-written warm restart after 64 held cycles, so its pairs lie on another time base
+(its first counted pair at 1600.10 ns at tt, 1571.83 ns at ss and 1582.54 ns at ff, against
+117.434 ns, 117.608 ns and 117.257 ns in the start runs of the transistor loop). The first clk_fb
+edge of the transistor loop (17.380 ns, 17.584 ns and 17.204 ns) is set by the start-up of the ring
+and the power-up state of the divider, which no record of the tables holds. Even counted from that
+edge, five clk_fb periods at the tables' preset frequency (100.000 ns) fall 53.6 ps, 23.8 ps and
+52.3 ps short of the start runs at tt, ss and ff, because the first cycles after power-up run slow.
+A prediction would need to land within 25 ps at every corner to keep the start error within its
+tolerance.
+
+## Figures
+
+Figures of the step and settling runs carry the run's name as a prefix. The row figures are
+printed last.
+
+| Figure | Run | Source | Meaning |
+|---|---|---|---|
+| step_start_error_ps | step | schematic | a - b of the first counted pair, which must lie within 300 +- 50 ps |
+| step_entered | step | schematic | 1 when each of the last 10 of the 40 pairs lies within 100 ps |
+| step_count_ok | step | schematic | 1 when the detector count of each of the first 10 counted comparisons is one that the tables allow (see below) |
+| step_sign_ok | step | schematic | 1 when the first correction moves the fine code the way that reduces the error |
+| step_bb_misses | step | schematic | comparisons among those 10 whose bb disagrees with the arbiter records (printed, not judged) |
+| settle_locked | settle | fitted stand-ins | the lock judgement over the window |
+| settle_start_error_ps | settle | fitted stand-ins | as for the step run, within 300 +- 50 ps |
+| locked | step and settle | | step_entered, step_count_ok, step_sign_ok and settle_locked together |
+| static_phase_error_ps, ref_spur_dbc, limit_cycle_pp_ps | settle | fitted stand-ins | mean a - b over the window, reference spur of clk_out, peak-to-peak limit cycle |
+| model_error_pct | step | schematic against the model | 100 x RMS(model - transistor) / RMS(transistor) over the 40 pairs |
+| RUN_cpu_s, runs_cpu_s, bench_cpu_s | | | CPU of each run, of all loop runs, and of the bench with its fit |
+
+The lock judgement (zebrel-measure) needs every pair of the window within 100 ps, the expected pair
+count, and a settled window: the window's blocks agree in mean, and neither the slope nor the drift
+of the phase error over the window is larger than its bounds.
+
+### Count and sign
+
+The count check reads the detector as the logic does. For each of the first 10 counted comparisons,
+bb and t0 to t7 are taken at the next falling edge of clk_fb, and the edge difference t_b - t_a is
+taken at the mux inputs (clk_fb and ref_clk), where the tables give the thresholds. The number of
+ones must equal the count that the `tdc_threshold_s` records give for that difference on its side.
+When the difference lies within half an LSB of a threshold, either count on each side of that
+threshold is right. The LSB is the mean step of the tables at the corner, from the first to the
+eighth threshold over both sides (54.0 ps at tt, so the margin is 27.0 ps). The margin is this
+wide because the fit places the thresholds on a sweep grid of 5 ps (first threshold) and 10 ps
+(higher ones), and the mux delay in the loop differs from the fit by 5 to 10 ps, while a right count
+only has to hold within the TDC's own quantisation. Twice or half a count of 4 or more, and the
+count of the other side where the two sides' thresholds part by more than the margin, still fail.
+An output that is not within a tenth of the supply of a rail fails its comparison.
+
+The sign check takes the first change of the fine code out of the dither band of the preset after
+the first counted comparison, within 4 reference periods. A late a (a - b above zero) needs a higher
+DCO frequency, and the `dco_point` records of the preset band give the sign of the fine step.
+
+### Stand-ins
+
+bench/loop/standin.spice holds a behavioural model of every block. The settling run uses all of
+them except the decap, and the bench sets their parameters from the model tables of the corner:
+
+| Parameter | From |
+|---|---|
+| frequency at the presets, fine step | the two `dco_point` records of the preset band either side of the preset fine code, interpolated |
+| coarse step | the nearest bands below and above measured at fine 0 and 63, averaged over both |
+| DCO node to tree | `tree_delay_s`, less the 3 ps of the bridges |
+| tree falling edge to clk_fb | `divider_delay_s`, less the 23 ps of the bridges and the clock inverter |
+| high phase of clk_fb | `divider_phase` for N |
+| ref_in mid-swing to ref_clk | `receiver_delay_s`, less the 2 ps of the bridges and the 0.5 ps of the time point that reads the reference |
+| mux input to detector input, both muxes | `mux_delay_s`, less the 3 ps of the bridges |
+| count thresholds, b later and b earlier | the eight `tdc_threshold_s` records of each side |
+| arbiter | `arbiter_switch_s`, with bb low when a leads (`arbiter_bb_when_a_leads` must be 0) |
+| bb, t0 to t7 and toggle after the edge that sets them | `detector_valid_s` |
+
+The stand-in oscillator is linear in the number of enabled units, reads the enables against the
+nominal supply, and has no supply sensitivity. The ring node, the tree, clk_fb, ref_clk and the
+detector inputs switch in 2 ps, because an input bridge sees an edge only at a time point of the
+solver and would otherwise place it anywhere on a longer ramp. For the same reason the deck adds a
+source whose corners fall 0.5 ps after each mid-swing crossing of the 3 ns reference edge, so that
+the receiver stand-in reads it there and not up to a whole time step later.
+
+The stand-in detector delays a by each threshold of the side where b is later and samples it at
+b's rising edge, does the same with b and the thresholds of the other side, and sets t0 to t7 from
+the samples of both sides. Its arbiter compares a and b after delays that differ by the switching
+point, and its toggle flips at every rising edge of b. Both muxes take the one delay, so t_b - t_a
+at the detector equals t_b - t_a at the mux inputs, where the tables give the thresholds. The
+stand-ins carry the gate loads of their cells, and the logic loads of loop.spice stay on
+transistors. The count and sign checks read the step run only, since only there is the detector
+on transistors.
+
+## Running it
+
+| Command | What it runs |
+|---|---|
+| `signoff sim signoff/zebrel.toml loop --corner tt` | the default mode through the sign-off command |
+| `make loop-tt` | the default mode at tt in build/loop/tt-n12 |
+| `make loop LOOP_CORNER=ss LOOP_DIVIDE=13` | the default mode at any corner and N |
+| `make loop-hold LOOP_CORNER=tt` | `--hold`: the step run and a transistor hold run, in build/loop/tt-n12-hold |
+| `make loop LOOP_OPTIONS=--whole` | `--whole`: one 3.5 us run with every block on transistors, the last 1.5 us measured |
+| `make loop-corners` | `--whole` at tt, ss and ff, and the corner table below |
+| `make loop-standin`, `make loop-swaps` | every block as a stand-in, and the series that swaps them for transistors one at a time (doc/loop_swaps.md) |
+| `make lock-plot` | doc/plots/lock_transient.png from the step run |
+
+`--hold` replaces the settling run by a 0.8 us transistor run started in lock (start error within
+10 ps of zero), measured from 0.2 us, and takes the row figures from it. `--whole` takes every row
+figure from the one run, and prints the count and sign of its first comparisons without judging
+them. `--standin CELLS` (with `--whole` or `--hold`) runs the chosen cells as the stand-ins as
+written, without fitting, and then the loop fits its own DCO band.
+
+## CPU time
+
+CPU seconds of each run, one thread each, on a machine shared with other jobs. The same run at tt
+took 30% less CPU on a second try, so the figures vary with the load. bench_cpu_s counts the
+bench's own model fit with the loop runs. The runs with the calibrated register 11
+(build/loop-gain/C) took 2210, 2161 and 2637 s with their fits at tt, ss and ff (fit 410 to 436 s,
+start 277 to 350 s, step 1027 to 1404 s, settling 356 to 367 s), all three at once.
+
+| Run | tt (build/loop-final/tt) | ss (build/loop-final/ss) | ff (build/loop-final/ff) | tt, transistor detector in the settling run (build/loop-default/tt-2) |
+|---|---|---|---|---|
+| model fit | 243 | 284 | 310 | 295 |
+| start | 126 | 199 | 302 | 180 |
+| step | 1050 | 1138 | 1428 | 867 |
+| settle_start | 21 | 21 | 24 | 85 |
+| settle | 265 | 308 | 317 | 1192 |
+| all loop runs | 1463 | 1665 | 2072 | 2323 |
+| bench with its fit | 1738 | 1972 | 2408 | |
+
+The settling run now costs about a fifth of the step run. At ss and ff the bench takes more than
+its 30 CPU minutes a corner, because the transistor start and step runs are slower there (see the
+note "Step and settling runs over their CPU budget"). The three corners took 6118 s (102 minutes)
+together. The `--hold` runs, made before the count and sign checks existed, took 3320 s at tt and
+2342 s at ss in their loop runs.
+
+## Results
+
+Default mode (`bench/local CORNER bench/loop/run` with RUN_DIR=build/loop-gain/CORNER), with
+register 11 at the word of the corner's cold start. The step figures come from the schematic, the
+settling figures from the fitted stand-ins, and model_error_pct from the model against the
+schematic.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| warm_register_11 (gain scale, FINE_PER_COARSE) | 4217 (1.0, 30.25) | 5756 (1.375, 31.0) | 2932 (0.6875, 29.0) | fit |
+| step_start_error_ps | 298.2 | 302.2 | 307.8 | step |
+| step_entered (worst of the last 10 pairs) | 1 (-49.2 ps) | 1 (-52.2 ps) | 1 (-18.5 ps) | step |
+| step_count_ok (margin, half the mean LSB) | 1 (27.0 ps) | 1 (34.4 ps) | 1 (22.7 ps) | step |
+| step_sign_ok | 1 | 1 | 1 | step |
+| settle_locked (block spread, drift) | 1 (2.5, -1.3 ps) | 1 (4.2, -2.1 ps) | 1 (1.9, -1.7 ps) | settle |
+| locked | 1 | 1 | 1 | step and settle |
+| static_phase_error_ps | -0.32 | 0.02 | 0.75 | settle |
+| ref_spur_dbc | -55.7 | -65.4 | -63.3 | settle |
+| limit_cycle_pp_ps | 35.9 | 27.4 | 27.5 | settle |
+| model_error_pct | 13.2 | 11.1 | 14.2 | step against the model |
+
+An earlier set of runs (build/loop-final/C) left register 11 at its reset value, a gain scale of
+1.0 at every corner. At ss the loop then ran at about 0.7 of the gain that the node gives itself,
+and the settling run did not settle in its window (block spread 28.6 ps, drift 32.0 ps, limit
+cycle 53.5 ps). At ff model_error_pct read 24.4% (note "Loop bench warm start at a gain scale of
+1.0"). At tt model_error_pct moves between 7.5% and 13.2% with FINE_PER_COARSE 30.0 or 30.25 in
+the model's warm start, while the transistor trajectory does not change, which is the model's and
+not yet explained.
+
+<!-- loop-corners begin: written by bench/loop/record_corners -->
+
+Whole runs (`bench/loop/run --whole`) of `make loop-corners` on b224e2b with local changes:
+
+| Corner | Run | locked | static_phase_error_ps | ref_spur_dbc | limit_cycle_pp_ps | model_error_pct | whole_start_error_ps | whole_cpu_s | Failure |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | failed (exit=1) | missing | missing | missing | missing | missing | missing | missing | /work/main/bench/loop/loop.spice: no value for marks |
+| ss | failed (exit=1) | missing | missing | missing | missing | missing | missing | missing | /work/main/bench/loop/loop.spice: no value for marks |
+| ff | failed (exit=1) | missing | missing | missing | missing | missing | missing | missing | /work/main/bench/loop/loop.spice: no value for marks |
+
+<!-- loop-corners end -->

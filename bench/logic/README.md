@@ -41,7 +41,7 @@ the bench's decision.
 | cal_fail | N x 50 MHz 10% beyond the slowest code (N 15) and the fastest (N 9); clk_fb stopped in the third search window | the search ends at code 63 or 0 on the wrong side; cal_fail and state 7; no change of the enables and CODES at fine 32 for 512 cycles; cal_fail within 345 cycles of the stop |
 | refused_writes | a stopped node | reset values; every word of CTRL, DIV, the weights, the gains, LOCK and CAL, the boundaries of FINE_PER_COARSE, some words of CAL_FINE and of the read-only registers: a refused word leaves the value and raises bad_write (port and STATUS) until a restart clears it, an accepted one reads back without its reserved bits; a read-modify-write of DIV is accepted, and DIV is taken at restart |
 | stopped_input | node (0,1) of a locked unidirectional 2x2 halted with clk_fb low, then high | node (1,1) flags channel N as stopped and raises lol within 16 cycles; with channel W forced to +-1, ERROR reads +-2 quarter codes, so channel N feeds zero |
-| band_change | one node locked from cold at N 12, its DCO slowing by one fine step every 256 cycles | one coarse step up; the coarse enables and the fine code move in the same evaluation, at a falling clk_fb edge, by FINE_PER_COARSE within 2 codes; no other fine step of 3 codes within 8 cycles; no saturated comparison from 64 cycles before the step; no lol |
+| band_change | one node locked from cold at N 12, its DCO slowing by one fine step every 256 cycles | one coarse step up; the coarse enables and the fine code move in the same evaluation, at a falling clk_fb edge, by the FINE_PER_COARSE of register 11 within 2 codes; no other fine step of 3 codes within 8 cycles; no saturated comparison from 64 cycles before the step; no lol |
 | mesh_restart | a 2x2 in bidirectional lock, each node restarted in turn | mesh_locked falls within 16 cycles; every other node drops the bidirectional set within 4 cycles of that; the set returns 256 to 260 cycles after mesh_locked rises again; no lol on the restarted node |
 | opposite_channels | node (1,1) of a locked unidirectional 2x2 (N 2, W 2) restarted warm with N forced to +15 and W to -15 | ERROR reads 0, both channels live, locked and lol stay low for 1024 cycles; with +1 and -1 instead, locked rises |
 | combiner | centre node of a 3x3 with 13 weight sets that put every code on every channel, least gains, and 6 forced error vectors each | ERROR equals the sum of weight times error over four, with weights 0, 1, 2 and 4 |

@@ -381,19 +381,15 @@ StepResult step_response(const Table& table, const LogicFactory& logic, const Sc
                                       std::size_t(index + 8)),
                         index);
     };
+    // Scan from the restart on, because a bisection can land past the first counted pair: once
+    // the baseline's own errors hold x at a clamp, flipping a later comparison need not move a code.
     long low = 0;
-    long high = probe_limit;
-    if (!probe(high)) {
-        throw std::runtime_error("step: the logic does not act on comparison " + std::to_string(high) +
-                                 " after the warm restart");
+    while (low <= probe_limit && !probe(low)) {
+        ++low;
     }
-    while (low < high) {
-        const long middle = (low + high) / 2;
-        if (probe(middle)) {
-            high = middle;
-        } else {
-            low = middle + 1;
-        }
+    if (low > probe_limit) {
+        throw std::runtime_error("step: the logic acts on none of the first " + std::to_string(probe_limit + 1) +
+                                 " comparisons after the warm restart");
     }
     const Comparison& first = baseline.comparisons[std::size_t(low)];
     progress << "step: first counted pair is comparison " << low << " after the restart, "

@@ -65,13 +65,13 @@ the command given) and was made on the logic and netlists of this revision.
 | static_phase_error | within ±50 ps | -0.32 | 0.02 | 0.75 | bench loop, settling run | met |
 | ref_spur at 600 MHz | at most -33 dBc | -55.7 | -65.4 | -63.3 | bench loop, settling run | met |
 | limit_cycle_jitter, peak to peak | at most 45 ps | 35.9 | 27.4 | 27.5 | bench loop, settling run | met |
-| model_agreement | at most 20% | 13.2 | 11.1 | 14.2 | bench loop, step run on transistors against the model | met |
+| model_agreement | at most 20% | 13.2 | 7.6 | 24.0 | bench loop in the sign-off run, step run on transistors against the model | not met at ff (pending) |
 | mesh_start, good 2x2 starts of 500 | at least 498 | 500 | 500 | 498 | model | met, no margin at ff |
 | relock (stretch) | at most 5 us | 3.53 | 3.59 | 3.67 | model | met |
 | mesh_neighbour_error (stretch) | at most 60 ps | 79.7 | 91.0 | 64.1 | model | not met, gates nothing |
 | model_phase_margin, least over every mode | at least 45 deg | 52.9 | 55.4 | 47.5 | model | met |
-| model_limit_cycle_sweep, worst | at most 45 ps | 42.5 | 33.6 | 43.6 | model | met |
-| model_band_change_excursion | at most 50 ps | 20.5 | 19.3 | 47.9 | model | met, little margin at ff |
+| model_limit_cycle_sweep, worst | at most 45 ps | 42.5 | 33.6 | 43.6 (45.05 with the bench's fit) | model | not met at ff in the sign-off run (pending) |
+| model_band_change_excursion | at most 50 ps | 20.5 | 19.3 | 47.9 (57.78 with the bench's fit) | model | not met at ff in the sign-off run (pending) |
 | model_band_change_lol | 0 | 0 | 0 | 0 | model | met |
 | model_stopped_neighbour_lol, _zero | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model | met |
 | model_fine_per_coarse_error (stretch) | within ±6 codes | -3.43 | 3.94 | -1.80 | model | met |
@@ -97,6 +97,14 @@ doc/plots/dco_tuning.png. The model figures come from `zebrel-model all` with th
 tests/cases/model/ (`make model-cases`), and the model bench prints the same rows from its own fit.
 `make loop-corners` keeps the whole 3.5 us run on transistors at each corner, with its results
 in bench/loop/README.md.
+
+The sign-off run of this revision (`.ci/run` on a clean clone) fits its own tables, so its model
+figures at ff differ slightly from those of the committed tables. It read model_agreement 13.2%
+at tt and 23.99% at ff, and 187.47% at ss from a fault of the model's step scenario that is fixed
+since (failure note "Model step response starts at the wrong comparison"; the fixed scenario gives
+7.6% on that run's own ss data). The ff loop figures of that run differ from build/loop-gain/ff
+because its fit put the preset 0.15 fine code away. The model bench read a sweep of 45.05 ps and
+a band change excursion of 57.78 ps at ff. These three rows stand in `signoff/pending`.
 
 ## Commands
 

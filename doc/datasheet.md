@@ -86,7 +86,7 @@ Rows that are not measured yet are listed with their reason in `signoff/pending`
 | Static phase error | within ±50 ps | -0.32 ps | 0.02 ps | 0.75 ps | bench loop, settling run | met |
 | Reference spur at 600 MHz | at most -33 dBc | -55.7 dBc | -65.4 dBc | -63.3 dBc | bench loop, settling run | met |
 | Limit cycle, peak to peak | at most 45 ps | 35.9 ps | 27.4 ps | 27.5 ps | bench loop, settling run | met |
-| Model agreement | at most 20% | 13.2% | 11.1% | 14.2% | bench loop, step run against the model | met |
+| Model agreement | at most 20% | 13.2% | 7.6% | 24.0% | bench loop in the sign-off run, step run against the model | not met at ff |
 | 2x2 mesh starts | at least 498 of 500 | 500 | 500 | 498 | model | met, no margin at ff |
 | Relock (stretch) | at most 5 us | 3.53 us | 3.59 us | 3.67 us | model | met |
 | 4x4 neighbour error (stretch) | at most 60 ps | 79.7 ps | 91.0 ps | 64.1 ps | model | not met |

@@ -211,12 +211,17 @@ not yet explained.
 
 <!-- loop-corners begin: written by bench/loop/record_corners -->
 
-Whole runs (`bench/loop/run --whole`) of `make loop-corners` on b224e2b with local changes:
+Whole runs (`bench/loop/run --whole`, every block on transistors, schematic) of `make loop-corners`, started from the
+work tree before the warm start carried the calibrated register 11, so the logic ran at a gain scale of 1.0 at every
+corner (record_corners named the later commit 7bd1a89, on which the runs ended). At ss the loop had not settled in its
+window (block spread 32.2 ps, drift 33.8 ps), as the settling run at a gain scale of 1.0 had shown. The limit cycle of
+48.4 ps and the model figure of 24.4% at ff were read at that gain too; the whole runs were not repeated with the
+calibrated register 11, so these misses are listed and not explained.
 
 | Corner | Run | locked | static_phase_error_ps | ref_spur_dbc | limit_cycle_pp_ps | model_error_pct | whole_start_error_ps | whole_cpu_s | Failure |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | failed (exit=1) | missing | missing | missing | missing | missing | missing | missing | /work/main/bench/loop/loop.spice: no value for marks |
-| ss | failed (exit=1) | missing | missing | missing | missing | missing | missing | missing | /work/main/bench/loop/loop.spice: no value for marks |
-| ff | failed (exit=1) | missing | missing | missing | missing | missing | missing | missing | /work/main/bench/loop/loop.spice: no value for marks |
+| tt | finished | 1 | 0.675 | -62.662 | 40.303 | 10.603 | 298.222 | 3971.3 |  |
+| ss | finished | 0 | -5.879 | -62.728 | 54.644 | 6.173 | 302.154 | 3664.9 |  |
+| ff | finished | 1 | -0.952 | -57.013 | 48.384 | 24.382 | 307.833 | 5092.1 |  |
 
 <!-- loop-corners end -->

@@ -376,6 +376,15 @@ extra clk_fb pulse appeared. Its model comparison read 98.2%, because the model 
 fine sweep only in the band for 600 MHz, so that figure says nothing of the model at N = 13. The run
 took 4377 s of CPU.
 
+Whole loops on transistors. ``make loop-corners`` ran the whole 3.5 us loop at N = 12 with every
+block on transistors (schematic) at tt, ss and ff, with the logic at a gain scale of 1.0 because
+the runs started before the warm start carried the calibrated register 11. They read locked 1, 0
+and 1, static phase errors of 0.68, -5.88 and -0.95 ps, spurs of -62.7, -62.7 and -57.0 dBc, limit
+cycles of 40.3, 54.6 and 48.4 ps, and model figures of 10.6, 6.2 and 24.4%, with 3971, 3665 and
+5092 s of CPU for the whole run. At ss the window was not settled (block spread 32.2 ps, drift
+33.8 ps). The results table is in bench/loop/README.md, and the runs were not repeated with the
+calibrated register 11.
+
 R9 and the two-run method. The loop bench's step run (every block on transistors, 40 counted
 pairs) and settling run (every analog block a fitted stand-in, 3.5 us) took 2210, 2161 and 2637 s
 of CPU with the fit at tt, ss and ff (runs build/loop-gain/C, on a machine shared with other

@@ -1,5 +1,6 @@
 // Detector count and correction sign
 #include "measure/detector_check.hpp"
+#include "measure/text.hpp"
 
 #include <algorithm>
 #include <cerrno>
@@ -20,16 +21,6 @@ namespace {
 // Hysteresis of the edge finder and the band of undecided levels, as shares of the supply
 constexpr double kHysteresisShare = 0.1;
 constexpr double kDecidedShare = 0.1;
-
-bool parse_number(const std::string& text, double& value)
-{
-    const char* first = text.data();
-    const char* last = first + text.size();
-    if (first != last && *first == '+')
-        ++first;
-    auto [end, error] = std::from_chars(first, last, value);
-    return error == std::errc() && end == last && std::isfinite(value);
-}
 
 bool parse_whole(const std::string& text, int& value)
 {
@@ -70,11 +61,7 @@ DetectorTables parse_detector_tables(std::istream& input)
     while (std::getline(input, line)) {
         ++number;
         const auto label = "line " + std::to_string(number) + ": ";
-        line = line.substr(0, line.find('#'));
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        for (std::string field; stream >> field;)
-            fields.push_back(field);
+        const auto fields = record_fields(line);
         if (fields.empty())
             continue;
         const std::string& key = fields[0];

@@ -1,5 +1,6 @@
 // Detector error trajectory
 #include "measure/trajectory.hpp"
+#include "measure/text.hpp"
 
 #include <algorithm>
 #include <cerrno>
@@ -13,20 +14,6 @@
 #include "measure/waveform.hpp"
 
 namespace zebrel::measure {
-
-namespace {
-
-bool parse_number(const std::string& text, double& value)
-{
-    const char* first = text.data();
-    const char* last = first + text.size();
-    if (first != last && *first == '+')
-        ++first;
-    auto [end, error] = std::from_chars(first, last, value);
-    return error == std::errc() && end == last && std::isfinite(value);
-}
-
-}  // namespace
 
 std::vector<ErrorPair> error_trajectory(const std::vector<double>& a_edges, const std::vector<double>& b_edges,
                                         double after, std::size_t count, double reference_hz)
@@ -94,12 +81,8 @@ std::vector<ErrorPair> parse_trajectory(std::istream& input)
         ++number;
         const auto label = "line " + std::to_string(number) + ": ";
 
-        // Drop the comment and split the fields
-        line = line.substr(0, line.find('#'));
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        for (std::string field; stream >> field;)
-            fields.push_back(field);
+        // Split the fields, without the comment
+        const auto fields = record_fields(line);
         if (fields.empty())
             continue;
 

@@ -1,5 +1,6 @@
 // Waveform text reader
 #include "measure/waveform.hpp"
+#include "measure/text.hpp"
 
 #include <cerrno>
 #include <charconv>
@@ -20,16 +21,6 @@ std::vector<std::string> split_fields(const std::string& line)
     while (stream >> field)
         fields.push_back(field);
     return fields;
-}
-
-bool parse_number(const std::string& text, double& value)
-{
-    const char* first = text.data();
-    const char* last = first + text.size();
-    if (first != last && *first == '+')
-        ++first;
-    auto [end, error] = std::from_chars(first, last, value);
-    return error == std::errc() && end == last && std::isfinite(value);
 }
 
 std::string line_label(std::size_t number)

@@ -1,6 +1,7 @@
 // Event-driven loop of one node or a mesh
 #include "model/engine.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -54,9 +55,119 @@ void Mesh::set_reference_phase(double seconds) {
     reference_phase_ = seconds;
 }
 
-void Mesh::push(double time, Kind kind, int node, int channel, int side, bool level, std::uint32_t generation) {
-    queue_.push(Event{time, order_++, generation, std::uint16_t(node), kind, std::uint8_t(channel),
+void Mesh::push(double time, Kind kind, int node, unsigned channels, int side, bool level, std::uint32_t generation) {
+    // Hold a detector edge with its node until the node's logic is next evaluated, unless an
+    // observer must see the comparison when it happens. Only the node's own evaluation reads the
+    // detector, and the edges are taken in the order that the queue would give them.
+    if (kind == Kind::input && !observed()) {
+        Node& target = nodes_[std::size_t(node)];
+        std::vector<PendingInput>& pending = target.pending_inputs;
+        const PendingInput input{time, order_++, std::uint8_t(channels), std::uint8_t(side), std::uint8_t(level)};
+        std::size_t position = pending.size();
+        while (position > target.pending_first && time < pending[position - 1].time) {
+            --position;
+        }
+        if (position == pending.size()) {
+            pending.push_back(input);
+        } else {
+            pending.insert(pending.begin() + std::ptrdiff_t(position), input);
+        }
+        ++pending_inputs_;
+        return;
+    }
+    queue_.push(Event{time, order_++, generation, std::uint16_t(node), kind, std::uint8_t(channels),
                       std::uint8_t(side), std::uint8_t(level)});
+}
+
+void Mesh::take_inputs(int i) {
+    Node& node = nodes_[std::size_t(i)];
+    std::vector<PendingInput>& pending = node.pending_inputs;
+
+    // Take every held edge that the queue would have handed out before the current event
+    while (node.pending_first < pending.size()) {
+        const PendingInput input = pending[node.pending_first];
+        if (input.time > now_ || (input.time == now_ && input.order > current_order_)) {
+            break;
+        }
+        ++node.pending_first;
+        --pending_inputs_;
+        for (unsigned channels = input.channels; channels != 0; channels &= channels - 1) {
+            on_input(i, __builtin_ctz(channels), Side(input.side), input.level != 0, input.time);
+        }
+    }
+    if (node.pending_first == pending.size()) {
+        pending.clear();
+        node.pending_first = 0;
+    }
+}
+
+void Mesh::take_all_inputs() {
+    for (int i = 0; i < size(); ++i) {
+        take_inputs(i);
+    }
+}
+
+void Mesh::queue_pending_inputs() {
+    // Return the held edges to the queue with their times and orders, once an observer is set
+    for (int i = 0; i < size(); ++i) {
+        Node& node = nodes_[std::size_t(i)];
+        for (std::size_t k = node.pending_first; k < node.pending_inputs.size(); ++k) {
+            const PendingInput& input = node.pending_inputs[k];
+            queue_.push(Event{input.time, input.order, 0, std::uint16_t(i), Kind::input, input.channels, input.side,
+                              input.level});
+        }
+        node.pending_inputs.clear();
+        node.pending_first = 0;
+    }
+    pending_inputs_ = 0;
+}
+
+void Mesh::EventQueue::push(const Event& event) {
+    // Move the hole up past every later parent
+    std::size_t hole = heap_.size();
+    heap_.push_back(event);
+    while (hole > 0) {
+        const std::size_t parent = (hole - 1) / 4;
+        if (!before(event, heap_[parent])) {
+            break;
+        }
+        heap_[hole] = heap_[parent];
+        hole = parent;
+    }
+    heap_[hole] = event;
+}
+
+Mesh::Event Mesh::EventQueue::pop() {
+    const Event first = heap_.front();
+    const Event last = heap_.back();
+    heap_.pop_back();
+    const std::size_t size = heap_.size();
+    if (size == 0) {
+        return first;
+    }
+
+    // Move the hole down past every earlier child, then fill it with the last event
+    std::size_t hole = 0;
+    for (;;) {
+        const std::size_t child = 4 * hole + 1;
+        if (child >= size) {
+            break;
+        }
+        std::size_t earliest = child;
+        const std::size_t end = std::min(child + 4, size);
+        for (std::size_t other = child + 1; other < end; ++other) {
+            if (before(heap_[other], heap_[earliest])) {
+                earliest = other;
+            }
+        }
+        if (!before(heap_[earliest], last)) {
+            break;
+        }
+        heap_[hole] = heap_[earliest];
+        hole = earliest;
+    }
+    heap_[hole] = last;
+    return first;
 }
 
 void Mesh::start() {
@@ -110,6 +221,7 @@ LogicInputs Mesh::inputs(int i) const {
 }
 
 void Mesh::evaluate(int i) {
+    take_inputs(i);
     Node& node = nodes_[std::size_t(i)];
 
     // Take the detector outputs that have settled by now. The logic reads them only when it is
@@ -198,6 +310,7 @@ void Mesh::retune(int i) {
     const bool running = node.dco_en && !node.halted && node.coarse >= 0;
     node.hz = running ? curve_.frequency(node.coarse, node.fine) * node.setup.frequency_scale * node.factor : 0.0;
     if (on_dco) {
+        take_all_inputs();
         on_dco(i, now_, node.phase, node.hz);
     }
     ++node.generation;
@@ -249,15 +362,28 @@ void Mesh::on_clock(int i, bool level) {
     }
     evaluate(i);
     if (on_clk_fb) {
+        take_all_inputs();
         on_clk_fb(i, now_, level);
     }
 
-    // Input a of each channel in use: through the mux, and through the link copy for a neighbour
+    // Input a of each channel in use: through the mux, and through the link copy for a neighbour.
+    // Channels that follow one another at the same time share one event.
+    unsigned channels = 0;
+    double time = 0.0;
     for (int channel = 0; channel < 4; ++channel) {
-        if (active(node, channel)) {
-            const double delay = table_.mux_delay_s + (takes_reference(node, channel) ? 0.0 : table_.link_delay_s);
-            push(now_ + delay, Kind::input, i, channel, side_a, level);
+        if (!active(node, channel)) {
+            continue;
         }
+        const double delay = table_.mux_delay_s + (takes_reference(node, channel) ? 0.0 : table_.link_delay_s);
+        if (channels != 0 && now_ + delay != time) {
+            push(time, Kind::input, i, channels, side_a, level);
+            channels = 0;
+        }
+        channels |= 1u << channel;
+        time = now_ + delay;
+    }
+    if (channels != 0) {
+        push(time, Kind::input, i, channels, side_a, level);
     }
 
     // Input b of each neighbour's channel that faces this node, through the link and its mismatch
@@ -273,17 +399,17 @@ void Mesh::on_clock(int i, bool level) {
         }
         const double delay = table_.link_delay_s + neighbour.setup.link_mismatch_s[std::size_t(facing)] +
                              table_.mux_delay_s;
-        push(now_ + delay, Kind::input, other, facing, side_b, level);
+        push(now_ + delay, Kind::input, other, 1u << facing, side_b, level);
     }
 }
 
-void Mesh::on_input(int i, int channel, Side side, bool level) {
+void Mesh::on_input(int i, int channel, Side side, bool level, double time) {
     Node& node = nodes_[std::size_t(i)];
     DetectorChannel& detector = node.channels[std::size_t(channel)];
     if (detector.flips_toggle(side, level)) {
-        node.detector_updates.push_back({now_ + table_.detector_valid_s, channel, true, {}});
+        node.detector_updates.push_back({time + table_.detector_valid_s, channel, true, {}});
     }
-    if (!detector.input(side, level, now_)) {
+    if (!detector.input(side, level, time)) {
         return;
     }
 
@@ -302,7 +428,7 @@ void Mesh::on_input(int i, int channel, Side side, bool level) {
     if (on_comparison) {
         on_comparison(comparison);
     }
-    node.detector_updates.push_back({now_ + table_.detector_valid_s, channel, false, comparison.decision});
+    node.detector_updates.push_back({time + table_.detector_valid_s, channel, false, comparison.decision});
 }
 
 void Mesh::on_reference(bool level) {
@@ -340,6 +466,7 @@ void Mesh::on_reference(bool level) {
                 node.presented = false;
                 node.in.we = false;
                 if (!operation.write && operation.done) {
+                    take_all_inputs();
                     operation.done(node.out.rdata);
                 }
             } else if (node.status_presented) {
@@ -348,7 +475,7 @@ void Mesh::on_reference(bool level) {
         }
 
         if (takes_reference(node, north)) {
-            push(now_ + table_.mux_delay_s, Kind::input, i, north, side_b, level);
+            push(now_ + table_.mux_delay_s, Kind::input, i, 1u << north, side_b, level);
         }
     }
 
@@ -365,9 +492,14 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
     }
     const long first = cycle_;
     while (cycle_ - first < max_cycles) {
-        const Event event = queue_.top();
-        queue_.pop();
+        // User code may have set an observer since the last event, when no held edge was due yet
+        if (pending_inputs_ != 0 && observed()) {
+            queue_pending_inputs();
+        }
+
+        const Event event = queue_.pop();
         now_ = event.time;
+        current_order_ = event.order;
         ++events_;
         Node& node = nodes_[event.node];
 
@@ -380,8 +512,11 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
             on_reference(reference_level_);
             if (reference_level_) {
                 ++cycle_;
-                if (each_cycle && !each_cycle()) {
-                    return cycle_ - first;
+                if (each_cycle) {
+                    take_all_inputs();
+                    if (!each_cycle()) {
+                        return cycle_ - first;
+                    }
                 }
             }
             break;
@@ -394,7 +529,12 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
             on_clock(event.node, event.level != 0);
             break;
         case Kind::input:
-            on_input(event.node, event.channel, Side(event.side), event.level != 0);
+            take_inputs(event.node);
+            for (int channel = 0; channel < 4; ++channel) {
+                if (event.channels & (1u << channel)) {
+                    on_input(event.node, channel, Side(event.side), event.level != 0, now_);
+                }
+            }
             break;
         case Kind::code: {
             const CodeChange change = node.pending_codes.front();
@@ -404,6 +544,7 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
             node.fine = change.fine;
             node.dco_en = change.dco_en;
             if (on_code) {
+                take_all_inputs();
                 on_code(event.node, now_, change.coarse, change.fine);
             }
             retune(event.node);
@@ -413,6 +554,7 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
             auto found = actions_.find(event.generation);
             auto action = std::move(found->second);
             actions_.erase(found);
+            take_all_inputs();
             action();
             break;
         }
@@ -423,6 +565,7 @@ long Mesh::run(long max_cycles, const std::function<bool()>& each_cycle) {
             break;
         }
     }
+    take_all_inputs();
     return cycle_ - first;
 }
 

@@ -7,7 +7,6 @@
 #include <functional>
 #include <map>
 #include <memory>
-#include <queue>
 #include <string>
 #include <vector>
 
@@ -113,26 +112,46 @@ public:
 private:
     enum class Kind : std::uint8_t { reference, milestone, clk_fb, input, code, release, action };
 
+    // An input event carries a mask of channels, taken in rising order, because the edges that one
+    // clock edge sends to several channels at the same time leave the queue one after the other.
     struct Event {
         double time;
         std::uint64_t order;
         std::uint32_t generation;
         std::uint16_t node;
         Kind kind;
-        std::uint8_t channel;
+        std::uint8_t channels;
         std::uint8_t side;
         std::uint8_t level;
     };
-    struct Later {
-        bool operator()(const Event& x, const Event& y) const {
-            return x.time > y.time || (x.time == y.time && x.order > y.order);
+
+    // Events by time, and by the order of pushing at equal times. The pair is unique, so the pops
+    // follow the same sequence as any other priority queue would give.
+    class EventQueue {
+    public:
+        void push(const Event& event);
+        Event pop();
+
+    private:
+        static bool before(const Event& x, const Event& y) {
+            return x.time < y.time || (x.time == y.time && x.order < y.order);
         }
+        std::vector<Event> heap_;  // four children a node
     };
 
     struct CodeChange {
         int coarse;
         int fine;
         bool dco_en;
+    };
+
+    // An edge at a detector input that is taken only when the node's logic next needs it
+    struct PendingInput {
+        double time;
+        std::uint64_t order;
+        std::uint8_t channels;
+        std::uint8_t side;
+        std::uint8_t level;
     };
 
     // A detector output that changes at a given time: a new result, or a flip of the toggle
@@ -181,6 +200,8 @@ private:
         std::array<DetectorChannel, 4> channels;
         std::array<int, 4> neighbour{-1, -1, -1, -1};
         std::deque<DetectorUpdate> detector_updates;
+        std::vector<PendingInput> pending_inputs;  // by time and order, from pending_first on
+        std::size_t pending_first = 0;
         std::array<long, 4> comparisons{};
 
         // Register bus
@@ -201,7 +222,7 @@ private:
         std::array<int, 2> enabled{};
     };
 
-    void push(double time, Kind kind, int node, int channel = 0, int side = 0, bool level = false,
+    void push(double time, Kind kind, int node, unsigned channels = 0, int side = 0, bool level = false,
               std::uint32_t generation = 0);
     void evaluate(int node);
     static void apply(const DetectorUpdate& update, LogicInputs& inputs);
@@ -212,7 +233,11 @@ private:
     void on_reference(bool level);
     void on_milestone(int node);
     void on_clock(int node, bool level);
-    void on_input(int node, int channel, Side side, bool level);
+    void on_input(int node, int channel, Side side, bool level, double time);
+    void take_inputs(int node);
+    void take_all_inputs();
+    void queue_pending_inputs();
+    bool observed() const { return bool(on_strobe) || bool(on_comparison); }
     bool takes_reference(const Node& node, int channel) const { return channel == north && node.out.ref_node; }
     bool active(const Node& node, int channel) const {
         return takes_reference(node, channel) || node.neighbour[channel] >= 0;
@@ -226,10 +251,12 @@ private:
     int rows_;
     int columns_;
     std::vector<Node> nodes_;
-    std::priority_queue<Event, std::vector<Event>, Later> queue_;
+    EventQueue queue_;
     std::map<std::uint32_t, std::function<void()>> actions_;
     std::uint32_t next_action_ = 0;
     std::uint64_t order_ = 0;
+    std::uint64_t current_order_ = 0;  // order of the event being handled
+    long pending_inputs_ = 0;
     double now_ = 0.0;
     long cycle_ = 0;
     bool started_ = false;

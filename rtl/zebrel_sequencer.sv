@@ -148,8 +148,9 @@ module zebrel_sequencer #(
   assign track         = run && warm;
   assign bidirectional = state == RUN_BI;
 
-  // Send nothing while off, so that a start leaves as one apply with its load
-  assign hold = state == OFF;
+  // Send nothing while off, so that a start leaves as one apply with its load. A restart or a disable
+  // written with new settings reaches OFF one cycle after those settings change, so hold in that cycle too.
+  assign hold = state == OFF || restart || !enable;
 
   // Synchronise mesh_locked
   always_ff @(posedge ref_clk or negedge rst_n)

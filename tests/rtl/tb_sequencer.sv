@@ -332,10 +332,17 @@ module tb_sequencer;
     check(!bidirectional, "unidirectional mode ignores mesh_locked");
     mesh_locked = 1'b0;
 
-    // Enable low holds the sequencer off
+    // Restart and enable low hold the apply from their own cycle
     $display("sequencer: enable and restart");
     @(negedge ref_clk);
+    restart = 1'b1;
+    #1 check(hold, "restart holds the apply in its own cycle");
+    @(negedge ref_clk);
+    restart = 1'b0;
+    wait_state(RUN, 50, cycles);
+    @(negedge ref_clk);
     enable = 1'b0;
+    #1 check(hold, "enable low holds the apply in its own cycle");
     @(negedge ref_clk);
     check(state == OFF && !run, "enable low turns the sequencer off");
     clears_requested = 0;

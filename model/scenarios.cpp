@@ -38,6 +38,7 @@ constexpr long mesh2_budget = 12000;
 constexpr long mesh4_budget = 40000;
 constexpr long bidirectional_hold = 256;
 constexpr long relock_hold = 512;
+constexpr long step_load = 16;  // cycles for the first warm load to finish
 constexpr long step_hold = 64;  // cycles on the held warm codes before the filter starts
 constexpr long relock_budget = 4096;
 constexpr long mesh4_window = 1024;
@@ -283,8 +284,12 @@ struct StepRun {
 // other sign. A shift moves the reference by that much at shift_time (none when zero).
 //
 // The node first runs warm in unidirectional mode on channel W, which has no input, so the
-// stopped channel feeds zero and the DCO settles on the warm codes with x held. The warm restart
-// in reference mode then reloads the same codes and starts the filter, as a preset run starts.
+// stopped channel feeds zero and the DCO settles on the warm codes with x held. A mode write
+// without a restart then gives channel N its weight in one apply, which starts the filter from the
+// preset x as the first apply of a preset run does.
+//
+// The warm start is written twice, because the first load meets an error that the cold start
+// registered with its own weights, and only the second meets the stopped channel's zero.
 StepRun run_step_once(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, int coarse,
                       double fine, long probe, double shift_time, double shift, std::size_t wanted) {
     auto mesh = single_node(table, logic, options);
@@ -298,8 +303,11 @@ StepRun run_step_once(const Table& table, const LogicFactory& logic, const Scena
     mesh->write(0, reg_ctrl, control_word(true, mode_unidirectional, true));
     drain_bus(*mesh);
     check_writes(*mesh);
+    mesh->run(step_load);
+    mesh->write(0, reg_ctrl, control_word(true, mode_unidirectional, true));
+    drain_bus(*mesh);
     mesh->run(step_hold);
-    mesh->write(0, reg_ctrl, control_word(true, mode_reference, true));
+    mesh->write(0, reg_ctrl, control_word(true, mode_reference, true) & ~ctrl_restart);
 
     StepRun run;
     bool armed = false;

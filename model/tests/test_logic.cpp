@@ -61,6 +61,46 @@ TEST(LogicLoop, WarmStepSettles) {
     }
 }
 
+// While the error is still positive, every two clk_fb cycles must carry at least the preset plus the
+// proportional step of the smallest error that can reach them, less a quarter code of dither. The
+// comparisons taken run from four cycles before the window to its start, since a code follows its
+// comparison by 2.5 to 3.5 cycles. A reload of x inside the step drops a cycle back to the preset
+// code and fails this.
+TEST(LogicLoop, StepCodesCarryTheFirstErrors) {
+    // KP reset value with the reset gain scale of 1.0
+    constexpr double kp = 0.25;
+
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        const Table table = read_table(std::string(ZEBREL_MODEL_CASES) + "/tables_" + corner + ".txt");
+        const ScenarioOptions options = step_options(table);
+        std::printf("logic loop: codes of the first pairs of a 300 ps step at %s, coarse %d, fine %.4f\n", corner,
+                    options.coarse, options.fine);
+        std::ostringstream progress;
+        const StepResult result = step_response(table, verilated_logic(), options, progress);
+        ASSERT_EQ(result.error_ps.size(), 40u);
+
+        const DcoCurve curve(table);
+        const DetectorTransfer transfer(table);
+        int checked = 0;
+        for (std::size_t j = 4; j + 2 < result.time_s.size() && result.error_ps[j + 2] > 0.0; ++j) {
+            // Take the mean code from the length of 24 DCO cycles
+            const double hz = 24.0 / (result.time_s[j + 2] - result.time_s[j]);
+            const double code = curve.fine_for(options.coarse, hz);
+
+            // Bound it by the smallest error of the comparisons that reach these codes
+            int least = 15;
+            for (std::size_t k = j - 4; k <= j; ++k) {
+                least = std::min(least, 2 * transfer.decide(-result.error_ps[k] * 1e-12, 0.0).count + 1);
+            }
+            const double bound = options.fine + kp * least - 0.25;
+            std::printf("logic loop: pairs %zu to %zu, mean code %.3f, at least %.3f\n", j, j + 2, code, bound);
+            EXPECT_GE(code, bound) << corner << ", pairs " << j << " to " << j + 2;
+            ++checked;
+        }
+        EXPECT_GE(checked, 1) << corner;
+    }
+}
+
 TEST(LogicLoop, TwiceTheDcoGainMissesTheAgreement) {
     const Table table = read_table(typed);
     const ScenarioOptions options = step_options(table);

@@ -29,8 +29,9 @@ the transistor loop does. The logic test StepCodesCarryTheFirstErrors checks tha
 of the first pairs carry at least the preset plus the proportional step of the smallest error that
 reaches them. It fails with the old sequence at tt (the two cycles from pair 5) and ss (from pairs 6 and 7).
 
-The logic itself keeps the hazard for any restart that also changes the mode, weights or gains:
-holding the apply while restart is asserted would close it.
+The hazard lay in the logic, for any restart that also changes the mode, weights or gains. The
+sequencer now holds the apply while restart is asserted (failure note "New settings sent ahead of a
+restart's load").
 
 ## Result
 model_error_pct of the model built with this fix, against the transistor step runs (schematic) of

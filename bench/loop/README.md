@@ -33,22 +33,63 @@ CPU at tt (build/loop-default/tt-2), and the detector accounted for about three 
 
 | Run | Blocks | Length | Gives |
 |---|---|---|---|
-| start | every block on transistors | until the filter first acts, about 170 ns | the time of the first counted comparison and its error, from which the step run's reference delay is set |
+| start | every block on transistors but the detector, which is the settling run's stand-in, and the DCO with its units merged (see below) | until the filter first acts, about 170 ns | the time of the first counted comparison and its error, from which the step run's reference delay is set |
 | step | every block on transistors | to 41 cycles after the first counted comparison, about 0.94 us | start error, 40-pair trajectory, lock entry, detector count, correction sign, model agreement |
 | settle_start | as settle | about 170 ns | the reference delay of the settling run |
-| settle | every analog block a fitted stand-in, the decap on transistors | 3.5 us, window the last 1.5 us | the lock judgement and the loop figures |
+| settle | every analog block a fitted stand-in, the decap on transistors, no logic loads | 3.5 us, window the last 1.5 us | the lock judgement and the loop figures |
 
-The step run and the settling run (each after its own start run) run at the same time, one core
-each.
+The two branches run at the same time, one core each: the start run and then the step run, and the
+settle_start run, the settling run and its measurement. The settling branch ends long before the
+step run, so the bench's wall time after the model fit is that of the logic build, the start run,
+the step run and the step run's measurement.
+
+### Start run
+
+The start run only places the reference, and the step run checks the start error that results on
+transistors alone. The start run therefore keeps on transistors the blocks that set the edges at
+the detector inputs (receiver, DCO, output buffer, divider, retime and muxes, with the decap and the
+logic loads), and takes the settling run's fitted stand-in for the detector, whose 353 devices
+were nearly a third of the core. The muxes stay on transistors because a stand-in mux sees the
+transistor clk_fb only at the solver's next time point. With stand-in muxes and receiver, det_a
+came 2 to 15 ps late in the start run at ff (build/loop-cpu/ff), and the start error differed from
+the transistor start run's by 8.5 ps.
+
+Its DCO is the transistor DCO with merged units. Until the filter acts, the coarse code stays at its
+preset and the sigma-delta toggles only the fine unit of the preset's integer code, so the units of
+one stage, one kind (coarse or fine) and one enable level lie in parallel. The bench writes the DCO
+again with one unit of multiplier m for each such group (23 units for the 126 at tt) and ties the
+group's enables together, which also puts their 1 kohm drivers in parallel. The dithered unit and
+the fine units on either side stay apart, because the filter moves them first and the run stops on
+them. The bench checks in every start run that the logic drove all enables of each group alike up
+to the first counted comparison, and fails otherwise. The merged DCO serves the start run only.
+
+The table compares the start runs from the same presets and logic (schematic, reference delay
+10 ns). Every run found the same first counted comparison as the start run on transistors. The step
+run's start error moves by the difference in the last column, which stays within 3 ps for the
+start run that the bench uses.
+
+| Corner | Start run | Run | CPU (s) | First counted comparison (ns) | Error (ps) | Against transistors (ps) |
+|---|---|---|---|---|---|---|
+| tt | every block on transistors | build/loop-cpu/tt-transistor-start | 245.7 | 117.4319 | 5249.5 | |
+| tt | detector stand-in, merged DCO | build/loop-cpu/start-detector/tt | 71.7 | 117.4280 | 5246.7 | -2.9 |
+| tt | receiver, muxes and detector stand-ins, merged DCO | build/loop-cpu/tt | 63.3 | 117.4285 | 5248.9 | -0.6 |
+| ff | every block on transistors | build/loop-cpu/ff-transistor-start | 235.5 | 117.2184 | 5223.7 | |
+| ff | detector stand-in, merged DCO | build/loop-cpu/start-detector/ff | 83.8 | 117.2135 | 5223.3 | -0.3 |
+| ff | receiver, muxes and detector stand-ins, merged DCO | build/loop-cpu/ff | 82.2 | 117.2226 | 5232.2 | 8.5 |
+
+The bench's start run is the one with the detector stand-in. The CPU figures come from a machine
+shared with other jobs, so they vary with its load.
 
 ### Placing the reference
 
 Until the filter acts, clk_fb runs from the presets alone, so the first counted comparison falls
 on the same clk_fb edge at any reference delay. The start run finds it: the first fine enable
 outside the dither band of the preset changes 2.5 cycles after it, and the run stops there. The
-reference is then delayed so that this comparison reads 300 ps. In the start runs on transistors
-the first counted comparison is the sixth rising edge of clk_fb at tt, ss and ff. The stand-ins
-start up otherwise, so the settling run places its reference from its own start run.
+reference is then delayed so that this comparison reads 300 ps. The run cannot stop at the
+comparison itself, because nothing that the logic puts out shows which comparison the filter
+counts first until its first code appears. In the start runs with every block on transistors the
+first counted comparison was the sixth rising edge of clk_fb at tt, ss and ff. The stand-in
+oscillator starts up otherwise, so the settling run places its reference from its own start run.
 
 The start run could not be replaced by a prediction from the model. The model's step scenario
 starts from a bus-written warm restart after 64 held cycles, so its pairs lie on another time base
@@ -133,9 +174,16 @@ b's rising edge, does the same with b and the thresholds of the other side, and 
 the samples of both sides. Its arbiter compares a and b after delays that differ by the switching
 point, and its toggle flips at every rising edge of b. Both muxes take the one delay, so t_b - t_a
 at the detector equals t_b - t_a at the mux inputs, where the tables give the thresholds. The
-stand-ins carry the gate loads of their cells, and the logic loads of loop.spice stay on
-transistors. The count and sign checks read the step run only, since only there is the detector
-on transistors.
+stand-ins carry the gate loads of their cells. The count and sign checks read the step run only,
+since only there is the detector on transistors.
+
+The settling runs leave out the logic loads (bench/loop/loads.spice: the kit gates and wires on bb,
+t0 to t7, toggle, clk_half, clk_fb and ref_clk). Every net that they load is driven there by the
+output bridge of a stand-in, which is an ideal source, so they change no waveform, but their kit
+transistors took nearly two thirds of the settling run's CPU. They still move the solver's time
+points, and with them the edges that the stand-ins read, so the figures of the settling run shift
+when they are left out, by as much as a reference 0.1 ps later shifts them (see Scatter of the
+settling figures). The start and step runs keep them.
 
 ## Running it
 
@@ -158,27 +206,39 @@ written, without fitting, and then the loop fits its own DCO band.
 
 ## CPU time
 
-CPU seconds of each run, one thread each, on a machine shared with other jobs. The same run at tt
-took 30% less CPU on a second try, so the figures vary with the load. bench_cpu_s counts the
-bench's own model fit with the loop runs. The runs with the calibrated register 11
-(build/loop-gain/C) took 2210, 2161 and 2637 s with their fits at tt, ss and ff (fit 410 to 436 s,
-start 277 to 350 s, step 1027 to 1404 s, settling 356 to 367 s), all three at once.
+CPU seconds of each run, one thread each, on a machine shared with other jobs, so the figures vary
+with the load. bench_cpu_s counts the bench's own model fit with the loop runs. The CI run made
+before the start run and the settling runs were reduced ran tt, ss and ff at once
+(build/signoff/zebrel/spec/loop). The run build/loop-cpu/tt-final is the bench as it stands, from
+the same commit and model fit as that CI run, so from the same presets. The runs build/loop-cpu/tt
+and build/loop-cpu/ff had the start run with the stand-in receiver and muxes too (see Start run),
+and a faster model fit that gave slightly other presets (fine code 38.934 against 38.735 at tt,
+32.058 against 32.101 at ff). Each of these three ran alone.
 
-| Run | tt (build/loop-final/tt) | ss (build/loop-final/ss) | ff (build/loop-final/ff) | tt, transistor detector in the settling run (build/loop-default/tt-2) |
-|---|---|---|---|---|
-| model fit | 243 | 284 | 310 | 295 |
-| start | 126 | 199 | 302 | 180 |
-| step | 1050 | 1138 | 1428 | 867 |
-| settle_start | 21 | 21 | 24 | 85 |
-| settle | 265 | 308 | 317 | 1192 |
-| all loop runs | 1463 | 1665 | 2072 | 2323 |
-| bench with its fit | 1738 | 1972 | 2408 | |
+| Run | tt, CI | tt (build/loop-cpu/tt-final) | tt (build/loop-cpu/tt) | ff, CI | ff (build/loop-cpu/ff) |
+|---|---|---|---|---|---|
+| model fit | 385 | 385 | 310 | 399 | 347 |
+| start | 209 | 64 | 63 | 289 | 82 |
+| step | 1062 | 1141 | 1182 | 1229 | 1210 |
+| settle_start | 15 | 11 | 12 | 16 | 14 |
+| settle | 355 | 128 | 128 | 326 | 123 |
+| bench with its fit | 2061 | 1765 | 1734 | 2292 | 1818 |
+| bench wall time | 2069 | 1463 | 1461 | 2328 | 1523 |
+| bench wall time less the fit's | 1557 | 1250 | 1287 | 1783 | 1334 |
 
-The settling run now costs about a fifth of the step run. At ss and ff the bench takes more than
-its 30 CPU minutes a corner, because the transistor start and step runs are slower there (see the
-note "Step and settling runs over their CPU budget"). The three corners took 6118 s (102 minutes)
-together. The `--hold` runs, made before the count and sign checks existed, took 3320 s at tt and
-2342 s at ss in their loop runs.
+The step run sets the bench's wall time. After the fit, the transistor branch takes the logic build
+(35 to 38 s at tt), the start run and the step run, and the settling branch ends about 18 minutes
+before it. The logic build cannot overlap the fit, because it compiles the fit's presets into the logic.
+From the same presets, the settling run with the logic loads took 348 s at tt
+(build/loop-cpu/tt-settle-loads/settle) against 128 s without them.
+
+Earlier figures, from the bench with the start run on transistors and the settling run with the
+logic loads: the runs with the calibrated register 11 (build/loop-gain/C) took 2210, 2161 and
+2637 s with their fits at tt, ss and ff, all three at once, and the runs build/loop-final/tt, ss
+and ff took 1738, 1972 and 2408 s (start 126 to 302 s, step 1050 to 1428 s, settling 265 to 317 s).
+With the transistor detector in the settling run (build/loop-default/tt-2) that run alone took
+1192 s at tt. The `--hold` runs, made before the count and sign checks existed, took 3320 s at tt
+and 2342 s at ss in their loop runs.
 
 ## Results
 
@@ -208,6 +268,56 @@ cycle 53.5 ps). At ff model_error_pct read 24.4% (note "Loop bench warm start at
 1.0"). At tt model_error_pct moves between 7.5% and 13.2% with FINE_PER_COARSE 30.0 or 30.25 in
 the model's warm start, while the transistor trajectory does not change, which is the model's and
 not yet explained.
+
+### Reduced start and settling runs
+
+The runs below were made after the start run and the settling runs were reduced. build/loop-cpu/tt-final
+is the bench as it stands, with the presets of the CI run before the change, whose figures are
+given beside it. build/loop-cpu/ff had the start run with the stand-in receiver and muxes, which
+placed the reference 8.5 ps late against a start run on transistors (see Start run), and a model
+fit that gave slightly other presets. ss was not run.
+
+| Figure | tt, CI | tt (build/loop-cpu/tt-final) | ff, CI | ff (build/loop-cpu/ff) | Run |
+|---|---|---|---|---|---|
+| step_start_error_ps | 298.2 | 300.9 | 293.1 | 289.0 | step |
+| step_entered (worst of the last 10 pairs) | 1 (-49.2 ps) | 1 (-31.4 ps) | 1 (-44.0 ps) | 1 (-28.1 ps) | step |
+| step_count_ok, step_sign_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | step |
+| settle_locked | 1 | 1 | 1 | 1 | settle |
+| locked | 1 | 1 | 1 | 1 | step and settle |
+| static_phase_error_ps | -0.32 | -0.22 | 0.68 | -0.22 | settle |
+| ref_spur_dbc | -55.7 | -56.0 | -59.2 | -58.6 | settle |
+| limit_cycle_pp_ps | 35.9 | 37.0 | 32.2 | 34.2 | settle |
+| model_error_pct | 13.2 | 11.5 | 24.0 | 17.3 | step against the model |
+
+At tt the start run placed the reference 2.9 ps earlier than the transistor start run of the CI
+run, so the step run started 2.7 ps later in error, and its trajectory, lock entry and model
+agreement moved with it. The settling figures moved by 0.1 ps, 0.2 dB and 1.1 ps.
+
+### Scatter of the settling figures
+
+The settling run's figures depend on the solver's time points, because every stand-in reads an
+edge at a time point. A reference 0.1 ps later or a largest step of 29 ps instead of 30 ps moves
+them by as much as leaving out the logic loads does. Every run below is the settling run at tt from
+the presets of build/loop-cpu/tt (fitted stand-ins, 3.5 us, window the last 1.5 us), measured by
+zebrel-measure as the bench does. The runs with the loads are in build/loop-cpu/tt-settle-loads and
+the variants in build/loop-cpu/tt-settle-scatter.
+
+| Settling run at tt | static_phase_error_ps | ref_spur_dbc | limit_cycle_pp_ps | start_error_ps | CPU (s) |
+|---|---|---|---|---|---|
+| with the loads, reference from its own settle_start run | 0.77 | -62.5 | 34.3 | 299.0 | 348 |
+| with the loads, reference 0.1 ps later | 0.30 | -63.0 | 32.4 | 299.4 | 357 |
+| with the loads, reference 0.2 ps later | -0.82 | -63.0 | 29.5 | 299.4 | 316 |
+| with the loads, 29 ps largest step | 0.59 | -61.5 | 31.0 | 301.9 | 290 |
+| without the loads, as the bench runs it (build/loop-cpu/tt) | 0.07 | -72.9 | 28.3 | 298.7 | 128 |
+| without the loads, reference 0.1 ps later | 0.84 | -68.0 | 34.9 | 297.8 | 126 |
+| without the loads, reference 0.2 ps later | 0.47 | -60.4 | 36.5 | 298.7 | 122 |
+| without the loads, 29 ps largest step | -0.15 | -62.8 | 36.1 | 299.4 | 118 |
+
+A settling figure is therefore known to about 1 ps of static phase error, a few ps of limit cycle
+and several dB of spur, and a change to the settling deck cannot be shown to move them by less.
+Without the loads the limit cycle spans 28.3 to 36.5 ps and the spur -72.9 to -60.4 dBc, against
+29.5 to 34.3 ps and -63.0 to -61.5 dBc with them, so the spread may be somewhat wider. Every run
+meets the specification's limits (50 ps, -33 dBc, 45 ps).
 
 <!-- loop-corners begin: written by bench/loop/record_corners -->
 

@@ -1,0 +1,33 @@
+# Loop bench sets CI over its wall and CPU budget
+
+The sign-off run of CI took 56 minutes of wall time and 229 CPU minutes, against 45 and 200, and
+the loop bench set its wall time. At tt the bench took 2069 s of wall time and 2061 s of CPU, of
+which the model fit took 385 s, the start run 209 s, the step run 1062 s and the settling run
+355 s (build/signoff/zebrel/spec/loop/tt of that run). At ff the start run took 289 s and the
+step run 1229 s.
+
+Cause: the start run had every block on transistors, although it only places the reference and
+the step run checks the start error that results. Its CPU grew with the device count (1136
+devices, 126 of them DCO units at 4 devices each). In the settling run, where every analog block
+is a stand-in, the kit gates that load the logic nets (10 inv_1, clkbuf_1, clkbuf_8 and clkbuf_16)
+were the only transistors but the decap, and took nearly two thirds of its CPU, although the
+stand-ins' output bridges, which are ideal sources, drive every net that they load.
+
+Fix: the start run keeps every block on transistors but the detector, which is the settling run's
+fitted stand-in. Its DCO is written again with the units of each stage that share an enable level
+merged into one unit of multiplier m, which is exact while the filter has not acted, and the bench
+checks in every start run that the logic drove each merged group's enables alike up to the first
+counted comparison. The settling runs leave out the logic loads. See bench/loop/README.md (Start
+run, CPU time, Scatter of the settling figures) for the figures.
+
+A first version of that check failed the start run at tt: fine units 40 to 42 parted from their
+groups by 1.35 V. The start error there saturates the detector, so the filter's first code jumps
+by four and moves units 39 to 42 together, and the run stops half-way through that edge. The check
+now covers the run up to the first counted comparison, which is all that the start run reads.
+
+A first version of the start run also took the settling run's stand-ins for the receiver and the
+muxes. At ff (build/loop-cpu/ff) its start error differed from that of the start run on transistors
+by 8.5 ps, and the step run's start error read 289.0 ps. The stand-in mux reads the transistor
+clk_fb through an input bridge, which sees the crossing only at the solver's next time point, so
+det_a came 2 to 15 ps late from one clk_fb edge to the next. With the receiver and muxes on
+transistors the difference was -2.9 ps at tt and -0.3 ps at ff (build/loop-cpu/start-detector).

@@ -244,7 +244,9 @@ be built, and stands in ``signoff/pending`` under the key given.
      - Shadow copies in the clk_fb domain, loaded by a synchronised apply pulse with
        acknowledgement.
      - ``tb_apply`` changes Ki and the weights at every offset from a clk_fb edge and sees no jump
-       in x.
+       in x. A restart or disable written together with new settings holds the apply from its own
+       cycle, so the settings leave with the start's load (``tb_sequencer``, failure note "New
+       settings sent ahead of a restart's load").
      - fixed
    * - F9
      - The sigma-delta added one fraction on both edges of an uneven clk_fb, so the mean code was

@@ -60,13 +60,14 @@ cwire_toggle toggle vss 5f
 * Trap at the loop's own step and options
 .options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
+* Save the last tap of the TDC line too, to check that the line clears between comparisons
 .control
 set num_threads=1
-save v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle)
+save v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(@LINE_END@)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
-wrdata waves.txt v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle)
+wrdata waves.txt v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(@LINE_END@)
 .endc
 .end

@@ -1,7 +1,8 @@
-* Zebrel model fit, oscillator and local tree, @CORNER@ @PASS@
+* Zebrel model fit, oscillator with its tree and feedback divider, @CORNER@ @PASS@, N = @DIVIDE@
 @INCLUDES@
+.include "@CELLS@"
 
-* Supply through 1 ohm and 1 nH
+* Supply through 1 ohm and 1 nH, as in the loop
 vsupply supply 0 @VDD@
 rsupply supply supply_l 1
 lsupply supply_l vdd 1n
@@ -19,6 +20,8 @@ xr_en en_source dco_en sky130_fd_pr__res_generic_po w=0.5 l=10
 @DCO@
 xbuf vdd vss osc clk_out zebrel_outbuf
 xtree clk_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+@FEEDBACK@
 
 * Trap at the loop's own step and options, since the step moves a ring's simulated frequency
 .options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13

@@ -193,15 +193,15 @@ class LoopStandins(unittest.TestCase):
 
     def test_fits_the_detector_from_the_tables(self):
         values = self.bench.Loop.fitted_detector(*self.tables(MODEL_CASES / "tables_tt.txt"))
-        self.assertAlmostEqual(float(values["standin_plus1"]), 5.6387e-11, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_minus8"]), 4.3761e-10, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_receiver_delay"]), 5.4645e-10 - 2.5e-12, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_mux_delay"]), 1.3319e-10 - 3e-12, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_valid"]), 1.7604e-9, delta=1e-14)
+        self.assertAlmostEqual(float(values["standin_plus1"]), 5.6400e-11, delta=1e-15)
+        self.assertAlmostEqual(float(values["standin_minus8"]), 4.3760e-10, delta=1e-15)
+        self.assertAlmostEqual(float(values["standin_receiver_delay"]), 5.4637e-10 - 2.5e-12, delta=1e-15)
+        self.assertAlmostEqual(float(values["standin_mux_delay"]), 1.3310e-10 - 3e-12, delta=1e-15)
+        self.assertAlmostEqual(float(values["standin_valid"]), 1.7603e-9, delta=1e-14)
 
-        # The arbiter's inputs differ by its switching point, -0.11261 ps
+        # The arbiter's inputs differ by its switching point, -0.10038 ps
         difference = float(values["standin_arbiter_a"]) - float(values["standin_arbiter_b"])
-        self.assertAlmostEqual(difference, -1.1261e-13, delta=1e-16)
+        self.assertAlmostEqual(difference, -1.0038e-13, delta=1e-16)
 
     def test_refuses_an_arbiter_that_reads_high_when_a_leads(self):
         path = self.edited(MODEL_CASES / "tables_tt.txt", "arbiter_bb_when_a_leads 0", "arbiter_bb_when_a_leads 1")
@@ -219,7 +219,7 @@ class LoopStandins(unittest.TestCase):
         loop.corner = SimpleNamespace(folder=Path(self.folder.name))
         values = self.bench.Loop.fitted_detector(*self.tables(MODEL_CASES / "tables_tt.txt"))
         text = loop.keep_standins(self.bench.SETTLE_CELLS, values, "kept.spice").read_text()
-        self.assertIn("standin_plus5=2.7439e-10", text)
+        self.assertIn("standin_plus5=2.7440e-10", text)
         self.assertIn("standin_divide=9 standin_high=4", text)
         self.assertIn(".subckt zebrel_detector", text)
         self.assertNotIn(".subckt zebrel_decap", text)

@@ -35,20 +35,31 @@ ngspice process carries many points, and at most two processes run at once.
 
 | Run | Blocks | Stimulus | Gives |
 |---|---|---|---|
-| oscillator_first | zebrel_dco, zebrel_outbuf, 200 fF tree | fine 0 and 63 at coarse 0, 8, 16 to 56 and 63, at least 2.5 ns to settle and 3 cycles each | band ends |
-| oscillator_second | same | fine 0 and 63 at the two bands either side of the band nearest 600 MHz, then fine 0, 8 to 56 and 63 in that band, 6 cycles each | band ends near 600 MHz, fine sweep, tree delay |
-| clocks | zebrel_outbuf driven at 600 MHz with 250 ps edges, 200 fF tree, zebrel_divider, zebrel_retime; zebrel_schmitt | N from 9 to 15, 3 N + 2 cycles each; a 50 MHz reference with 3 ns edges through 50 ohm | divider phases and delay, receiver delay |
-| detector_first | two zebrel_mux as in zebrel_core, zebrel_detector | a and b with 100 ps edges and 20 fF of wire, one comparison every 7 ns | coarse sweep of t_b - t_a |
-| detector_second | same | points inside the brackets of the first sweep | arbiter and TDC thresholds |
+| oscillator_first | zebrel_dco, zebrel_outbuf, 200 fF tree, zebrel_divider at N = 12, zebrel_retime and the loads of clk_fb and clk_half | fine 0 and 63 at coarse 0, 8, 16 to 56 and 63, at least 2.5 ns to settle and 3 cycles each | band ends |
+| oscillator_second | same | fine 0 and 63 at the two bands either side of the band nearest 600 MHz, then fine 0, 8 to 56 and 63 in that band, 3 cycles each, and every fine code within 4 of the code for 600 MHz, 12 cycles each | band ends near 600 MHz, fine sweep, tree delay |
+| clocks | zebrel_outbuf driven at 600 MHz with 250 ps edges, 200 fF tree, zebrel_divider, zebrel_retime; zebrel_schmitt | N from 9 to 15, 2 N + 3 cycles each (3 N + 2 for the first); a 50 MHz reference with 3 ns edges through 50 ohm | divider phases and delay, receiver delay |
+| detector_first | two zebrel_mux as in zebrel_core, zebrel_detector | a and b with 100 ps edges and 20 fF of wire, at every second point of the grid (0, 5 to 20 ps and every 24 ps out to 672 ps, both signs) | coarse sweep, output settling and line clearing times |
+| detector_grid | same | the grid points inside the bracket of each step | each step within one grid interval |
+| detector_halves | same | the middle refining point of each bracket | |
+| detector_rest | same | the refining points still inside each bracket | arbiter and TDC thresholds |
 
-Every output of the detector drives a logic input and 5 fF of wire. clk_fb drives a channel mux,
-the logic clock root and 20 fF, and ref_clk drives the channel mux, the clock root and 20 fF.
+The first detector run holds the inputs and leaves the TDC line a fixed time for the corner. The
+later runs take the settling and clearing times that it measured, with 15% and 150 ps of margin.
+Each side runs from its widest delay in to zero. The refining points split a bracket into five
+parts for the arbiter, six for the first count and three for the others.
+
+Every output of the detector drives a logic input and 5 fF of wire. In the oscillator runs the
+channel's a mux and the kit's clkbuf_16 that roots the logic clock tree (with 20 fF of wire and
+100 fF behind it) load clk_fb, and a clkbuf_1 with 15 fF loads clk_half, as in the loop deck. The
+fit copies those two cells from the kit's netlist into the run folder, because reading the whole
+netlist costs about 5 s of CPU a run. In the clocks run clk_fb drives a channel mux, the logic
+clock root and 20 fF, and ref_clk drives the channel mux, the clock root and 20 fF.
 
 ## Records
 
 | Record | How it is measured |
 |---|---|
-| `dco_point C F HZ` | rising edges at the far end of the tree over the settled part of each point |
+| `dco_point C F HZ` | falling edges of the ring node at half the supply, each placed by a cubic through four samples, over exactly 12 cycles for the fine codes within 4 of the code for 600 MHz and exactly 3 cycles for the others, from the first falling edge after the point has settled |
 | `tree_delay_s` | ring node crossing half the supply to the tree's rising edge, in the swept band. The tree rises after the falling edge of the ring node, and the record names that edge. |
 | `divider_delay_s` | tree_fb edge that clocks the retime to the clk_fb rising edge, mean over every N. The retime samples on the falling edge of tree_fb, and the record names that edge. |
 | `divider_phase N H L` | DCO cycles counted while clk_fb is high and low, in every whole clk_fb cycle after the modulus has settled |
@@ -69,46 +80,60 @@ printed (`arbiter_misreads`, `tdc_misreads`).
 
 ## Fitted figures
 
-`make model-cases` gave these figures (schematic, one fit at each corner). Delays are in ps.
+`make model-cases` gave these figures (schematic, one fit at each corner through bench/local, the
+same tables as the model bench runs below). Delays are in ps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band nearest 600 MHz, fine code for 600 MHz | 22, 38.7 | 36, 38.5 | 12, 32.0 |
-| Fine step in that band | 0.426 MHz | 0.308 MHz | 0.598 MHz |
-| Tree delay | 240.0 | 286.7 | 201.2 |
-| Divider delay, from the falling edge of tree_fb | 266.2 | 338.5 | 208.4 |
+| Band nearest 600 MHz, fine code for 600 MHz | 22, 39.09 | 36, 38.73 | 12, 32.14 |
+| Fine step in that band, mean over the band | 0.424 MHz | 0.305 MHz | 0.596 MHz |
+| Single fine steps near 600 MHz, least and most | 0.385, 0.460 MHz | 0.293, 0.316 MHz | 0.528, 0.665 MHz |
+| Tree delay | 244.3 | 291.9 | 204.8 |
+| Divider delay, from the falling edge of tree_fb | 266.2 | 338.5 | 208.5 |
 | clk_fb high and low DCO cycles, N = 9 to 15 | 4/5, 5/5, 6/5, 6/6, 7/6, 8/6, 9/6 | same | same |
-| Receiver delay | 546.5 | 759.3 | 383.3 |
-| Mux delay | 128.2 | 164.5 | 103.2 |
-| Arbiter switching point | -0.11 | 0.82 | 0.01 |
-| First TDC threshold, b late and b early | 44.4, 47.6 | 72.3, 71.7 | 11.4, 14.4 |
-| Eighth TDC threshold, b late and b early | 426.4, 429.6 | 546.3, 549.7 | 346.5, 349.5 |
-| Outputs valid after the later edge | 1755 | 2367 | 1290 |
+| Receiver delay | 546.4 | 759.2 | 383.2 |
+| Mux delay | 133.1 | 170.4 | 108.2 |
+| Arbiter switching point | -0.10 | 0.83 | -0.01 |
+| First TDC threshold, b late and b early | 56.4, 59.6 | 88.3, 83.7 | 36.5, 35.5 |
+| Eighth TDC threshold, b late and b early | 434.4, 437.6 | 570.3, 565.7 | 354.5, 357.5 |
+| Outputs valid after the later edge | 1760 | 2370 | 1288 |
 
-bb reads 0 when a leads at every corner. The first sweep brackets each TDC threshold within
-24 ps, and the second places the first threshold within 4 ps and the others within 8 ps.
+bb reads 0 when a leads at every corner. The detector runs place the arbiter within 1 ps, the
+first count within a sixth of a grid interval and the others within a third.
 
 ## Choices and checks
 
 The band ends are measured at 9 coarse codes and interpolated between them. To check that this is
-enough, `make model-fit-check CORNER=tt` measured all 64 codes in one run (build/model-fit/check-tt).
-The sparse codes interpolate every band end within 0.18 of the local coarse step, and the worst
-error sits at coarse 10, where the 5-code step pattern of the ring peaks. The bands within two
-codes of the band nearest 600 MHz are measured directly.
+enough, `make model-fit-check CORNER=tt` measured all 64 codes in one run (build/model-fit/check-tt),
+with the oscillator deck as it was before it carried the divider. That check has not been repeated
+since. The sparse codes interpolated every band end within 0.18 of the local coarse step, and the
+worst error sat at coarse 10, where the 5-code step pattern of the ring peaks. The bands within two
+codes of the band nearest 600 MHz are measured directly. A fit repeats its decks exactly, so two
+fits at one corner print the same figures.
 
-A fit repeats its decks exactly, so two fits at one corner print the same figures. The check run
-above placed its windows differently, and near 600 MHz it agreed with a fit within 0.07 MHz, about
-a sixth of a fine step. Far from 600 MHz, where only 3 cycles are measured after a jump of 8 codes,
-the two agreed within 0.85 MHz, a fifteenth of a coarse step.
+The oscillator runs (oscillator.spice, with feedback.spice filled in) carry the divider at N = 12,
+the retime and the loop deck's loads of clk_fb and clk_half, because in the loop they slow the ring by 100 to 150 ppm through the tree and the
+shared supply (see the failure note "DCO points of the model fit miss the divider's load"). The
+divider's current repeats every clk_fb cycle and moves single ring periods by up to 500 ppm, so a
+single fine code is measured over one whole clk_fb cycle, 12 ring cycles (see "Short oscillator
+windows of the model fit misread the ring with the divider running"). At tt the fit's codes 38,
+39 and 40 of band 22 read within 3 ppm of the same codes held 60 cycles after 5 ns in the same
+deck (the sign-off run's cells, schematic). The other points take 3 cycles, which read within
+about 200 ppm. With tables fitted this way from the sign-off run's header and cells, the model's
+step response read 4.9, 10.0 and 9.8% against that run's transistor step data at tt, ss and ff.
+The divider and retime make each oscillator run about twice as dear per nanosecond.
 
-The divider and retime are left out of the oscillator runs, as in the loop bench's own fit. With
-them, one point at coarse 22 and fine 32 read 0.08 MHz lower (0.2 of a fine step) and the run took
-nearly twice the CPU time.
+The receiver with its 50 MHz reference, the b mux, the detector and their loads are not in the
+oscillator runs. In a 60-cycle hold at tt the receiver, the b mux and the ref_clk loads slowed the
+ring by another 18 to 30 ppm, and the detector and its output loads with them by 47 to 68 ppm in
+all, for 40% and 76% more CPU time. The reference of that run runs free of clk_fb, so the TDC
+fires at every phase and far more than near lock, and the detector's share there is not the loop's.
 
-The detector runs compare every 7 ns instead of every 20 ns. Runs of the same delays with 7 ns
-and with 20 ns comparisons gave the same signs and counts, and settling times within 1 ps, at tt
-and ss (build/model-fit/dev). The fit fails if any output changes after an input has fallen, which
-would show that 7 ns is too short.
+The detector runs start each comparison as soon as the outputs have settled and the TDC line has
+cleared, with the margins above, instead of every 20 ns as in the loop. The fit fails if any output
+changes after an input has fallen, or if the last tap of the TDC line sits above a tenth of the
+supply just before the next comparison (see "Detector comparisons of the model fit closer than the
+TDC line clears").
 
 The comparisons run from the widest delay on each side in to zero, so each one follows a slightly
 wider one of the same sign, as during pull-in. After a comparison in which a led with a count of
@@ -157,15 +182,27 @@ The model bench prints no `random_jitter_ps`, so the random jitter row stays unm
 
 ## CPU time
 
-One run of `signoff sim signoff/zebrel.toml model` at each corner, with the tables fitted from the
-final TDC netlist, took the CPU times below (seconds). Other runs shared the machine at a load near
-10 of 8 cores, so these times move with what else runs.
+The oscillator runs dominate the fit. With the divider in them they cost about twice as much per
+simulated nanosecond, and the single fine codes need 12 cycles each. Two fits at tt with the
+sign-off run's header and cells (schematic), outside the sign-off command and with the machine at
+a load near 4 of 8 cores, took the CPU times below (seconds).
 
-| Corner | fit_cpu_s | mesh2_cpu_s | mesh2 a start | Other scenarios | bench_cpu_s |
+| Fit | oscillator_first | oscillator_second | detector runs | clocks | fit_cpu_s |
 |---|---|---|---|---|---|
-| tt | 240.0 | 169.2 | 0.339 | 5.0 | 412.2 |
-| ss | 221.4 | 173.4 | 0.347 | 5.5 | 397.9 |
-| ff | 261.0 | 198.0 | 0.396 | 6.2 | 462.9 |
+| without the divider, 17 single codes of 2 cycles | 57 | 73 | 108 | 57 | 285.6 |
+| with the divider, 9 single codes of 12 cycles | 134 | 199 | 106 | 45 | 478.7 |
+
+One run of `bench/local CORNER bench/model/run` at each corner, with the fit as it is now, took
+the CPU times below (seconds), at a similar load. bench/local writes a header that calls the kit's
+`.lib`, which adds about 12 s to every ngspice run. Its ss and ff headers also keep the nominal
+resistor and capacitor corners, while the sign-off command's take the high and low ones, so its
+tables at ss and ff differ slightly from the sign-off command's.
+
+| Corner | fit_cpu_s | mesh2_cpu_s | mesh2 a start | bench_cpu_s |
+|---|---|---|---|---|
+| tt | 495.8 | 141.6 | 0.283 | 638.1 |
+| ss | 410.2 | 142.8 | 0.286 | 553.6 |
+| ff | 664.7 | 147.0 | 0.294 | 813.0 |
 
 Nearly all of mesh2 is the Verilated logic on the rising edge of clk_fb. A profile of two starts
 at tt (valgrind callgrind) put 88% of the instructions in the logic and about 70% in the six
@@ -177,4 +214,5 @@ The logic now has its carry levels written that way (tb_pi compares them with a 
 200000 random sums). With the ff table, the 500 starts of mesh2 then took 66 s of CPU against
 198 s before, with the same figures (`zebrel-model mesh2`, model). With the closed-loop coarse
 step as well, mesh2 took 80, 82 and 86 s at tt, ss and ff (`zebrel-model mesh2` with the tables
-of tests/cases/model/). The table above was taken before both changes.
+of tests/cases/model/). The mesh2 times in the table above were taken while other runs shared the
+machine, and move with what else runs.

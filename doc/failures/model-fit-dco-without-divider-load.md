@@ -45,8 +45,16 @@ Five cycles resolve one dither half-cycle of the neighbouring code, 70 to 110 pp
 the remaining differences.
 
 ## Fix
-Not made here, because the fit is the model bench's. The oscillator deck of the fit should carry
-the divider (at the loop's N), the retime and the clk_fb and clk_half loads of the loop deck on its
-tree, and should run single fine codes around the preset with windows of about 24 cycles after a
-5 ns settle. With such points in copies of the tables, the model's step response reads 12.7, 9.4
-and 14.6% against the sign-off run at tt, ss and ff.
+The fit's oscillator deck now carries the divider at N = 12, the retime, the channel's a mux and the
+loop deck's clk_fb and clk_half loads on the tree and the shared supply, in every oscillator run.
+Each fine code within 4 of the code for 600 MHz is measured over exactly 12 ring cycles (see "Short
+oscillator windows of the model fit misread the ring with the divider running"). From the sign-off
+run's own presets, start errors and register 11, the model with the fixed step scenario and the
+refitted tables reads as below against that run's transistor step data. The tables were fitted
+with the sign-off run's header and cells at each corner.
+
+| Corner | Preset | Tables (MHz) | Loop, five cycles before the filter acts (MHz) | model_error_pct |
+|---|---|---|---|---|
+| tt | 38.7354 | 599.8357 | 599.8334 | 4.9 |
+| ss | 38.3779 | 599.9031 | 599.8891 | 10.0 |
+| ff | 32.1006 | 599.9539 | 600.0053 | 9.8 |

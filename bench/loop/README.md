@@ -34,7 +34,7 @@ CPU at tt (build/loop-default/tt-2), and the detector accounted for about three 
 | Run | Blocks | Length | Gives |
 |---|---|---|---|
 | start | every block on transistors but the detector, which is the settling run's stand-in, and the DCO with its units merged (see below) | until the filter first acts, about 170 ns | the time of the first counted comparison and its error, from which the step run's reference delay is set |
-| step | every block on transistors | to 41 cycles after the first counted comparison, about 0.94 us | start error, 40-pair trajectory, lock entry, detector count, correction sign, model agreement |
+| step | every block on transistors, the DCO with the units that hold one level merged (see below) | to 41 cycles after the first counted comparison, about 0.94 us | start error, 40-pair trajectory, lock entry, detector count, correction sign, model agreement |
 | settle_start | as settle | about 170 ns | the reference delay of the settling run |
 | settle | every analog block a fitted stand-in, the decap on transistors, no logic loads | 3.5 us, window the last 1.5 us | the lock judgement and the loop figures |
 
@@ -61,7 +61,25 @@ again with one unit of multiplier m for each such group (23 units for the 126 at
 group's enables together, which also puts their 1 kohm drivers in parallel. The dithered unit and
 the fine units on either side stay apart, because the filter moves them first and the run stops on
 them. The bench checks in every start run that the logic drove all enables of each group alike up
-to the first counted comparison, and fails otherwise. The merged DCO serves the start run only.
+to the first counted comparison, and fails otherwise.
+
+The step run merges the DCO's units in the same way, except that the fine units within 12 codes of
+the preset stay apart, because the 300 ps step moves the fine code by 3 to 6 codes. The coarse code
+does not change in the 40 pairs. The bench checks that the enables of every merged group kept one
+level to the end of the step run, and fails otherwise. From the same presets and reference delay
+(schematic), the step run with merged units (build/loop-final2) against the one without
+(build/loop-check) took 660 s against 985 s of CPU at tt and 724 s against 1286 s at ff, on a
+machine with about eight runs at once:
+
+| Corner | First pair, merged against whole (ps) | Largest difference over 40 pairs (ps) | RMS difference (ps) | model_error_pct, merged and whole |
+|---|---|---|---|---|
+| tt | 297.70 against 297.60 | 0.33 | 0.14 | 9.50 and 9.53 |
+| ff | 295.97 against 295.13 | 16.6 (pair 13) | 8.4 | 4.94 and 9.41 |
+
+At ff the merged ring reached the first counted pair 0.85 ps later, about 7 ppm over 117 ns, which
+is the size of the change that a different time step gives. From pair 7 on, where the error falls
+through the first TDC thresholds, the two loops read different counts and part by up to 17 ps, as
+any two loops do whose start differs by a ps. ss was not compared.
 
 The table compares the start runs from the same presets and logic (schematic, reference delay
 10 ns). Every run found the same first counted comparison as the start run on transistors. The step

@@ -151,7 +151,9 @@ Second review
      - Divide by the RMS of the transistor error over the same cycles, and end the window once
        the step has settled, at about 40 cycles.
      - zebrel-measure divides by the RMS of the transistors' error over 40 pairs. The unit test
-       ``Agreement.TwiceTheGainFailsInBothOrders`` fails a model with twice the gain.
+       ``Agreement.TwiceTheGainFailsInBothOrders`` fails a model with twice the gain. Row
+       ``model_agreement`` read 9.5, 8.7 and 7.0% at tt, ss and ff in the sign-off run of
+       revision fd78396 (step run on the schematic against the model).
    * - S6
      - With a fine span of about two coarse steps, FINE_PER_COARSE measured around fine code 32
        needs codes 2 and 62, within 4 of an end, so band tracking fires and undoes the step.

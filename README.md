@@ -47,8 +47,9 @@ The table gives every row of the specification and the project's own model rows 
 Block figures come from the schematics, simulated with junction areas and estimated wire loads.
 Model figures come from the event-driven loop model around the Verilated logic, with tables fitted
 from the schematics at the corner. No block is drawn yet, so no figure comes from an extracted
-layout. Each run is named by its bench (`signoff sim signoff/zebrel.toml BENCH --corner C`, or
-the command given) and was made on the logic and netlists of this revision.
+layout. Every figure below comes from the sign-off run of revision fd78396 (`.ci/run` on a clean
+clone), in which each bench ran at each corner with the sign-off command's own netlists and fitted
+its own model tables.
 
 | Row | Limit | tt | ss | ff | Run, netlist | Status |
 |---|---|---|---|---|---|---|
@@ -62,19 +63,19 @@ the command given) and was made on the logic and netlists of this revision.
 | clk_fb_min_phase | at least 40% | 40.20 | 40.28 | 40.17 | bench divider, schematic | met |
 | clk_fb_phase_table, mismatches | 0 | 0 | 0 | 0 | bench divider, schematic | met |
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | bench loop, step and settling runs | met |
-| static_phase_error | within ±50 ps | -0.32 | 0.02 | 0.75 | bench loop, settling run | met |
-| ref_spur at 600 MHz | at most -33 dBc | -55.7 | -65.4 | -63.3 | bench loop, settling run | met |
-| limit_cycle_jitter, peak to peak | at most 45 ps | 35.9 | 27.4 | 27.5 | bench loop, settling run | met |
-| model_agreement | at most 20% | 13.2 | 7.6 | 24.0 | bench loop in the sign-off run, step run on transistors against the model | not met at ff (pending) |
-| mesh_start, good 2x2 starts of 500 | at least 498 | 500 | 500 | 498 | model | met, no margin at ff |
-| relock (stretch) | at most 5 us | 3.53 | 3.59 | 3.67 | model | met |
-| mesh_neighbour_error (stretch) | at most 60 ps | 79.7 | 91.0 | 64.1 | model | not met, gates nothing |
-| model_phase_margin, least over every mode | at least 45 deg | 52.9 | 55.4 | 47.5 | model | met |
-| model_limit_cycle_sweep, worst | at most 45 ps | 42.5 | 33.6 | 43.6 (45.05 with the bench's fit) | model | not met at ff in the sign-off run (pending) |
-| model_band_change_excursion | at most 50 ps | 20.5 | 19.3 | 47.9 (57.78 with the bench's fit) | model | not met at ff in the sign-off run (pending) |
-| model_band_change_lol | 0 | 0 | 0 | 0 | model | met |
-| model_stopped_neighbour_lol, _zero | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model | met |
-| model_fine_per_coarse_error (stretch) | within ±6 codes | -3.43 | 3.94 | -1.80 | model | met |
+| static_phase_error | within ±50 ps | -0.29 | 0.88 | -0.55 | bench loop, settling run | met |
+| ref_spur at 600 MHz | at most -33 dBc | -63.8 | -73.0 | -61.9 | bench loop, settling run | met |
+| limit_cycle_jitter, peak to peak | at most 45 ps | 31.0 | 29.7 | 32.3 | bench loop, settling run | met |
+| model_agreement | at most 20% | 9.5 | 8.7 | 7.0 | bench loop, step run on transistors against the model | met |
+| mesh_start, good 2x2 starts of 500 | at least 498 | 500 | 500 | 498 | bench model | met, no margin at ff |
+| relock (stretch) | at most 5 us | 3.65 | 3.57 | 3.47 | bench model | met |
+| mesh_neighbour_error (stretch) | at most 60 ps | 73.1 | 94.7 | 53.1 | bench model | not met at tt and ss, gates nothing |
+| model_phase_margin, least over every mode | at least 45 deg | 52.9 | 55.0 | 45.8 | bench model | met, 0.8 deg of margin at ff |
+| model_limit_cycle_sweep, worst | at most 45 ps | 37.7 | 36.7 | 42.5 | bench model | met |
+| model_band_change_excursion | at most 50 ps | 20.4 | 18.6 | 27.4 | bench model | met |
+| model_band_change_lol | 0 | 0 | 0 | 0 | bench model | met |
+| model_stopped_neighbour_lol, _zero | 1, 1 | 1, 1 | 1, 1 | 1, 1 | bench model | met |
+| model_fine_per_coarse_error (stretch) | within ±6 codes | 4.75 | 3.51 | -5.48 | bench model | met |
 | logic_bench failures | 0 | 0 | | | bench logic (475 checks and the Icarus reset test) | met |
 | power at 600 MHz | at most 22 mW | | | | power bench not built | pending |
 | arbiter_offset, 3 sigma | within ±20 ps | | | | arbiter not drawn | pending |
@@ -84,27 +85,26 @@ the command given) and was made on the logic and netlists of this revision.
 
 The loop bench follows the specification's two-run method, because a whole 3.5 us loop on
 transistors takes about an hour of CPU a corner. The step run has every block on transistors and
-the logic in d_cosim. It starts 300 ps late with the fitted codes and the register 11 that the
-node's own cold start would measure, and runs 40 counted comparisons: lock entry, the TDC count and
-the sign of the correction are checked, and the model runs from the same start for the agreement
-figure. The settling run lasts 3.5 us from the same start with every analog block a behavioural
-stand-in fitted at the corner, and gives the lock judgement with its settling test, the static
-error, the spur and the limit cycle (time-interval error of clk_out). Its detector is behavioural
-too, because with the transistor detector that run took 1192 s of CPU at tt. The loop figures
-above come from `bench/local C bench/loop/run` (runs build/loop-gain/C). The lock transient of
-the tt step run is in doc/plots/lock_transient.png, and the DCO's tuning curves at tt in
-doc/plots/dco_tuning.png. The model figures come from `zebrel-model all` with the tables of
-tests/cases/model/ (`make model-cases`), and the model bench prints the same rows from its own fit.
-`make loop-corners` keeps the whole 3.5 us run on transistors at each corner, with its results
-in bench/loop/README.md.
+the logic in d_cosim, with the DCO's units that hold one enable level through the run merged in
+parallel (checked to the run's end). It starts 300 ps late with the fitted codes and the register
+11 that the node's own cold start would measure, and runs 40 counted comparisons: lock entry, the
+TDC count and the sign of the correction are checked, and the model runs from the same start for
+the agreement figure. The settling run lasts 3.5 us from the same start with every analog block a
+behavioural stand-in fitted at the corner, and gives the lock judgement with its settling test,
+the static error, the spur and the limit cycle (time-interval error of clk_out). Its detector is
+behavioural too, because with the transistor detector that run took 1192 s of CPU at tt. The lock
+transient of the tt step run is in doc/plots/lock_transient.png (`make lock-plot`), and the DCO's
+tuning curves at tt in doc/plots/dco_tuning.png (`make dco-plot`). The model bench fits its tables
+with the oscillator loaded by the divider, the retime and the logic's clock loads as in the loop,
+and with every fine code within 4 of the 600 MHz code measured over one whole clk_fb cycle
+(bench/model/README.md). `make model-cases` writes the same tables into tests/cases/model/ from
+`bench/local`, whose ss and ff headers use the nominal resistor and capacitor corners, so the
+committed tables differ slightly from the sign-off run's at ss and ff. `make loop-corners` keeps
+the whole 3.5 us run on transistors at each corner, with its results in bench/loop/README.md.
 
-The sign-off run of this revision (`.ci/run` on a clean clone) fits its own tables, so its model
-figures at ff differ slightly from those of the committed tables. It read model_agreement 13.2%
-at tt and 23.99% at ff, and 187.47% at ss from a fault of the model's step scenario that is fixed
-since (failure note "Model step response starts at the wrong comparison"; the fixed scenario gives
-7.6% on that run's own ss data). The ff loop figures of that run differ from build/loop-gain/ff
-because its fit put the preset 0.15 fine code away. The model bench read a sweep of 45.05 ps and
-a band change excursion of 57.78 ps at ff. These three rows stand in `signoff/pending`.
+Two rows sit near their limits at ff. mesh_start reads 498, the limit, because after a restart of
+the reference node a follower can slip for good (`signoff/pending`, mesh_restart_followers), and
+the least phase margin reads 45.8 degrees against 45.
 
 ## Commands
 

@@ -83,23 +83,23 @@ Rows that are not measured yet are listed with their reason in `signoff/pending`
 | Highest DCO frequency | at least 750 MHz | 1123.73 MHz | 862.08 MHz | 1462.7 MHz | bench dco | met |
 | Least overlap of adjacent coarse bands | at least 1% | 55.42% | 41.27% | 74.14% | bench dco | met |
 | Transistor loop locks | 1 | 1 | 1 | 1 | bench loop, step and settling runs | met |
-| Static phase error | within ±50 ps | -0.32 ps | 0.02 ps | 0.75 ps | bench loop, settling run | met |
-| Reference spur at 600 MHz | at most -33 dBc | -55.7 dBc | -65.4 dBc | -63.3 dBc | bench loop, settling run | met |
-| Limit cycle, peak to peak | at most 45 ps | 35.9 ps | 27.4 ps | 27.5 ps | bench loop, settling run | met |
-| Model agreement | at most 20% | 13.2% | 7.6% | 24.0% | bench loop in the sign-off run, step run against the model | not met at ff |
-| 2x2 mesh starts | at least 498 of 500 | 500 | 500 | 498 | model | met, no margin at ff |
-| Relock (stretch) | at most 5 us | 3.53 us | 3.59 us | 3.67 us | model | met |
-| 4x4 neighbour error (stretch) | at most 60 ps | 79.7 ps | 91.0 ps | 64.1 ps | model | not met |
+| Static phase error | within ±50 ps | -0.29 ps | 0.88 ps | -0.55 ps | bench loop, settling run | met |
+| Reference spur at 600 MHz | at most -33 dBc | -63.8 dBc | -73.0 dBc | -61.9 dBc | bench loop, settling run | met |
+| Limit cycle, peak to peak | at most 45 ps | 31.0 ps | 29.7 ps | 32.3 ps | bench loop, settling run | met |
+| Model agreement | at most 20% | 9.5% | 8.7% | 7.0% | bench loop, step run against the model | met |
+| 2x2 mesh starts | at least 498 of 500 | 500 | 500 | 498 | bench model | met, no margin at ff |
+| Relock (stretch) | at most 5 us | 3.65 us | 3.57 us | 3.47 us | bench model | met |
+| 4x4 neighbour error (stretch) | at most 60 ps | 73.1 ps | 94.7 ps | 53.1 ps | bench model | not met at tt and ss |
 | Logic bench failures | 0 | 0 | | | bench logic | met |
 | Power at 600 MHz | at most 22 mW | | | | | pending, no power bench |
 | Arbiter offset, 3 sigma | within ±20 ps | | | | | pending, not drawn |
 | Random jitter (estimate) | at most 15 ps rms | | | | | pending, no noise in the model |
 | Logic slack, route and antenna | 0 | | | | | pending, placed but not routed |
 
-The loop runs are `bench/local C bench/loop/run` (build/loop-gain/C), the model figures come
-from `zebrel-model all` with the tables of tests/cases/model/, and the block benches are run by
-`signoff sim signoff/zebrel.toml BENCH --corner C`. The loop's step run has every block on
-transistors, and its settling run has every analog block a behavioural stand-in fitted at the
+Every figure in the table comes from the sign-off run of revision fd78396 (`.ci/run` on a clean
+clone), in which the loop and model benches fitted their own tables at each corner. The loop's
+step run has every block on transistors (the DCO's units that hold one level merged in parallel),
+and its settling run has every analog block a behavioural stand-in fitted at the
 corner (the specification's two-run method, described in the design guide).
 
 ## Block figures

@@ -283,9 +283,13 @@ An earlier set of runs (build/loop-final/C) left register 11 at its reset value,
 1.0 at every corner. At ss the loop then ran at about 0.7 of the gain that the node gives itself,
 and the settling run did not settle in its window (block spread 28.6 ps, drift 32.0 ps, limit
 cycle 53.5 ps). At ff model_error_pct read 24.4% (note "Loop bench warm start at a gain scale of
-1.0"). At tt model_error_pct moves between 7.5% and 13.2% with FINE_PER_COARSE 30.0 or 30.25 in
-the model's warm start, while the transistor trajectory does not change, which is the model's and
-not yet explained.
+1.0"). At tt model_error_pct moved between 7.5% and 13.2% with FINE_PER_COARSE 30.0 or 30.25 in
+the model's warm start, while the transistor trajectory did not change. The cause was the model's
+step scenario, which reloaded the codes three to five cycles after the filter had started (failure
+note "Model step response reloaded its codes after the filter had started"). With that fixed, the
+same data read 22.43% and 22.40% with the old tables, and the tables measured with the divider's
+load then brought the figure under 10% (failure note "DCO points of the model fit miss the
+divider's load").
 
 ### Reduced start and settling runs
 

@@ -31,3 +31,8 @@ by 8.5 ps, and the step run's start error read 289.0 ps. The stand-in mux reads 
 clk_fb through an input bridge, which sees the crossing only at the solver's next time point, so
 det_a came 2 to 15 ps late from one clk_fb edge to the next. With the receiver and muxes on
 transistors the difference was -2.9 ps at tt and -0.3 ps at ff (build/loop-cpu/start-detector).
+
+After these cuts, the step run's merged DCO units and the fit's loaded oscillator, the CI run of
+revision fd78396 on a clean clone took 47.6 minutes and 199.6 CPU minutes. The loop benches ran
+1420 to 1760 s of wall time each, of which their model fits took 595 to 706 s while every bench of
+the sign-off run started at once. The time stays open in `signoff/pending` (ci_time).

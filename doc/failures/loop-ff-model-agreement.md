@@ -72,3 +72,10 @@ diagnostic only, since the value comes from the transistor run itself, a copy of
 run's ff tables with the first threshold with b late at 48 ps (the middle of what its loop read)
 gave 5.2% in place of 14.6%. The same 48 ps gave 15.3% in place of 6.8% for build/loop-gain, whose
 loop read the threshold near 42 ps, so the figure at ff follows the first threshold closely.
+
+## Result
+With the model's step fixed and the fit measuring the DCO with the divider's load (single codes
+over one whole clk_fb cycle), the sign-off run of revision fd78396 read model_agreement 9.5, 8.7
+and 7.0% at tt, ss and ff (step run on the schematic against the model). Cause 3, the first TDC
+threshold that the fit's detector runs place 5 to 14 ps from where the loop reads it at ff, was
+not changed and remains in these figures.

@@ -305,6 +305,8 @@ def single_steps(cfg):
 
 
 def main():
+    # Run below the loop bench, whose transistor runs set the sign-off run's wall time
+    os.nice(10)
     cfg = settings()
     os.makedirs(cfg["dir"], exist_ok=True)
     if sys.argv[1:] == ["--steps"]:

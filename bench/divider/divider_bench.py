@@ -2,6 +2,7 @@
 # Divider and retime bench
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -195,6 +196,8 @@ def options():
 
 
 def main():
+    # Run below the loop bench, whose transistor runs set the sign-off run's wall time
+    os.nice(10)
     chosen = options()
     corner = Corner()
     say(f"divider bench at {corner.name} ({corner.vdd} V, {corner.temp} C) in {corner.folder}")

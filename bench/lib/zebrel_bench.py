@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import run_cache
+
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -80,16 +82,42 @@ def counted(command, cwd, output, errors, env=None):
     return process.returncode, usage.ru_utime + usage.ru_stime, time.time() - started
 
 
-def ngspice(deck, folder, name, usage=None):
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+def ngspice(deck, folder, name, usage=None, cached=()):
     """Run one batch deck in its own folder and return its log. A dict given as usage receives the
-    run's cpu_s and wall_s."""
+    run's cpu_s and wall_s. With cached, the names of the run's output files, a run whose deck,
+    included files and simulator equal an earlier run's takes that run's log and files instead."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.spice"
     path.write_text(deck)
+    if not cached:
+        return _simulated(folder, name, usage)
+    store = run_cache.Store()
+    try:
+        key = run_cache.run_key(deck, SPICEINIT, folder, cached)
+    except run_cache.CacheError as error:
+        raise BenchError(f"{path}: {error}") from None
+    kept = (f"{name}.log", *cached)
+    with store.locked(key):
+        origin = store.fetch(key, kept, folder)
+        if origin is None:
+            log = _simulated(folder, name, usage)
+            store.keep(key, kept, folder)
+            return log
+    (folder / "cached.txt").write_text(f"log and {' '.join(cached)} of the run in {origin}, whose key {key} is this run's\n")
+    say(f"{name}: the same deck, files and simulator as the run in {origin}, whose outputs it takes")
+    if usage is not None:
+        usage.update(cpu_s=0.0, wall_s=0.0)
+    return (folder / f"{name}.log").read_text()
+
+
+def _simulated(folder, name, usage):
     output, errors = folder / f"{name}.stdout", folder / f"{name}.stderr"
-    code, cpu, wall = counted(["ngspice", "-b", path.name], folder, output, errors)
+    code, cpu, wall = counted(["ngspice", "-b", f"{name}.spice"], folder, output, errors)
     log = output.read_text(errors="replace") + errors.read_text(errors="replace")
     output.unlink()
     errors.unlink()
@@ -149,6 +177,71 @@ def device_count(files, top):
         return sum(count(child, (*seen, cell)) for child in cells[cell])
 
     return count(top.lower())
+
+
+def _statements(text):
+    """The lines of a netlist as (statement with its continuation lines joined, raw lines)."""
+    found = []
+    for line in text.split("\n"):
+        if line.startswith("+") and found:
+            found[-1] = (found[-1][0] + " " + line[1:], found[-1][1] + [line])
+        else:
+            found.append((line, [line]))
+    return found
+
+
+def _cell_name(statement):
+    """The subcircuit that an instance line names: its last word that is no parameter."""
+    plain = [word for word in re.split(r"\s\$\s|;", statement)[0].split()[1:] if "=" not in word]
+    return plain[-1].lower() if plain else ""
+
+
+def used_subcircuits(deck, files):
+    """The definitions in files of every subcircuit that deck instantiates, through every level, in
+    the files' order. Besides definitions the files may hold comments only, a name defined twice is
+    an error, and a name defined nowhere must be the kit's."""
+    blocks, order, current = {}, [], None
+    for file in files:
+        for statement, raw in _statements(Path(file).read_text()):
+            words = statement.split()
+            head = words[0].lower() if words else ""
+            if current is None:
+                if head == ".subckt":
+                    current = words[1].lower()
+                    if current in blocks:
+                        raise BenchError(f"{file}: subcircuit {current} is defined twice")
+                    blocks[current] = {"lines": list(raw), "uses": []}
+                    order.append(current)
+                elif head and not head.startswith("*"):
+                    raise BenchError(f"{file}: a line outside any subcircuit: {statement.strip()[:60]!r}")
+                continue
+            blocks[current]["lines"] += raw
+            if head == ".ends":
+                current = None
+            elif head.startswith("x"):
+                blocks[current]["uses"].append(_cell_name(statement))
+        if current is not None:
+            raise BenchError(f"{file}: subcircuit {current} has no .ends")
+
+    # Instances of the deck itself, outside its control block
+    wanted, control = [], False
+    for statement, _ in _statements(deck):
+        head = statement.split()[0].lower() if statement.split() else ""
+        control = (control or head == ".control") and head != ".endc"
+        if not control and head.startswith("x"):
+            wanted.append(_cell_name(statement))
+    used = set()
+    while wanted:
+        name = wanted.pop()
+        if name in used:
+            continue
+        if name not in blocks:
+            if not name.startswith("sky130_"):
+                raise BenchError(f"no subcircuit {name} in {' '.join(str(file) for file in files)}")
+            continue
+        used.add(name)
+        wanted += blocks[name]["uses"]
+    return "\n".join(line for name in order if name in used for line in blocks[name]["lines"]) + "\n"
 
 
 def read_columns(path, *columns):

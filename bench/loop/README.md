@@ -225,7 +225,10 @@ written, without fitting, and then the loop fits its own DCO band.
 ## CPU time
 
 CPU seconds of each run, one thread each, on a machine shared with other jobs, so the figures vary
-with the load. bench_cpu_s counts the bench's own model fit with the loop runs. The CI run made
+with the load. bench_cpu_s counts the bench's own model fit with the loop runs. Since the fit's
+runs go through the run cache (see bench/model/README.md), fit_cpu_s and bench_cpu_s count only the
+runs that this bench simulated itself, and in a sign-off run the model bench simulates the others.
+The table below was made before the cache. The CI run made
 before the start run and the settling runs were reduced ran tt, ss and ff at once
 (build/signoff/zebrel/spec/loop). The run build/loop-cpu/tt-final is the bench as it stands, from
 the same commit and model fit as that CI run, so from the same presets. The runs build/loop-cpu/tt

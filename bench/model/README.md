@@ -4,8 +4,20 @@ The loop model (model/, built as build/bin/zebrel-model) runs on one table file 
 fit, bench/model/fit, measures the blocks on transistors at the corner that the sign-off command or
 bench/local hands it, and writes that file. The model bench, bench/model/run, fits the tables and
 then runs the model's scenarios, so every figure it prints comes from its own corner. The loop
-bench can run the same script at its own corner. No bench reads another bench's results, and the fit
-keeps no cache.
+bench runs the same script at its own corner.
+
+Each ngspice run of the fit goes through the run cache (bench/lib/run_cache.py). A run whose deck,
+included files (through every level of includes), start-up file and simulator are the same as an
+earlier run's takes that run's log and waves; it says so in the fit's log and in cached.txt in its
+run folder, and a failed run is not kept. Each deck includes only the subcircuits that it
+instantiates, written to used_cells.spice in its run folder, so a change in one cell reruns only
+the runs that hold it. `make test` empties the cache before the sign-off run. Within that run the
+loop bench and the model bench at one corner simulate each of the fit's runs once between them,
+and under the planted arbiter fault the model bench reruns only the detector runs, since the
+oscillator and clocks decks hold no arbiter. Outside `make test` the cache is build/run-cache, or
+the folder that ZEBREL_RUN_CACHE names. The fit's tables at tt and ff with the headers of the
+sign-off run of revision 911e55f are byte for byte the tables of that run, whose decks included the
+whole cell netlist.
 
 Every block is the schematic in spice/, with junction areas and estimated wire loads, taken
 through `$SIGNOFF_NETLIST`. The parents zebrel_divider and zebrel_detector are included from

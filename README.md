@@ -122,6 +122,14 @@ the sign-off command on every configuration in `signoff/`, then the list of what
 make test
 ```
 
+The benches of one sign-off run share a run cache of ngspice runs (build/run-cache, which
+`make test` empties; see bench/model/README.md), so the loop and model benches fit each corner's
+model tables once between them. `.ci/run` on a clean clone of revision a59af99, on this 8-core
+machine with nothing else running, ended in `SIGNOFF OPEN` (exit 0) after 33.6 minutes of wall
+time and 162.6 minutes of CPU (9631 s user, 124 s system, from /usr/bin/time): 1444 s for the spec
+stage, set by the ff loop bench (its whole fit, then a step run of 865 s of CPU), and 373 s for the
+planted faults.
+
 Run one bench of the sign-off configuration at one corner while you work on it:
 
 ```

@@ -35,4 +35,19 @@ transistors the difference was -2.9 ps at tt and -0.3 ps at ff (build/loop-cpu/s
 After these cuts, the step run's merged DCO units and the fit's loaded oscillator, the CI run of
 revision fd78396 on a clean clone took 47.6 minutes and 199.6 CPU minutes. The loop benches ran
 1420 to 1760 s of wall time each, of which their model fits took 595 to 706 s while every bench of
-the sign-off run started at once. The time stays open in `signoff/pending` (ci_time).
+the sign-off run started at once. The run of 911e55f, with the DCO, divider and model benches
+at a lower priority, took 43.0 minutes and 211.3 CPU minutes with the same figures.
+
+Second cause: the model was fitted nine times a CI run. The loop bench and the model bench each
+fitted the same tables at each corner (the tables of the two were byte for byte the same), and
+the planted arbiter fault reran the model bench's whole fit at every corner, although only its
+detector runs hold the arbiter. Each fit took 470 to 570 s of CPU.
+
+Second fix: the fit's ngspice runs go through a run cache keyed on the deck with every included
+file's content, the start-up file and the simulator (bench/lib/run_cache.py), and each fit deck
+includes only the subcircuits that it instantiates. The fit's tables at tt and ff did not change by
+a byte. The CI run of revision a59af99 on a clean clone took 33.6 minutes of wall time and 162.6 CPU
+minutes (9631 s user, 124 s system), with the same figures as the run of 911e55f: the spec stage
+took 1444 s and the faults stage 373 s, where the fault's model bench took 171 to 210 s of CPU a
+corner against 589 to 645 s before. The ff loop bench, which ran the whole fit and a step run of
+865 s of CPU, now sets the spec stage's wall time.

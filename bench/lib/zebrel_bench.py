@@ -147,38 +147,6 @@ def parallel(function, items, workers=3):
         return list(pool.map(function, items))
 
 
-def device_count(files, top):
-    """Kit devices in the flattened top cell, counted through every subcircuit level."""
-    cells, current = {}, None
-    for file in files:
-        text = Path(file).read_text().replace("\n+", " ")
-        for line in text.split("\n"):
-            words = re.split(r"\s\$\s|;", line)[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = cells.setdefault(words[1].lower(), [])
-            elif head == ".ends":
-                current = None
-            elif current is not None and head[0] == "x":
-                plain = [word for word in words[1:] if "=" not in word]
-                current.append(plain[-1].lower())
-            elif current is not None and head[0] in "mrcl":
-                current.append("sky130_primitive")
-
-    def count(cell, seen=()):
-        if cell.startswith("sky130_") or cell == "sky130_primitive":
-            return 1
-        if cell not in cells:
-            raise BenchError(f"no subcircuit {cell} while counting devices")
-        if cell in seen:
-            raise BenchError(f"subcircuit {cell} instantiates itself")
-        return sum(count(child, (*seen, cell)) for child in cells[cell])
-
-    return count(top.lower())
-
-
 def _statements(text):
     """The lines of a netlist as (statement with its continuation lines joined, raw lines)."""
     found = []
@@ -194,6 +162,37 @@ def _cell_name(statement):
     """The subcircuit that an instance line names: its last word that is no parameter."""
     plain = [word for word in re.split(r"\s\$\s|;", statement)[0].split()[1:] if "=" not in word]
     return plain[-1].lower() if plain else ""
+
+
+def device_count(files, top):
+    """Kit devices in the flattened top cell, counted through every subcircuit level."""
+    cells, current = {}, None
+    for file in files:
+        text = Path(file).read_text().replace("\n+", " ")
+        for line in text.split("\n"):
+            words = re.split(r"\s\$\s|;", line)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                current = cells.setdefault(words[1].lower(), [])
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0] == "x":
+                current.append(_cell_name(line))
+            elif current is not None and head[0] in "mrcl":
+                current.append("sky130_primitive")
+
+    def count(cell, seen=()):
+        if cell.startswith("sky130_") or cell == "sky130_primitive":
+            return 1
+        if cell not in cells:
+            raise BenchError(f"no subcircuit {cell} while counting devices")
+        if cell in seen:
+            raise BenchError(f"subcircuit {cell} instantiates itself")
+        return sum(count(child, (*seen, cell)) for child in cells[cell])
+
+    return count(top.lower())
 
 
 def used_subcircuits(deck, files):

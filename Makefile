@@ -11,7 +11,7 @@ all: build
 
 include $(wildcard mk/*.mk)
 
-build: measure-build
+build: deps measure-build
 
 # Run the unit tests, then the sign-off command on each configuration
 # The benches of one sign-off run share a run cache (bench/lib/run_cache.py), which starts empty:

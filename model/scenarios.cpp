@@ -537,7 +537,7 @@ void scenario_cold(const Table& table, const LogicFactory& logic, const Scenario
                 figures.count(name + "_fine", fine);
                 figures.number(name + "_fine_per_coarse", fine_per_coarse, 2);
                 figures.number(name + "_fine_per_coarse_true", truth, 2);
-                figures.number(name + "_gain_scale", ((measured >> 8) & 0xffu) / 16.0, 4);
+                figures.number(name + "_gain_scale", gain_scale_of(measured), 4);
             }
         }
     }
@@ -889,7 +889,7 @@ void scenario_margins(const Table& table, const LogicFactory& logic, const Scena
             throw std::runtime_error("margins: the node did not lock from cold at N " + std::to_string(divide));
         }
         const unsigned measured = read_register(*mesh, 0, reg_fine_per_coarse);
-        const double scale = ((measured >> 8) & 0xffu) / 16.0;
+        const double scale = gain_scale_of(measured);
         const unsigned codes = read_register(*mesh, 0, reg_codes);
 
         LoopGains reference_loop;
@@ -986,7 +986,7 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
         }
         unsigned register11 = read_register(*calibration, 0, reg_fine_per_coarse);
         if (options.gain_scale >= 0) {
-            register11 = (register11 & 0xffu) | (unsigned(options.gain_scale) << 8);
+            register11 = with_gain_scale(register11, unsigned(options.gain_scale));
         }
         const Target target = target_for(curve, divide);
         const double base = std::floor(target.fine);

@@ -30,13 +30,14 @@ const char* const usage =
     "  drift     DCO drift through a band change\n"
     "  stopped   a neighbour's clock stops in a locked 2x2\n"
     "  all       every scenario above, in that order\n"
+    "  calibrate one node's cold start at N; prints the register 11 word it measured and its codes\n"
     "\n"
     "Options:\n"
     "  --table FILE            model tables of one corner (required)\n"
     "  --seed S                first seed of the mismatch draws (default 1)\n"
     "  --starts S              2x2 starts of mesh2, seeds S.. (default 500)\n"
-    "  --divide N              N of step, relock, mesh2, mesh4, drift, stopped; the N whose modes\n"
-    "                          margins prints (default 12)\n"
+    "  --divide N              N of step, relock, mesh2, mesh4, drift, stopped, calibrate; the N whose\n"
+    "                          modes margins prints (default 12)\n"
     "  --coarse C --fine F     step: warm-start codes, F with its fraction (default: the table's\n"
     "                          band nearest mid-scale for N x 50 MHz)\n"
     "  --error-ps E            step: error a - b of the first counted pair (default 300)\n"
@@ -45,9 +46,10 @@ const char* const usage =
     "  --fine-per-coarse W     step: register 11 word for the warm start (default: reset value)\n"
     "  --slides K              cold: target positions over one coarse step (default 8)\n"
     "  --fractions K           sweep: integrator fractions over one fine code (default 16)\n"
+    "  --sweep-divide N        sweep: sweep this N alone (default 9 to 15)\n"
     "  --kp W --ki W           sweep: KP and KI register words, {shift, mantissa} (default: reset values)\n"
-    "  --gain-scale G          sweep: gain scale in 4.4 written with register 11 (default: the one the\n"
-    "                          cold start measured at each N)\n"
+    "  --gain-scale G          sweep: gain scale field of register 11, as the register holds it, in\n"
+    "                          place of the one the cold start measured at each N\n"
     "  --arbiter-sigma-ps S    mesh2, mesh4, stopped: sigma of each arbiter's offset (default 6.667)\n"
     "  --frequency-sigma-pct S mesh2, mesh4, stopped: sigma of each node's DCO frequency (default 1)\n"
     "  --logic-delay S         clock edge to new enables at the DCO (default 0.4e-9)\n";
@@ -115,12 +117,18 @@ int main(int argc, char** argv) {
                 options.fine_per_coarse_register = int(whole(option, value));
             } else if (option == "--slides") {
                 options.slides = int(whole(option, value));
+            } else if (option == "--sweep-divide") {
+                options.sweep_divide = int(whole(option, value));
+                if (options.sweep_divide < 9 || options.sweep_divide > 15) {
+                    throw std::invalid_argument("--sweep-divide must lie in 9..15");
+                }
             } else if (option == "--fractions") {
                 options.fractions = int(whole(option, value));
             } else if (option == "--kp" || option == "--ki" || option == "--gain-scale") {
                 const long word = whole(option, value);
-                if (word < 1 || word > 255) {
-                    throw std::invalid_argument(option + " must lie in 1..255");
+                const long most = option == "--gain-scale" ? long(gain_scale_mask) : 255;
+                if (word < 1 || word > most) {
+                    throw std::invalid_argument(option + " must lie in 1.." + std::to_string(most));
                 }
                 (option == "--kp" ? options.kp_register
                                   : option == "--ki" ? options.ki_register : options.gain_scale) = int(word);

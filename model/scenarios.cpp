@@ -977,8 +977,10 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
     double worst_short_fraction = 0.0;
     long unlocked = 0;
     long lol_count = 0;
+    const int first_divide = options.sweep_divide > 0 ? options.sweep_divide : 9;
+    const int last_divide = options.sweep_divide > 0 ? options.sweep_divide : 15;
 
-    for (int divide = 9; divide <= 15; ++divide) {
+    for (int divide = first_divide; divide <= last_divide; ++divide) {
         // Calibrate once at this N for the logic's own FINE_PER_COARSE and gain scale
         auto calibration = single_node(table, logic, options);
         if (cold_start(*calibration, divide, cold_budget) < 0) {
@@ -995,6 +997,8 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
         double fraction_here = 0.0;
         double short_here = 0.0;
         double short_fraction_here = 0.0;
+        double mean_here = 0.0;
+        double mean_fraction_here = 0.0;
         for (int step = 0; step < options.fractions; ++step) {
             // Scale the DCO so that the loop must hold this fraction of a fine code
             const double fraction = double(step) / options.fractions;
@@ -1028,9 +1032,13 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
             int band_changes = 0;
             int coarse = mesh->coarse(0);
             double largest_error = 0.0;
+            double error_sum = 0.0;
+            long error_count = 0;
             mesh->on_comparison = [&](const Comparison& comparison) {
                 if (comparison.channel == north) {
                     largest_error = std::max(largest_error, std::abs(comparison.t_a - comparison.t_b));
+                    error_sum += comparison.t_a - comparison.t_b;
+                    ++error_count;
                 }
             };
             mesh->run(sweep_window, [&] {
@@ -1065,15 +1073,25 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
                 short_here = short_tie;
                 short_fraction_here = fraction;
             }
+            if (error_count == 0) {
+                throw std::runtime_error("sweep: no comparison in the window at N " + std::to_string(divide));
+            }
+            const double mean_ps = error_sum / double(error_count) * 1e12;
+            if (std::abs(mean_ps) > std::abs(mean_here)) {
+                mean_here = mean_ps;
+                mean_fraction_here = fraction;
+            }
         }
         progress << "sweep: N " << divide << ", worst " << worst_here << " ps at fraction " << fraction_here << ", "
                  << short_here << " ps over " << sweep_short_window << " cycles at fraction " << short_fraction_here
-                 << "\n";
+                 << ", mean error " << mean_here << " ps at fraction " << mean_fraction_here << "\n";
         const std::string at = "sweep_N" + std::to_string(divide);
         figures.number(at + "_pp_ps", worst_here, 2);
         figures.number(at + "_fraction", fraction_here, 4);
         figures.number(at + "_short_pp_ps", short_here, 2);
         figures.number(at + "_short_fraction", short_fraction_here, 4);
+        figures.number(at + "_mean_ps", mean_here, 2);
+        figures.number(at + "_mean_fraction", mean_fraction_here, 4);
         if (worst_here > worst) {
             worst = worst_here;
             worst_divide = divide;
@@ -1098,6 +1116,32 @@ void scenario_sweep(const Table& table, const LogicFactory& logic, const Scenari
     figures.count("sweep_unlocked_runs", unlocked);
     figures.count("sweep_lol_runs", lol_count);
     figures.number("sweep_cpu_s", cpu_seconds() - begin, 2);
+}
+
+// ---------------------------------------------------------------- calibrate
+
+void scenario_calibrate(const Table& table, const LogicFactory& logic, const ScenarioOptions& options,
+                        Figures& figures, std::ostream& progress) {
+    const double begin = cpu_seconds();
+    auto mesh = single_node(table, logic, options);
+    const long cycles = cold_start(*mesh, options.divide, cold_budget);
+    if (cycles < 0) {
+        throw std::runtime_error(std::string("calibrate: ") +
+                                 (mesh->outputs(0).cal_fail ? "cal_fail" : "no lock within the budget") + " at N " +
+                                 std::to_string(options.divide));
+    }
+    const unsigned register11 = read_register(*mesh, 0, reg_fine_per_coarse);
+    const unsigned codes = read_register(*mesh, 0, reg_codes);
+    progress << "calibrate: N " << options.divide << ", locked after " << cycles << " cycles, register 11 "
+             << register11 << ", gain scale " << gain_scale_of(register11) << "\n";
+
+    figures.count("calibrate_divide", options.divide);
+    figures.count("calibrate_register11", long(register11));
+    figures.count("calibrate_coarse", long((codes >> 8) & 63u));
+    figures.count("calibrate_fine", long(codes & 63u));
+    figures.number("calibrate_gain_scale", gain_scale_of(register11), 4);
+    figures.number("calibrate_lock_us", cycles * period_s * 1e6, 2);
+    figures.number("calibrate_cpu_s", cpu_seconds() - begin, 2);
 }
 
 // ---------------------------------------------------------------- drift
@@ -1400,7 +1444,8 @@ void run_scenario(const std::string& name, const Table& table, const LogicFactor
     const std::map<std::string, Scenario> scenarios = {
         {"step", scenario_step},       {"cold", scenario_cold},     {"mesh2", scenario_mesh2},
         {"relock", scenario_relock},   {"mesh4", scenario_mesh4},   {"margins", scenario_margins},
-        {"sweep", scenario_sweep},     {"drift", scenario_drift},   {"stopped", scenario_stopped}};
+        {"sweep", scenario_sweep},     {"drift", scenario_drift},   {"stopped", scenario_stopped},
+        {"calibrate", scenario_calibrate}};
 
     if (name != "all" && scenarios.count(name) == 0) {
         throw std::invalid_argument("no scenario named '" + name + "'");

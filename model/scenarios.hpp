@@ -33,9 +33,10 @@ struct ScenarioOptions {
     int fine_per_coarse_register = -1;
     int slides = 8;
     int fractions = 16;
+    int sweep_divide = -1;  // sweep: the one N swept, when given
     int kp_register = -1;  // sweep: KP and KI words written before the restart, when given
     int ki_register = -1;
-    int gain_scale = -1;   // sweep: gain scale (4.4) written into register 11 in place of the measured one
+    int gain_scale = -1;   // sweep: gain scale field written into register 11 in place of the measured one
     Mismatch mismatch;     // draws of mesh2, mesh4 and stopped
     double logic_delay_s = 0.4e-9;
 };

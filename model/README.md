@@ -62,6 +62,8 @@ Run a scenario, or all of them, at one corner:
 ```
 build/bin/zebrel-model mesh2 --table tables.txt --starts 500
 build/bin/zebrel-model all --table tables.txt --out build/model/step_trajectory.txt
+build/bin/zebrel-model sweep --table tables.txt --sweep-divide 12
+build/bin/zebrel-model calibrate --table tables.txt --divide 12
 ```
 
 `step`, and `all` with it, write the step trajectory to the file that `--out` names, and refuse
@@ -86,9 +88,10 @@ count of reference cycles, never at a time.
 | relock | one node locked, then a 5 ns reference phase step | relock_us, relock_lol |
 | mesh4 | 4x4 start to bidirectional lock, then 1024 cycles in which every DCO edge of a node is paired with the nearest edge of each neighbour | mesh4_neighbour_error_ps, with the largest mean and spread of a pair |
 | margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, 2.5 cycles of latency, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets | margin_*_least_deg |
-| sweep | one node at N = 9 to 15 with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps over the 1024 cycles, sweep_short_worst_pp_ps over the worst 30 cycles |
+| sweep | one node at N = 9 to 15 (or the one N of `--sweep-divide`) with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps over the 1024 cycles, sweep_short_worst_pp_ps over the worst 30 cycles, sweep_N*_mean_ps |
 | drift | one node locked from cold while its DCO slows by one fine code each 256 cycles, through a band change | drift_excursion_ps, drift_lol |
 | stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high | stopped_lol, stopped_feeds_zero |
+| calibrate | one node's cold start at the N of `--divide`, not part of `all` | calibrate_register11, calibrate_coarse, calibrate_fine |
 
 The first counted pair of `step` is the first comparison that the logic acts on. The model finds
 it by changing one comparison at a time and seeing whether the codes move. Until the filter
@@ -100,6 +103,12 @@ the 4x4, 4096 for the relock. A bidirectional lock counts once every node has be
 the bidirectional set in use on every neighbour-mode node, for 256 cycles. In `stopped`, lol
 must rise within 16 cycles of the stop, and the fine code must stay within 4 codes with the
 coarse code still and channel W within 50 ps of zero on average.
+
+The sweep also prints, for each N, the mean detector error a - b over the window of the fraction
+where it is largest in magnitude (sweep_N*_mean_ps, with its sign), because the loop bench sets
+its fraction by offsetting the reference and the static error moves with it. `calibrate` prints
+the register 11 word that the node's own cold start measured, as an integer, with the coarse and
+fine codes read once it has locked, so that the loop bench can start from them.
 
 The sweep reads the time-interval error of every DCO edge against one least-squares line over
 the 1024 measured cycles. The transistor loop bench reads it over 0.6 us, so the sweep also

@@ -24,7 +24,7 @@ const char* const usage =
     "  cold      cold starts at N = 9, 12 and 15, the target slid over one coarse step\n"
     "  mesh2     seeded 2x2 two-step starts, each followed by the restart of one node\n"
     "  relock    one node in lock, then a quarter-period reference phase step\n"
-    "  mesh4     4x4 mesh in bidirectional lock, clock error between neighbours\n"
+    "  mesh4     4x4 mesh in bidirectional lock, clock error between neighbours, worst of 8 seeds\n"
     "  margins   phase margin of every mode of the linearised loop, N = 9 to 15\n"
     "  sweep     limit cycle against the integrator fraction, N = 9 to 15\n"
     "  drift     DCO drift through a band change\n"
@@ -35,6 +35,7 @@ const char* const usage =
     "Options:\n"
     "  --table FILE            model tables of one corner (required)\n"
     "  --seed S                first seed of the mismatch draws (default 1)\n"
+    "  --mesh4-seeds K         mesh4: seeds S.., of which the worst is printed (default 8)\n"
     "  --starts S              2x2 starts of mesh2, seeds S.. (default 500)\n"
     "  --divide N              N of step, relock, mesh2, mesh4, drift, stopped, calibrate; the N whose\n"
     "                          modes margins prints (default 12)\n"
@@ -96,6 +97,8 @@ int main(int argc, char** argv) {
                 table_path = value;
             } else if (option == "--seed") {
                 options.seed = static_cast<unsigned long>(whole(option, value));
+            } else if (option == "--mesh4-seeds") {
+                options.mesh4_seeds = int(whole(option, value));
             } else if (option == "--starts") {
                 options.starts = int(whole(option, value));
             } else if (option == "--divide") {

@@ -2,6 +2,7 @@
 #include "model/margins.hpp"
 
 #include <cmath>
+#include <stdexcept>
 
 namespace zebrel::model {
 
@@ -25,6 +26,9 @@ Margin phase_margin(const LoopGains& gains, std::complex<double> lambda) {
     constexpr double pi = 3.141592653589793;
     constexpr int points = 4000;
     Margin margin;
+    if (!(gains.latency_cycles >= 0.0)) {
+        throw std::invalid_argument("phase margin: the loop's latency is not set");
+    }
 
     // Scan a log grid for unity crossings, then bisect each one
     auto excess = [&](double omega) { return std::abs(open_loop(gains, lambda, omega)) - 1.0; };

@@ -13,7 +13,7 @@ struct LoopGains {
     double edge_s_per_code = 0.0; // edge shift of one fine code held a reference cycle, T f_step / f
     double kp = 0.0;              // on the combined error, gain scale included
     double ki = 0.0;
-    double latency_cycles = 2.5;
+    double latency_cycles = -1.0;  // the model's probe of the logic; none until set
 };
 
 // Open-loop gain of a mode of eigenvalue lambda at omega (radians a reference cycle).
@@ -25,7 +25,8 @@ struct Margin {
     double crossover = 0.0;  // radians a reference cycle
 };
 
-// Least phase margin over every unity-gain crossing between 0 and pi.
+// Least phase margin over every unity-gain crossing between 0 and pi. Throws when the latency
+// has not been set.
 Margin phase_margin(const LoopGains& gains, std::complex<double> lambda);
 
 }  // namespace zebrel::model

@@ -9,11 +9,13 @@
 #include <functional>
 #include <limits>
 #include <map>
+#include <optional>
 #include <ostream>
 #include <sstream>
 #include <stdexcept>
 
 #include "measure/jitter.hpp"
+#include "measure/trajectory.hpp"
 #include "model/margins.hpp"
 #include "model/random.hpp"
 #include "model/weights.hpp"
@@ -280,8 +282,38 @@ struct StepRun {
     std::vector<std::tuple<double, int, int>> codes;
 };
 
+// Record channel N's comparisons and the codes while armed, turning comparison probe into a
+// saturated error of the other sign
+void record(Mesh& mesh, StepRun& run, const bool& armed, long probe) {
+    mesh.on_strobe = [&run, &armed, probe](Comparison& comparison) {
+        if (armed && comparison.channel == north && long(run.comparisons.size()) == probe) {
+            comparison.decision.bb ^= 1u;
+            comparison.decision.count = 8;
+        }
+    };
+    mesh.on_comparison = [&run, &armed](const Comparison& comparison) {
+        if (armed && comparison.channel == north) {
+            run.comparisons.push_back(comparison);
+        }
+    };
+    mesh.on_code = [&run, &armed](int, double time, int coarse_code, int fine_code) {
+        if (armed) {
+            run.codes.emplace_back(time, coarse_code, fine_code);
+        }
+    };
+}
+
+void run_until(Mesh& mesh, const StepRun& run, std::size_t wanted) {
+    mesh.run(long(wanted) + 64, [&] { return run.comparisons.size() < wanted; });
+    if (run.comparisons.size() < wanted) {
+        throw std::runtime_error("the node made " + std::to_string(run.comparisons.size()) +
+                                 " comparisons, fewer than " + std::to_string(wanted));
+    }
+}
+
 // A warm start in reference mode. The probe turns one comparison into a saturated error of the
-// other sign. A shift moves the reference by that much at shift_time (none when zero).
+// other sign. align moves the reference as the pairs start to count, and shift moves it again at
+// shift_time (neither when zero).
 //
 // The node first runs warm in unidirectional mode on channel W, which has no input, so the
 // stopped channel feeds zero and the DCO settles on the warm codes with x held. A mode write
@@ -291,7 +323,8 @@ struct StepRun {
 // The warm start is written twice, because the first load meets an error that the cold start
 // registered with its own weights, and only the second meets the stopped channel's zero.
 StepRun run_step_once(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, int coarse,
-                      double fine, long probe, double shift_time, double shift, std::size_t wanted) {
+                      double fine, double align, long probe, double shift_time, double shift,
+                      std::size_t wanted) {
     auto mesh = single_node(table, logic, options);
     mesh->write(0, reg_div, unsigned(options.divide));
     mesh->write(0, reg_cal, cal_word(coarse));
@@ -309,26 +342,10 @@ StepRun run_step_once(const Table& table, const LogicFactory& logic, const Scena
     mesh->run(step_hold);
     mesh->write(0, reg_ctrl, control_word(true, mode_reference, true) & ~ctrl_restart);
 
+    // Count pairs from the edge that writes the warm restart
     StepRun run;
     bool armed = false;
-    mesh->on_strobe = [&](Comparison& comparison) {
-        if (armed && comparison.channel == north && long(run.comparisons.size()) == probe) {
-            comparison.decision.bb ^= 1u;
-            comparison.decision.count = 8;
-        }
-    };
-    mesh->on_comparison = [&](const Comparison& comparison) {
-        if (armed && comparison.channel == north) {
-            run.comparisons.push_back(comparison);
-        }
-    };
-    mesh->on_code = [&](int, double time, int coarse_code, int fine_code) {
-        if (armed) {
-            run.codes.emplace_back(time, coarse_code, fine_code);
-        }
-    };
-
-    // Count pairs from the edge that writes the warm restart
+    record(*mesh, run, armed, probe);
     mesh->run(64, [&] {
         armed = mesh->bus_idle(0);
         return !armed;
@@ -337,27 +354,83 @@ StepRun run_step_once(const Table& table, const LogicFactory& logic, const Scena
         throw std::runtime_error("step: the warm restart was not written");
     }
     check_writes(*mesh);
+    if (align != 0.0) {
+        mesh->step_reference(align);
+    }
     if (shift != 0.0) {
         mesh->schedule(shift_time, [&, shift] { mesh->step_reference(shift); });
     }
-    mesh->run(long(wanted) + 64, [&] { return run.comparisons.size() < wanted; });
-    if (run.comparisons.size() < wanted) {
-        throw std::runtime_error("step: the node made " + std::to_string(run.comparisons.size()) +
-                                 " comparisons, fewer than " + std::to_string(wanted));
-    }
+    run_until(*mesh, run, wanted);
     return run;
 }
 
-// Whether the probed comparison changed the codes within six cycles of it
-bool acted_on(const StepRun& baseline, const StepRun& probed, long probe) {
-    const double until = baseline.comparisons[std::size_t(probe + 6)].t_a;
-    std::size_t k = 0;
-    for (; k < baseline.codes.size() && std::get<0>(baseline.codes[k]) <= until; ++k) {
-        if (k >= probed.codes.size() || probed.codes[k] != baseline.codes[k]) {
-            return true;
+// One node locked from cold at the options' N and held, then recorded as run_step_once does.
+// Register 11 and the codes are read before the recording starts.
+struct LockedRun {
+    StepRun run;
+    unsigned register11 = 0;
+    unsigned codes = 0;
+};
+
+constexpr long locked_hold = 64;
+
+LockedRun run_locked(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, long probe,
+                     std::size_t wanted) {
+    auto mesh = single_node(table, logic, options);
+    if (cold_start(*mesh, options.divide, cold_budget) < 0) {
+        throw std::runtime_error("the node did not lock from cold at N " + std::to_string(options.divide));
+    }
+    LockedRun locked;
+    locked.register11 = read_register(*mesh, 0, reg_fine_per_coarse);
+    locked.codes = read_register(*mesh, 0, reg_codes);
+    mesh->run(locked_hold);
+    const bool armed = true;
+    record(*mesh, locked.run, armed, probe);
+    run_until(*mesh, locked.run, wanted);
+    return locked;
+}
+
+// Time of the first code that differs between two runs, or infinity
+double first_code_change(const StepRun& baseline, const StepRun& probed) {
+    const std::size_t common = std::min(baseline.codes.size(), probed.codes.size());
+    for (std::size_t k = 0; k < common; ++k) {
+        if (probed.codes[k] != baseline.codes[k]) {
+            return std::min(std::get<0>(baseline.codes[k]), std::get<0>(probed.codes[k]));
         }
     }
-    return k < probed.codes.size() && std::get<0>(probed.codes[k]) <= until;
+    if (baseline.codes.size() != probed.codes.size()) {
+        return std::get<0>(baseline.codes.size() > common ? baseline.codes[common] : probed.codes[common]);
+    }
+    return std::numeric_limits<double>::infinity();
+}
+
+// What a changed comparison reaches: the codes move latency_cycles after its a edge, and the
+// a edge of the pair first_reachable after it is the first to move
+struct Reach {
+    double latency_cycles = 0.0;
+    long first_reachable = 0;
+};
+
+constexpr long probe_limit = 64;
+constexpr long probe_reach = 6;  // cycles within which a comparison that is acted on moves the codes
+
+// The reach of comparison index, changed in probed, or none when the codes did not move in time
+std::optional<Reach> reach_of(const StepRun& baseline, const StepRun& probed, long index) {
+    const double change = first_code_change(baseline, probed);
+    if (change > baseline.comparisons[std::size_t(index + probe_reach)].t_a) {
+        return std::nullopt;
+    }
+    Reach reach;
+    reach.latency_cycles = (change - baseline.comparisons[std::size_t(index)].t_a) / period_s;
+    for (std::size_t k = std::size_t(index) + 1; k < probed.comparisons.size(); ++k) {
+        if (probed.comparisons[k].t_a != baseline.comparisons[k].t_a) {
+            reach.first_reachable = long(k) - index;
+            return reach;
+        }
+    }
+    throw std::runtime_error("probe: comparison " + std::to_string(index) + " moved the codes after " +
+                             std::to_string(reach.latency_cycles) + " cycles but no a edge within " +
+                             std::to_string(probe_reach + 1) + " pairs");
 }
 
 }  // namespace
@@ -377,22 +450,28 @@ StepResult step_response(const Table& table, const LogicFactory& logic, const Sc
     if (!(std::abs(wanted_error) < 0.5 * period_s)) {
         throw std::invalid_argument("step: the first-pair error must lie within half a reference period");
     }
-    constexpr long probe_limit = 64;
-    const std::size_t wanted = std::size_t(probe_limit + 8 + options.pairs);
+    const std::size_t wanted = std::size_t(probe_limit + probe_reach + 2 + options.pairs);
+
+    // Bring the reference edges onto the held clock's a edges as the pairs start to count. Near
+    // half a period apart, a large error's detector result settles after the capture, and a and b
+    // overlap twice a cycle and strobe twice, so the first counted pair would not stay the same
+    // once its reference edge is moved.
+    const StepRun rough = run_step_once(table, logic, options, result.coarse, result.fine, 0.0, -1, 0.0, 0.0, 1);
+    double align = rough.comparisons.front().t_a - rough.comparisons.front().t_b;
+    align -= period_s * std::round(align / period_s);
+    auto probe = [&](long index, double shift_time, double shift) {
+        return run_step_once(table, logic, options, result.coarse, result.fine, align, index, shift_time, shift,
+                             std::size_t(index + probe_reach + 2));
+    };
 
     // Find the first comparison that the logic acts on: changing it moves the codes, and
-    // changing any earlier one does not.
-    const StepRun baseline = run_step_once(table, logic, options, result.coarse, result.fine, -1, 0.0, 0.0, wanted);
-    auto probe = [&](long index) {
-        return acted_on(baseline,
-                        run_step_once(table, logic, options, result.coarse, result.fine, index, 0.0, 0.0,
-                                      std::size_t(index + 8)),
-                        index);
-    };
-    // Scan from the restart on, because a bisection can land past the first counted pair: once
-    // the baseline's own errors hold x at a clamp, flipping a later comparison need not move a code.
+    // changing any earlier one does not. Scan from the restart on, because a bisection can land
+    // past the first counted pair: once the baseline's own errors hold x at a clamp, flipping a
+    // later comparison need not move a code.
+    const StepRun baseline = run_step_once(table, logic, options, result.coarse, result.fine, align, -1, 0.0, 0.0,
+                                           wanted);
     long low = 0;
-    while (low <= probe_limit && !probe(low)) {
+    while (low <= probe_limit && !reach_of(baseline, probe(low, 0.0, 0.0), low)) {
         ++low;
     }
     if (low > probe_limit) {
@@ -412,15 +491,26 @@ StepResult step_response(const Table& table, const LogicFactory& logic, const Sc
     if (!(latest - fall > 0.2e-9)) {
         throw std::runtime_error("step: no room to move the reference before the first counted pair");
     }
-    const StepRun shifted = run_step_once(table, logic, options, result.coarse, result.fine, -1,
+    const StepRun shifted = run_step_once(table, logic, options, result.coarse, result.fine, align, -1,
                                           0.5 * (fall + latest), shift, wanted);
+
     const Comparison& pair = shifted.comparisons[std::size_t(low)];
     if (std::abs(pair.t_a - first.t_a) > 1e-15 || std::abs((pair.t_a - pair.t_b) - wanted_error) > 1e-15) {
         throw std::runtime_error("step: moving the reference changed the first counted pair (error " +
                                  std::to_string((pair.t_a - pair.t_b) * 1e12) + " ps)");
     }
+
+    // Time what the first counted pair reaches in the moved run itself
+    const auto reach = reach_of(shifted, probe(low, 0.5 * (fall + latest), shift), low);
+    if (!reach) {
+        throw std::runtime_error("step: the first counted pair moved no code once the reference was moved");
+    }
+    progress << "step: its code moves after " << reach->latency_cycles << " cycles, and pair "
+             << reach->first_reachable << " is the first it reaches\n";
     result.first_counted = low;
-    result.reference_shift_s = shift;
+    result.latency_cycles = reach->latency_cycles;
+    result.first_reachable = reach->first_reachable;
+    result.reference_shift_s = align + shift;
     for (int k = 0; k < options.pairs; ++k) {
         const Comparison& each = shifted.comparisons[std::size_t(low + k)];
         result.error_ps.push_back((each.t_a - each.t_b) * 1e12);
@@ -439,20 +529,20 @@ void scenario_step(const Table& table, const LogicFactory& logic, const Scenario
     }
     const StepResult result = step_response(table, logic, options, progress);
 
-    // Write the trajectory in the loop bench's format
+    // Write the trajectory with its reach record, which starts the agreement window
+    measure::Trajectory trajectory;
+    for (std::size_t k = 0; k < result.error_ps.size(); ++k) {
+        trajectory.pairs.push_back({result.time_s[k], result.error_ps[k]});
+    }
+    trajectory.reach = measure::Reach{std::size_t(result.first_reachable), result.latency_cycles};
     std::ofstream file(options.out);
     if (!file) {
         throw std::runtime_error("step: cannot write " + options.out);
     }
-    file << "# Zebrel detector error trajectory, a - b of each counted pair, written by zebrel-model\n";
-    file << "# from " << table.source << ", N " << options.divide << ", coarse " << result.coarse << ", fine "
-         << result.fine << "\n";
-    file << "# pair INDEX TIME_S ERROR_S\n";
-    for (std::size_t k = 0; k < result.error_ps.size(); ++k) {
-        char line[96];
-        std::snprintf(line, sizeof line, "pair %zu %.12e %.6e\n", k, result.time_s[k], result.error_ps[k] * 1e-12);
-        file << line;
-    }
+    std::ostringstream source;
+    source << table.source << ", N " << options.divide << ", coarse " << result.coarse << ", fine " << result.fine;
+    measure::write_trajectory(file, trajectory, source.str(), "zebrel-model");
+    file.close();
     if (!file) {
         throw std::runtime_error("step: writing " + options.out + " failed");
     }
@@ -468,6 +558,8 @@ void scenario_step(const Table& table, const LogicFactory& logic, const Scenario
     figures.number("step_first_pair_ps", result.error_ps.front(), 3);
     figures.count("step_pairs", long(result.error_ps.size()));
     figures.count("step_first_counted_pair", result.first_counted);
+    figures.number("step_latency_cycles", result.latency_cycles, 4);
+    figures.count("step_first_reachable_pair", result.first_reachable);
     figures.number("step_reference_shift_ns", result.reference_shift_s * 1e9, 4);
     figures.number("step_last10_worst_ps", settled, 2);
     figures.text("step_trajectory", options.out);
@@ -516,7 +608,7 @@ void scenario_cold(const Table& table, const LogicFactory& logic, const Scenario
             const unsigned measured = read_register(*mesh, 0, reg_fine_per_coarse);
             const int coarse = int((codes >> 8) & 63u);
             const int fine = int(codes & 63u);
-            const double fine_per_coarse = (measured & 0xffu) / 4.0;
+            const double fine_per_coarse = (measured & fine_per_coarse_mask) / 4.0;
             const double truth = curve.fine_per_coarse(coarse, fine);
             const double error = fine_per_coarse - truth;
             const double lock_us = cycles * period_s * 1e6;
@@ -792,21 +884,27 @@ NeighbourError neighbour_error(const Mesh& mesh, const std::vector<std::vector<d
     return result;
 }
 
-void scenario_mesh4(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
-                    std::ostream& progress) {
-    const double begin = cpu_seconds();
+// One seeded 4x4 start to bidirectional lock, then the window of neighbour errors
+struct Mesh4Run {
+    Outcome outcome;
+    NeighbourError dco;
+    NeighbourError fb;
+    bool lol = false;
+    long violations = 0;
+};
+
+Mesh4Run run_mesh4(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, unsigned long seed,
+                   std::ostream& progress) {
+    Mesh4Run result;
     Mesh mesh(table, 4, 4, logic, engine_options(options));
     double reference_phase = 0.0;
-    const auto setups = draw_mesh(table, 4, 4, options.divide, options.seed, options.mismatch, reference_phase);
+    const auto setups = draw_mesh(table, 4, 4, options.divide, seed, options.mismatch, reference_phase);
     for (int node = 0; node < mesh.size(); ++node) {
         mesh.set_node(node, setups[std::size_t(node)]);
     }
     mesh.set_reference_phase(reference_phase);
     program_mesh(mesh, options.divide);
-
-    const Outcome outcome = await_bidirectional(mesh, mesh4_budget, bidirectional_hold);
-    progress << "mesh4: " << (outcome.good ? "bidirectional lock" : outcome.reason) << " at cycle " << outcome.cycle
-             << "\n";
+    result.outcome = await_bidirectional(mesh, mesh4_budget, bidirectional_hold);
 
     // Record the clk_fb rising edges and the DCO phase of every node over the window; a retune at
     // the window start anchors each node's first phase segment
@@ -824,10 +922,9 @@ void scenario_mesh4(const Table& table, const LogicFactory& logic, const Scenari
     for (int node = 0; node < mesh.size(); ++node) {
         mesh.set_frequency_factor(node, 1.0);
     }
-    bool lol = false;
     mesh.run(mesh4_window, [&] {
         for (int node = 0; node < mesh.size(); ++node) {
-            lol = lol || mesh.outputs(node).lol;
+            result.lol = result.lol || mesh.outputs(node).lol;
         }
         return true;
     });
@@ -838,26 +935,66 @@ void scenario_mesh4(const Table& table, const LogicFactory& logic, const Scenari
     for (const auto& each : segments) {
         edges.push_back(dco_edges(each, window_start, window_end));
     }
-    const NeighbourError dco = neighbour_error(mesh, edges, window_start + period_s, window_end - period_s);
-    const NeighbourError fb = neighbour_error(mesh, fb_edges, window_start + period_s, window_end - period_s);
+    result.dco = neighbour_error(mesh, edges, window_start + period_s, window_end - period_s);
+    result.fb = neighbour_error(mesh, fb_edges, window_start + period_s, window_end - period_s);
+    result.violations = violations(mesh, progress);
+    return result;
+}
 
-    figures.count("mesh4_locked", outcome.good ? 1 : 0);
-    if (!outcome.good) {
-        figures.text("mesh4_miss", outcome.reason + ", cycle " + std::to_string(outcome.cycle));
+void scenario_mesh4(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
+                    std::ostream& progress) {
+    const double begin = cpu_seconds();
+    std::vector<Mesh4Run> runs;
+    std::vector<double> errors;
+    long locked = 0;
+    long violation_count = 0;
+    bool lol = false;
+    for (int k = 0; k < options.mesh4_seeds; ++k) {
+        const unsigned long seed = options.seed + static_cast<unsigned long>(k);
+        runs.push_back(run_mesh4(table, logic, options, seed, progress));
+        const Mesh4Run& run = runs.back();
+        errors.push_back(run.dco.worst);
+        locked += run.outcome.good ? 1 : 0;
+        lol = lol || run.lol;
+        violation_count += run.violations;
+        char line[256];
+        std::snprintf(line, sizeof line,
+                      "mesh4: seed %lu, %s at cycle %ld, neighbour error %.2f ps at %s, largest mean %.2f ps at %s%s\n",
+                      seed, run.outcome.good ? "bidirectional lock" : run.outcome.reason.c_str(), run.outcome.cycle,
+                      run.dco.worst * 1e12, run.dco.worst_pair.c_str(), run.dco.largest_mean * 1e12,
+                      run.dco.largest_mean_pair.c_str(), run.lol ? ", lol in the window" : "");
+        progress << line;
+        if (!run.outcome.good) {
+            figures.text("mesh4_miss", "seed " + std::to_string(seed) + ", " + run.outcome.reason + ", cycle " +
+                                           std::to_string(run.outcome.cycle));
+        }
     }
-    figures.number("mesh4_lock_us", outcome.cycle * period_s * 1e6, 2);
-    figures.number("mesh4_neighbour_error_ps", dco.worst * 1e12, 2);
-    figures.number("mesh4_neighbour_error_rms_ps", dco.rms * 1e12, 2);
-    figures.text("mesh4_worst_pair", dco.worst_pair);
-    figures.number("mesh4_largest_mean_ps", dco.largest_mean * 1e12, 2);
-    figures.text("mesh4_largest_mean_pair", dco.largest_mean_pair);
-    figures.number("mesh4_largest_spread_ps", dco.largest_spread * 1e12, 2);
-    figures.text("mesh4_largest_spread_pair", dco.largest_spread_pair);
-    figures.number("mesh4_clk_fb_error_ps", fb.worst * 1e12, 2);
+
+    // The worst seed's figures
+    const std::size_t worst = largest(errors);
+    const Mesh4Run& run = runs[worst];
+    double sum = 0.0;
+    for (const double error : errors) {
+        sum += error;
+    }
+    figures.count("mesh4_seeds", options.mesh4_seeds);
+    figures.count("mesh4_locked_seeds", locked);
+    figures.count("mesh4_locked", locked == options.mesh4_seeds ? 1 : 0);
+    figures.count("mesh4_worst_seed", long(options.seed + worst));
+    figures.number("mesh4_neighbour_error_ps", run.dco.worst * 1e12, 2);
+    figures.number("mesh4_neighbour_error_seed_mean_ps", sum / double(errors.size()) * 1e12, 2);
+    figures.number("mesh4_lock_us", run.outcome.cycle * period_s * 1e6, 2);
+    figures.number("mesh4_neighbour_error_rms_ps", run.dco.rms * 1e12, 2);
+    figures.text("mesh4_worst_pair", run.dco.worst_pair);
+    figures.number("mesh4_largest_mean_ps", run.dco.largest_mean * 1e12, 2);
+    figures.text("mesh4_largest_mean_pair", run.dco.largest_mean_pair);
+    figures.number("mesh4_largest_spread_ps", run.dco.largest_spread * 1e12, 2);
+    figures.text("mesh4_largest_spread_pair", run.dco.largest_spread_pair);
+    figures.number("mesh4_clk_fb_error_ps", run.fb.worst * 1e12, 2);
     figures.count("mesh4_window_cycles", mesh4_window);
     figures.count("mesh4_lol", lol ? 1 : 0);
-    figures.count("mesh4_seed", long(options.seed));
-    figures.count("mesh4_code_violations", violations(mesh, progress));
+    figures.count("mesh4_first_seed", long(options.seed));
+    figures.count("mesh4_code_violations", violation_count);
     figures.number("mesh4_cpu_s", cpu_seconds() - begin, 2);
 }
 
@@ -874,6 +1011,7 @@ void scenario_margins(const Table& table, const LogicFactory& logic, const Scena
     constexpr unsigned ki_field = 0x71;
     constexpr unsigned kp_bi_field = 0x43;
     constexpr unsigned ki_bi_field = 0xB1;
+    const double scale_step = std::ldexp(1.0, -gain_scale_fraction_bits);
 
     struct MeshShape {
         std::string name;
@@ -881,85 +1019,133 @@ void scenario_margins(const Table& table, const LogicFactory& logic, const Scena
     };
     const std::vector<MeshShape> shapes = {{"2x2", 2}, {"4x4", 4}};
     std::map<std::string, double> least;
+    double least_down = std::numeric_limits<double>::infinity();
+    double least_up = least_down;
 
     for (int divide = 9; divide <= 15; ++divide) {
-        // Take the gain scale from the logic's own measurement at this N
-        auto mesh = single_node(table, logic, options);
-        if (cold_start(*mesh, divide, cold_budget) < 0) {
-            throw std::runtime_error("margins: the node did not lock from cold at N " + std::to_string(divide));
+        // Take the gain scale from the logic's own measurement at this N, and probe the latency from
+        // comparison to code in lock there
+        ScenarioOptions at_divide = options;
+        at_divide.divide = divide;
+        constexpr long probed = 16;
+        const LockedRun baseline = run_locked(table, logic, at_divide, -1, std::size_t(probed + probe_reach + 2));
+        const auto reach =
+            reach_of(baseline.run, run_locked(table, logic, at_divide, probed, std::size_t(probed + probe_reach + 2)).run,
+                     probed);
+        if (!reach) {
+            throw std::runtime_error("margins: a changed comparison in lock moved no code at N " +
+                                     std::to_string(divide));
         }
-        const unsigned measured = read_register(*mesh, 0, reg_fine_per_coarse);
+        const double latency = reach->latency_cycles;
+        const unsigned measured = baseline.register11;
         const double scale = gain_scale_of(measured);
-        const unsigned codes = read_register(*mesh, 0, reg_codes);
+        const unsigned codes = baseline.codes;
 
-        LoopGains reference_loop;
+        LoopGains node_loop;
         const double hz = divide * reference_hz;
-        reference_loop.detector_per_s = 2.0 / transfer.lsb();
-        reference_loop.edge_s_per_code =
-            period_s * curve.fine_slope(int((codes >> 8) & 63u), double(codes & 63u)) / hz;
-        reference_loop.kp = gain_of(kp_field, scale);
-        reference_loop.ki = gain_of(ki_field, scale);
-        LoopGains bidirectional_loop = reference_loop;
-        bidirectional_loop.kp = gain_of(kp_bi_field, scale);
-        bidirectional_loop.ki = gain_of(ki_bi_field, scale);
+        node_loop.detector_per_s = 2.0 / transfer.lsb();
+        node_loop.edge_s_per_code = period_s * curve.fine_slope(int((codes >> 8) & 63u), double(codes & 63u)) / hz;
+        node_loop.latency_cycles = latency;
 
+        // Least margin of each mode set at one gain scale; the details at the register's own scale
         const bool shown = divide == options.divide;
         const std::string at = "_N" + std::to_string(divide);
-        const Margin single = phase_margin(reference_loop, 1.0);
-        if (!single.found) {
-            throw std::runtime_error("margins: no unity crossing of the node loop at N " + std::to_string(divide));
-        }
-        least["single"] = least.count("single") ? std::min(least["single"], single.phase_margin_deg)
-                                                : single.phase_margin_deg;
-        if (shown) {
-            figures.number("margin_gain_scale", scale, 4);
-            figures.number("margin_edge_ps_per_code", reference_loop.edge_s_per_code * 1e12, 3);
-            figures.number("margin_detector_unit_ps", 1e12 / reference_loop.detector_per_s, 2);
-            figures.number("margin_latency_cycles", reference_loop.latency_cycles, 1);
-            figures.number("margin_single_deg", single.phase_margin_deg, 2);
-            figures.number("margin_single_bandwidth_mhz", single.crossover / (2.0 * pi) * reference_hz / 1e6, 3);
-        }
+        auto margins_at = [&](double each_scale, bool detail) {
+            std::map<std::string, double> lowest_by_set;
+            LoopGains reference_loop = node_loop;
+            reference_loop.kp = gain_of(kp_field, each_scale);
+            reference_loop.ki = gain_of(ki_field, each_scale);
+            LoopGains bidirectional_loop = node_loop;
+            bidirectional_loop.kp = gain_of(kp_bi_field, each_scale);
+            bidirectional_loop.ki = gain_of(ki_bi_field, each_scale);
 
-        // Modes of each mesh and set; the reference node keeps its own loop
-        for (const auto& shape : shapes) {
-            for (const WeightSet set : {WeightSet::unidirectional, WeightSet::bidirectional}) {
-                const std::string set_name = set == WeightSet::unidirectional ? "uni" : "bi";
-                const Eigen::MatrixXd matrix = coupling_matrix(shape.size, shape.size, set);
-                const Eigen::MatrixXd followers =
-                    matrix.bottomRightCorner(matrix.rows() - 1, matrix.cols() - 1);
-                const LoopGains& gains = set == WeightSet::unidirectional ? reference_loop : bidirectional_loop;
-                double lowest = single.phase_margin_deg;
-                int mode = 0;
-                for (const auto& lambda : eigenvalues(followers)) {
-                    const Margin margin = phase_margin(gains, lambda);
-                    if (!margin.found) {
-                        throw std::runtime_error("margins: no unity crossing of a " + shape.name + " mode");
-                    }
-                    lowest = std::min(lowest, margin.phase_margin_deg);
-                    if (shown) {
-                        const std::string label = "margin_" + shape.name + "_" + set_name + "_mode" +
-                                                  std::to_string(++mode);
-                        figures.number(label + "_deg", margin.phase_margin_deg, 2);
-                        figures.number(label + "_eigenvalue", lambda.real(), 4);
-                        if (std::abs(lambda.imag()) > 1e-9) {
-                            figures.number(label + "_eigenvalue_imag", lambda.imag(), 4);
+            const Margin single = phase_margin(reference_loop, 1.0);
+            if (!single.found) {
+                throw std::runtime_error("margins: no unity crossing of the node loop at N " + std::to_string(divide));
+            }
+            lowest_by_set["single"] = single.phase_margin_deg;
+            if (detail) {
+                figures.number("margin_gain_scale", each_scale, 4);
+                figures.number("margin_edge_ps_per_code", node_loop.edge_s_per_code * 1e12, 3);
+                figures.number("margin_detector_unit_ps", 1e12 / node_loop.detector_per_s, 2);
+                figures.number("margin_latency_cycles", node_loop.latency_cycles, 4);
+                figures.number("margin_single_deg", single.phase_margin_deg, 2);
+                figures.number("margin_single_bandwidth_mhz", single.crossover / (2.0 * pi) * reference_hz / 1e6, 3);
+            }
+
+            // Modes of each mesh and set; the reference node keeps its own loop
+            for (const auto& shape : shapes) {
+                for (const WeightSet set : {WeightSet::unidirectional, WeightSet::bidirectional}) {
+                    const std::string set_name = set == WeightSet::unidirectional ? "uni" : "bi";
+                    const Eigen::MatrixXd matrix = coupling_matrix(shape.size, shape.size, set);
+                    const Eigen::MatrixXd followers = matrix.bottomRightCorner(matrix.rows() - 1, matrix.cols() - 1);
+                    const LoopGains& gains = set == WeightSet::unidirectional ? reference_loop : bidirectional_loop;
+                    double lowest = single.phase_margin_deg;
+                    int mode = 0;
+                    for (const auto& lambda : eigenvalues(followers)) {
+                        const Margin margin = phase_margin(gains, lambda);
+                        if (!margin.found) {
+                            throw std::runtime_error("margins: no unity crossing of a " + shape.name + " mode");
+                        }
+                        lowest = std::min(lowest, margin.phase_margin_deg);
+                        if (detail) {
+                            const std::string label = "margin_" + shape.name + "_" + set_name + "_mode" +
+                                                      std::to_string(++mode);
+                            figures.number(label + "_deg", margin.phase_margin_deg, 2);
+                            figures.number(label + "_eigenvalue", lambda.real(), 4);
+                            if (std::abs(lambda.imag()) > 1e-9) {
+                                figures.number(label + "_eigenvalue_imag", lambda.imag(), 4);
+                            }
                         }
                     }
-                }
-                const std::string key = shape.name + "_" + set_name;
-                least[key] = least.count(key) ? std::min(least[key], lowest) : lowest;
-                if (shown) {
-                    figures.number("margin_" + key + "_least" + at + "_deg", lowest, 2);
+                    const std::string key = shape.name + "_" + set_name;
+                    lowest_by_set[key] = lowest;
+                    if (detail) {
+                        figures.number("margin_" + key + "_least" + at + "_deg", lowest, 2);
+                    }
                 }
             }
+            return lowest_by_set;
+        };
+        auto least_of = [](const std::map<std::string, double>& by_set) {
+            double lowest = std::numeric_limits<double>::infinity();
+            for (const auto& [key, value] : by_set) {
+                lowest = std::min(lowest, value);
+            }
+            return lowest;
+        };
+
+        // The logic rounds its quotient to the nearest step and holds at least one step, so the
+        // quotient's two roundings are the register's scale and one of its neighbours
+        const auto here = margins_at(scale, shown);
+        const double down = least_of(margins_at(std::max(scale_step, scale - scale_step), false));
+        const double up = least_of(margins_at(scale + scale_step, false));
+        for (const auto& [key, value] : here) {
+            least[key] = least.count(key) ? std::min(least[key], value) : value;
         }
-        progress << "margins: N " << divide << ", gain scale " << scale << ", node " << single.phase_margin_deg
-                 << " degrees\n";
+        least_down = std::min(least_down, down);
+        least_up = std::min(least_up, up);
+
+        figures.number("margin" + at + "_latency_cycles", latency, 4);
+        figures.number("margin" + at + "_gain_scale", scale, 4);
+        figures.number("margin" + at + "_least_deg", least_of(here), 2);
+        figures.number("margin" + at + "_least_step_down_deg", down, 2);
+        figures.number("margin" + at + "_least_step_up_deg", up, 2);
+        progress << "margins: N " << divide << ", latency " << latency << " cycles, gain scale "
+                 << scale << ", node " << here.at("single") << " degrees, least " << least_of(here)
+                 << " degrees, " << down << " one step down, " << up << " one step up\n";
     }
 
+    double overall = std::numeric_limits<double>::infinity();
     for (const auto& [key, value] : least) {
         figures.number("margin_" + key + "_least_deg", value, 2);
+        overall = std::min(overall, value);
     }
+    figures.number("margin_gain_scale_step", scale_step, 6);
+    figures.number("margin_least_step_down_deg", least_down, 2);
+    figures.number("margin_least_step_up_deg", least_up, 2);
+    figures.number("margin_least_step_move_deg", std::max(std::abs(least_down - overall), std::abs(least_up - overall)),
+                   2);
     figures.number("margins_cpu_s", cpu_seconds() - begin, 2);
 }
 
@@ -1209,7 +1395,7 @@ void scenario_drift(const Table& table, const LogicFactory& logic, const Scenari
 
     figures.number("drift_rate_ppm_per_us", rate * reference_hz * 1e-6 * 1e6, 3);
     figures.count("drift_band_changes", changes);
-    figures.number("drift_fine_per_coarse", (register11 & 0xffu) / 4.0, 2);
+    figures.number("drift_fine_per_coarse", (register11 & fine_per_coarse_mask) / 4.0, 2);
     figures.number("drift_fine_per_coarse_true", curve.fine_per_coarse(coarse, fine_before), 2);
     figures.number("drift_excursion_ps", excursion, 2);
     figures.number("drift_before_ps", before, 2);
@@ -1336,6 +1522,22 @@ std::vector<NodeSetup> draw_mesh(const Table& table, int rows, int columns, int 
         setup.reset_release_s = random.uniform() * mismatch.reset_spread_cycles * period_s;
     }
     return setups;
+}
+
+std::size_t largest(const std::vector<double>& values) {
+    if (values.empty()) {
+        throw std::invalid_argument("no value to take the largest of");
+    }
+    std::size_t found = 0;
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        if (!std::isfinite(values[k])) {
+            throw std::invalid_argument("value " + std::to_string(k) + " is not a number");
+        }
+        if (values[k] > values[found]) {
+            found = k;
+        }
+    }
+    return found;
 }
 
 double worst_window_tie_ps(const std::vector<double>& edges, double from, double to, double window_s, double step_s,

@@ -34,6 +34,7 @@ struct ScenarioOptions {
     int slides = 8;
     int fractions = 16;
     int sweep_divide = -1;  // sweep: the one N swept, when given
+    int mesh4_seeds = 8;    // mesh4: seeds from seed on, the worst printed
     int kp_register = -1;  // sweep: KP and KI words written before the restart, when given
     int ki_register = -1;
     int gain_scale = -1;   // sweep: gain scale field written into register 11 in place of the measured one
@@ -52,6 +53,10 @@ void run_scenario(const std::string& name, const Table& table, const LogicFactor
 std::vector<NodeSetup> draw_mesh(const Table& table, int rows, int columns, int divide, unsigned long seed,
                                  const Mismatch& mismatch, double& reference_phase);
 
+// Index of the largest value, the first of equal ones. Throws when there is none or one is not a
+// number.
+std::size_t largest(const std::vector<double>& values);
+
 // Worst peak-to-peak time-interval error of the edges over every window of window_s that starts
 // at from + j step_s and ends by to, each against its own least-squares line, as measure_tie does.
 // Windows that cannot pass beyond_ps are not measured, so a result of beyond_ps says only that
@@ -61,10 +66,14 @@ double worst_window_tie_ps(const std::vector<double>& edges, double from, double
 
 // Step response of one node from a warm start: the error a - b (ps) of the counted pairs, the
 // first being the first comparison that the logic acts on, with its error solved to error_ps.
+// Its code moves latency_cycles after its a edge, and first_reachable is the first pair whose a
+// edge that moves.
 struct StepResult {
     std::vector<double> error_ps;
     std::vector<double> time_s;
     long first_counted = 0;
+    double latency_cycles = 0.0;
+    long first_reachable = 0;
     double reference_shift_s = 0.0;
     int coarse = 0;
     double fine = 0.0;

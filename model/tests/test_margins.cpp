@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <stdexcept>
 
 #include "model/margins.hpp"
 #include "model/weights.hpp"
@@ -118,13 +119,22 @@ TEST(Margins, IntegratorLoopsWithKnownAnswers) {
     EXPECT_LT(doubled.phase_margin_deg, phase_margin(integrator(0.5, 1.0), 1.0).phase_margin_deg);
 }
 
+TEST(Margins, RefusesALoopWithoutLatency) {
+    std::printf("margins: a loop whose latency was never set\n");
+    LoopGains gains = integrator(0.5, 1.0);
+    gains.latency_cycles = LoopGains{}.latency_cycles;
+    EXPECT_THROW(phase_margin(gains, 1.0), std::invalid_argument);
+}
+
 TEST(Margins, PlanLoopAtTypical) {
-    // Plan figures: 12.7 ps a code-cycle, 25 ps a detector unit, Kp 2^-2, Ki 2^-7
+    // Plan figures: 12.7 ps a code-cycle, 25 ps a detector unit, Kp 2^-2, Ki 2^-7, and the latency
+    // that the model probes at N = 12, 2.51 cycles
     LoopGains gains;
     gains.detector_per_s = 1.0 / 25e-12;
     gains.edge_s_per_code = 12.7e-12;
     gains.kp = 0.25;
     gains.ki = 1.0 / 128.0;
+    gains.latency_cycles = 2.51;
     const Margin margin = phase_margin(gains, 1.0);
     const double bandwidth = margin.crossover / (2.0 * pi) * 50e6;
     std::printf("margins: plan loop %.1f degrees at %.2f MHz\n", margin.phase_margin_deg, bandwidth / 1e6);

@@ -62,19 +62,72 @@ LockEntry lock_entry(const std::vector<ErrorPair>& pairs, std::size_t count, dou
 
 void write_trajectory(std::ostream& output, const std::vector<ErrorPair>& pairs, const std::string& source)
 {
-    output << "# Zebrel detector error trajectory, a - b of each counted pair, written by zebrel-measure\n";
+    write_trajectory(output, Trajectory{pairs, std::nullopt}, source, "zebrel-measure");
+}
+
+void write_trajectory(std::ostream& output, const Trajectory& trajectory, const std::string& source,
+                      const std::string& writer)
+{
+    output << "# Zebrel detector error trajectory, a - b of each counted pair, written by " << writer << "\n";
     output << "# from " << source << "\n";
-    output << "# pair INDEX TIME_S ERROR_S\n";
     char line[96];
-    for (std::size_t k = 0; k < pairs.size(); ++k) {
-        std::snprintf(line, sizeof line, "pair %zu %.12e %.6e\n", k, pairs[k].time, pairs[k].error_ps * 1e-12);
+    if (trajectory.reach) {
+        output << "# reach FIRST_PAIR LATENCY_CYCLES\n";
+        std::snprintf(line, sizeof line, "reach %zu %.4f\n", trajectory.reach->first_pair,
+                      trajectory.reach->latency_cycles);
+        output << line;
+    }
+    output << "# pair INDEX TIME_S ERROR_S\n";
+    for (std::size_t k = 0; k < trajectory.pairs.size(); ++k) {
+        std::snprintf(line, sizeof line, "pair %zu %.12e %.6e\n", k, trajectory.pairs[k].time,
+                      trajectory.pairs[k].error_ps * 1e-12);
         output << line;
     }
 }
 
-std::vector<ErrorPair> parse_trajectory(std::istream& input)
+namespace {
+
+ErrorPair pair_record(const std::vector<std::string>& fields, const std::vector<ErrorPair>& pairs,
+                      const std::string& label)
 {
-    std::vector<ErrorPair> pairs;
+    if (fields.size() != 4)
+        throw MeasureError(label + "has " + std::to_string(fields.size()) + " fields, a pair record has 4");
+    double index = 0.0;
+    ErrorPair pair;
+    double error_s = 0.0;
+    if (!parse_number(fields[1], index) || !parse_number(fields[2], pair.time) || !parse_number(fields[3], error_s))
+        throw MeasureError(label + "cannot read the pair record's numbers");
+    if (index != static_cast<double>(pairs.size()))
+        throw MeasureError(label + "pair " + fields[1] + " where pair " + std::to_string(pairs.size()) + " was due");
+    if (!pairs.empty() && !(pair.time > pairs.back().time))
+        throw MeasureError(label + "time does not increase");
+    pair.error_ps = error_s * 1e12;
+    return pair;
+}
+
+// A correction reaches no pair before one latency has passed, and pair 0 never
+Reach reach_record(const std::vector<std::string>& fields, const std::string& label)
+{
+    if (fields.size() != 3)
+        throw MeasureError(label + "has " + std::to_string(fields.size()) + " fields, a reach record has 3");
+    double first = 0.0;
+    Reach reach;
+    if (!parse_number(fields[1], first) || !parse_number(fields[2], reach.latency_cycles))
+        throw MeasureError(label + "cannot read the reach record's numbers");
+    if (first != std::floor(first) || first < 1.0 || first > 1e6)
+        throw MeasureError(label + "reach needs a whole first pair of 1 or more, got " + fields[1]);
+    if (!(reach.latency_cycles > 0.0) || !(first > reach.latency_cycles))
+        throw MeasureError(label + "reach gives pair " + fields[1] + " after a latency of " + fields[2] +
+                           " cycles, which a correction cannot reach");
+    reach.first_pair = static_cast<std::size_t>(first);
+    return reach;
+}
+
+}  // namespace
+
+Trajectory parse_trajectory_records(std::istream& input)
+{
+    Trajectory trajectory;
     std::string line;
     std::size_t number = 0;
     while (std::getline(input, line)) {
@@ -86,34 +139,38 @@ std::vector<ErrorPair> parse_trajectory(std::istream& input)
         if (fields.empty())
             continue;
 
-        // Read one pair record
-        if (fields[0] != "pair")
-            throw MeasureError(label + "record '" + fields[0] + "' is not 'pair'");
-        if (fields.size() != 4)
-            throw MeasureError(label + "has " + std::to_string(fields.size()) + " fields, a pair record has 4");
-        double index = 0.0;
-        ErrorPair pair;
-        double error_s = 0.0;
-        if (!parse_number(fields[1], index) || !parse_number(fields[2], pair.time) || !parse_number(fields[3], error_s))
-            throw MeasureError(label + "cannot read the pair record's numbers");
-        if (index != static_cast<double>(pairs.size()))
-            throw MeasureError(label + "pair " + fields[1] + " where pair " + std::to_string(pairs.size()) + " was due");
-        if (!pairs.empty() && !(pair.time > pairs.back().time))
-            throw MeasureError(label + "time does not increase");
-        pair.error_ps = error_s * 1e12;
-        pairs.push_back(pair);
+        // Read one pair or reach record
+        if (fields[0] == "pair") {
+            trajectory.pairs.push_back(pair_record(fields, trajectory.pairs, label));
+        } else if (fields[0] == "reach") {
+            if (trajectory.reach)
+                throw MeasureError(label + "a second reach record");
+            trajectory.reach = reach_record(fields, label);
+        } else {
+            throw MeasureError(label + "record '" + fields[0] + "' is neither 'pair' nor 'reach'");
+        }
     }
-    if (pairs.empty())
+    if (trajectory.pairs.empty())
         throw MeasureError("trajectory holds no pair");
-    return pairs;
+    return trajectory;
 }
 
-std::vector<ErrorPair> read_trajectory(const std::string& path)
+Trajectory read_trajectory_records(const std::string& path)
 {
     std::ifstream input(path);
     if (!input)
         throw MeasureError(std::string("cannot open file (") + std::strerror(errno) + ")");
-    return parse_trajectory(input);
+    return parse_trajectory_records(input);
+}
+
+std::vector<ErrorPair> parse_trajectory(std::istream& input)
+{
+    return parse_trajectory_records(input).pairs;
+}
+
+std::vector<ErrorPair> read_trajectory(const std::string& path)
+{
+    return read_trajectory_records(path).pairs;
 }
 
 }  // namespace zebrel::measure

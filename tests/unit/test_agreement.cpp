@@ -32,6 +32,39 @@ std::vector<double> type_two_decay(double gain_scale, std::size_t count = 40)
     return error;
 }
 
+// The same loop at the design's gains (Gp = 0.5 Kp with Kp = 2^-2, Gi = 0.5 Ki with Ki = 2^-7),
+// with the code that carries comparison k's error reaching the DCO latency cycles after it, as
+// the model's margins take it: in the cycle where it lands the DCO runs on it for the rest of
+// that cycle only.
+std::vector<double> delayed_decay(double latency, double gain_scale = 1.0, std::size_t count = 40)
+{
+    const double proportional = 0.126 * gain_scale;
+    const double integral = proportional / 32.0;
+    const auto whole = static_cast<long>(std::floor(latency));
+    const double part = latency - static_cast<double>(whole);
+    std::vector<double> error{300.0};
+    std::vector<double> code;
+    double integrator = 0.0;
+    auto code_of = [&](long k) { return k >= 0 && k < static_cast<long>(code.size()) ? code[k] : 0.0; };
+    while (error.size() < count) {
+        const auto k = static_cast<long>(error.size()) - 1;
+        integrator += integral * error.back();
+        code.push_back(proportional * error.back() + integrator);
+        error.push_back(error.back() - (1.0 - part) * code_of(k - whole) - part * code_of(k - whole - 1));
+    }
+    return error;
+}
+
+// A trajectory with the reach record that the model writes for this latency
+measure::Trajectory with_reach(const std::vector<double>& errors, double latency)
+{
+    measure::Trajectory trajectory;
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        trajectory.pairs.push_back({1e-6 + 20e-9 * static_cast<double>(k), errors[k]});
+    trajectory.reach = measure::Reach{static_cast<std::size_t>(std::floor(latency)) + 1, latency};
+    return trajectory;
+}
+
 std::string error_of(const std::function<void()>& action)
 {
     try {
@@ -160,6 +193,85 @@ TEST(Agreement, RefusesNonFiniteValues)
     EXPECT_NE(error_of([&] { measure::model_error_pct(type_two_decay(1.0), model); }).find("pair 5"), std::string::npos);
 }
 
+TEST(Agreement, LatencyMovesNoPairBeforeTheFirstItReaches)
+{
+    // 2.51 cycles is the latency that the model probes at N = 12
+    const auto nominal = delayed_decay(2.51);
+    const auto slower = delayed_decay(3.51);
+    for (std::size_t k = 0; k < 3; ++k)
+        EXPECT_DOUBLE_EQ(nominal[k], slower[k]) << "pair " << k;
+    EXPECT_NE(nominal[3], slower[3]);
+    EXPECT_DOUBLE_EQ(slower[3], 300.0);
+    EXPECT_LT(nominal[3], 300.0);
+}
+
+TEST(Agreement, WindowStartsAtTheModelsFirstReachablePair)
+{
+    const auto transistor = with_reach(delayed_decay(2.51), 2.51);
+    auto model = transistor;
+    model.reach = measure::Reach{3, 2.51};
+    for (std::size_t k = 0; k < 3; ++k)
+        model.pairs[k].error_ps += 100.0;
+    const auto agreement = measure::model_agreement(transistor, model);
+    EXPECT_EQ(agreement.first_pair, 3u);
+    EXPECT_EQ(agreement.pairs, 40u);
+    EXPECT_DOUBLE_EQ(agreement.error_pct, 0.0);
+    model.pairs[3].error_ps += 1.0;
+    EXPECT_GT(measure::model_agreement(transistor, model).error_pct, 0.0);
+
+    // The transistor trajectory's own reach record is not read
+    auto bare = transistor;
+    bare.reach.reset();
+    EXPECT_DOUBLE_EQ(measure::model_agreement(bare, transistor).error_pct, 0.0);
+}
+
+TEST(Agreement, OneMoreCycleOfLatencyFails)
+{
+    // Over every pair it passed, because pairs 0 to 2, which no correction reaches, hold most of
+    // the transistor trajectory's square
+    const auto transistor = delayed_decay(2.51);
+    const auto slower = delayed_decay(3.51);
+    const double whole_window = measure::model_error_pct(transistor, slower);
+    const auto agreement = measure::model_agreement(with_reach(transistor, 2.51), with_reach(slower, 3.51));
+    std::printf("one more cycle of latency: %.2f%% from pair %zu, %.2f%% over every pair\n", agreement.error_pct,
+                agreement.first_pair, whole_window);
+    EXPECT_EQ(agreement.first_pair, 4u);
+    EXPECT_GT(agreement.error_pct, 20.0);
+    EXPECT_LT(whole_window, 20.0);
+
+    // The other order, a model one cycle faster than the transistor loop, is printed only: it
+    // reads 19.1% at these gains and passes
+    const auto faster = measure::model_agreement(with_reach(slower, 3.51), with_reach(transistor, 2.51));
+    std::printf("one cycle less latency: %.2f%% from pair %zu\n", faster.error_pct, faster.first_pair);
+    EXPECT_EQ(faster.first_pair, 3u);
+    EXPECT_NE(faster.error_pct, agreement.error_pct);
+}
+
+TEST(Agreement, TwiceTheGainFailsInTheWindowInBothOrders)
+{
+    const auto nominal = with_reach(delayed_decay(2.51), 2.51);
+    const auto doubled = with_reach(delayed_decay(2.51, 2.0), 2.51);
+    const double model_doubled = measure::model_agreement(nominal, doubled).error_pct;
+    const double transistor_doubled = measure::model_agreement(doubled, nominal).error_pct;
+    std::printf("twice the gain in the window: %.2f%% as model, %.2f%% as transistor\n", model_doubled,
+                transistor_doubled);
+    EXPECT_GT(model_doubled, 20.0);
+    EXPECT_GT(transistor_doubled, 20.0);
+    EXPECT_NE(model_doubled, transistor_doubled);
+}
+
+TEST(Agreement, RefusesAModelWithoutReach)
+{
+    const auto transistor = with_reach(delayed_decay(2.51), 2.51);
+    auto model = transistor;
+    model.reach.reset();
+    EXPECT_EQ(error_of([&] { measure::model_agreement(transistor, model); }),
+              "model trajectory has no reach record, so the agreement window has no start");
+    model.reach = measure::Reach{40, 39.5};
+    EXPECT_EQ(error_of([&] { measure::model_agreement(transistor, model); }),
+              "agreement window starts at pair 40, beyond its 40 pairs");
+}
+
 TEST(Trajectory, FollowsTheFirstPairAfterTheGivenTime)
 {
     // a edges every 20 ns from 3 ns, each 300 x 0.8^k ps after its b edge
@@ -205,12 +317,61 @@ TEST(Trajectory, RefusesMalformedText)
 {
     EXPECT_EQ(error_of([] { parse(""); }), "trajectory holds no pair");
     EXPECT_EQ(error_of([] { parse("# only a comment\n\n"); }), "trajectory holds no pair");
-    EXPECT_EQ(error_of([] { parse("pair 0 1e-9 3e-10\nstep 1 2e-9 3e-10\n"); }), "line 2: record 'step' is not 'pair'");
+    EXPECT_EQ(error_of([] { parse("pair 0 1e-9 3e-10\nstep 1 2e-9 3e-10\n"); }),
+              "line 2: record 'step' is neither 'pair' nor 'reach'");
     EXPECT_EQ(error_of([] { parse("pair 0 1e-9\n"); }), "line 1: has 3 fields, a pair record has 4");
     EXPECT_EQ(error_of([] { parse("pair 0 1e-9 3e-1x0\n"); }), "line 1: cannot read the pair record's numbers");
     EXPECT_EQ(error_of([] { parse("pair 0 1e-9 3e-10\npair 2 2e-9 3e-10\n"); }), "line 2: pair 2 where pair 1 was due");
     EXPECT_EQ(error_of([] { parse("pair 0 2e-9 3e-10\npair 1 2e-9 3e-10\n"); }), "line 2: time does not increase");
     EXPECT_EQ(error_of([] { parse("pair 0 1e-9 nan\n"); }), "line 1: cannot read the pair record's numbers");
+}
+
+TEST(Trajectory, ReadsTheReachRecord)
+{
+    std::istringstream input("# model\nreach 3 2.5131\npair 0 1e-9 3e-10\npair 1 2e-9 2.9e-10\n");
+    const auto trajectory = measure::parse_trajectory_records(input);
+    ASSERT_TRUE(trajectory.reach.has_value());
+    EXPECT_EQ(trajectory.reach->first_pair, 3u);
+    EXPECT_DOUBLE_EQ(trajectory.reach->latency_cycles, 2.5131);
+    ASSERT_EQ(trajectory.pairs.size(), 2u);
+    EXPECT_NEAR(trajectory.pairs[1].error_ps, 290.0, 1e-9);
+
+    // The pairs alone read the same, and a file without the record has none
+    EXPECT_EQ(parse("reach 3 2.5131\npair 0 1e-9 3e-10\n").size(), 1u);
+    std::istringstream bare("pair 0 1e-9 3e-10\n");
+    EXPECT_FALSE(measure::parse_trajectory_records(bare).reach.has_value());
+
+    // Written and read back
+    std::ostringstream output;
+    measure::write_trajectory(output, with_reach(delayed_decay(2.51), 2.51), "a typed decay", "the test");
+    std::istringstream again(output.str());
+    const auto read = measure::parse_trajectory_records(again);
+    ASSERT_TRUE(read.reach.has_value());
+    EXPECT_EQ(read.reach->first_pair, 3u);
+    EXPECT_NEAR(read.reach->latency_cycles, 2.51, 1e-4);
+    EXPECT_EQ(read.pairs.size(), 40u);
+}
+
+TEST(Trajectory, RefusesAGarbledReachRecord)
+{
+    auto records = [](const std::string& text) {
+        std::istringstream input(text);
+        return measure::parse_trajectory_records(input);
+    };
+    const std::string pairs = "pair 0 1e-9 3e-10\n";
+    EXPECT_EQ(error_of([&] { records("reach 3\n" + pairs); }), "line 1: has 2 fields, a reach record has 3");
+    EXPECT_EQ(error_of([&] { records("reach 3 2.5 1\n" + pairs); }), "line 1: has 4 fields, a reach record has 3");
+    EXPECT_EQ(error_of([&] { records("reach three 2.5\n" + pairs); }), "line 1: cannot read the reach record's numbers");
+    EXPECT_EQ(error_of([&] { records("reach 3 nan\n" + pairs); }), "line 1: cannot read the reach record's numbers");
+    EXPECT_EQ(error_of([&] { records("reach 2.5 3\n" + pairs); }),
+              "line 1: reach needs a whole first pair of 1 or more, got 2.5");
+    EXPECT_EQ(error_of([&] { records("reach 0 0.5\n" + pairs); }),
+              "line 1: reach needs a whole first pair of 1 or more, got 0");
+    EXPECT_EQ(error_of([&] { records("reach 2 2.5\n" + pairs); }),
+              "line 1: reach gives pair 2 after a latency of 2.5 cycles, which a correction cannot reach");
+    EXPECT_EQ(error_of([&] { records("reach 3 -1\n" + pairs); }),
+              "line 1: reach gives pair 3 after a latency of -1 cycles, which a correction cannot reach");
+    EXPECT_EQ(error_of([&] { records("reach 3 2.5\n" + pairs + "reach 4 3.5\n"); }), "line 3: a second reach record");
 }
 
 TEST(Trajectory, RefusesMissingFile)

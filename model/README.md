@@ -82,12 +82,12 @@ count of reference cycles, never at a time.
 
 | Scenario | What it runs | Main figures |
 |---|---|---|
-| step | one node from a warm start (given codes and fraction, or the table's band nearest mid-scale) with the given error on the first counted pair; writes the error a - b of 40 pairs as `pair INDEX TIME_S ERROR_S` records | step_first_pair_ps, step_trajectory |
+| step | one node from a warm start (given codes and fraction, or the table's band nearest mid-scale) with the given error on the first counted pair; writes the error a - b of 40 pairs as `pair INDEX TIME_S ERROR_S` records and the pair a correction first reaches as `reach FIRST_PAIR LATENCY_CYCLES` | step_first_pair_ps, step_latency_cycles, step_first_reachable_pair, step_trajectory |
 | cold | cold starts at N = 9, 12 and 15 with the target slid over one coarse step in 8 places, and one target no band reaches | cold_N*_lock_us, cold_cal_fail, fine_per_coarse_error_codes, cold_unreachable_cal_fail |
 | mesh2 | seeded 2x2 two-step starts to bidirectional lock, then a restart of one node chosen by the seed and the return to bidirectional lock | mesh_good_starts, mesh_good_two_step_starts, mesh_good_restarts, mesh_miss |
 | relock | one node locked, then a 5 ns reference phase step | relock_us, relock_lol |
-| mesh4 | 4x4 start to bidirectional lock, then 1024 cycles in which every DCO edge of a node is paired with the nearest edge of each neighbour | mesh4_neighbour_error_ps, with the largest mean and spread of a pair |
-| margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, 2.5 cycles of latency, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets | margin_*_least_deg |
+| mesh4 | 4x4 starts to bidirectional lock from 8 seeds (`--mesh4-seeds`), each followed by 1024 cycles in which every DCO edge of a node is paired with the nearest edge of each neighbour | mesh4_neighbour_error_ps of the worst seed, with the largest mean and spread of a pair in it; each seed's figure on stderr |
+| margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, the latency probed in lock at that N, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets, at the measured gain scale and one register step either side | margin_*_least_deg, margin_least_step_down_deg, margin_least_step_up_deg, margin_N*_latency_cycles |
 | sweep | one node at N = 9 to 15 (or the one N of `--sweep-divide`) with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps over the 1024 cycles, sweep_short_worst_pp_ps over the worst 30 cycles, sweep_N*_mean_ps |
 | drift | one node locked from cold while its DCO slows by one fine code each 256 cycles, through a band change | drift_excursion_ps, drift_lol |
 | stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high | stopped_lol, stopped_feeds_zero |
@@ -96,7 +96,24 @@ count of reference cycles, never at a time.
 The first counted pair of `step` is the first comparison that the logic acts on. The model finds
 it by changing one comparison at a time and seeing whether the codes move. Until the filter
 starts, the node runs on the held warm codes, so the DCO path up to that pair is that of a
-preset run, and the reference edge of that pair alone is moved to give the wanted error.
+preset run, and the reference edge of that pair alone is moved to give the wanted error. The
+reference is first brought onto the held clock as the pairs start to count, because with a and b
+near half a period apart the detector's result settles after the capture and the inputs strobe
+twice a cycle, and the first counted pair would move with the reference.
+
+The latency from comparison to code is probed the same way: one comparison is turned into a
+saturated error of the other sign, and the latency is the time from its a edge to the first code
+that differs from the unchanged run, in reference periods. `step` probes its first counted pair in
+the moved run and writes what it reaches as the trajectory's reach record. The comparison with the
+transistor loop starts its window at that pair, because no model can get the pairs before it
+wrong. `margins` probes the 17th comparison after a cold start at each N has locked and held lock for
+64 cycles, and takes that latency into the loop. It lies between 2.45 and 2.62 cycles, set by the high phase of clk_fb
+at each N.
+
+The logic rounds its gain-scale quotient to the nearest register step, so the two roundings of the
+quotient are the register's own value and one of its neighbours. `margins` prints the least margin
+with every N's gain scale one step down and one step up, and the larger of the two moves as
+margin_least_step_move_deg.
 
 Budgets, in reference cycles: 12000 for a cold start to lock and for each 2x2 phase, 40000 for
 the 4x4, 4096 for the relock. A bidirectional lock counts once every node has been locked, with

@@ -1115,8 +1115,8 @@ void scenario_margins(const Table& table, const LogicFactory& logic, const Scena
             return lowest;
         };
 
-        // The logic rounds its quotient to the nearest step and holds at least one step, so the
-        // quotient's two roundings are the register's scale and one of its neighbours
+        // The register holds one rounding of the logic's quotient, so the other is one of its
+        // neighbours. The register never holds less than one step.
         const auto here = margins_at(scale, shown);
         const double down = least_of(margins_at(std::max(scale_step, scale - scale_step), false));
         const double up = least_of(margins_at(scale + scale_step, false));

@@ -110,9 +110,9 @@ wrong. `margins` probes the 17th comparison after a cold start at each N has loc
 64 cycles, and takes that latency into the loop. It lies between 2.45 and 2.62 cycles, set by the high phase of clk_fb
 at each N.
 
-The logic rounds its gain-scale quotient to the nearest register step, so the two roundings of the
-quotient are the register's own value and one of its neighbours. `margins` prints the least margin
-with every N's gain scale one step down and one step up, and the larger of the two moves as
+Register 11 holds one rounding of the logic's gain-scale quotient, so the other rounding is one of
+its neighbours, and the model cannot see which. `margins` prints the least margin with every N's
+gain scale one register step down and one step up, and the larger of the two moves as
 margin_least_step_move_deg.
 
 Budgets, in reference cycles: 12000 for a cold start to lock and for each 2x2 phase, 40000 for

@@ -3,12 +3,13 @@
 ## Seen
 `zebrel-model step` was run at N = 9 to 15 on the committed tables of tt, ss and ff, once with
 register 11 at its reset value and once with the word of the node's own cold start
-(`zebrel-model calibrate`), 42 runs in all. Four stopped: tt N = 13 and N = 15 with the cold
+(`zebrel-model calibrate`), 42 runs in all. Three stopped: tt N = 13 and N = 15 with the cold
 start's word ("moving the reference changed the first counted pair", "no room to move the
-reference"), ss N = 10 without it ("no room"), and ss N = 12 with it. A fifth, ss N = 13 without the
-word, wrote a trajectory whose first pair was not the first one that the logic acted on once the
-reference had been moved. The loop bench starts its step from the cold start's word at any N, so it
-would meet these.
+reference") and ss N = 10 without it ("no room"). Two more, ss N = 12 with the word and ss N = 13
+without it, wrote trajectories that count from a pair the logic did not act on first once the
+reference had been moved, so the response starts a cycle late: at ss, N = 12 pair 3 read 301.5 ps
+where the repaired scenario reads 283.2 ps. The loop bench starts its step from the cold start's
+word at any N, so it would meet these.
 
 ## Cause
 The warm restart leaves the held clock's a edges anywhere within a period of the reference edges,
@@ -25,5 +26,6 @@ edge that writes the warm restart, before any pair counts. The first counted pai
 9 ps of its b edge, and only its own reference edge is moved to give the wanted error, as before.
 The scenario also changes the first counted pair once more in the moved run, and refuses to go on
 when that moves no code. All 42 runs now complete, each with a latency of 2.46 to 2.61 cycles and
-pair 3 as the first that a correction reaches (runs in build/runs/tools-tt of the model worktree).
+pair 3 as the first that a correction reaches (`zebrel-model step --divide N [--fine-per-coarse W]
+--table tests/cases/model/tables_C.txt`).
 The trajectory at tt, N = 12 with the reset word is the same, pair for pair, as before the change.

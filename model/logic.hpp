@@ -85,11 +85,11 @@ constexpr unsigned status_cal_fail = 1u << 2;
 constexpr unsigned status_bad_write = 1u << 3;
 constexpr unsigned status_bidirectional = 1u << 8;
 
-// FINE_PER_COARSE fields: fine codes per coarse step in 6.2, gain scale above it
+// FINE_PER_COARSE fields: fine codes per coarse step in 6.2, gain scale in 1.7 above it
 constexpr unsigned fine_per_coarse_mask = 0xffu;
 constexpr unsigned gain_scale_shift = 8;
 constexpr unsigned gain_scale_mask = 0xffu;
-constexpr int gain_scale_fraction_bits = 4;
+constexpr int gain_scale_fraction_bits = 7;
 
 inline double gain_scale_of(unsigned register11) {
     return double((register11 >> gain_scale_shift) & gain_scale_mask) / double(1u << gain_scale_fraction_bits);

@@ -63,10 +63,11 @@ module zebrel_fb #(
   logic            carry_fall;
   logic            carry_rise;
 
-  // Align a gain's mantissa to 2^-21 of a fine code per quarter of error, which is exact for the register's
-  // shifts of 0 to 15. Larger shifts drop mantissa bits.
+  // Align a gain's mantissa, the register's mantissa times the 1.7 gain scale, to 2^-21 of a fine code per
+  // quarter of error. This is exact for shifts of 0 to 12. Shifts of 13 to 15 drop up to three low bits of the
+  // scaled mantissa, which leaves them the 1/16 resolution of the scale.
   function automatic logic [26:0] align(input logic [11:0] mantissa, input logic [4:0] shift);
-    return (shift > 5'd15) ? 27'(mantissa >> (shift - 5'd15)) : 27'(mantissa) << (5'd15 - shift);
+    return (shift > 5'd12) ? 27'(mantissa >> (shift - 5'd12)) : 27'(mantissa) << (5'd12 - shift);
   endfunction
 
   // Keep three times the aligned gain for the radix-8 digits of the error

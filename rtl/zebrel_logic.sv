@@ -16,7 +16,7 @@ module zebrel_logic #(
   parameter logic [5:0]  PRESET_COARSE   = 6'd32,
   parameter logic [15:0] PRESET_FINE     = 16'h8000,
   parameter logic [7:0]  FINE_PER_COARSE = 8'd120,
-  parameter logic [7:0]  GAIN_SCALE      = 8'd16
+  parameter logic [7:0]  GAIN_SCALE      = 8'd128
 ) (
   input  logic        ref_clk,
   input  logic        clk_fb,
@@ -178,7 +178,7 @@ module zebrel_logic #(
       ki_used = ki;
     end
 
-  // Scale each mantissa by the measured gain scale, a 4.4 product whose shift grows by 4
+  // Scale each mantissa by the measured gain scale, a 1.7 product whose shift grows by 7
   assign wanted = {
     weights,
     12'(kp_used[3:0] * gain_scale), {1'b0, kp_used[7:4]},

@@ -16,7 +16,7 @@ module zebrel_regs #(
   parameter logic [5:0]  PRESET_COARSE   = 6'd32,
   parameter logic [15:0] PRESET_FINE     = 16'h8000,
   parameter logic [7:0]  FINE_PER_COARSE = 8'd120,
-  parameter logic [7:0]  GAIN_SCALE      = 8'd16
+  parameter logic [7:0]  GAIN_SCALE      = 8'd128
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

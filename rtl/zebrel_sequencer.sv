@@ -106,7 +106,7 @@ module zebrel_sequencer #(
   logic [15:0] fine_span;
   logic [15:0] fine_offset;
   logic        usable;
-  logic [20:0] scale_rounded;
+  logic [23:0] scale_rounded;
   logic        keep;
   logic [5:0]  next_trial;
   logic [5:0]  picked;
@@ -120,7 +120,7 @@ module zebrel_sequencer #(
   assign fine_span      = count_fine_high - count_fine_low;
   assign fine_offset    = measure_target - count_fine_low;
   assign usable         = !coarse_step[15] && coarse_step != '0 && !fine_span[15] && fine_span != '0;
-  assign scale_rounded  = {1'b0, quotient[31:12]} + 21'(quotient[11]);
+  assign scale_rounded  = {1'b0, quotient[31:9]} + 24'(quotient[8]);
 
   // Choose the next trial and the nearer of the final band and the one above
   assign keep       = window_count <= SEARCH_TARGET;
@@ -363,7 +363,7 @@ module zebrel_sequencer #(
                                               : (quotient > 32'd255) ? 8'd255 : quotient[7:0];
                   2'd1:
                     measured_gain_scale <= (scale_rounded == '0) ? 8'd1
-                                         : (scale_rounded > 21'd255) ? 8'd255 : scale_rounded[7:0];
+                                         : (scale_rounded > 24'd255) ? 8'd255 : scale_rounded[7:0];
                   default: begin
                     fine_start   <= (fine_offset[15] || quotient < 32'(FINE_LOWEST)) ? FINE_LOWEST
                                   : (quotient > 32'(FINE_HIGHEST)) ? FINE_HIGHEST : quotient[15:0];

@@ -17,7 +17,7 @@ const char* const names[16] = {"CTRL", "DIV",  "WEIGHT_UNI", "WEIGHT_BI",       
 const std::map<unsigned, unsigned> reset_values = {
     {reg_ctrl, 0x0003},  {reg_div, 0x0c0c},    {reg_weight_uni, 0x0003},      {reg_weight_bi, 0x0003},
     {reg_kp, 0x0021},    {reg_ki, 0x0071},     {reg_kp_bi, 0x0043},           {reg_ki_bi, 0x00b1},
-    {reg_lock, 0x0063},  {reg_cal, 0x0a20},    {reg_cal_fine, 0x8000},        {reg_fine_per_coarse, 0x1078},
+    {reg_lock, 0x0063},  {reg_cal, 0x0a20},    {reg_cal_fine, 0x8000},        {reg_fine_per_coarse, 0x8078},
 };
 
 // The refusal rules of the register map
@@ -99,7 +99,7 @@ std::vector<unsigned> values_for(unsigned address) {
         values = {0x0000u, 0x0001u, 0x8000u, 0xffffu, 0x1234u, 0xfc00u};
         break;
     case reg_fine_per_coarse:
-        for (unsigned gain : {0u, 1u, 16u, 255u}) {
+        for (unsigned gain : {0u, 1u, 128u, 255u}) {
             for (unsigned codes = 0; codes < 256; ++codes) {
                 values.push_back((gain << 8) | codes);
             }

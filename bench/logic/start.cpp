@@ -26,8 +26,9 @@ constexpr long window_least = 200;
 // A cold start runs in about 4900 reference cycles and locks within a few hundred more
 constexpr long cold_budget = 12000;
 
-// The nominal relative fine span, which gives a gain scale of 1.0
+// The nominal relative fine span, which gives a gain scale of 1.0, and one step of the scale
 constexpr double nominal_fine_span = 63.0 * 0.426e6 / 600e6;
+const double gain_step = std::ldexp(1.0, -gain_scale_fraction_bits);
 
 struct Segment {
     int coarse = -1;
@@ -232,7 +233,7 @@ Derived derive(double low, double high, double neighbour, bool top_band, int win
     derived.usable = step > 0.0 && span > 0.0;
     if (derived.usable) {
         derived.fine_per_coarse = std::clamp(63.0 * step / span, 4.0, 63.75);
-        derived.gain = std::clamp(nominal_fine_span * target / span, 1.0 / 16.0, 255.0 / 16.0);
+        derived.gain = std::clamp(nominal_fine_span * target / span, gain_step, 255.0 * gain_step);
     }
     return derived;
 }
@@ -278,11 +279,11 @@ bool judge_measurement(Scoreboard& board, const std::string& label, const std::v
 void judge_register11(Scoreboard& board, const std::string& label, unsigned word, const std::array<long, 3>& counts,
                       const Search& search, const DcoCurve& curve, double scale, int divide) {
     const double fine_per_coarse = (word & 0xffu) / 4.0;
-    const double gain = ((word >> 8) & 0xffu) / 16.0;
+    const double gain = gain_scale_of(word);
     const bool top = search.band == 63;
     const Derived own = derive(double(counts[0]), double(counts[1]), double(counts[2]), top, measure_window_log2);
     board.check(own.usable && std::abs(fine_per_coarse - own.fine_per_coarse) <= 0.25 &&
-                    std::abs(gain - own.gain) <= 1.0 / 16.0,
+                    std::abs(gain - own.gain) <= gain_step,
                 label + format(": register 11 holds FINE_PER_COARSE %.2f and gain scale %.4f, the counts give %.2f "
                                "and %.4f",
                                fine_per_coarse, gain, own.fine_per_coarse, own.gain));
@@ -319,7 +320,7 @@ void judge_register11(Scoreboard& board, const std::string& label, unsigned word
     board.check(fine_per_coarse >= least_fpc - 0.25 && fine_per_coarse <= most_fpc + 0.25,
                 label + format(": FINE_PER_COARSE %.2f, table %.2f, bound %.2f to %.2f", fine_per_coarse,
                                exact.fine_per_coarse, least_fpc, most_fpc));
-    board.check(gain >= least_gain - 1.0 / 16.0 && gain <= most_gain + 1.0 / 16.0,
+    board.check(gain >= least_gain - gain_step && gain <= most_gain + gain_step,
                 label + format(": gain scale %.4f, table %.4f, bound %.4f to %.4f", gain, exact.gain, least_gain,
                                most_gain));
 }

@@ -175,6 +175,13 @@ TEST(LogicLoop, ColdStartLocksAndUnreachableFails) {
     }
 }
 
+TEST(LogicLoop, GainScaleIsOnePointSeven) {
+    std::printf("logic loop: register 11 at reset reads a gain scale of 1.0 in 1.7\n");
+    EXPECT_DOUBLE_EQ(gain_scale_of(0x8078u), 1.0);
+    EXPECT_DOUBLE_EQ(gain_scale_of(0xff78u), 255.0 / 128.0);
+    EXPECT_EQ(with_gain_scale(0x8078u, 0x59u), 0x5978u);
+}
+
 TEST(LogicLoop, StoppedNeighbourIsFedAsZero) {
     const Table table = read_table(typed);
     std::printf("logic loop: node (0,1) of a locked 2x2 stops with clk_fb low, then high\n");

@@ -15,9 +15,9 @@ module tb_fb;
   logic [3:0][7:0] tdc = '0;
   logic            apply = 1'b0;
   logic [7:0]      weights = 8'h03;
-  logic [11:0]     kp_mantissa = 12'd16;
+  logic [11:0]     kp_mantissa = 12'd128;
   logic [4:0]      kp_shift = 5'd2;
-  logic [11:0]     ki_mantissa = 12'd16;
+  logic [11:0]     ki_mantissa = 12'd128;
   logic [4:0]      ki_shift = 5'd7;
   logic [3:0]      lock_threshold = 4'd3;
   logic [3:0]      lock_window = 4'd6;
@@ -181,7 +181,7 @@ module tb_fb;
 
     // Latency: Kp = 1, Ki = 0, fraction 0, N at weight 4; comparison k reads +15, the others +1
     $display("fb: latency from comparison to code");
-    kp_mantissa = 12'd16;
+    kp_mantissa = 12'd128;
     kp_shift = 5'd0;
     ki_mantissa = 12'd0;
     ki_shift = 5'd0;
@@ -247,7 +247,7 @@ module tb_fb;
     #0.1;
     check(dut.x == 18'(32 * 4096 + 15 * 4096 / 16), "Kp = 1/16 after apply gives x = 32 + 15/16");
     kp_shift = 5'd2;
-    ki_mantissa = 12'd16;
+    ki_mantissa = 12'd128;
     ki_shift = 5'd7;
 
     // Two channels at +15 and -15 cancel in the sum but never lock
@@ -312,6 +312,7 @@ module tb_fb;
     track = 1'b0;
     load_coarse = 6'd20;
     load_fine = 16'(40 << 10);
+    set_errors(1, 15, 15, 15);
     configure(1'b1, 1'b1);
     begin
       int cycles;
@@ -335,7 +336,10 @@ module tb_fb;
       check(cycles >= 64 + 256 + 1024 + 256 + 64, "not before both averages, the settling and a fresh window");
       check(coarse_seen.size() == 3 && coarse_seen[0] == 20 && coarse_seen[1] == 21 && coarse_seen[2] == 20,
             $sformatf("coarse code took %0d values, up from fine 40 and back", coarse_seen.size()));
-      check(fine_code == 6'd40, $sformatf("fine code %0d after the return", fine_code));
+      check(dut.pi.integrator >= (27'(40) << 21) - (27'd1 << 19) &&
+            dut.pi.integrator <= (27'(40) << 21) + (27'd1 << 19),
+            $sformatf("integrator %0.3f after the return, within a quarter code of 40.0",
+                      real'(dut.pi.integrator) / 2.0 ** 21));
     end
 
     check(pair_misses == 0, $sformatf("an enable pair agreed in %0d of %0d samples", pair_misses, samples));

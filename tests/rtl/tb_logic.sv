@@ -235,7 +235,7 @@ module tb_logic;
     read(DIV, value);
     check(value == 16'h0C0C, $sformatf("DIV reads %h", value));
     read(FPC, value);
-    check(value == 16'h1078, $sformatf("FINE_PER_COARSE reads %h", value));
+    check(value == 16'h8078, $sformatf("FINE_PER_COARSE reads %h", value));
     read(STATUS, value);
     check((value[7:4] == 4'd1 || value[7:4] == 4'd2) && value[3:0] == 4'd0,
           $sformatf("STATUS reads %h, start under way", value));
@@ -275,11 +275,11 @@ module tb_logic;
     check(chosen == 25, $sformatf("band %0d chosen, 25 is nearest at fine 32", chosen));
     read(FPC, value);
     $display("  search %0d cycles, measurement %0d cycles, FINE_PER_COARSE %0.2f, gain scale %0.4f",
-             search_cycles, measure_cycles, value[7:0] / 4.0, value[15:8] / 16.0);
+             search_cycles, measure_cycles, value[7:0] / 4.0, value[15:8] / 128.0);
     check($abs(value[7:0] / 4.0 - coarse_step / fine_step) < 0.25 * coarse_step / fine_step,
           $sformatf("FINE_PER_COARSE %0.2f within a quarter of %0.2f", value[7:0] / 4.0, coarse_step / fine_step));
-    check($abs(value[15:8] / 16.0 - 0.0447 * 600.0 / (63 * fine_step)) < 0.15,
-          $sformatf("gain scale %0.4f", value[15:8] / 16.0));
+    check($abs(value[15:8] / 128.0 - 0.0447 * 600.0 / (63 * fine_step)) < 0.15,
+          $sformatf("gain scale %0.4f", value[15:8] / 128.0));
     repeat (20) @(negedge ref_clk);
     check($abs(frequency() - 600.0) < 3.0, $sformatf("start code gives %0.2f MHz", frequency()));
 
@@ -335,7 +335,7 @@ module tb_logic;
     f0 = 290.0;
     write(CAL, 16'h0A1E);
     write(CAL_FINE, 16'h8000);
-    write(FPC, 16'h1078);
+    write(FPC, 16'h8078);
     write(KP, 16'h0021);
     write(KI, 16'h0071);
     write(WEIGHT_UNI, 16'h0003);

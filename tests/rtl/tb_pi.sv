@@ -37,9 +37,9 @@ module tb_pi;
 
   always #8 clk_fb = ~clk_fb;
 
-  // Align a gain to 2^-21 per quarter of error as zebrel_fb does on apply, exact for shifts up to 15
+  // Align a gain to 2^-21 per quarter of error as zebrel_fb does on apply, with a gain scale of 1.0 at 128
   function automatic longint aligned(input int mantissa, input int shift);
-    return (shift > 15) ? longint'(mantissa >> (shift - 15)) : longint'(mantissa) << (15 - shift);
+    return (shift > 12) ? longint'(mantissa >> (shift - 12)) : longint'(mantissa) << (12 - shift);
   endfunction
 
   task automatic set_gains(input int kp_m, input int kp_s, input int ki_m, input int ki_s);
@@ -195,7 +195,7 @@ module tb_pi;
     check(bound_misses == 0, $sformatf("%0d of 20000 limit and sign flags off a plain adder", bound_misses));
 
     $display("pi: reset to the preset");
-    set_gains(16, 2, 16, 7);
+    set_gains(128, 2, 128, 7);
     rst_n = 1'b1;
     #0.5 rst_n = 1'b0;
     #1;
@@ -218,7 +218,7 @@ module tb_pi;
 
     // Bidirectional gains and weights
     $display("pi: Kp = 3 x 2^-4, Ki = 2^-11 on N and W at weight 2");
-    set_gains(48, 4, 16, 11);
+    set_gains(384, 4, 128, 11);
     misses = 0;
     for (int i = 0; i < 200; i++)
       step(8'b0000_1010, 4'b0000, (i % 3 == 0) ? 3 : -1, (i % 5 == 0) ? -5 : 1, 1, 1, misses);
@@ -257,7 +257,7 @@ module tb_pi;
     // Alternating errors leave the integrator where it was, since it accumulates exactly
     $display("pi: 400 cycles of alternating +1 and -1");
     for (int g = 0; g < 4; g++) begin
-      set_gains(16, 2, mantissas[g], shifts[g]);
+      set_gains(128, 2, mantissas[g], shifts[g]);
       load_code(16'd32 << 10);
       start = longint'(dut.integrator);
       misses = 0;
@@ -267,7 +267,7 @@ module tb_pi;
       end
       check(misses == 0 && longint'(dut.integrator) == start,
             $sformatf("Ki = %0d x 2^-%0d: %0d cycles off the reference, integrator moved %0d x 2^-21 in 400 cycles",
-                      mantissas[g], shifts[g] + 4, misses, longint'(dut.integrator) - start));
+                      mantissas[g], shifts[g] + 7, misses, longint'(dut.integrator) - start));
     end
 
     // Shifts beyond the register's range drop mantissa bits
@@ -305,7 +305,7 @@ module tb_pi;
     $display("pi: band steps of FINE_PER_COARSE");
     load_code(16'd4096);
     run = 1'b1;
-    set_gains(16, 2, 16, 7);
+    set_gains(128, 2, 128, 7);
     misses = 0;
     step(8'h03, 4'b0000, 1, 1, 1, 1, misses, -1);
     check(misses == 0 && int'(x) == 4 * 4096 + 30 * 4096 + 1024 &&

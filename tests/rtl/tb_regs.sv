@@ -117,7 +117,7 @@ module tb_regs;
     expect_read(LOCK, 16'h0063, "LOCK 64 cycles within 3");
     expect_read(CAL, 16'h0A20, "CAL window 10, coarse 32");
     expect_read(CAL_FINE, 16'h8000, "CAL_FINE 32.0");
-    expect_read(FPC, 16'h1078, "FINE_PER_COARSE 30.0, scale 1.0");
+    expect_read(FPC, 16'h8078, "FINE_PER_COARSE 30.0, scale 1.0");
     check(!bad_write && !restart && divide == 4'd12, "no bad_write, no restart, n in use 12");
 
     // Status inputs appear at their bits

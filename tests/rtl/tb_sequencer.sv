@@ -212,14 +212,14 @@ module tb_sequencer;
       int low, high, neighbour, step, span;
       real fpc, scale, start_fine;
       $display("  band %0d, FINE_PER_COARSE %0.2f, gain scale %0.4f, start code %0d + %0.3f", dut.chosen,
-               measured_fine_per_coarse / 4.0, measured_gain_scale / 16.0, coarse, fine);
+               measured_fine_per_coarse / 4.0, measured_gain_scale / 128.0, coarse, fine);
       low = dut.count_fine_low;
       high = dut.count_fine_high;
       neighbour = dut.count_neighbour;
       step = neighbour - low;
       span = high - low;
       fpc = 252.0 * step / span;
-      scale = $floor((2931.0 * 512 + span / 2) / span) / 4096.0;
+      scale = $floor((2931.0 * 512 + span / 2) / span) / 512.0;
       start_fine = $floor((64512.0 * (512 - low) + span / 2) / span);
       check($abs(measured_fine_per_coarse - fpc) <= 0.5,
             $sformatf("FINE_PER_COARSE %0d for %0.2f (counts %0d %0d %0d)", measured_fine_per_coarse, fpc,

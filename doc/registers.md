@@ -35,7 +35,7 @@ start or other settings without the bus.
 | | | 11:8 | log2 of a measurement window in reference cycles | rw | 10 (CAL_WINDOW) |
 | 10 | CAL_FINE | 15:0 | preset fine code, 6 integer and 10 fractional bits | rw | 0x8000 (PRESET_FINE) |
 | 11 | FINE_PER_COARSE | 7:0 | fine codes per coarse step, 6.2, as counted at cold start | rw | 120, 30.0 (FINE_PER_COARSE) |
-| | | 15:8 | gain scale, 4.4 | rw | 16, 1.0 (GAIN_SCALE) |
+| | | 15:8 | gain scale, 1.7 | rw | 128, 1.0 (GAIN_SCALE) |
 | 12 | STATUS | 0 | locked | ro | |
 | | | 1 | lol | ro | |
 | | | 2 | cal_fail | ro | |
@@ -122,15 +122,19 @@ the third point is band 62, and the coarse step is A - C. With the target T = 2^
 | Result | Formula | Format, clamp |
 |---|---|---|
 | fine codes per coarse step | 63 (C - A) / (B - A) | 6.2, 4.0 to 63.75 |
-| gain scale | 0.0447 T / (B - A) | 4.4, 1/16 to 15.94 |
+| gain scale | 0.0447 T / (B - A) | 1.7, 1/128 to 1.992 |
 | fine start code | 63 (T - A) / (B - A) | 6.10, 4.0 to 59.0 |
 
-The constant 0.0447 is the nominal relative fine span, 63 x 0.426 MHz / 600 MHz, so a node with
-the nominal fine step gets a gain scale of 1.0 and every node gets the nominal loop gain. The
-first two results are written into register 11. When either count difference is not positive,
-register 11 keeps its value and the fine start code is 32.0. The sequencer then loads band c with
-the fine start code and switches the filter and lock detection on, in one apply. The apply carries
-track low, so band tracking waits for the closed-loop coarse step.
+The constant 0.0447 is the nominal relative fine span, 63 x 0.426 MHz / 600 MHz, so a node with the
+nominal fine step gets a gain scale of 1.0 and every node gets the nominal loop gain. A step of 1/16
+moved the least phase margin by about 4.2 degrees at ff, so the step of 1/128 moves it by about half
+a degree. The model's cold scenario on the committed model tables measured 0.55 at ff, N = 9 and
+1.63 at ss, N = 15, and the fine spans of those tables give at most 1.71 (ss, N = 15), so the clamp
+at 1.992 leaves room above the slow corner. The first two results are written into register 11. When
+either count difference is not positive, register 11 keeps its value and the fine start code is
+32.0. The sequencer then loads band c with the fine start code and switches the filter and lock
+detection on, in one apply. The apply carries track low, so band tracking waits for the closed-loop
+coarse step.
 
 ### Closed-loop coarse step
 

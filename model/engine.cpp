@@ -278,6 +278,11 @@ void Mesh::take_outputs(int i) {
         push(now_ + options_.logic_delay_s, Kind::code, i);
     }
 
+    // Drop the link at once when link_en falls while clk_fb is high. It rises only with clk_fb.
+    if (node.link && !out.link_en) {
+        drive_link(i, false);
+    }
+
     // Track the flags
     if (out.lol && node.lol_time < 0.0) {
         node.lol_time = now_;
@@ -367,6 +372,7 @@ void Mesh::on_clock(int i, bool level) {
     }
 
     // Input a of each channel in use: through the mux, and through the link copy for a neighbour.
+    // The copy's enable is tied high, so a node whose own links are still off compares as usual.
     // Channels that follow one another at the same time share one event.
     unsigned channels = 0;
     double time = 0.0;
@@ -385,6 +391,16 @@ void Mesh::on_clock(int i, bool level) {
     if (channels != 0) {
         push(time, Kind::input, i, channels, side_a, level);
     }
+
+    drive_link(i, level && node.out.link_en);
+}
+
+void Mesh::drive_link(int i, bool level) {
+    Node& node = nodes_[std::size_t(i)];
+    if (level == node.link) {
+        return;
+    }
+    node.link = level;
 
     // Input b of each neighbour's channel that faces this node, through the link and its mismatch
     for (int channel = 0; channel < 4; ++channel) {

@@ -92,6 +92,7 @@ public:
     int divide(int node) const { return nodes_[node].divide; }
     double frequency(int node) const { return nodes_[node].hz; }
     bool clk_fb(int node) const { return nodes_[node].in.clk_fb; }
+    bool link(int node) const { return nodes_[node].link; }
     double frequency_factor(int node) const { return nodes_[node].factor; }
     LogicInputs inputs(int node) const;  // with the detector outputs settled by now
     const LogicOutputs& outputs(int node) const { return nodes_[node].out; }
@@ -190,6 +191,9 @@ private:
         std::deque<CodeChange> pending_codes;
         std::uint32_t generation = 0;
 
+        // Level of the link driver on the neighbours' b inputs: clk_fb while link_en is high
+        bool link = false;
+
         // Divider
         int divide = 12;
         double next_milestone = 1.0;
@@ -233,6 +237,7 @@ private:
     void on_reference(bool level);
     void on_milestone(int node);
     void on_clock(int node, bool level);
+    void drive_link(int node, bool level);
     void on_input(int node, int channel, Side side, bool level, double time);
     void take_inputs(int node);
     void take_all_inputs();

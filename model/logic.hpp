@@ -37,6 +37,7 @@ struct LogicOutputs {
     bool lol = false;
     bool cal_fail = false;
     bool bad_write = false;
+    bool link_en = true;  // a logic that does not drive it leaves its links on
 };
 
 // The engine sets every input and calls evaluate at each event that the logic can see.
@@ -84,6 +85,8 @@ constexpr unsigned status_lol = 1u << 1;
 constexpr unsigned status_cal_fail = 1u << 2;
 constexpr unsigned status_bad_write = 1u << 3;
 constexpr unsigned status_bidirectional = 1u << 8;
+constexpr unsigned status_stopped_shift = 9;
+constexpr unsigned status_link_en = 1u << 13;
 
 // FINE_PER_COARSE fields: fine codes per coarse step in 6.2, gain scale in 1.7 above it
 constexpr unsigned fine_per_coarse_mask = 0xffu;

@@ -178,13 +178,14 @@ struct Outcome {
 
 // Wait for every node locked, each neighbour-mode node with its bidirectional set in use, for
 // the hold count. A lol or cal_fail on any node ends the wait as a miss. When must_drop names a
-// node, the count starts only after that node has been seen unlocked.
-// After a restart, must_drop names the restarted node. A node that weighs it loses lock while it
-// searches its band, so lol there is the flag doing its job (design review S4) and is only counted.
-Outcome await_bidirectional(Mesh& mesh, long budget, long hold, int must_drop = -1) {
+// node, the count starts only after that node has been seen unlocked, unless it was already seen.
+// After a restart, must_drop names the restarted node. A node that weighs it sees a stopped
+// channel while the restarted node's links are off, so lol there is the flag doing its job
+// (design review S4) and is only counted.
+Outcome await_bidirectional(Mesh& mesh, long budget, long hold, int must_drop = -1, bool seen_drop = false) {
     Outcome outcome;
     long held = 0;
-    bool dropped = must_drop < 0;
+    bool dropped = must_drop < 0 || seen_drop;
     mesh.run(budget, [&] {
         for (int node = 0; node < mesh.size(); ++node) {
             if (mesh.outputs(node).lol && must_drop >= 0 && node != must_drop) {
@@ -565,6 +566,21 @@ void scenario_cold(const Table& table, const LogicFactory& logic, const Scenario
 
 // ---------------------------------------------------------------- mesh2
 
+// After a miss by the budget, run on for up to three more budgets and tell when the mesh came
+// back to bidirectional lock, counted from begin. A miss by a flag is only named.
+std::string late_return(Mesh& mesh, const Outcome& missed, long begin, int restarted) {
+    if (missed.reason.rfind("no bidirectional lock", 0) != 0) {
+        return "no return counted after a flag";
+    }
+    const long extra = 3 * mesh2_budget;
+    const Outcome late = await_bidirectional(mesh, extra, bidirectional_hold, restarted, true);
+    if (!late.good) {
+        return "not back within " + std::to_string(mesh2_budget + extra) + " cycles (" + late.reason + ")";
+    }
+    return "back after " + std::to_string(late.cycle - begin) + " cycles against the budget of " +
+           std::to_string(mesh2_budget);
+}
+
 void scenario_mesh2(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
                     std::ostream& progress) {
     const double begin = cpu_seconds();
@@ -576,6 +592,8 @@ void scenario_mesh2(const Table& table, const LogicFactory& logic, const Scenari
     std::vector<std::string> misses;
     long slowest_start = 0;
     long slowest_return = 0;
+    long reference_restarts = 0;
+    long slowest_reference_return = 0;
 
     for (int start = 0; start < options.starts; ++start) {
         const unsigned long seed = options.seed + static_cast<unsigned long>(start);
@@ -593,7 +611,7 @@ void scenario_mesh2(const Table& table, const LogicFactory& logic, const Scenari
         std::string miss;
         long miss_cycle = 0;
         if (!first.good) {
-            miss = "start: " + first.reason;
+            miss = "start: " + first.reason + ", " + late_return(mesh, first, 0, -1);
             miss_cycle = first.cycle;
         } else {
             ++good_starts;
@@ -605,12 +623,17 @@ void scenario_mesh2(const Table& table, const LogicFactory& logic, const Scenari
             const long restart_cycle = mesh.cycle();
             mesh.write(restarted, reg_ctrl, controls[std::size_t(restarted)]);
             const Outcome second = await_bidirectional(mesh, mesh2_budget, bidirectional_hold, restarted);
+            reference_restarts += restarted == 0 ? 1 : 0;
             if (!second.good) {
-                miss = "restart of " + position(mesh, restarted) + ": " + second.reason;
+                miss = "restart of " + position(mesh, restarted) + ": " + second.reason + ", " +
+                       late_return(mesh, second, restart_cycle, restarted);
                 miss_cycle = second.cycle;
             } else {
                 ++good_restarts;
                 slowest_return = std::max(slowest_return, second.cycle - restart_cycle);
+                if (restarted == 0) {
+                    slowest_reference_return = std::max(slowest_reference_return, second.cycle - restart_cycle);
+                }
             }
             restart_neighbour_lol += second.neighbour_lol ? 1 : 0;
         }
@@ -638,6 +661,8 @@ void scenario_mesh2(const Table& table, const LogicFactory& logic, const Scenari
     }
     figures.count("mesh_slowest_start_cycles", slowest_start);
     figures.count("mesh_slowest_return_cycles", slowest_return);
+    figures.count("mesh_reference_restarts", reference_restarts);
+    figures.count("mesh_slowest_reference_return_cycles", slowest_reference_return);
     figures.count("mesh_budget_cycles", mesh2_budget);
     figures.count("mesh_hold_cycles", bidirectional_hold);
     figures.count("mesh_code_violations", violation_count);
@@ -1183,9 +1208,12 @@ void scenario_stopped(const Table& table, const LogicFactory& logic, const Scena
     bool all_lol = true;
     bool all_zero = true;
 
-    // Stop node (0,1) with clk_fb low, then with clk_fb high; node (1,1) takes it on channel N
-    for (const bool stop_high : {false, true}) {
-        const std::string name = stop_high ? "stopped_high" : "stopped_low";
+    // Stop node (0,1) with clk_fb low, then with clk_fb high, then restart it so that its links go
+    // quiet until it locks again; node (1,1) takes it on channel N
+    enum class Stop { low, high, restart };
+    for (const Stop stop : {Stop::low, Stop::high, Stop::restart}) {
+        const bool stop_high = stop == Stop::high;
+        const std::string name = stop == Stop::restart ? "stopped_link" : stop_high ? "stopped_high" : "stopped_low";
         Mesh mesh(table, 2, 2, logic, engine_options(options));
         double reference_phase = 0.0;
         const auto setups = draw_mesh(table, 2, 2, options.divide, options.seed, options.mismatch, reference_phase);
@@ -1193,7 +1221,7 @@ void scenario_stopped(const Table& table, const LogicFactory& logic, const Scena
             mesh.set_node(node, setups[std::size_t(node)]);
         }
         mesh.set_reference_phase(reference_phase);
-        program_mesh(mesh, options.divide);
+        const auto controls = program_mesh(mesh, options.divide);
         const Outcome outcome = await_bidirectional(mesh, mesh2_budget, bidirectional_hold);
         if (!outcome.good) {
             throw std::runtime_error("stopped: the 2x2 did not reach bidirectional lock: " + outcome.reason);
@@ -1202,15 +1230,21 @@ void scenario_stopped(const Table& table, const LogicFactory& logic, const Scena
         const int stopped = mesh.index(0, 1);
         const int affected = mesh.index(1, 1);
         bool halted = false;
-        mesh.on_clk_fb = [&](int node, double, bool level) {
-            if (!halted && node == stopped && level == stop_high) {
-                mesh.halt(stopped);
-                halted = true;
-            }
-        };
-        mesh.run(4, [&] { return !halted; });
+        if (stop == Stop::restart) {
+            mesh.write(stopped, reg_ctrl, controls[std::size_t(stopped)]);
+            mesh.run(4, [&] { return !mesh.bus_idle(stopped); });
+            halted = mesh.bus_idle(stopped);
+        } else {
+            mesh.on_clk_fb = [&](int node, double, bool level) {
+                if (!halted && node == stopped && level == stop_high) {
+                    mesh.halt(stopped);
+                    halted = true;
+                }
+            };
+            mesh.run(4, [&] { return !halted; });
+        }
         if (!halted) {
-            throw std::runtime_error("stopped: node (0,1) made no clk_fb edge to stop on");
+            throw std::runtime_error("stopped: node (0,1) was not stopped or restarted within 4 cycles");
         }
 
         ErrorLog west_log;
@@ -1250,7 +1284,10 @@ void scenario_stopped(const Table& table, const LogicFactory& logic, const Scena
         all_lol = all_lol && lol;
         all_zero = all_zero && zero;
         violation_count += violations(mesh, progress);
-        progress << "stopped: clk_fb of (0,1) stopped " << (stop_high ? "high" : "low") << ", node (1,1) lol after "
+        const char* event = stop == Stop::restart ? "(0,1) restarted"
+                            : stop_high            ? "clk_fb of (0,1) stopped high"
+                                                   : "clk_fb of (0,1) stopped low";
+        progress << "stopped: " << event << ", node (1,1) lol after "
                  << lol_cycles << " cycles, fine code within " << excursion << " codes, channel W mean "
                  << west_mean_ps << " ps\n";
 

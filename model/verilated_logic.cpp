@@ -46,6 +46,7 @@ void VerilatedLogic::evaluate(const LogicInputs& inputs, LogicOutputs& outputs) 
     outputs.lol = top.lol;
     outputs.cal_fail = top.cal_fail;
     outputs.bad_write = top.bad_write;
+    outputs.link_en = top.link_en;
 }
 
 }  // namespace zebrel::model

@@ -4,7 +4,8 @@ module zebrel_band_counter (
   input  logic        half_rst_n,
   input  logic        ref_clk,
   input  logic        ref_rst_n,
-  output logic [15:0] count
+  output logic [15:0] count,
+  output logic        stalled
 );
 
   logic [15:0] binary;
@@ -13,6 +14,8 @@ module zebrel_band_counter (
   logic [15:0] gray_meta;
   logic [15:0] gray_sync;
   logic [15:0] decoded;
+  logic [15:0] gray_last;
+  logic [1:0]  quiet;
 
   // Count in binary and keep a Gray copy, so that only one bit changes per edge
   assign binary_next = binary + 16'd1;
@@ -50,5 +53,21 @@ module zebrel_band_counter (
       count <= '0;
     else
       count <= decoded;
+
+  // Flag a count that has not advanced over 4 samples. clk_half rises every 2 reference cycles near lock, so a
+  // sample that catches an edge in flight stretches one gap to 3 at most.
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      gray_last <= '0;
+      quiet     <= '0;
+    end else begin
+      gray_last <= gray_sync;
+      if (gray_sync != gray_last)
+        quiet <= '0;
+      else if (quiet != 2'd3)
+        quiet <= quiet + 2'd1;
+    end
+
+  assign stalled = quiet == 2'd3;
 
 endmodule

@@ -2,6 +2,7 @@
 module zebrel_capture (
   input  logic            clk_fb,
   input  logic            rst_n,
+  input  logic            enable,
   input  logic [3:0]      bb,
   input  logic [3:0]      toggle,
   input  logic [3:0][7:0] tdc,
@@ -18,6 +19,8 @@ module zebrel_capture (
   logic [3:0][7:0] tdc_held;
   logic [3:0]      toggle_held;
   logic [3:0]      toggle_last;
+  logic            taken;
+  logic            primed;
   logic [3:0][2:0] count;
   logic [3:0]      halted;
   logic [3:0][7:0] term;
@@ -25,18 +28,23 @@ module zebrel_capture (
   logic [3:0][3:0] high_next;
   logic [3:0][1:0] negative_next;
 
-  // Sample the detector mid-cycle, away from both comparisons
+  // Sample the detector mid-cycle, away from both comparisons, only while the filter runs. The detector is not
+  // read during the band search, so its outputs may take any value then, unknown ones included.
   always_ff @(negedge clk_fb or negedge rst_n)
     if (!rst_n) begin
       bb_held     <= '0;
       tdc_held    <= '0;
       toggle_held <= '0;
       toggle_last <= '0;
+      taken       <= 1'b0;
+      primed      <= 1'b0;
     end else begin
-      bb_held     <= bb;
-      tdc_held    <= tdc;
-      toggle_held <= toggle;
-      toggle_last <= toggle_held;
+      bb_held     <= enable ? bb : '0;
+      tdc_held    <= enable ? tdc : '0;
+      toggle_held <= enable ? toggle : '0;
+      toggle_last <= enable ? toggle_held : '0;
+      taken       <= enable;
+      primed      <= enable && taken;
     end
 
   // Count taps up to 7 with full adders. The eighth tap counts only while one of the others is clear, so the
@@ -88,7 +96,7 @@ module zebrel_capture (
     logic       three;
     logic [1:0] size;
     assign count[i]  = taps(tdc_held[i]);
-    assign halted[i] = toggle_held[i] == toggle_last[i];
+    assign halted[i] = !primed || toggle_held[i] == toggle_last[i];
     assign value     = {~bb_held[i], count[i] ^ {3{~bb_held[i]}}, 1'b1};
     assign scale     = halted[i] ? 3'd0 : weight(weights[2*i +: 2]);
     assign term[i]   = weigh(value, scale);
@@ -104,7 +112,7 @@ module zebrel_capture (
   end
 
   // Register the decoded channels on the next rising edge. A channel whose toggle did not move since the last
-  // capture reads stopped and weighs nothing.
+  // capture, or that has not been captured twice, reads stopped and weighs nothing.
   always_ff @(posedge clk_fb or negedge rst_n)
     if (!rst_n) begin
       magnitude   <= '0;

@@ -104,7 +104,7 @@ module zebrel_fb #(
 
   // Capture, decode and weigh the detector, registered on the rising edge after the capture
   zebrel_capture capture (
-    .clk_fb(clk_fb), .rst_n(rst_n), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weight_code),
+    .clk_fb(clk_fb), .rst_n(rst_n), .enable(running), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weight_code),
     .magnitude(magnitude), .stopped(stopped), .weighted(weighted), .low_select(low_select),
     .high_select(high_select), .negative(negative)
   );

@@ -43,12 +43,16 @@ module zebrel_logic #(
   output logic        locked,
   output logic        lol,
   output logic        cal_fail,
-  output logic        bad_write
+  output logic        bad_write,
+  output logic        link_en
 );
 
   localparam int         CONFIG_BITS      = 60;
-  localparam int         STATUS_BITS      = 27;
+  localparam int         STATUS_BITS      = 25;
   localparam logic [1:0] MODE_REFERENCE   = 2'd0;
+  localparam logic [3:0] STATE_OFF        = 4'd0;
+  localparam logic [3:0] STATE_RUN        = 4'd5;
+  localparam logic [3:0] STATE_RUN_BI     = 4'd6;
   localparam logic [7:0] WEIGHT_REFERENCE = 8'h03;
 
   logic        ref_rst_n;
@@ -73,6 +77,7 @@ module zebrel_logic #(
   logic [7:0]  gain_scale;
 
   logic [15:0] count;
+  logic        stalled;
   logic        load_request;
   logic [5:0]  request_coarse;
   logic [15:0] request_fine;
@@ -115,6 +120,9 @@ module zebrel_logic #(
   logic [5:0]  fine_code;
   logic [8:0]  combined;
   logic [3:0]  stopped;
+  logic        fb_locked;
+  logic        fb_lol;
+  logic        link_allow;
   logic [STATUS_BITS-1:0] ref_status;
 
   // Synchronise reset release in each domain
@@ -136,8 +144,8 @@ module zebrel_logic #(
     .cal_fine(cal_fine), .fine_per_coarse(fine_per_coarse), .gain_scale(gain_scale),
     .bad_write(bad_write), .measured(measured),
     .measured_fine_per_coarse(measured_fine_per_coarse), .measured_gain_scale(measured_gain_scale),
-    .locked(ref_status[21]), .lol(ref_status[22]), .cal_fail(cal_fail), .state(state),
-    .bidirectional(bidirectional), .stopped(ref_status[26:23]), .coarse_code(ref_status[11:6]),
+    .locked(locked), .lol(lol), .cal_fail(cal_fail), .state(state), .bidirectional(bidirectional),
+    .link_allow(link_allow), .stopped(ref_status[24:21]), .coarse_code(ref_status[11:6]),
     .fine_code(ref_status[5:0]), .combined(ref_status[20:12]), .count(window_count)
   );
 
@@ -146,7 +154,7 @@ module zebrel_logic #(
   // Band counter
   zebrel_band_counter band_counter (
     .clk_half(clk_half), .half_rst_n(half_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .count(count)
+    .count(count), .stalled(stalled)
   );
 
   // Sequencer
@@ -208,15 +216,25 @@ module zebrel_logic #(
     .fine_per_coarse(fb_fine_per_coarse), .run(fb_run), .track(fb_track), .load(staged_load),
     .load_coarse(staged_coarse), .load_fine(staged_fine), .clear(staged_clear),
     .coarse_en(coarse_en), .coarse_enb(coarse_enb), .fine_en(fine_en), .fine_enb(fine_enb),
-    .coarse_code(coarse_code), .fine_code(fine_code), .combined(combined), .locked(locked),
-    .lol(lol), .stopped(stopped)
+    .coarse_code(coarse_code), .fine_code(fine_code), .combined(combined), .locked(fb_locked),
+    .lol(fb_lol), .stopped(stopped)
   );
 
   // Report the feedback domain through a snapshot
   zebrel_status_sync #(.WIDTH(STATUS_BITS)) status_crossing (
     .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .clk_fb(clk_fb), .fb_rst_n(fb_rst_n),
-    .status({stopped, lol, locked, combined, coarse_code, fine_code}),
+    .status({stopped, combined, coarse_code, fine_code}),
     .ref_status(ref_status)
   );
+
+  // Qualify the lock flags on the reference clock, since clk_fb can stop
+  zebrel_flags flags (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb_locked(fb_locked), .fb_lol(fb_lol), .off(state == STATE_OFF),
+    .start(clear_request), .running(state == STATE_RUN || state == STATE_RUN_BI), .stalled(stalled),
+    .locked(locked), .lol(lol), .link_allow(link_allow)
+  );
+
+  // Drive the link enable on clk_fb
+  zebrel_link link (.clk_fb(clk_fb), .rst_n(fb_rst_n), .allow(link_allow), .link_en(link_en));
 
 endmodule

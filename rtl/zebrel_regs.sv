@@ -59,6 +59,7 @@ module zebrel_regs #(
   input  logic        cal_fail,
   input  logic [3:0]  state,
   input  logic        bidirectional,
+  input  logic        link_allow,
   input  logic [3:0]  stopped,
   input  logic [5:0]  coarse_code,
   input  logic [5:0]  fine_code,
@@ -214,7 +215,7 @@ module zebrel_regs #(
       ADDR_CAL:        rdata = {4'd0, cal_window, 2'd0, cal_coarse};
       ADDR_CAL_FINE:   rdata = cal_fine;
       ADDR_FPC:        rdata = {gain_scale, fine_per_coarse};
-      ADDR_STATUS:     rdata = {3'd0, stopped, bidirectional, state, bad_write, cal_fail, lol, locked};
+      ADDR_STATUS:     rdata = {2'd0, link_allow, stopped, bidirectional, state, bad_write, cal_fail, lol, locked};
       ADDR_CODES:      rdata = {2'd0, coarse_code, 2'd0, fine_code};
       ADDR_ERROR:      rdata = 16'($signed(combined));
       ADDR_COUNT:      rdata = count;

@@ -13,10 +13,6 @@ namespace {
 
 using namespace model;
 
-constexpr int divide = 12;
-constexpr unsigned long seed = 1;
-constexpr long lock_budget = 12000;
-constexpr long lock_hold = 256;
 
 // Node (1,1) of a 2x2 has no neighbour on S and E, so those channels always read as stopped
 constexpr unsigned unconnected_2x2 = 0xcu;
@@ -41,11 +37,8 @@ void stopped_input(Scoreboard& board, const Table& table) {
         const std::string label = high ? "stopped high" : "stopped low";
         Rig rig(table, 2, 2);
         Mesh& mesh = rig.mesh();
-        set_mismatch(rig, 2, 2, divide, seed);
-        start_2x2(rig, mode_unidirectional, divide);
-        std::string problem;
-        if (!board.check(await_lock(rig, lock_budget, lock_hold, false, true, problem),
-                         label + ": the 2x2 locked" + (problem.empty() ? "" : ", " + problem))) {
+        set_mismatch(rig, 2, 2, lock_divide, mismatch_seed);
+        if (!lock_2x2(board, rig, mode_unidirectional, label)) {
             continue;
         }
 
@@ -66,7 +59,7 @@ void stopped_input(Scoreboard& board, const Table& table) {
         long lol = -1;
         unsigned stopped_bits = 0;
         rig.run_until(4 * stopped_bound, [&] {
-            stopped_bits = (mesh.status(3) >> 9) & 15u;
+            stopped_bits = (mesh.status(3) >> status_stopped_shift) & 15u;
             if (flagged < 0 && stopped_bits == (unconnected_2x2 | 1u)) {
                 flagged = rig.cycle() - stop;
             }
@@ -119,11 +112,8 @@ void opposite_channels(Scoreboard& board, const Table& table) {
                 "W at -15: the combined error is zero but locked must stay low; then N at +1 and W at -1 lock");
     Rig rig(table, 2, 2);
     Mesh& mesh = rig.mesh();
-    const auto setups = set_mismatch(rig, 2, 2, divide, seed);
-    start_2x2(rig, mode_unidirectional, divide);
-    std::string problem;
-    if (!board.check(await_lock(rig, lock_budget, lock_hold, false, true, problem),
-                     "the 2x2 locked" + (problem.empty() ? "" : ", " + problem))) {
+    const auto setups = set_mismatch(rig, 2, 2, lock_divide, mismatch_seed);
+    if (!lock_2x2(board, rig, mode_unidirectional)) {
         board.end();
         return;
     }
@@ -131,7 +121,7 @@ void opposite_channels(Scoreboard& board, const Table& table) {
     // Restart node (1,1) warm at its own target codes, with both channels forced from then on
     int forced_north = 15;
     int forced_west = -15;
-    const Target target = target_for(rig.curve(), divide, setups[3].frequency_scale);
+    const Target target = target_for(rig.curve(), lock_divide, setups[3].frequency_scale);
     rig.queue(3, reg_cal, unsigned(target.coarse) | (10u << 8));
     rig.queue(3, reg_cal_fine, unsigned(std::lround(target.fine * 1024.0)));
     rig.queue(3, reg_ctrl, control_word(true, false, mode_unidirectional, true, true));
@@ -159,7 +149,7 @@ void opposite_channels(Scoreboard& board, const Table& table) {
         });
         errors.push_back(read_error(rig, 3));
     }
-    const unsigned stopped_bits = (mesh.status(3) >> 9) & 15u;
+    const unsigned stopped_bits = (mesh.status(3) >> status_stopped_shift) & 15u;
     bool zero = true;
     for (int error : errors) {
         zero = zero && error == 0;
@@ -185,7 +175,7 @@ void combiner(Scoreboard& board, const Table& table) {
     Rig rig(table, 3, 3);
     Mesh& mesh = rig.mesh();
     constexpr int centre = 4;
-    set_mismatch(rig, 3, 3, divide, seed);
+    set_mismatch(rig, 3, 3, lock_divide, mismatch_seed);
 
     // Every outer node keeps its reset set-up, a reference node in reference mode at N 12
     rig.queue(centre, reg_weight_uni, weight_word({1, 1, 1, 1}));
@@ -216,7 +206,7 @@ void combiner(Scoreboard& board, const Table& table) {
         {2, 0, 0, 2}, {1, 1, 1, 1}, {2, 1, 1, 0}, {0, 2, 1, 1}, {1, 0, 2, 1}, {1, 1, 0, 2}};
     std::vector<std::array<int, 4>> vectors = {{15, 15, 15, 15}, {-15, -15, -15, -15}, {15, -13, 11, -9},
                                                {-1, 3, -5, 7}};
-    Random random(seed);
+    Random random(mismatch_seed);
     for (int k = 0; k < 2; ++k) {
         std::array<int, 4> drawn{};
         for (auto& error : drawn) {
@@ -252,7 +242,7 @@ void combiner(Scoreboard& board, const Table& table) {
                            weight_word(codes)) +
                         (wrong.empty() ? text : ", wrong:" + wrong) + (accepted ? "" : ", weights refused"));
     }
-    const unsigned stopped_bits = (mesh.status(centre) >> 9) & 15u;
+    const unsigned stopped_bits = (mesh.status(centre) >> status_stopped_shift) & 15u;
     board.check(stopped_bits == 0, format("no channel of the centre stopped (bits 12:9 0x%x)", stopped_bits));
     board.end();
 }

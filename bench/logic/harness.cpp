@@ -248,6 +248,25 @@ bool await_lock(Rig& rig, long budget, long hold, bool bidirectional, bool lol_e
     return false;
 }
 
+bool lock_node(Scoreboard& board, Rig& rig) {
+    rig.queue(0, model::reg_div, unsigned(lock_divide));
+    rig.queue(0, model::reg_ctrl, control_word(true, true, model::mode_reference, false, true));
+    rig.drain();
+    std::string problem;
+    return board.check(await_lock(rig, lock_budget, lock_hold, false, true, problem),
+                       "the node locked from cold" + (problem.empty() ? "" : ", " + problem));
+}
+
+bool lock_2x2(Scoreboard& board, Rig& rig, unsigned mode, const std::string& label) {
+    const bool bidirectional = mode == model::mode_bidirectional;
+    start_2x2(rig, mode, lock_divide);
+    std::string problem;
+    return board.check(await_lock(rig, lock_budget, lock_hold, bidirectional, true, problem),
+                       label + (label.empty() ? "the 2x2 " : ": the 2x2 ") +
+                           (bidirectional ? "reached bidirectional lock" : "locked") +
+                           (problem.empty() ? "" : ", " + problem));
+}
+
 std::string format(const char* pattern, ...) {
     char text[1024];
     va_list arguments;

@@ -23,6 +23,12 @@ using model::Table;
 constexpr double reference_hz = 50e6;
 constexpr double reference_period_s = 1.0 / reference_hz;
 
+// Divide ratio, mismatch seed, budget and hold of the cases that lock a node or a mesh
+constexpr int lock_divide = 12;
+constexpr unsigned long mismatch_seed = 1;
+constexpr long lock_budget = 12000;
+constexpr long lock_hold = 256;
+
 // Checks of every case, printed as they are made
 class Scoreboard {
 public:
@@ -110,6 +116,11 @@ std::vector<model::NodeSetup> set_mismatch(Rig& rig, int rows, int columns, int 
 // Wait until every node is locked, with the bidirectional set in use on every node in that mode,
 // for hold cycles in a row; false on a cal_fail, a lol when lol_ends, or the end of the budget
 bool await_lock(Rig& rig, long budget, long hold, bool bidirectional, bool lol_ends, std::string& problem);
+
+// Start node 0 cold in reference mode, or a 2x2 (mismatch set beforehand) in a mode, at
+// lock_divide, and check that it locks without lol; false when that check failed
+bool lock_node(Scoreboard& board, Rig& rig);
+bool lock_2x2(Scoreboard& board, Rig& rig, unsigned mode, const std::string& label = "");
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 double cpu_seconds();

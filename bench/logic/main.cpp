@@ -15,23 +15,24 @@
 namespace {
 
 const char* const usage =
-    "usage: zebrel-logic-bench --table-tt FILE --table-ff FILE [--slides K] [--case NAME]...\n"
+    "usage: zebrel-logic-bench --nominal FILE --slow FILE --fast FILE [--slides K] [--case NAME]...\n"
     "\n"
-    "Runs the Verilated zebrel_logic inside the model's DCO, divider, detector and reference and\n"
-    "checks its outputs and registers against expectations of its own. Cases:\n"
+    "Runs the Verilated zebrel_logic inside the model's DCO, divider, detector and reference, on the\n"
+    "tables of a nominal, a slow and a fast design point, and checks its outputs and registers\n"
+    "against expectations of its own. Cases:\n"
     "  cold_start  cal_fail  refused_writes  stopped_input  band_change  mesh_restart\n"
-    "  opposite_channels  combiner\n"
+    "  opposite_channels  combiner  disable  reference_restart  live_and_restarting\n"
     "Prints each check, then `N checks, F failed`; exits 0 when every case ran to its end.\n";
 
-const std::vector<std::string> case_names = {"cold_start",   "cal_fail",    "refused_writes",    "stopped_input",
-                                             "band_change",  "mesh_restart", "opposite_channels", "combiner"};
+const std::vector<std::string> case_names = {"cold_start",   "cal_fail",          "refused_writes", "stopped_input",
+                                             "band_change",  "mesh_restart",      "opposite_channels", "combiner",
+                                             "disable",      "reference_restart", "live_and_restarting"};
 
 }  // namespace
 
 int main(int argc, char** argv) {
     using namespace zebrel::logic_bench;
-    std::string tt_path;
-    std::string ff_path;
+    std::map<std::string, std::string> paths = {{"--nominal", ""}, {"--slow", ""}, {"--fast", ""}};
     int slides = 8;
     std::set<std::string> chosen;
 
@@ -47,10 +48,8 @@ int main(int argc, char** argv) {
             return 2;
         }
         const std::string value = argv[++k];
-        if (option == "--table-tt") {
-            tt_path = value;
-        } else if (option == "--table-ff") {
-            ff_path = value;
+        if (paths.count(option) != 0) {
+            paths[option] = value;
         } else if (option == "--slides") {
             slides = std::atoi(value.c_str());
         } else if (option == "--case") {
@@ -66,41 +65,43 @@ int main(int argc, char** argv) {
             return 2;
         }
     }
-    if (tt_path.empty() || slides < 1) {
-        std::fprintf(stderr, "zebrel-logic-bench: --table-tt is required and --slides must be at least 1\n\n%s", usage);
+    for (const auto& [option, path] : paths) {
+        if (path.empty()) {
+            std::fprintf(stderr, "zebrel-logic-bench: %s is required\n\n%s", option.c_str(), usage);
+            return 2;
+        }
+    }
+    if (slides < 1) {
+        std::fprintf(stderr, "zebrel-logic-bench: --slides must be at least 1\n\n%s", usage);
         return 2;
     }
 
-    // Read the tables; a missing ff table fails the ff cold starts only
-    Corners corners;
+    // Read the tables of the three design points
+    DesignPoints points;
     try {
-        corners.tt = zebrel::model::read_table(tt_path);
+        points.nominal = zebrel::model::read_table(paths["--nominal"]);
+        points.slow = zebrel::model::read_table(paths["--slow"]);
+        points.fast = zebrel::model::read_table(paths["--fast"]);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "zebrel-logic-bench: %s\n", error.what());
         return 1;
     }
-    if (ff_path.empty()) {
-        corners.ff_problem = "none given";
-    } else {
-        try {
-            corners.ff = zebrel::model::read_table(ff_path);
-        } catch (const std::exception& error) {
-            corners.ff_problem = error.what();
-        }
-    }
-    std::cout << "tables: tt " << tt_path << ", ff " << (corners.ff ? ff_path : "missing (" + corners.ff_problem + ")")
-              << "\n";
+    std::cout << "tables: nominal " << paths["--nominal"] << ", slow " << paths["--slow"] << ", fast "
+              << paths["--fast"] << "\n";
 
     Scoreboard board;
     const std::map<std::string, std::function<void()>> cases = {
-        {"cold_start", [&] { cold_start(board, corners, slides); }},
-        {"cal_fail", [&] { cal_fail(board, corners.tt); }},
-        {"refused_writes", [&] { refused_writes(board, corners.tt); }},
-        {"stopped_input", [&] { stopped_input(board, corners.tt); }},
-        {"band_change", [&] { band_change(board, corners.tt); }},
-        {"mesh_restart", [&] { mesh_restart(board, corners.tt); }},
-        {"opposite_channels", [&] { opposite_channels(board, corners.tt); }},
-        {"combiner", [&] { combiner(board, corners.tt); }},
+        {"cold_start", [&] { cold_start(board, points, slides); }},
+        {"cal_fail", [&] { cal_fail(board, points.nominal); }},
+        {"refused_writes", [&] { refused_writes(board, points.nominal); }},
+        {"stopped_input", [&] { stopped_input(board, points.nominal); }},
+        {"band_change", [&] { band_change(board, points.nominal); }},
+        {"mesh_restart", [&] { mesh_restart(board, points.nominal); }},
+        {"opposite_channels", [&] { opposite_channels(board, points.nominal); }},
+        {"combiner", [&] { combiner(board, points.nominal); }},
+        {"disable", [&] { disable(board, points.nominal); }},
+        {"reference_restart", [&] { reference_restart(board, points.nominal); }},
+        {"live_and_restarting", [&] { live_and_restarting(board, points.nominal); }},
     };
 
     // Run each case; one that throws fails and the rest still run

@@ -368,21 +368,16 @@ void one_cold_start(Scoreboard& board, const Table& table, int divide, int slide
 
 }  // namespace
 
-void cold_start(Scoreboard& board, const Corners& corners, int slides) {
+void cold_start(Scoreboard& board, const DesignPoints& points, int slides) {
     board.begin("cold_start",
-                "cold starts in reference mode at N 9, 12 and 15 (tt) and N 9 (ff), the target slid over one "
-                "coarse step; search trace, nearer band, FINE_PER_COARSE and gain scale, locked");
-    for (int divide : {9, 12, 15}) {
+                "cold starts in reference mode at N 9, 12 and 15 (nominal), N 15 (slow) and N 9 (fast), the "
+                "target slid over one coarse step; search trace, nearer band, FINE_PER_COARSE and gain scale, locked");
+    const std::vector<std::pair<const Table*, int>> starts = {
+        {&points.nominal, 9}, {&points.nominal, 12}, {&points.nominal, 15}, {&points.slow, 15}, {&points.fast, 9}};
+    for (const auto& [table, divide] : starts) {
         for (int slide = 0; slide < slides; ++slide) {
-            one_cold_start(board, corners.tt, divide, slide, slides);
+            one_cold_start(board, *table, divide, slide, slides);
         }
-    }
-    if (corners.ff) {
-        for (int slide = 0; slide < slides; ++slide) {
-            one_cold_start(board, *corners.ff, 9, slide, slides);
-        }
-    } else {
-        board.check(false, "ff N 9: no ff table, " + corners.ff_problem);
     }
     board.end();
 }

@@ -13,10 +13,6 @@ namespace {
 
 using namespace model;
 
-constexpr int divide = 12;
-constexpr unsigned long seed = 1;
-constexpr long lock_budget = 12000;
-constexpr long lock_hold = 256;
 constexpr std::uint64_t enable_mask = (std::uint64_t(1) << 63) - 1;
 
 // The drift asks for one more fine code every 256 reference cycles, fast enough to reach a band
@@ -52,12 +48,7 @@ void band_change(Scoreboard& board, const Table& table) {
                 "clk_fb edge, with no saturated comparison and no lol");
     Rig rig(table, 1, 1);
     Mesh& mesh = rig.mesh();
-    rig.queue(0, reg_div, divide);
-    rig.queue(0, reg_ctrl, control_word(true, true, mode_reference, false, true));
-    rig.drain();
-    std::string problem;
-    if (!board.check(await_lock(rig, lock_budget, lock_hold, false, true, problem),
-                     "the node locked from cold" + (problem.empty() ? "" : ", " + problem))) {
+    if (!lock_node(board, rig)) {
         board.end();
         return;
     }
@@ -160,14 +151,12 @@ void mesh_restart(Scoreboard& board, const Table& table) {
                 "mesh_locked is high again");
     Rig rig(table, 2, 2);
     Mesh& mesh = rig.mesh();
-    set_mismatch(rig, 2, 2, divide, seed);
-    start_2x2(rig, mode_bidirectional, divide);
-    std::string problem;
-    if (!board.check(await_lock(rig, lock_budget, lock_hold, true, true, problem),
-                     "the 2x2 reached bidirectional lock" + (problem.empty() ? "" : ", " + problem))) {
+    set_mismatch(rig, 2, 2, lock_divide, mismatch_seed);
+    if (!lock_2x2(board, rig, mode_bidirectional)) {
         board.end();
         return;
     }
+    std::string problem;
 
     for (const int restarted : {3, 1, 2, 0}) {
         const std::string label = format("restart of (%d,%d)", restarted / 2, restarted % 2);

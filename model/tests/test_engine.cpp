@@ -294,6 +294,78 @@ TEST(Engine, ToggleStopsWithAStoppedNeighbour) {
     }
 }
 
+// The stand-in with its link_en set from outside, as the logic would drive it
+class SwitchedLinks : public testing::ProportionalLogic {
+public:
+    explicit SwitchedLinks(const bool& link_en) : ProportionalLogic(22, 38, 0, 12), link_en_(link_en) {}
+    void evaluate(const LogicInputs& inputs, LogicOutputs& outputs) override {
+        ProportionalLogic::evaluate(inputs, outputs);
+        outputs.link_en = link_en_;
+    }
+
+private:
+    const bool& link_en_;
+};
+
+TEST(Engine, LinkEnableGatesTheNeighbourInput) {
+    const Table table = read_table(typed);
+    bool link_en = false;
+    int made = 0;
+    Mesh mesh(table, 1, 2, [&] {
+        return made++ == 1 ? std::unique_ptr<Logic>(std::make_unique<SwitchedLinks>(link_en))
+                           : std::unique_ptr<Logic>(std::make_unique<testing::ProportionalLogic>(22, 38, 0, 12));
+    });
+    long strobes = 0;
+    mesh.on_comparison = [&](const Comparison& comparison) {
+        strobes += comparison.node == 0 && comparison.channel == east ? 1 : 0;
+    };
+
+    std::printf("engine: node 1 of a 1x2 with link_en low for 24 cycles\n");
+    mesh.run(24);
+    EXPECT_EQ(strobes, 0);
+    EXPECT_FALSE(mesh.link(1));
+
+    // Raise link_en just after a rising edge of clk_fb of node 1: the link waits for the next one
+    std::printf("engine: link_en raised with clk_fb high, then dropped with clk_fb high\n");
+    bool raised = false;
+    bool checked = false;
+    bool low_through_high = false;
+    mesh.on_clk_fb = [&](int node, double, bool level) {
+        if (node == 1 && level && !raised) {
+            link_en = true;
+            raised = true;
+        } else if (node == 1 && !level && raised && !checked) {
+            low_through_high = !mesh.link(1);
+            checked = true;
+        }
+    };
+    mesh.run(24);
+    ASSERT_TRUE(raised);
+    EXPECT_TRUE(low_through_high);
+    EXPECT_GE(strobes, 20);
+
+    // Drop link_en just after a rising edge of clk_fb of node 1: a reference edge evaluates the node
+    // within the high phase, and the link falls there, before clk_fb does
+    bool dropped = false;
+    bool low_before_fall = false;
+    checked = false;
+    mesh.on_clk_fb = [&](int node, double, bool level) {
+        if (node == 1 && level && !dropped) {
+            link_en = false;
+            dropped = true;
+        } else if (node == 1 && !level && dropped && !checked) {
+            low_before_fall = !mesh.link(1);
+            checked = true;
+        }
+    };
+    const long before = strobes;
+    mesh.run(24);
+    ASSERT_TRUE(dropped);
+    EXPECT_TRUE(low_before_fall);
+    std::printf("engine: %ld strobes after link_en fell\n", strobes - before);
+    EXPECT_LE(strobes - before, 1);
+}
+
 TEST(Engine, SwappedArbiterGrantsReachTheLoop) {
     Table table = read_table(typed);
     table.arbiter_bb_when_a_leads = 1 - table.arbiter_bb_when_a_leads;

@@ -184,14 +184,15 @@ TEST(LogicLoop, GainScaleIsOnePointSeven) {
 
 TEST(LogicLoop, StoppedNeighbourIsFedAsZero) {
     const Table table = read_table(typed);
-    std::printf("logic loop: node (0,1) of a locked 2x2 stops with clk_fb low, then high\n");
+    std::printf("logic loop: node (0,1) of a locked 2x2 stops with clk_fb low, then high, then restarts\n");
     std::ostringstream out;
     std::ostringstream progress;
     run_scenario("stopped", table, verilated_logic(), ScenarioOptions{}, out, progress);
     std::printf("%s", progress.str().c_str());
     const std::string text = out.str();
-    for (const char* line : {"stopped_low_lol = 1", "stopped_high_lol = 1", "stopped_low_feeds_zero = 1",
-                             "stopped_high_feeds_zero = 1", "stopped_code_violations = 0"}) {
+    for (const char* line : {"stopped_low_lol = 1", "stopped_high_lol = 1", "stopped_link_lol = 1",
+                             "stopped_low_feeds_zero = 1", "stopped_high_feeds_zero = 1", "stopped_link_feeds_zero = 1",
+                             "stopped_code_violations = 0"}) {
         EXPECT_NE(text.find(line), std::string::npos) << line << "\n" << text;
     }
 }

@@ -9,6 +9,8 @@ module tb_band_counter;
   logic        half_rst_n;
   logic        ref_rst_n;
   logic [15:0] count;
+  logic        stalled;
+  int          stalls = 0;
   real         half_period = 40.0;
   int          seed = 11;
 
@@ -17,8 +19,12 @@ module tb_band_counter;
 
   zebrel_band_counter dut (
     .clk_half(clk_half), .half_rst_n(half_rst_n), .ref_clk(ref_clk), .ref_rst_n(ref_rst_n),
-    .count(count)
+    .count(count), .stalled(stalled)
   );
+
+  // Count the reference cycles that flag a stalled count
+  always @(posedge ref_clk) #0.5
+    stalls += int'(stalled === 1'b1);
 
   // Reference at 50 MHz, clk_half with up to 0.3 ns of random jitter on each edge around its ideal time
   always #10 ref_clk = ~ref_clk;
@@ -79,6 +85,13 @@ module tb_band_counter;
     measure(81.3, 6, "12.3 MHz");
     measure(20.04, 6, "49.9 MHz");
 
+    // Near lock clk_half advances every 2 reference cycles, and its edges slide through the sampling edges
+    $display("band_counter: no stall flag at 24.97 to 25.03 MHz");
+    stalls = 0;
+    measure(40.05, 6, "24.97 MHz");
+    measure(39.95, 6, "25.03 MHz");
+    check(stalls == 0, $sformatf("stall flag in %0d of 3072 cycles near lock", stalls));
+
     // Run through the wrap of the 16-bit count
     $display("band_counter: through the wrap at 65536");
     half_period = 13.889;
@@ -89,15 +102,30 @@ module tb_band_counter;
     check(count > 16'd64000, $sformatf("count reaches 64000 within 1 ms, reads %0d", count));
     measure(13.889, 8, "72 MHz across the wrap");
 
-    // Hold the count while clk_half stops
-    $display("band_counter: clk_half stopped");
+    // Stop clk_half from lock and time the flag from its last edge
+    $display("band_counter: clk_half stopped from 25 MHz");
+    half_period = 40.0;
+    repeat (40) @(posedge ref_clk);
+    #0.5;
+    check(!stalled, "no stall flag at 25 MHz");
     half_period = 1.0e6;
-    repeat (4) @(posedge ref_clk);
     begin
       logic [15:0] held;
+      int          cycles;
+      @(clk_half);
+      cycles = 0;
+      while (!stalled && cycles < 20) begin
+        @(posedge ref_clk) #0.5;
+        cycles++;
+      end
+      $display("  stall flag %0d reference cycles after the last clk_half edge", cycles);
+      check(stalled && cycles <= 7, "stall flag within 7 reference cycles of the last edge");
+
+      // Hold the count while clk_half stays stopped
       held = count;
       repeat (100) @(posedge ref_clk);
       check(count == held, "count holds while clk_half stops");
+      check(stalled, "stall flag stays set");
     end
 
     finish_test();

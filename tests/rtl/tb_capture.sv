@@ -7,6 +7,7 @@ module tb_capture;
 
   logic            clk_fb = 1'b1;
   logic            rst_n;
+  logic            enable = 1'b1;
   logic [3:0]      divide = 4'd15;
   logic [3:0]      high_cycles;
   logic [3:0]      low_cycles;
@@ -24,7 +25,8 @@ module tb_capture;
   zebrel_phase_table phases (.divide(divide), .high(high_cycles), .low(low_cycles));
 
   zebrel_capture dut (
-    .clk_fb(clk_fb), .rst_n(rst_n), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weights), .magnitude(magnitude),
+    .clk_fb(clk_fb), .rst_n(rst_n), .enable(enable), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weights),
+    .magnitude(magnitude),
     .stopped(stopped), .weighted(weighted), .low_select(low_select), .high_select(high_select), .negative(negative)
   );
 
@@ -210,6 +212,28 @@ module tb_capture;
     compare(4'b0000, '0, 4'b1111);
     decoded();
     check(stopped == 4'b0000, "W runs again once its toggle flips");
+
+    // With the filter off, unknown detector outputs are not sampled and every channel reads stopped
+    $display("capture: disabled with unknown inputs");
+    weights = 8'hFF;
+    enable = 1'b0;
+    {bb, tdc, toggle} = 'x;
+    repeat (4) @(posedge clk_fb);
+    #0.1;
+    check(stopped == 4'b1111 && weighted == '0 && low_select == '0 && high_select == '0 && negative == '0 &&
+          !$isunknown({magnitude, stopped, weighted, low_select, high_select, negative}),
+          "disabled: every channel stopped, nothing weighed, nothing unknown");
+
+    // Enabled again, a channel needs two captures before its toggle is judged
+    {bb, tdc, toggle} = '0;
+    @(negedge clk_fb) #0.1;
+    enable = 1'b1;
+    compare(4'b1111, '0, 4'b1111);
+    decoded();
+    check(stopped == 4'b1111, "first capture after the enable reads stopped");
+    compare(4'b1111, '0, 4'b1111);
+    decoded();
+    check(stopped == 4'b0000 && $signed(weighted[0]) == 4, "second capture reads the channels live");
 
     finish_test();
   end

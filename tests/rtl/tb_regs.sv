@@ -24,7 +24,7 @@ module tb_regs;
   logic        measured = 1'b0;
   logic [7:0]  measured_fine_per_coarse = '0;
   logic [7:0]  measured_gain_scale = '0;
-  logic        locked = 1'b0, lol = 1'b0, cal_fail = 1'b0, bidirectional = 1'b0;
+  logic        locked = 1'b0, lol = 1'b0, cal_fail = 1'b0, bidirectional = 1'b0, link_allow = 1'b0;
   logic [3:0]  state = '0;
   logic [3:0]  stopped = '0;
   logic [5:0]  coarse_code = '0, fine_code = '0;
@@ -39,7 +39,7 @@ module tb_regs;
     .fine_per_coarse(fine_per_coarse), .gain_scale(gain_scale), .bad_write(bad_write),
     .measured(measured), .measured_fine_per_coarse(measured_fine_per_coarse),
     .measured_gain_scale(measured_gain_scale), .locked(locked), .lol(lol), .cal_fail(cal_fail),
-    .state(state), .bidirectional(bidirectional), .stopped(stopped), .coarse_code(coarse_code),
+    .state(state), .bidirectional(bidirectional), .link_allow(link_allow), .stopped(stopped), .coarse_code(coarse_code),
     .fine_code(fine_code), .combined(combined), .count(count)
   );
 
@@ -122,13 +122,13 @@ module tb_regs;
 
     // Status inputs appear at their bits
     $display("regs: read-only registers");
-    {locked, lol, cal_fail, state, bidirectional, stopped} = {1'b1, 1'b0, 1'b1, 4'd6, 1'b1, 4'b1010};
-    expect_read(STATUS, 16'b0001_0101_0110_0101, "STATUS fields at their bits");
+    {locked, lol, cal_fail, state, bidirectional, link_allow, stopped} = {1'b1, 1'b0, 1'b1, 4'd6, 1'b1, 1'b1, 4'b1010};
+    expect_read(STATUS, 16'b0011_0101_0110_0101, "STATUS fields at their bits");
     {coarse_code, fine_code, combined, count} = {6'd45, 6'd17, -9'sd27, 16'd51234};
     expect_read(CODES, 16'h2D11, "CODES coarse 45, fine 17");
     expect_read(ERROR, 16'hFFE5, "ERROR -27 quarters sign-extended");
     expect_read(COUNT, 16'd51234, "COUNT 51234");
-    {locked, lol, cal_fail, state, bidirectional, stopped} = '0;
+    {locked, lol, cal_fail, state, bidirectional, link_allow, stopped} = '0;
 
     // Writes to 12 to 15 are refused
     for (int where = 12; where < 16; where++) begin

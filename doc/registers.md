@@ -43,14 +43,18 @@ start or other settings without the bus.
 | | | 7:4 | sequencer state (table below) | ro | |
 | | | 8 | bidirectional set in use | ro | |
 | | | 12:9 | stopped channels, N in bit 9 | ro | |
+| | | 13 | links allowed, which link_en follows on clk_fb | ro | |
 | 13 | CODES | 5:0 | fine code (integer part of x) | ro | |
 | | | 13:8 | coarse code | ro | |
 | 14 | ERROR | 15:0 | last combined error, signed, 2 fractional bits | ro | |
 | 15 | COUNT | 15:0 | clk_half count of the last search or measurement window | ro | |
 
 Reserved bits read as 0 and are ignored on write. A weight code of 0, 1, 2 or 3 weighs its channel
-by 0, 1, 2 or 4. A gain is its mantissa times the gain scale times 2^-shift. STATUS bits 0, 1 and
-12:9, CODES and ERROR come from clk_fb through the snapshot and lag the loop by a few cycles.
+by 0, 1, 2 or 4. A gain is its mantissa times the gain scale times 2^-shift. STATUS bits 12:9, CODES
+and ERROR come from clk_fb through the snapshot and lag the loop by a few cycles. While the filter
+is off (off, search, measurement, cal_fail), the capture does not read the detector, so every
+channel reads stopped and ERROR reads 0. STATUS bits 0, 1 and 13 are the flags of section Lock
+flags and links, on ref_clk.
 
 Register 11 reads the FINE_PER_COARSE that the cold start counted, or the value you wrote, not the
 one in use. After a cold start, band tracking uses the step measured in closed loop (section
@@ -179,18 +183,18 @@ of the measurement take about 155 cycles together.
 | measurement | 3 (2^W + 17) + 155, so 1742 at W = 9 and 3278 at W = 10 |
 | cold start, start to run at W = 10 | about 4900 (98 us) |
 | closed-loop coarse step, first lock to locked | about 1600 clk_fb cycles (256 + 1024 + 256, then a lock window of 64 by default) |
-| cold start, start to locked at W = 10 | at worst 6826 (136.5 us) at tt, 6834 (136.7 us) at ss and 6787 (135.7 us) at ff |
+| cold start, start to locked at W = 10 | at worst 6818 (136.4 us) at tt, 7062 (141.2 us) at ss and 6792 (135.8 us) at ff |
 
 The warm start figures and the cold start at W = 9 come from tb_logic (`make rtl-test`), with
 clk_fb at 50 MHz: the restart write led to the search 9 cycles later, to the measurement after
-1630 and to the run state after 3365. In the same run locked rose 1905 cycles after the filter
+1630 and to the run state after 3365. In the same run locked rose 1907 cycles after the filter
 started, closed-loop coarse step included, with the testbench's behavioural oscillator (290 MHz +
 12 MHz a coarse step + 0.426 MHz a fine step) and an ideal detector of 40 ps a tap, from an
 arbitrary phase. The W = 10 figure is tb_sequencer's 3277-cycle measurement, in which the
 handshake is a 6-cycle testbench model. The times to locked come from the model's cold scenario
 (`zebrel-model cold` with tests/cases/model/tables_tt.txt, tables_ss.txt and tables_ff.txt,
-model), 24 starts at each corner at N = 9, 12 and 15. Before the closed-loop coarse step the worst
-was about 104 us.
+model), 24 starts at each corner at N = 9, 12 and 15, with the lock flags of section Lock flags
+and links. Before the closed-loop coarse step the worst was about 104 us.
 
 ## Clock crossings
 
@@ -217,8 +221,43 @@ through two flops, so a sample can differ from the count only by the one edge in
 are counted by difference, so the counter runs freely and wraps at 2^16. Its bus skew must stay
 below one clk_half period.
 
-STATUS bits 0, 1 and 12:9, CODES and ERROR come through a request and acknowledge snapshot: the
-clk_fb side copies the values when a request arrives, and the ref_clk side takes the copy once the
-acknowledgement returns, then asks again. They stop updating while clk_fb is stopped. The locked
-and lol ports come straight from zebrel_fb's flops and so change on clk_fb. cal_fail and bad_write
-change on ref_clk. div_p takes the n in use, which changes only at a restart, while clk_fb runs.
+STATUS bits 12:9, CODES and ERROR come through a request and acknowledge snapshot: the clk_fb side
+copies the values when a request arrives, and the ref_clk side takes the copy once the
+acknowledgement returns, then asks again. They stop updating while clk_fb is stopped. The locked,
+lol, cal_fail and bad_write ports change on ref_clk, and link_en on the falling edge of clk_fb.
+div_p takes the n in use, which changes only at a restart, while clk_fb runs.
+
+## Lock flags and links
+
+zebrel_fb judges lock on clk_fb, as described above, and two flops bring its locked and lol into
+ref_clk. The ports and STATUS bits 0 and 1 are qualified there, so that they still move when
+clk_fb stops. The band counter's Gray count, read through its two flops, must change in every 4
+reference cycles. Near lock it changes every 2, or every 3 when a sample catches an edge in
+flight, so 4 samples without a change mean that clk_half has stopped.
+
+| Flag | Reads 1 when |
+|---|---|
+| locked | the state is run or run bidirectional, zebrel_fb's locked is 1 and has been 0 since the start, and the Gray count has not stalled |
+| lol | zebrel_fb's lol is 1, or the Gray count has stalled after locked rose in this start |
+
+lol stays set until the next start, which clears it two cycles after the write. A disable (CTRL
+enable = 0) stops the oscillator, so locked falls at the next cycle and lol rises within 8
+reference cycles of the write. The logic bench measures 2 and 7 cycles (case disable).
+
+The link driver of zebrel_node, which carries clk_fb to the neighbours, takes the output link_en.
+A node holds link_en low from its reset, from a restart and while it is disabled, and raises it
+only once locked has risen. A loss of lock leaves it high, so that one loss of lock does not
+travel down a chain of followers. A follower whose input stops reads the channel as stopped,
+feeds it as zero and holds its integrator and band tracking, so it keeps its frequency and pulls
+in only phase when the link returns.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| link_en | output | enable of the link driver, 1 lets clk_fb out to the neighbours |
+
+link_en falls at once (asynchronously) when the links stop being allowed, and rises two rising
+edges of clk_fb and one falling edge after locked, so the gated link never starts with a short
+high phase. STATUS bit 13 shows the ref_clk flag that link_en follows. The copy of the link driver
+in front of each channel's own input a, which matches the link delay, has its enable tied high:
+a node that waits for its own lock must still compare its clk_fb. The single-node core
+(zebrel_core) has no link driver and leaves link_en unconnected.

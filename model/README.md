@@ -16,7 +16,7 @@ block runs at that corner.
 | Codes | The counts of ones in coarse_en and fine_en after each evaluation of the logic, applied 0.4 ns later (`--logic-delay`). Every evaluation in which en and enb are not complements, or en is not a thermometer code, is counted as an enable-pair violation. |
 | Divider | N = 8 + div_p, read at each rising edge. clk_fb rises every N DCO cycles and falls after the high phase of `divider_phase`, both tree_delay_s + divider_delay_s after the DCO edge. clk_half toggles at each rising edge of clk_fb, in the same evaluation, because it clocks only the band counter. |
 | Reference | 50 MHz, received ref_clk receiver_delay_s after ref_in, with phase steps on request. |
-| Detector | Input a is the node's clk_fb through the mux, and through the copy of the link in neighbour mode. Input b is ref_clk through the mux, or a neighbour's clk_fb through the link, its mismatch and the mux. The strobe is the rising edge of a AND b, which compares the last rising edge of each input. bb follows arbiter_switch_s (plus the channel's offset) and arbiter_bb_when_a_leads, the count follows tdc_threshold_s on the side of t_b - t_a, and bb and the count change detector_valid_s after the strobe. The toggle flips detector_valid_s after every rising edge of b, whatever a does, so a b input that stops high or low stops it. A b held high still strobes a saturated comparison at every rising edge of a. |
+| Detector | Input a is the node's clk_fb through the mux, and through the copy of the link in neighbour mode, whose enable is tied high. Input b is ref_clk through the mux, or a neighbour's link through its delay, its mismatch and the mux. A link carries the neighbour's clk_fb while the neighbour's link_en is high, falls at once when link_en falls, and starts again at the next rising edge of clk_fb after link_en rises. The strobe is the rising edge of a AND b, which compares the last rising edge of each input. bb follows arbiter_switch_s (plus the channel's offset) and arbiter_bb_when_a_leads, the count follows tdc_threshold_s on the side of t_b - t_a, and bb and the count change detector_valid_s after the strobe. The toggle flips detector_valid_s after every rising edge of b, whatever a does, so a b input that stops high or low stops it. A b held high still strobes a saturated comparison at every rising edge of a. |
 | Register bus | Writes and reads, one a reference cycle, presented half a cycle before the rising edge and started three cycles after the node's reset release. While idle the bus reads STATUS, so the bidirectional flag is known every cycle. |
 | Mesh | Node (0,0) is the reference node. Every other node runs in bidirectional mode with the weights of the plan's table, written at start with DIV and CTRL. mesh_locked is the AND of every node's locked. |
 
@@ -113,8 +113,11 @@ lol, is reported on stderr with its band changes, its largest detector error and
 
 This is a fault that the model shows, and it stays listed until fixed.
 
-- A restart of any node that another node follows raises lol on that node (failure note "A
-  restarted node raises lol on its downstream neighbour", design review S3).
+- A restart of any node that another node follows raises lol on that node, because the
+  follower's weighted channel stops while the restarted node keeps its links off. The follower
+  holds its codes and its own links and locks again once the link returns, so the lol does not
+  spread further (failure notes "A restarted node raises lol on its downstream neighbour" and
+  "Followers left outside the pull-in range after a restart at ff", design review S3).
 
 ## Not modelled
 

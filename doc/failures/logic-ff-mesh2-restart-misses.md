@@ -60,7 +60,7 @@ it read 490 with the bench's ff table and 489 with the ff table in tests/cases/m
 and the hold never let go. Neither change was
 kept.
 
-## Status
+## Status then
 
 Not fixed. A fix must give a follower a frequency pull that does not depend on the mean of a
 slipping phase error, or keep the restarted node's clock away from its followers until it has
@@ -85,3 +85,35 @@ counted FINE_PER_COARSE"), the cold start of the restarted node takes about 1600
 tt, 500 at ss and 498 at ff. The two ff misses, seeds 5 and 126, show the same signature (every
 node locked or one node slipping, no bidirectional set within the 12000-cycle budget). The ff row
 is met with no margin, and the fault above stays open until followers gain a frequency pull.
+
+## Fix: links off until the restarted node locks
+
+The restarted node now keeps its clk_fb off its links (link_en low) from its restart until its
+locked rises again, and a loss of lock never lowers link_en. While the link is off, every follower
+reads the channel as stopped, feeds it as zero and holds its integrator and band tracking, so it
+keeps the frequency it had and pulls in only phase when the link returns. No frequency-aided
+return was needed.
+
+Before the change, `zebrel-model mesh2 --table tests/cases/model/tables_ff.txt --starts 500`
+(model, revision 7d73bb2) read 496, with misses at seeds 127, 364, 400 and 431, each a restart of
+(0,0) that did not return to bidirectional lock within 12000 cycles. With the change every run
+below read 500 of 500 (model), so no miss is listed.
+
+| Tables | Corner | Good starts | Slowest start (cycles) | Slowest return after a restart (cycles) | CPU of mesh2 (s) |
+|---|---|---|---|---|---|
+| committed (tests/cases/model) | tt | 500 | 11143 | 7483 | 156.0 |
+| committed | ss | 500 | 11141 | 7486 | 131.0 |
+| committed | ff | 500 | 11090 | 7461 | 118.4 |
+| fitted by `signoff sim signoff/zebrel.toml model --corner tt` | tt | 500 | 11143 | 7483 | 114.3 |
+| fitted, `--corner ss` | ss | 500 | 11184 | 7653 | 113.6 |
+| fitted, `--corner ff` | ff | 500 | 11090 | 7490 | 98.6 |
+
+The budget of each phase is 12000 cycles. 116 of the 500 seeds restart (0,0), and the slowest
+return is a restart of (0,0) at every corner: its own cold start takes about 6650 cycles, and the
+followers pull in within a few hundred more.
+
+The change costs time at the first start. Before it the slowest start took 7982 cycles at ff
+(committed table). Now a follower cannot lock before its upstream node has locked and switched
+its links on, and it then runs its own closed-loop coarse step (about 1600 cycles) before its own
+locked rises. The 2x2 has two such stages below (0,0), so the slowest start takes 11090 to 11184
+cycles, 816 cycles inside the budget at worst.

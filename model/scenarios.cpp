@@ -566,18 +566,17 @@ void scenario_cold(const Table& table, const LogicFactory& logic, const Scenario
 
 // ---------------------------------------------------------------- mesh2
 
-// After a miss by the budget, run on for up to three more budgets and tell when the mesh came
-// back to bidirectional lock, counted from begin. A miss by a flag is only named.
-std::string late_return(Mesh& mesh, const Outcome& missed, long begin, int restarted) {
+// After a restart that missed the budget, run on for one more budget and tell when the mesh came
+// back to bidirectional lock. A miss by a flag is only named.
+std::string late_return(Mesh& mesh, const Outcome& missed, long restart_cycle, int restarted) {
     if (missed.reason.rfind("no bidirectional lock", 0) != 0) {
         return "no return counted after a flag";
     }
-    const long extra = 3 * mesh2_budget;
-    const Outcome late = await_bidirectional(mesh, extra, bidirectional_hold, restarted, true);
+    const Outcome late = await_bidirectional(mesh, mesh2_budget, bidirectional_hold, restarted, true);
     if (!late.good) {
-        return "not back within " + std::to_string(mesh2_budget + extra) + " cycles (" + late.reason + ")";
+        return "not back within " + std::to_string(2 * mesh2_budget) + " cycles";
     }
-    return "back after " + std::to_string(late.cycle - begin) + " cycles against the budget of " +
+    return "back after " + std::to_string(late.cycle - restart_cycle) + " cycles against the budget of " +
            std::to_string(mesh2_budget);
 }
 
@@ -611,7 +610,7 @@ void scenario_mesh2(const Table& table, const LogicFactory& logic, const Scenari
         std::string miss;
         long miss_cycle = 0;
         if (!first.good) {
-            miss = "start: " + first.reason + ", " + late_return(mesh, first, 0, -1);
+            miss = "start: " + first.reason;
             miss_cycle = first.cycle;
         } else {
             ++good_starts;

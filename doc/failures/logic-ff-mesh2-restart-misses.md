@@ -96,8 +96,10 @@ return was needed.
 
 Before the change, `zebrel-model mesh2 --table tests/cases/model/tables_ff.txt --starts 500`
 (model, revision 7d73bb2) read 496, with misses at seeds 127, 364, 400 and 431, each a restart of
-(0,0) that did not return to bidirectional lock within 12000 cycles. With the change every run
-below read 500 of 500 (model), so no miss is listed.
+(0,0) that did not return to bidirectional lock within 12000 cycles. Run on for one more budget,
+seed 127 came back after 13076 cycles and seed 431 after 12256, while seeds 364 and 400 were not
+back within 24000 (that logic with the new mesh2 scenario, `--seed S --starts 1`, model). With the
+change every run below read 500 of 500 (model), so no miss is listed.
 
 | Tables | Corner | Good starts | Slowest start (cycles) | Slowest return after a restart (cycles) | CPU of mesh2 (s) |
 |---|---|---|---|---|---|

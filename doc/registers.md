@@ -4,8 +4,8 @@ The node logic (zebrel_logic) has three clock domains. The register block, the s
 the band search and the staged configuration run on ref_clk. A free-running band counter runs on
 clk_half. The loop itself (capture, combiner, PI filter, sigma-delta, decoders, coarse register,
 lock detector and band tracking) runs on clk_fb, in zebrel_fb. The sequencer sets the loop up
-through an apply handshake, and everything the loop reports comes back through a snapshot
-handshake.
+through an apply handshake. The codes, the error and the stopped channels come back through a
+snapshot handshake, and the lock flags through two flops each, to be qualified on ref_clk.
 
 You write a register by presenting `addr` and `wdata` with `we` high for one rising edge of
 ref_clk. You read one by presenting `addr` and taking `rdata`, which is combinational. Every reset
@@ -229,11 +229,11 @@ div_p takes the n in use, which changes only at a restart, while clk_fb runs.
 
 ## Lock flags and links
 
-zebrel_fb judges lock on clk_fb, as described above, and two flops bring its locked and lol into
-ref_clk. The ports and STATUS bits 0 and 1 are qualified there, so that they still move when
-clk_fb stops. The band counter's Gray count, read through its two flops, must change in every 4
-reference cycles. Near lock it changes every 2, or every 3 when a sample catches an edge in
-flight, so 4 samples without a change mean that clk_half has stopped.
+zebrel_fb judges lock on clk_fb with the threshold and window of LOCK, and two flops bring its
+locked and lol into ref_clk. The ports and STATUS bits 0 and 1 are qualified there, so that they
+still move when clk_fb stops. The band counter's Gray count, read through its two flops, must change
+in every 4 reference cycles. Near lock it changes every 2, or every 3 when a sample catches an edge
+in flight, so 4 samples without a change mean that clk_half has stopped.
 
 | Flag | Reads 1 when |
 |---|---|

@@ -1165,7 +1165,7 @@ void scenario_margins(const Table& table, const LogicFactory& logic, const Scena
         figures.number("margin_" + key + "_least_deg", value, 2);
         overall = std::min(overall, value);
     }
-    figures.number("margin_gain_scale_step", scale_step, 6);
+    figures.number("margin_gain_scale_step", scale_step, 7);
     figures.number("margin_least_step_down_deg", least_down, 2);
     figures.number("margin_least_step_up_deg", least_up, 2);
     figures.number("margin_least_step_move_deg", std::max(std::abs(least_down - overall), std::abs(least_up - overall)),

@@ -14,14 +14,10 @@ include $(wildcard mk/*.mk)
 build: deps measure-build
 
 # Run the unit tests, then the sign-off command on each configuration
-# The benches of one sign-off run share a run cache (bench/lib/run_cache.py), which starts empty:
-# the loop and model benches fit the same tables, and a planted fault reruns only the fit's runs
-# that hold the faulted cell. The path reaches the benches that the fault check runs in its copy.
 test: build unit-test
-	@rm -rf build/run-cache
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  ZEBREL_RUN_CACHE=$(CURDIR)/build/run-cache signoff run $$config || exit 1; \
+	  signoff run $$config || exit 1; \
 	done
 	@$(MAKE) --no-print-directory pending
 

@@ -3,12 +3,14 @@
 MODEL_FIT := build/model-fit
 MODEL_CASES := tests/cases/model
 MODEL_CORNERS := tt ss ff
+FIT_DIVIDE ?= 12
 
 .PHONY: model-fit model-fit-check model-cases model-bench
 
-# Fit the model tables at one corner
+# Fit the model tables at one corner, around FIT_DIVIDE x 50 MHz
 model-fit:
-	RUN_DIR=$(MODEL_FIT)/$(CORNER) bench/local $(CORNER) bench/model/fit --output $(MODEL_FIT)/$(CORNER)/tables.txt
+	RUN_DIR=$(MODEL_FIT)/$(CORNER) bench/local $(CORNER) bench/model/fit --divide $(FIT_DIVIDE) \
+	  --output $(MODEL_FIT)/$(CORNER)/tables.txt
 
 # Fit with every coarse code measured, and print how well the sparse codes interpolate
 model-fit-check:

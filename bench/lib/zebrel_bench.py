@@ -9,8 +9,6 @@ import sys
 import time
 from pathlib import Path
 
-import run_cache
-
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -85,34 +83,14 @@ def counted(command, cwd, output, errors, env=None):
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def ngspice(deck, folder, name, usage=None, cached=()):
+def ngspice(deck, folder, name, usage=None):
     """Run one batch deck in its own folder and return its log. A dict given as usage receives the
-    run's cpu_s and wall_s. With cached, the names of the run's output files, a run whose deck,
-    included files and simulator equal an earlier run's takes that run's log and files instead."""
+    run's cpu_s and wall_s."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / f"{name}.spice"
-    path.write_text(deck)
-    if not cached:
-        return _simulated(folder, name, usage)
-    store = run_cache.Store()
-    try:
-        key = run_cache.run_key(deck, SPICEINIT, folder, cached)
-    except run_cache.CacheError as error:
-        raise BenchError(f"{path}: {error}") from None
-    kept = (f"{name}.log", *cached)
-    with store.locked(key):
-        origin = store.fetch(key, kept, folder)
-        if origin is None:
-            log = _simulated(folder, name, usage)
-            store.keep(key, kept, folder)
-            return log
-    (folder / "cached.txt").write_text(f"log and {' '.join(cached)} of the run in {origin}, whose key {key} is this run's\n")
-    say(f"{name}: the same deck, files and simulator as the run in {origin}, whose outputs it takes")
-    if usage is not None:
-        usage.update(cpu_s=0.0, wall_s=0.0)
-    return (folder / f"{name}.log").read_text()
+    (folder / f"{name}.spice").write_text(deck)
+    return _simulated(folder, name, usage)
 
 
 def _simulated(folder, name, usage):

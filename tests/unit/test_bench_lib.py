@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # Bench library tests
 
-import os
 import sys
 import tempfile
 import unittest
-from unittest import mock
 from importlib.machinery import SourceFileLoader
 from importlib.util import module_from_spec, spec_from_loader
 from pathlib import Path
@@ -14,7 +12,6 @@ from types import SimpleNamespace
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT / "bench" / "lib"))
-import run_cache  # noqa: E402
 from zebrel_bench import BenchError, counted, fill, ngspice, read_columns, require_within, used_subcircuits  # noqa: E402
 
 MODEL_CASES = ROOT / "tests" / "cases" / "model"
@@ -228,65 +225,6 @@ class LoopStandins(unittest.TestCase):
         self.assertNotIn(".subckt zebrel_decap", text)
         with self.assertRaisesRegex(BenchError, "sets no standin_nothing"):
             loop.keep_standins(self.bench.SETTLE_CELLS, {"standin_nothing": 1}, "kept.spice")
-
-
-class RunCache(unittest.TestCase):
-    DECK = "* divider\n.include \"{cell}\"\nv1 in 0 dc 1.8\nx1 in out divider\n.control\nop\nprint v(out)\n.endc\n.end\n"
-    CELL = ".include \"{inner}\"\n.subckt divider in out\nr1 in out r_top\nr2 out 0 1k\n.ends\n"
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.root = Path(self.folder.name)
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def cell(self, where, top="2k"):
-        """A cell file in folder where, which includes a parameter file beside it."""
-        folder = self.root / where
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "inner.spice").write_text(f".param r_top={top}\n")
-        (folder / "cell.spice").write_text(self.CELL.format(inner="inner.spice"))
-        return folder / "cell.spice"
-
-    def key(self, cell, folder="run"):
-        return run_cache.run_key(self.DECK.format(cell=cell), "set num_threads=1\n", self.root / folder, ("out.txt",))
-
-    def test_key_follows_content_not_paths(self):
-        self.assertEqual(self.key(self.cell("one")), self.key(self.cell("two"), folder="elsewhere"))
-
-    def test_key_follows_a_nested_include(self):
-        self.assertNotEqual(self.key(self.cell("one")), self.key(self.cell("two", top="3k")))
-
-    def test_key_follows_the_start_up_file_and_outputs(self):
-        deck = self.DECK.format(cell=self.cell("one"))
-        keys = {run_cache.run_key(deck, init, self.root, outputs)
-                for init, outputs in (("a", ("out.txt",)), ("b", ("out.txt",)), ("a", ("other.txt",)))}
-        self.assertEqual(len(keys), 3)
-
-    def test_refuses_a_missing_include(self):
-        with self.assertRaisesRegex(run_cache.CacheError, "cannot read included file"):
-            self.key(self.root / "nowhere.spice")
-
-    def test_second_run_takes_the_first_runs_outputs(self):
-        store = self.root / "store"
-        with mock.patch.dict(os.environ, {run_cache.ENVIRONMENT: str(store)}):
-            deck = self.DECK.format(cell=self.cell("one")).replace("print v(out)", "print v(out)\necho done > out.txt")
-            first = ngspice(deck, self.root / "first", "divider", cached=("out.txt",))
-            second = ngspice(deck, self.root / "second", "divider", cached=("out.txt",))
-        self.assertEqual(first, second)
-        self.assertFalse((self.root / "first" / "divider" / "cached.txt").exists())
-        self.assertIn(str(self.root / "first" / "divider"), (self.root / "second" / "divider" / "cached.txt").read_text())
-        self.assertEqual((self.root / "second" / "divider" / "out.txt").read_text(), "done\n")
-
-    def test_keeps_no_failed_run(self):
-        store = self.root / "store"
-        deck = self.DECK.format(cell=self.cell("one")).replace("x1 in out divider", "x1 in out nothing")
-        with mock.patch.dict(os.environ, {run_cache.ENVIRONMENT: str(store)}):
-            for folder in ("first", "second"):
-                with self.assertRaises(BenchError):
-                    ngspice(deck, self.root / folder, "divider", cached=("out.txt",))
-        self.assertEqual([path.name for path in store.iterdir() if not path.name.endswith(".lock")], [])
 
 
 class UsedSubcircuits(unittest.TestCase):

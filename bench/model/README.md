@@ -6,18 +6,10 @@ bench/local hands it, and writes that file. The model bench, bench/model/run, fi
 then runs the model's scenarios, so every figure it prints comes from its own corner. The loop
 bench runs the same script at its own corner.
 
-Each ngspice run of the fit goes through the run cache (bench/lib/run_cache.py). A run whose deck,
-included files (through every level of includes), start-up file and simulator are the same as an
-earlier run's takes that run's log and waves; it says so in the fit's log and in cached.txt in its
-run folder, and a failed run is not kept. Each deck includes only the subcircuits that it
-instantiates, written to used_cells.spice in its run folder, so a change in one cell reruns only
-the runs that hold it. `make test` empties the cache before the sign-off run. Within that run the
-loop bench and the model bench at one corner simulate each of the fit's runs once between them,
-and under the planted arbiter fault the model bench reruns only the detector runs, since the
-oscillator and clocks decks hold no arbiter. Outside `make test` the cache is build/run-cache, or
-the folder that ZEBREL_RUN_CACHE names. The fit's tables at tt and ff with the headers of the
-sign-off run of revision 911e55f are byte for byte the tables of that run, whose decks included the
-whole cell netlist.
+The fit takes `--divide N` (9 to 15, default 12). It measures its fine sweep and its single fine
+codes around N x 50 MHz, with the feedback divider of the oscillator runs at N, and prints
+`band_target`, `fine_target` and `fine_step_mhz` for that frequency. Every ngspice run is simulated
+afresh, since benches share no results.
 
 Every block is the schematic in spice/, with junction areas and estimated wire loads, taken
 through `$SIGNOFF_NETLIST`. The parents zebrel_divider and zebrel_detector are included from

@@ -5,13 +5,19 @@ import math
 import os
 import re
 import subprocess
+import resource
 import sys
+import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
+LOADS = ROOT / "bench" / "lib" / "loads.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# ngspice runs at once from one bench, whatever its threads ask for
+JOBS = int(os.environ.get("ZEBREL_NGSPICE_JOBS", "2"))
+_SLOTS = threading.BoundedSemaphore(JOBS)
 
 
 class BenchError(Exception):
@@ -27,6 +33,7 @@ class Corner:
         if missing:
             raise BenchError("not set: " + " ".join(missing) + " (run through signoff, or bench/local)")
         self.name = os.environ["SIGNOFF_CORNER"]
+        self.process = os.environ.get("SIGNOFF_PROCESS", self.name)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -36,6 +43,13 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
+
+    def run(self, deck, name, cells=None, files=None, usage=None):
+        """Run deck in a folder of its own with the corner's header, the cells (the corner's netlist, or
+        the text given) and the bench loads beside it, as header.spice, cells.spice and loads.spice."""
+        placed = {"header.spice": self.header, "cells.spice": self.netlist if cells is None else cells,
+                  "loads.spice": LOADS, **(files or {})}
+        return ngspice(deck, self.folder, name, usage, placed)
 
     def includes(self, *parents, before=()):
         """Model and cell lines for a deck. Files in before come first, since ngspice keeps a subcircuit's first definition."""
@@ -47,13 +61,15 @@ class Corner:
 
 
 def fill(template, **values):
-    """The text of a deck template with every @field@ filled; a field left without a value is an error."""
-    text = Path(template).read_text()
+    """The text of a deck template (a path, or the text itself) with every @NAME@ filled. A hole left
+    without a value is an error, quoted or not."""
+    text = template.read_text() if isinstance(template, Path) else template
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     left = sorted(set(re.findall(r"@(\w+)@", text)))
     if left:
-        raise BenchError(f"{template}: no value for {' '.join(left)}")
+        where = template if isinstance(template, Path) else "the deck"
+        raise BenchError(f"{where}: no value for {' '.join(left)}")
     return text
 
 
@@ -83,19 +99,28 @@ def counted(command, cwd, output, errors, env=None):
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
-def ngspice(deck, folder, name, usage=None):
-    """Run one batch deck in its own folder and return its log. A dict given as usage receives the
-    run's cpu_s and wall_s."""
+def ngspice(deck, folder, name, usage=None, files=None):
+    """Run one batch deck in its own folder and return its log. files maps a file name in that folder
+    to the path that it links to, or to its text. A dict given as usage receives the run's cpu_s and
+    wall_s."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    for file_name, source in (files or {}).items():
+        place = folder / file_name
+        place.unlink(missing_ok=True)
+        if isinstance(source, Path):
+            place.symlink_to(source.resolve())
+        else:
+            place.write_text(source)
     (folder / f"{name}.spice").write_text(deck)
     return _simulated(folder, name, usage)
 
 
 def _simulated(folder, name, usage):
     output, errors = folder / f"{name}.stdout", folder / f"{name}.stderr"
-    code, cpu, wall = counted(["ngspice", "-b", f"{name}.spice"], folder, output, errors)
+    with _SLOTS:
+        code, cpu, wall = counted(["ngspice", "-b", f"{name}.spice"], folder, output, errors)
     log = output.read_text(errors="replace") + errors.read_text(errors="replace")
     output.unlink()
     errors.unlink()
@@ -123,17 +148,6 @@ def parallel(function, items, workers=3):
     """function(item) for every item, at most workers at once, in order."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         return list(pool.map(function, items))
-
-
-def _statements(text):
-    """The lines of a netlist as (statement with its continuation lines joined, raw lines)."""
-    found = []
-    for line in text.split("\n"):
-        if line.startswith("+") and found:
-            found[-1] = (found[-1][0] + " " + line[1:], found[-1][1] + [line])
-        else:
-            found.append((line, [line]))
-    return found
 
 
 def _cell_name(statement):
@@ -171,54 +185,6 @@ def device_count(files, top):
         return sum(count(child, (*seen, cell)) for child in cells[cell])
 
     return count(top.lower())
-
-
-def used_subcircuits(deck, files):
-    """The definitions in files of every subcircuit that deck instantiates, through every level, in
-    the files' order. Besides definitions the files may hold comments only, a name defined twice is
-    an error, and a name defined nowhere must be the kit's."""
-    blocks, order, current = {}, [], None
-    for file in files:
-        for statement, raw in _statements(Path(file).read_text()):
-            words = statement.split()
-            head = words[0].lower() if words else ""
-            if current is None:
-                if head == ".subckt":
-                    current = words[1].lower()
-                    if current in blocks:
-                        raise BenchError(f"{file}: subcircuit {current} is defined twice")
-                    blocks[current] = {"lines": list(raw), "uses": []}
-                    order.append(current)
-                elif head and not head.startswith("*"):
-                    raise BenchError(f"{file}: a line outside any subcircuit: {statement.strip()[:60]!r}")
-                continue
-            blocks[current]["lines"] += raw
-            if head == ".ends":
-                current = None
-            elif head.startswith("x"):
-                blocks[current]["uses"].append(_cell_name(statement))
-        if current is not None:
-            raise BenchError(f"{file}: subcircuit {current} has no .ends")
-
-    # Instances of the deck itself, outside its control block
-    wanted, control = [], False
-    for statement, _ in _statements(deck):
-        head = statement.split()[0].lower() if statement.split() else ""
-        control = (control or head == ".control") and head != ".endc"
-        if not control and head.startswith("x"):
-            wanted.append(_cell_name(statement))
-    used = set()
-    while wanted:
-        name = wanted.pop()
-        if name in used:
-            continue
-        if name not in blocks:
-            if not name.startswith("sky130_"):
-                raise BenchError(f"no subcircuit {name} in {' '.join(str(file) for file in files)}")
-            continue
-        used.add(name)
-        wanted += blocks[name]["uses"]
-    return "\n".join(line for name in order if name in used for line in blocks[name]["lines"]) + "\n"
 
 
 def read_columns(path, *columns):
@@ -267,6 +233,29 @@ def require_within(name, value, centre, tolerance):
     return value
 
 
+def crossings(times, values, level):
+    """Times at which values cross level by linear interpolation, each with +1 rising and -1 falling."""
+    found = []
+    for k in range(1, len(times)):
+        low, high = values[k - 1] - level, values[k] - level
+        if (low < 0) != (high < 0):
+            found.append((times[k - 1] + (times[k] - times[k - 1]) * low / (low - high), 1 if high > low else -1))
+    return found
+
+
+def value_at(times, values, moment):
+    """values at moment, by linear interpolation between samples."""
+    lo, hi = 0, len(times) - 1
+    while hi - lo > 1:
+        middle = (lo + hi) // 2
+        if times[middle] <= moment:
+            lo = middle
+        else:
+            hi = middle
+    span = times[hi] - times[lo]
+    return values[lo] + (0 if span == 0 else (moment - times[lo]) / span * (values[hi] - values[lo]))
+
+
 def rising_edges(times, values, level):
     """Times at which values rise through level, by linear interpolation."""
     edges = []
@@ -278,3 +267,9 @@ def rising_edges(times, values, level):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def cpu_seconds():
+    """User and system CPU of this process and every child that it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                                              resource.getrusage(resource.RUSAGE_CHILDREN)))

@@ -1,18 +1,21 @@
-* Zebrel model fit, divider, retime and reference receiver, @CORNER@
-@INCLUDES@
+* Zebrel model fit, divider, retime and reference receiver
+.include "header.spice"
+.include "cells.spice"
+.include "loads.spice"
+.include "zebrel_divider.spice"
 
 * Supply through 1 ohm and 1 nH
-vsupply supply 0 @VDD@
+vsupply supply 0 {vdd}
 rsupply supply supply_l 1
 lsupply supply_l vdd 1n
 vground vss 0 0
 xdecap vdd vss zebrel_decap
 
 * Drive the output buffer at 600 MHz with edges of a ring node, through a source resistance
-vclock clock_source 0 pulse(0 @VDD@ 0.5n 250p 250p @CLOCK_HIGH@ @CLOCK_PERIOD@)
-xr_clock clock_source osc sky130_fd_pr__res_generic_po w=0.5 l=10
+vclock clock_source 0 pulse(0 {vdd} 0.5n 250p 250p @CLOCK_HIGH@ @CLOCK_PERIOD@)
+xdrive_clock clock_source osc zebrel_drive
 xbuf vdd vss osc tree_fb zebrel_outbuf
-xtree tree_fb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtree tree_fb vss zebrel_tree_load
 
 * Divider and retime from the far end of the tree, modulus through the logic's source resistance
 @MODULUS_SOURCES@
@@ -31,7 +34,7 @@ xhalf_root_n half_root clk_half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as
 chalf_wire clk_half vss 10f
 
 * Reference with 3 ns edges through 50 ohm
-vref ref_source 0 pulse(0 @VDD@ 2n 3n 3n 7n 20n)
+vref ref_source 0 pulse(0 {vdd} 2n 3n 3n 7n 20n)
 rref ref_source ref_in 50
 xrx vdd vss ref_in ref_clk zebrel_schmitt
 

@@ -1,8 +1,11 @@
-* Zebrel model fit, detector channel, @CORNER@ @PASS@
-@INCLUDES@
+* Zebrel model fit, detector channel, @PASS@
+.include "header.spice"
+.include "cells.spice"
+.include "loads.spice"
+.include "zebrel_detector.spice"
 
 * Supply through 1 ohm and 1 nH
-vsupply supply 0 @VDD@
+vsupply supply 0 {vdd}
 rsupply supply supply_l 1
 lsupply supply_l vdd 1n
 vground vss 0 0
@@ -13,8 +16,8 @@ xdecap vdd vss zebrel_decap
 * each comparison.
 @SOURCE_A@
 @SOURCE_B@
-xr_a a_source clk_fb sky130_fd_pr__res_generic_po w=0.5 l=10
-xr_b b_source channel_in sky130_fd_pr__res_generic_po w=0.5 l=10
+xdrive_a a_source clk_fb zebrel_drive
+xdrive_b b_source channel_in zebrel_drive
 cclk_fb_wire clk_fb vss 20f
 cchannel_wire channel_in vss 20f
 
@@ -63,11 +66,11 @@ cwire_toggle toggle vss 5f
 * Save the last tap of the TDC line too, to check that the line clears between comparisons
 .control
 set num_threads=1
-save v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(@LINE_END@)
+save v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(xdet.xtdc.tap7)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
-wrdata waves.txt v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(@LINE_END@)
+wrdata waves.txt v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(xdet.xtdc.tap7)
 .endc
 .end

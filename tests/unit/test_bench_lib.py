@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # Bench library tests
 
+import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -12,7 +14,8 @@ from types import SimpleNamespace
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT / "bench" / "lib"))
-from zebrel_bench import BenchError, counted, fill, ngspice, read_columns, require_within, used_subcircuits  # noqa: E402
+from dco import code_levels, merge_watch, merged_dco  # noqa: E402
+from zebrel_bench import BenchError, counted, crossings, fill, read_columns, require_within  # noqa: E402
 
 MODEL_CASES = ROOT / "tests" / "cases" / "model"
 HEADER = " time            v(clk_out)      v(a)            v(b)           \n"
@@ -84,19 +87,25 @@ class Fill(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.template = Path(self.folder.name) / "deck.spice"
-        self.template.write_text("* Deck at @corner@\nvsupply vdd 0 @vdd@\n.param half={@vdd@/2}\n")
+        self.template.write_text('* Deck at @CORNER@\nvsupply vdd 0 @VDD@\n.param half={@VDD@/2}\n.include "@CELLS@"\n')
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def test_fills_every_field(self):
-        self.assertEqual(fill(self.template, corner="ss", vdd=1.71),
-                         "* Deck at ss\nvsupply vdd 0 1.71\n.param half={1.71/2}\n")
+    def test_fills_every_hole(self):
+        self.assertEqual(fill(self.template, CORNER="ss", VDD=1.71, CELLS="cells.spice"),
+                         '* Deck at ss\nvsupply vdd 0 1.71\n.param half={1.71/2}\n.include "cells.spice"\n')
 
-    def test_refuses_a_field_left_empty(self):
+    def test_fills_text_as_well(self):
+        self.assertEqual(fill("v1 a 0 @VDD@", VDD=1.8), "v1 a 0 1.8")
+
+    def test_refuses_a_hole_left_empty_quoted_or_not(self):
         with self.assertRaises(BenchError) as caught:
-            fill(self.template, corner="ss")
-        self.assertIn("no value for vdd", str(caught.exception))
+            fill(self.template, CORNER="ss", VDD=1.71)
+        self.assertIn("no value for CELLS", str(caught.exception))
+        with self.assertRaises(BenchError) as caught:
+            fill(self.template, CORNER="ss", CELLS="cells.spice")
+        self.assertIn("no value for VDD", str(caught.exception))
 
 
 class RequireWithin(unittest.TestCase):
@@ -227,40 +236,101 @@ class LoopStandins(unittest.TestCase):
             loop.keep_standins(self.bench.SETTLE_CELLS, {"standin_nothing": 1}, "kept.spice")
 
 
-class UsedSubcircuits(unittest.TestCase):
-    LIBRARY = ("* cells\n.subckt a in out\nx1 in mid b\nx2 mid out\n+ sky130_fd_pr__res_generic_po w=1 l=1\n.ends\n"
-               ".subckt c in out\nr1 in out 1k\n.ends\n.subckt b in out\nr1 in out 1k\n.ends\n")
+class MergedDco(unittest.TestCase):
+    NETLIST = (".subckt zebrel_dco_coarse in out en enb vdd vss foot\nxpe up enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 $ why\n"
+               "xne dn en foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15\n.ends zebrel_dco_coarse\n"
+               ".subckt zebrel_dco_fine in out en enb vdd vss foot\nxpe up enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2\n"
+               ".ends zebrel_dco_fine\n"
+               ".subckt zebrel_dco vdd vss en cen0 cen1 cen2 cen3 cenb0 cenb1 cenb2 cenb3\n+ fen0 fenb0 out\n"
+               "cwire0 n0 vss 15f\n"
+               "xc0 n4 n0 cen0 cenb0 vdd vss foot zebrel_dco_coarse\nxc1 n4 n0 cen1 cenb1 vdd vss foot zebrel_dco_coarse\n"
+               "xc2 n4 n0 cen2 cenb2 vdd vss foot zebrel_dco_coarse\nxc3 n0 n1 cen3 cenb3 vdd vss vss zebrel_dco_coarse\n"
+               "xf0 n4 n0 fen0 fenb0 vdd vss foot zebrel_dco_fine\n.ends zebrel_dco\n")
 
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.root = Path(self.folder.name)
+    def merged(self, netlist, level):
+        text, ties = merged_dco(netlist, level, "test run")
+        return text, ties, [line for line in text.split("\n") if line.startswith(("xc", "xf", "vtie"))]
 
-    def tearDown(self):
-        self.folder.cleanup()
+    def test_merges_units_on_the_same_nets_at_one_level(self):
+        levels = {"cen0": True, "cenb0": False, "cen1": True, "cenb1": False, "cen2": False, "cenb2": True,
+                  "cen3": True, "cenb3": False, "fen0": False, "fenb0": True}
+        text, ties, units = self.merged(self.NETLIST, levels.get)
+        self.assertIn("xc0 n4 n0 cen0 cenb0 vdd vss foot zebrel_dco_coarse_merged count=2", units)
+        self.assertIn("xc2 n4 n0 cen2 cenb2 vdd vss foot zebrel_dco_coarse_merged count=1", units)
+        self.assertIn("xc3 n0 n1 cen3 cenb3 vdd vss vss zebrel_dco_coarse_merged count=1", units)
+        self.assertEqual(ties, [("cen0", "cen1"), ("cenb0", "cenb1")])
+        self.assertIn("vtie_xc1_en cen1 cen0 0", units)
+        self.assertNotIn("xc1 n4", text)
 
-    def used(self, deck, *texts):
-        files = []
-        for k, text in enumerate(texts):
-            files.append(self.root / f"cells{k}.spice")
-            files[-1].write_text(text)
-        return used_subcircuits(deck, files)
+        # The copy multiplies every device, since ngspice drops an instance's m in some decks
+        self.assertIn(".subckt zebrel_dco_coarse_merged in out en enb vdd vss foot count=1", text)
+        self.assertIn("xpe up enb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m={count}", text)
+        self.assertIn("cwire0 n0 vss 15f", text)
 
-    def test_keeps_what_the_deck_reaches_in_order(self):
-        text = self.used("v1 in 0 1\nxtop in out a\n.control\nx_not_an_instance\n.endc\n", self.LIBRARY)
-        self.assertIn(".subckt a", text)
-        self.assertIn("+ sky130_fd_pr__res_generic_po w=1 l=1", text)
-        self.assertNotIn(".subckt c", text)
-        self.assertLess(text.index(".subckt a"), text.index(".subckt b"))
+    def test_keeps_units_that_move_apart(self):
+        levels = {net: level for net, level in code_levels(1, 0).items()}
+        text, ties, units = self.merged(self.NETLIST, lambda net: None if net in ("cen1", "cenb1") else levels.get(net))
+        self.assertIn("xc1 n4 n0 cen1 cenb1 vdd vss foot zebrel_dco_coarse", units)
+        self.assertIn("xc2 n4 n0 cen2 cenb2 vdd vss foot zebrel_dco_coarse_merged count=1", units)
 
-    def test_refuses_a_line_outside_a_subcircuit(self):
-        with self.assertRaisesRegex(BenchError, "outside any subcircuit"):
-            self.used("xtop in out a\n", self.LIBRARY + ".param w=1\n")
+    def test_follows_the_nets_not_the_unit_names(self):
+        # Swapped enables on unit 1 put it with the units that are off
+        swapped = self.NETLIST.replace("xc1 n4 n0 cen1 cenb1", "xc1 n4 n0 cenb1 cen1")
+        _, ties, units = self.merged(swapped, code_levels(2, 0).get)
+        self.assertIn("xc0 n4 n0 cen0 cenb0 vdd vss foot zebrel_dco_coarse_merged count=1", units)
+        self.assertIn("xc1 n4 n0 cenb1 cen1 vdd vss foot zebrel_dco_coarse_merged count=2", units)
+        self.assertEqual(ties, [("cenb1", "cen2"), ("cen1", "cenb2")])
 
-    def test_refuses_a_cell_defined_twice_or_nowhere(self):
-        with self.assertRaisesRegex(BenchError, "defined twice"):
-            self.used("xtop in out a\n", self.LIBRARY, ".subckt b in out\n.ends\n")
-        with self.assertRaisesRegex(BenchError, "no subcircuit d"):
-            self.used("xtop in out d\n", self.LIBRARY)
+    def test_refuses_a_unit_line_it_cannot_read(self):
+        broken = self.NETLIST.replace("xc3 n0 n1 cen3 cenb3 vdd vss vss", "xc3 n0 n1 cen3 cenb3 vdd vss")
+        with self.assertRaisesRegex(BenchError, "cannot read the DCO unit line"):
+            merged_dco(broken, code_levels(1, 0).get, "test run")
+        with self.assertRaisesRegex(BenchError, "no subcircuit zebrel_dco"):
+            merged_dco(broken.replace(".subckt zebrel_dco vdd", ".subckt other vdd"), code_levels(1, 0).get, "test run")
+
+    def test_watches_every_tie(self):
+        saves, check = merge_watch([("cen0", "cen1"), ("cenb0", "cenb1")], lambda net: f"{net}_source")
+        self.assertEqual(saves, "save v(cen0_source) v(cen1_source) v(cenb0_source) v(cenb1_source)")
+        self.assertIn("let merged_spread = abs(v(cen0_source) - v(cen1_source))", check)
+        self.assertIn("let merged_spread = merged_spread + abs(v(cenb0_source) - v(cenb1_source))", check)
+        self.assertIn('echo "merged_spread_v = $&merged_spread_max"', check)
+        self.assertEqual(merge_watch([], str), ("", 'echo "merged_spread_v = 0"'))
+
+
+class Crossings(unittest.TestCase):
+    def test_finds_both_senses_between_samples(self):
+        found = crossings([0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 0.0], 1.0)
+        self.assertEqual(found, [(0.5, 1), (2.5, -1)])
+
+
+class LocalHeader(unittest.TestCase):
+    def header(self, *arguments):
+        with tempfile.TemporaryDirectory() as folder:
+            done = subprocess.run([str(ROOT / "bench" / "local"), *arguments, "true"], capture_output=True, text=True,
+                                  env={**os.environ, "RUN_DIR": folder, "PDK_ROOT": "/kit"})
+            self.assertEqual(done.returncode, 0, done.stderr)
+            return (Path(folder) / "header.spice").read_text().split("\n")
+
+    def test_writes_the_locked_corners_passives(self):
+        typical = self.header("tt")
+        self.assertIn(".include /kit/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice", typical)
+        self.assertIn(".include /kit/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice", typical)
+        slow = self.header("ss")
+        self.assertIn(".include /kit/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice", slow)
+        self.assertIn(".include /kit/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice", slow)
+        self.assertEqual(slow[-3:], [".temp 125", ".param vdd=1.71", ""])
+
+    def test_changes_a_corner_by_name(self):
+        crossed = self.header("--name", "ff_rc_high", "--res", "high", "--cap", "high", "ff")
+        self.assertEqual(crossed[0], "* ff_rc_high")
+        self.assertIn(".include /kit/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice", crossed)
+        self.assertIn(".temp -40", crossed)
+
+    def test_refuses_a_change_without_a_name(self):
+        done = subprocess.run([str(ROOT / "bench" / "local"), "--temp", "-40", "ss", "true"], capture_output=True,
+                              text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("needs --name", done.stderr)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
-* Zebrel detector bench, arbiter switching point at @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@detector@"
+* Zebrel detector bench, arbiter switching point
+.include "header.spice"
+.include "cells.spice"
+.include "zebrel_detector.spice"
 
 * Feed the supply through the package
 vsupply supply 0 {vdd}
@@ -10,7 +10,7 @@ lsupply supply_l vdd 1n
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * Strap the channel select, 1 for the reference and 0 for a neighbour
-vselect sel 0 @select@
+vselect sel 0 @SELECT@
 
 * Drive clk_fb into both inputs of its mux
 vsource_a source_a 0 pulse(0 {vdd} 1n 100p 100p 6.5667n 20n)
@@ -20,11 +20,11 @@ xmux_a vdd 0 mux_a_in mux_a_in sel da zebrel_mux
 * Drive b into the selected leg of the channel mux, the other leg held low
 * The first comparison sets the arbiter's history, and the second is at the skew under test.
 * A behavioural source gives the simulator no breakpoints at the corners.
-.param previous=@previous@ skew=0
+.param previous=@PREVIOUS@ skew=0
 bsource_b source_b 0 v=pwl(time, 0, 0, {1n+previous}, 0, {1.1n+previous}, {vdd}, {11n+previous}, {vdd},
 + {11.1n+previous}, 0, {21n+skew}, 0, {21.1n+skew}, {vdd}, {31n+skew}, {vdd}, {31.1n+skew}, 0)
 rsource_b source_b mux_b_in 1k
-xmux_b vdd 0 @b_in0@ @b_in1@ sel db zebrel_mux
+xmux_b vdd 0 @B_IN0@ @B_IN1@ sel db zebrel_mux
 
 * Compare
 xdet vdd 0 da db bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_detector
@@ -78,7 +78,7 @@ repeat 11
   reset
   tran 0.5p 27.2n 0 2p
   meas tran bb_middle find v(bb) at=27.167n
-  if bb_middle > @half_vdd@
+  if bb_middle > @HALF_VDD@
     set low = "$middle"
   else
     set high = "$middle"
@@ -92,8 +92,8 @@ set middle = "$&middle"
 alterparam skew = $middle
 reset
 tran 0.5p 27.2n 0 2p
-meas tran a_pin when v(mux_a_in)=@half_vdd@ rise=2
-meas tran b_pin when v(mux_b_in)=@half_vdd@ rise=2
+meas tran a_pin when v(mux_a_in)=@HALF_VDD@ rise=2
+meas tran b_pin when v(mux_b_in)=@HALF_VDD@ rise=2
 let bb_low = $bb_low
 let bb_high = $bb_high
 let offset_ps = $middle * 1e12

@@ -1,7 +1,7 @@
-* Zebrel detector bench, toggle from a supply ramp at @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@detector@"
+* Zebrel detector bench, toggle from a supply ramp
+.include "header.spice"
+.include "cells.spice"
+.include "zebrel_detector.spice"
 
 * Ramp the supply through the package with no reset anywhere
 vsupply supply 0 pwl(0 0 20n {vdd})
@@ -13,10 +13,10 @@ xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 vselect sel 0 {vdd}
 
 * Drive both inputs through their muxes, b trailing a by 100 ps
-vsource_a source_a 0 pulse(0 {vdd} @first_edge@ 100p 100p 6.5667n 20n)
+vsource_a source_a 0 pulse(0 {vdd} @FIRST_EDGE@ 100p 100p 6.5667n 20n)
 rsource_a source_a mux_a_in 1k
 xmux_a vdd 0 mux_a_in mux_a_in sel da zebrel_mux
-vsource_b source_b 0 pulse(0 {vdd} @first_edge_b@ 100p 100p 9.9n 20n)
+vsource_b source_b 0 pulse(0 {vdd} @FIRST_EDGE_B@ 100p 100p 9.9n 20n)
 rsource_b source_b mux_b_in 1k
 xmux_b vdd 0 0 mux_b_in sel db zebrel_mux
 
@@ -50,9 +50,9 @@ xload_toggle_n load_toggle toggle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+set numdgt=16
 save v(vdd) v(toggle) v(da) v(db)
-tran 1p @stop@ 0 30p
+tran 1p @STOP@ 0 30p
 wrdata waves.txt v(vdd) v(toggle) v(da) v(db)
 .endc
 .end

@@ -1,7 +1,7 @@
-* Zebrel detector bench, b input stopped, @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@detector@"
+* Zebrel detector bench, b input stopped
+.include "header.spice"
+.include "cells.spice"
+.include "zebrel_detector.spice"
 
 * Feed the supply through the package
 vsupply supply 0 {vdd}
@@ -9,11 +9,11 @@ rsupply supply supply_l 1
 lsupply supply_l vdd 1n
 vground vss 0 0
 
-* Let b lead a by 150 ps for three cycles, then hold b @level@
+* Let b lead a by 150 ps for three cycles, then hold b @LEVEL@
 va a_source 0 pulse(0 {vdd} 2.15n 100p 100p 6.567n 20n)
 ra a_source a_in 200
 vb b_source 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0
-+ @b_tail@)
++ @B_TAIL@)
 rb b_source b_in 200
 
 * Pass both inputs through their muxes as in the core, reference selected
@@ -39,7 +39,7 @@ ctoggle toggle vss 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+set numdgt=16
 save v(det_a) v(det_b) v(bb) v(t0) v(t7) v(toggle) v(xdet.xtdc.sample)
 tran 10p 185n 0 30p
 wrdata waves.txt v(det_a) v(det_b) v(bb) v(t0) v(t7) v(toggle) v(xdet.xtdc.sample)

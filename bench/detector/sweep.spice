@@ -1,7 +1,7 @@
-* Zebrel detector bench, transfer sweep at @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@detector@"
+* Zebrel detector bench, transfer sweep
+.include "header.spice"
+.include "cells.spice"
+.include "zebrel_detector.spice"
 
 * Feed the supply through the package
 vsupply supply 0 {vdd}
@@ -10,7 +10,7 @@ lsupply supply_l vdd 1n
 xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * Strap the channel select, 1 for the reference and 0 for a neighbour
-vselect sel 0 @select@
+vselect sel 0 @SELECT@
 
 * Drive clk_fb into both inputs of its mux
 vsource_a source_a 0 pulse(0 {vdd} 1n 100p 100p 6.5667n 20n)
@@ -22,10 +22,10 @@ xmux_a vdd 0 mux_a_in mux_a_in sel da zebrel_mux
 * gives the simulator no breakpoints at its corners, since one of those stopped a run with
 * "timestep too small" at tt.
 bsource_b source_b 0 v=pwl(time,
-@b_points@
+@B_POINTS@
 + )
 rsource_b source_b mux_b_in 1k
-xmux_b vdd 0 @b_in0@ @b_in1@ sel db zebrel_mux
+xmux_b vdd 0 @B_IN0@ @B_IN1@ sel db zebrel_mux
 
 * Compare
 xdet vdd 0 da db bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_detector
@@ -57,9 +57,9 @@ xload_toggle_n load_toggle toggle 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+set numdgt=16
 save v(mux_a_in) v(mux_b_in) v(da) v(db) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle)
-tran 1p @stop@ 0 @max_step@
+tran 1p @STOP@ 0 @MAX_STEP@
 wrdata waves.txt v(mux_a_in) v(mux_b_in) v(da) v(db) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle)
 .endc
 .end

@@ -1,8 +1,9 @@
-* Zebrel retime bench, N = @n@ over a swept clock, @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@divider@"
-.param f_start=@f_start@ f_stop=@f_stop@ settle=@settle@ sweep=@sweep@
+* Zebrel retime bench, N = @N@ over a swept clock
+.include "header.spice"
+.include "cells.spice"
+.include "loads.spice"
+.include "zebrel_divider.spice"
+.param f_start=@F_START@ f_stop=@F_STOP@ settle=@SETTLE@ sweep=@SWEEP@
 .param rate={(f_stop-f_start)/sweep}
 
 * Feed the supply through the package, with the node's decoupling
@@ -24,10 +25,13 @@ xb2 buffer_mid buffer_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xb3 tree_fb buffer_mid vdd_driver vdd_driver sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb4 tree_fb buffer_mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Set the modulus bits
-vp0 p0 0 @p0@
-vp1 p1 0 @p1@
-vp2 p2 0 @p2@
+* Set the modulus bits through the logic's drive
+vp0 p0_source 0 @P0@
+vp1 p1_source 0 @P1@
+vp2 p2_source 0 @P2@
+xdrive_p0 p0_source p0 zebrel_drive
+xdrive_p1 p1_source p1 zebrel_drive
+xdrive_p2 p2_source p2 zebrel_drive
 
 * Divide and retime
 xdivider vdd_dut 0 tree_fb p0 p1 p2 div_out clk_half zebrel_divider
@@ -46,9 +50,9 @@ chalf clk_half 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+set numdgt=16
 save v(tree_fb) v(div_out) v(clk_fb)
-tran @step@ @stop@ 0 @step@
+tran @STEP@ @STOP@ 0 @STEP@
 wrdata waves.txt v(tree_fb) v(div_out) v(clk_fb)
 .endc
 .end

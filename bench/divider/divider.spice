@@ -1,8 +1,9 @@
-* Zebrel divider bench, N = @n@ at @frequency_mhz@ MHz, @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@divider@"
-.param period=@period@
+* Zebrel divider bench, N = @N@ at @FREQUENCY_MHZ@ MHz
+.include "header.spice"
+.include "cells.spice"
+.include "loads.spice"
+.include "zebrel_divider.spice"
+.param period=@PERIOD@
 
 * Feed the supply through the package, with the node's decoupling
 vsupply supply 0 {vdd}
@@ -19,10 +20,13 @@ xb2 buffer_mid buffer_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xb3 tree_fb buffer_mid vdd_driver vdd_driver sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb4 tree_fb buffer_mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Set the modulus bits
-vp0 p0 0 @p0@
-vp1 p1 0 @p1@
-vp2 p2 0 @p2@
+* Set the modulus bits through the logic's drive
+vp0 p0_source 0 @P0@
+vp1 p1_source 0 @P1@
+vp2 p2_source 0 @P2@
+xdrive_p0 p0_source p0 zebrel_drive
+xdrive_p1 p1_source p1 zebrel_drive
+xdrive_p2 p2_source p2 zebrel_drive
 
 * Divide and retime
 xdivider vdd_dut 0 tree_fb p0 p1 p2 div_out clk_half zebrel_divider
@@ -37,21 +41,21 @@ xmux_b vdd_load 0 0 clk_fb vdd_load mux_b zebrel_mux
 chalf clk_half 0 10f
 
 .options method=trap klu
-.tran @step@ @stop@
+.tran @STEP@ @STOP@
 
 .control
 run
-let half = @vdd@ / 2
-meas tran rise1 when v(@probe@)=$&half rise=1 td=@settle@
-meas tran rise2 when v(@probe@)=$&half rise=2 td=@settle@
-meas tran rise3 when v(@probe@)=$&half rise=3 td=@settle@
-meas tran rise4 when v(@probe@)=$&half rise=4 td=@settle@
-meas tran fall1 when v(@probe@)=$&half fall=1 td=$&rise1
-meas tran clock1 when v(tree_fb)=$&half rise=1 td=@settle@
-meas tran sampling1 when v(tree_fb)=$&half fall=1 td=@settle@
-meas tran clock11 when v(tree_fb)=$&half rise=11 td=@settle@
-meas tran half1 when v(clk_half)=$&half rise=1 td=@settle@
-meas tran half2 when v(clk_half)=$&half rise=2 td=@settle@
+let half = @VDD@ / 2
+meas tran rise1 when v(@PROBE@)=$&half rise=1 td=@SETTLE@
+meas tran rise2 when v(@PROBE@)=$&half rise=2 td=@SETTLE@
+meas tran rise3 when v(@PROBE@)=$&half rise=3 td=@SETTLE@
+meas tran rise4 when v(@PROBE@)=$&half rise=4 td=@SETTLE@
+meas tran fall1 when v(@PROBE@)=$&half fall=1 td=$&rise1
+meas tran clock1 when v(tree_fb)=$&half rise=1 td=@SETTLE@
+meas tran sampling1 when v(tree_fb)=$&half fall=1 td=@SETTLE@
+meas tran clock11 when v(tree_fb)=$&half rise=11 td=@SETTLE@
+meas tran half1 when v(clk_half)=$&half rise=1 td=@SETTLE@
+meas tran half2 when v(clk_half)=$&half rise=2 td=@SETTLE@
 meas tran supply avg i(vsupply) from=$&rise1 to=$&rise4
 let clock = (clock11 - clock1) / 10
 let ratio1 = (rise2 - rise1) / clock
@@ -62,7 +66,7 @@ let low = (rise2 - fall1) * 1e9
 let half_ratio = (half2 - half1) / clock
 let lag = rise1 - sampling1
 let clock_to_q = (lag - clock * floor(lag / clock)) * 1e12
-let power = -supply * @vdd@ * 1e3
+let power = -supply * @VDD@ * 1e3
 echo "ratio1 = $&ratio1"
 echo "ratio2 = $&ratio2"
 echo "ratio3 = $&ratio3"

@@ -1,8 +1,8 @@
-* Zebrel retime bench, setup and hold need for a @direction@ input, @corner@
-.include "@header@"
-.include "@netlist@"
-.include "@divider@"
-.param period=@period@ edge_time=@edge_time@ setup=600p hold=5n
+* Zebrel retime bench, setup and hold need for a @DIRECTION@ input
+.include "header.spice"
+.include "cells.spice"
+.include "zebrel_divider.spice"
+.param period=@PERIOD@ edge_time=@EDGE_TIME@ setup=600p hold=5n
 
 * Feed the supply through the package, with the node's decoupling
 vsupply supply 0 {vdd}
@@ -22,8 +22,8 @@ xdivider vdd_dut 0 tree_fb 0 0 0 divider_out divider_half zebrel_divider
 
 * Drive d through a copy of the last divider cell's output gate
 * The data changes setup before the sampling edge and returns hold after it.
-vdata data_source 0 pwl(0 @source_before@ {edge_time-setup} @source_before@ {edge_time-setup+100p} @source_after@
-+ {edge_time+hold} @source_after@ {edge_time+hold+100p} @source_before@)
+vdata data_source 0 pwl(0 @SOURCE_BEFORE@ {edge_time-setup} @SOURCE_BEFORE@ {edge_time-setup+100p} @SOURCE_AFTER@
++ {edge_time+hold} @SOURCE_AFTER@ {edge_time+hold+100p} @SOURCE_BEFORE@)
 rdata data_source data_in 100
 xgate_p1 d data_in vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xgate_p2 d vdd_dut vdd_dut vdd_dut sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -44,18 +44,18 @@ chalf half 0 10f
 
 .control
 save v(tree_fb) v(d) v(q)
-set half = @half_vdd@
+set half = @HALF_VDD@
 
 * Time the flop with ample setup and hold
 alterparam setup = 600p
 alterparam hold = 5n
 reset
-tran 1p @stop@ 0 @step@
+tran 1p @STOP@ 0 @STEP@
 meas tran edge when v(tree_fb)=$half fall=3
 meas tran output when v(q)=$half cross=1 td=$&edge
 let clock_to_q_ps = (output - edge) * 1e12
 let probe = edge + 1.1 * (output - edge)
-let before_next = edge + @period@ - 50e-12
+let before_next = edge + @PERIOD@ - 50e-12
 set probe = "$&probe"
 set before_next = "$&before_next"
 set clock_to_q_ps = "$&clock_to_q_ps"
@@ -69,10 +69,10 @@ repeat 9
   set middle = "$&middle"
   alterparam setup = $middle
   reset
-  tran 1p @stop@ 0 @step@
+  tran 1p @STOP@ 0 @STEP@
   meas tran q_probe find v(q) at=$probe
   meas tran q_next find v(q) at=$before_next
-  if (q_probe - $half) * @sign@ > 0 and (q_next - $half) * @sign@ > 0
+  if (q_probe - $half) * @SIGN@ > 0 and (q_next - $half) * @SIGN@ > 0
     set high = "$middle"
   else
     set low = "$middle"
@@ -82,7 +82,7 @@ end
 set setup_boundary = "$high"
 alterparam setup = $high
 reset
-tran 1p @stop@ 0 @step@
+tran 1p @STOP@ 0 @STEP@
 meas tran edge when v(tree_fb)=$half fall=3
 meas tran change when v(d)=$half cross=1 td=1n
 let setup_need_ps = (edge - change) * 1e12
@@ -98,10 +98,10 @@ repeat 9
   set middle = "$&middle"
   alterparam hold = $middle
   reset
-  tran 1p @stop@ 0 @step@
+  tran 1p @STOP@ 0 @STEP@
   meas tran q_probe find v(q) at=$probe
   meas tran q_next find v(q) at=$before_next
-  if (q_probe - $half) * @sign@ > 0 and (q_next - $half) * @sign@ > 0
+  if (q_probe - $half) * @SIGN@ > 0 and (q_next - $half) * @SIGN@ > 0
     set high = "$middle"
   else
     set low = "$middle"
@@ -111,7 +111,7 @@ end
 set hold_boundary = "$high"
 alterparam hold = $high
 reset
-tran 1p @stop@ 0 @step@
+tran 1p @STOP@ 0 @STEP@
 meas tran edge when v(tree_fb)=$half fall=3
 meas tran change when v(d)=$half cross=2 td=1n
 let hold_need_ps = (change - edge) * 1e12

@@ -144,6 +144,19 @@ def measures(log, *names):
     return values
 
 
+def printed(text, source):
+    """Every 'name = value' line of a tool's output, in order, as (name, number, text), the number None
+    where the value is no number. Any other line that is not blank is an error."""
+    found = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (.*?)\s*", line)
+        if match:
+            found.append((match[1], float(match[2]) if re.fullmatch(NUMBER, match[2]) else None, match[2]))
+        elif line.strip():
+            raise BenchError(f"{source}: unparsed line {line.strip()!r}")
+    return found
+
+
 def parallel(function, items, workers=3):
     """function(item) for every item, at most workers at once, in order."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:

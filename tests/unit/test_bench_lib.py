@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT / "bench" / "lib"))
 from dco import code_levels, merge_watch, merged_dco  # noqa: E402
-from zebrel_bench import BenchError, counted, crossings, fill, read_columns, require_within  # noqa: E402
+from zebrel_bench import BenchError, counted, crossings, fill, measures, printed, read_columns, require_within  # noqa: E402
 
 MODEL_CASES = ROOT / "tests" / "cases" / "model"
 HEADER = " time            v(clk_out)      v(a)            v(b)           \n"
@@ -295,6 +295,25 @@ class MergedDco(unittest.TestCase):
         self.assertIn("let merged_spread = merged_spread + abs(v(cenb0_source) - v(cenb1_source))", check)
         self.assertIn('echo "merged_spread_v = $&merged_spread_max"', check)
         self.assertEqual(merge_watch([], str), ("", 'echo "merged_spread_v = 0"'))
+
+
+class PrintedValues(unittest.TestCase):
+    LOG = "Circuit: * deck\n\nswing = 1.234e-01\nt_last = 3.2e-9\nmeas tran t_first when v(a)=0.9 rise=2 failed!\n"
+
+    def test_reads_named_measures_from_a_log(self):
+        self.assertEqual(measures(self.LOG, "swing", "t_last"), {"swing": 0.1234, "t_last": 3.2e-9})
+
+    def test_refuses_a_missing_or_failed_measure(self):
+        with self.assertRaisesRegex(BenchError, "measure power missing"):
+            measures(self.LOG, "power")
+        with self.assertRaisesRegex(BenchError, "measure t_first missing or failed"):
+            measures(self.LOG + "t_first = 1e-9\n", "t_first")
+
+    def test_reads_every_line_of_a_tool(self):
+        self.assertEqual(printed("relock_us = 3.645\nmisses = 127 353\n\n", "model"),
+                         [("relock_us", 3.645, "3.645"), ("misses", None, "127 353")])
+        with self.assertRaisesRegex(BenchError, "model: unparsed line 'locked'"):
+            printed("relock_us = 3.645\nlocked\n", "model")
 
 
 class Crossings(unittest.TestCase):

@@ -128,16 +128,18 @@ def merged_dco(netlist, level, title):
     return "\n".join(lines[:begin] + copies + lines[begin:begin + 1] + kept + body + lines[end:]) + "\n", ties
 
 
-def merge_watch(ties, outer):
-    """Save lines, and control lines that print merged_spread_v, the largest sum over the run of how
-    far the driving nets of the tied enables stray from each other. outer(net) names the driving net."""
+def merge_watch(ties, outer, until=None):
+    """Save lines, and control lines that print merged_spread_v, the largest sum over the run, or up to
+    the time until, of how far the driving nets of the tied enables stray from each other. outer(net)
+    names the driving net."""
     if not ties:
         return "", 'echo "merged_spread_v = 0"'
     nets = sorted({outer(net) for pair in ties for net in pair})
     saves = "\n".join("save " + " ".join(f"v({net})" for net in nets[k:k + 16]) for k in range(0, len(nets), 16))
     terms = [f"abs(v({outer(first)}) - v({outer(other)}))" for first, other in ties]
     lines = [f"let merged_spread = {terms[0]}", *(f"let merged_spread = merged_spread + {term}" for term in terms[1:])]
-    lines += ["let merged_spread_max = vecmax(merged_spread)", 'echo "merged_spread_v = $&merged_spread_max"']
+    lines.append("meas tran merged_spread_max max merged_spread" + ("" if until is None else f" from=0 to={until:.6e}"))
+    lines.append('echo "merged_spread_v = $&merged_spread_max"')
     return saves, "\n".join(lines)
 
 

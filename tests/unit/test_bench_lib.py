@@ -293,7 +293,11 @@ class MergedDco(unittest.TestCase):
         self.assertEqual(saves, "save v(cen0_source) v(cen1_source) v(cenb0_source) v(cenb1_source)")
         self.assertIn("let merged_spread = abs(v(cen0_source) - v(cen1_source))", check)
         self.assertIn("let merged_spread = merged_spread + abs(v(cenb0_source) - v(cenb1_source))", check)
+        self.assertIn("meas tran merged_spread_max max merged_spread\n", check)
         self.assertIn('echo "merged_spread_v = $&merged_spread_max"', check)
+        _, check = merge_watch([("cen0", "cen1")], lambda net: f"{net}_logic", until=2e-7)
+        self.assertIn("abs(v(cen0_logic) - v(cen1_logic))", check)
+        self.assertIn("meas tran merged_spread_max max merged_spread from=0 to=2.000000e-07", check)
         self.assertEqual(merge_watch([], str), ("", 'echo "merged_spread_v = 0"'))
 
 

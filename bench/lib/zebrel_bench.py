@@ -4,8 +4,8 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import resource
+import subprocess
 import sys
 import threading
 import time

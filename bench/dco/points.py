@@ -2,7 +2,7 @@
 
 import re
 
-from dco import UNITS, check_merged, code_levels, merge_watch, merged_dco, point_deck
+from dco import UNITS, check_merged, code_levels, held_point, point_deck
 from zebrel_bench import BenchError, measures, parallel, say
 
 # Ring speed against tt, only to set each run's time step and length
@@ -42,8 +42,7 @@ def point(corner, coarse, fine):
     speed = SPEED.get(corner.process, SPEED["ss"])
     name = f"c{coarse}_f{fine}"
     levels = code_levels(coarse, fine)
-    cells, ties = merged_dco(corner.netlist.read_text(), levels.get, f"{name} run")
-    saves, check = merge_watch(ties, lambda net: f"{net}_source")
+    cells, saves, check = held_point(corner.netlist.read_text(), levels, f"{name} run")
     step = 1 / (STEPS_PER_GUESS * guess_hz(coarse, speed))
 
     # Run again three times longer when the ring gave too few rises
@@ -71,7 +70,7 @@ def measure(corner, codes):
     return dict(zip(codes, parallel(lambda code: point(corner, *code), codes, workers=2)))
 
 
-def hold_deck(corner, saves, check):
+def hold_deck(saves, check):
     """Every unit on with en held low, and the swing left on the ring node after 5 ns."""
     return point_deck("DCO bench, held at full code", code_levels(UNITS, UNITS), "", "\n".join([
         saves, "save v(osc)", "alter @ven[pwl] = [ 0 0 ]", "tran 20p 20n 0 20p", "meas tran swing pp v(osc) from=5n to=20n", check]))

@@ -143,6 +143,13 @@ def merge_watch(ties, outer, until=None):
     return saves, "\n".join(lines)
 
 
+def held_point(netlist, levels, title):
+    """The merged netlist, and the save and control lines of its merge check, for the DCO-point deck
+    with every enable held at its level by its own source."""
+    cells, ties = merged_dco(netlist, levels.get, title)
+    return (cells, *merge_watch(ties, lambda net: f"{net}_source"))
+
+
 def check_merged(spread, title):
     """Fail unless the tied enables held one level through the run."""
     if not spread <= SPREAD_LIMIT:

@@ -12,15 +12,15 @@ oscillator runs.
 
 | Runs | Blocks | Gives |
 |---|---|---|
-| held, then one run a code | the DCO-point deck of bench/lib, with zebrel_divider at N, zebrel_retime, and the loop's loads on clk_fb and clk_half (feedback.spice) | `dco_point` at fine 0 and 63 of coarse 0, 8 to 56 and 63 and of the bands next to the target band, the fine sweep of that band and every fine code within 4 of the target, `tree_delay_s` |
+| held, then one run a code | the DCO-point deck of bench/lib, with zebrel_divider at N, zebrel_retime, and the loop's loads on clk_fb and clk_half (feedback.spice) | `dco_point` at fine 0 and 63 of coarse 0, 8 to 56 and 63 and of the two bands on either side of the target band, the fine sweep of that band and every fine code within 4 of the target, `tree_delay_s` |
 | clocks | zebrel_outbuf driven at 600 MHz, the tree, divider and retime at N = 9 to 15 in turn, zebrel_schmitt with a 50 MHz reference of 3 ns edges through 50 ohm | `divider_phase`, `divider_delay_s`, `receiver_delay_s` |
 | detector_first, _grid, _halves, _rest | both zebrel_mux and zebrel_detector, a and b with 100 ps edges, every second point of a grid (0, 5 to 20 ps and every 24 ps out to 672 ps), then the grid inside each bracket, then its refining points | `mux_delay_s`, `arbiter_switch_s`, `arbiter_bb_when_a_leads`, `tdc_threshold_s`, `detector_valid_s` |
 
 Each oscillator run starts from the held ring, merges the DCO units that hold one level, and checks
 that their enables kept one level. The held run's state of the divider, the retime and their loads
 is the initial condition of every code's run. A frequency is the mean over the falling edges of the ring node (each placed by a cubic
-through four samples) from the first one after 4.3 ns, over N cycles for the fine codes near the
-target and 3 cycles for the others. The detector runs start each comparison once the outputs have
+through four samples) from the first one after 4.3 ns, over N cycles for every code of the target
+band, whose fine shape the model takes for every band, and over 3 cycles for the other band ends. The detector runs start each comparison once the outputs have
 settled and the TDC line has cleared, and fail if an output changes after an input falls or the
 line end sits above a tenth of the supply before the next comparison. Each side runs from its widest
 delay in to zero, as during pull-in. Every delay in the tables is taken at the mux inputs. The link

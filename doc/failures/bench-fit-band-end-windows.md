@@ -18,9 +18,10 @@ bands (coarse 40 to 63 at tt) and 160 ppm at 600 MHz.
 ## Fix
 Each window starts at the first falling edge of the ring node after 4.3 ns. Against the chained runs
 of revision 7d73bb2 at tt, the band ends then read within 919 ppm (coarse 40, fine 0) and mostly
-within 200 ppm, the fine sweep within 193 ppm and the single fine codes within 9 ppm, which is the
-spread of each window under the divider's pattern (tests/cases/model/tables_tt.txt against
-build/baseline/fit_before). The tables' detector, divider and receiver records did not change and
+within 200 ppm, which is the spread of a three-cycle window under the divider's pattern
+(tests/cases/model/tables_tt.txt against build/baseline/fit_before). The codes of the target band,
+now over N cycles, read within 163 ppm of the chained three-cycle windows and within 9 ppm of the
+chained N-cycle windows. The tables' detector, divider and receiver records did not change and
 the tree delay moved by 0.03 ps. A window of N cycles would remove the pattern at about twice the
 first pass's CPU, and the band ends away from the target band serve only the band search and band
 changes, where 1000 ppm is about a sixteenth of a coarse step.

@@ -15,15 +15,25 @@ nanosecond. The single fine codes near the target each take a whole clk_fb cycle
 ## Fix
 Each oscillator point is its own run from the held ring on the DCO-point deck, with the units that
 hold one level merged (see "Merged DCO units lose their multiplier in some decks"), the divider
-started from the held run's state (see "Operating point of the fit's oscillator runs costs
-more than their transient"), and each window started after the supply settles (see "Band ends of
-the fit read the supply's settling after the ring starts"). The band ends two codes from the target
-band were dropped, since the loop bench reads the next band up and the model's band search and band
-changes interpolate the others. At tt the fit took 218.5 s (`make model-cases`, build/model-fit/tt):
-53.5 s for 18 band ends, 80.8 s for 21 runs near the target, 53.6 s for the detector runs, 28.1 s
-for the clocks and 1.7 s for the held run. The detector and clocks decks did not change, so their
-CPU, 122.5 s before and 81.7 s here, moves by a third with the load of the machine. At ss and ff the
-fit took 224.8 s and 379 s (build/exp/fit_ff), where every operating point of the divider is harder.
+started from the held run's state (see "Operating point of the fit's oscillator runs costs more
+than their transient"), each window started after the supply settles (see "Band ends of the fit
+read the supply's settling after the ring starts"), and every code of the target band over a whole
+clk_fb cycle (see "Fine shape of the fit read within the divider's pattern").
+
+CPU seconds swell with the load of the machine, and the detector and clocks decks, which did not
+change, took 81.7 to 146.7 s in the runs below, so each figure comes with theirs.
+
+| Run, tt | Oscillator runs (s) | Detector and clocks (s) | Fit (s) |
+|---|---|---|---|
+| before, build/baseline/fit_before | 333.6 (2 runs) | 122.5 | 454.4 |
+| before, build/exp/fair_before, beside the next, one ngspice each | 369.2 (2 runs) | 106.4 | 473.7 |
+| after, build/exp/fair_after | 255.7 (42 runs) | 146.7 | 403.6 |
+| after, `make model-cases` (build/model-fit/tt) | 200.4 (42 runs) | 91.3 | 292.8 |
+| after with three-cycle sweeps and no bands two codes out, `make model-cases` earlier | 136.0 (40 runs) | 81.7 | 218.5 |
+
+The oscillator runs cost about 0.6 to 0.7 of the two chained runs at a like load, and the whole fit
+at a light load about 240 s. At ss and ff the fit took 224.8 s and 376 s with three-cycle sweeps,
+where every operating point of the divider is harder.
 
 ## Kept from before
 `make model-fit-check CORNER=tt` measured every coarse code once, with the oscillator deck as it was

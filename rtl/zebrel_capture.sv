@@ -12,7 +12,10 @@ module zebrel_capture (
   output logic [3:0][7:0] weighted,
   output logic [3:0][5:0] low_select,
   output logic [3:0][3:0] high_select,
-  output logic [3:0][1:0] negative
+  output logic [3:0][1:0] negative,
+  output logic [3:0][5:0] integral_low_select,
+  output logic [3:0][3:0] integral_high_select,
+  output logic [3:0][1:0] integral_negative
 );
 
   logic [3:0]      bb_held;
@@ -128,6 +131,20 @@ module zebrel_capture (
       low_select  <= low_next;
       high_select <= high_next;
       negative    <= negative_next;
+    end
+
+  // Keep a second copy of the digit selects for the filter's integral rows, so that each copy drives half the
+  // rows. The attribute stops synthesis from merging the copies.
+  (* keep *)
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n) begin
+      integral_low_select  <= '0;
+      integral_high_select <= '0;
+      integral_negative    <= '0;
+    end else begin
+      integral_low_select  <= low_next;
+      integral_high_select <= high_next;
+      integral_negative    <= negative_next;
     end
 
 endmodule

@@ -39,6 +39,8 @@ module zebrel_fb #(
   logic [7:0]      weight_code;
   logic [26:0]     kp_gain;
   logic [28:0]     kp_triple;
+  logic [27:0]     kp_negated;
+  logic [29:0]     kp_triple_negated;
   logic [26:0]     ki_gain;
   logic [28:0]     ki_triple;
   logic [3:0]      threshold;
@@ -56,12 +58,21 @@ module zebrel_fb #(
   logic [3:0][5:0] low_select;
   logic [3:0][3:0] high_select;
   logic [3:0][1:0] negative;
+  logic [3:0][5:0] integral_low_select;
+  logic [3:0][3:0] integral_high_select;
+  logic [3:0][1:0] integral_negative;
   logic [17:0]     x;
   logic            step_up;
   logic            step_down;
+  logic            step_up_held;
+  logic            step_down_held;
   logic            blocked;
   logic            carry_fall;
   logic            carry_rise;
+  logic [7:0][5:0] fraction_copies;
+  logic [11:0]     sigma_delta_fraction;
+  logic [23:0]     fall_threshold;
+  logic [7:0][23:0] fall_threshold_copies;
 
   // Align a gain's mantissa, the register's mantissa times the 1.7 gain scale, to 2^-21 of a fine code per
   // quarter of error. This is exact for shifts of 0 to 12. Shifts of 13 to 15 drop up to three low bits of the
@@ -75,28 +86,32 @@ module zebrel_fb #(
     return 29'(align(mantissa, shift)) * 29'd3;
   endfunction
 
-  // Copy the configuration on apply
+  // Copy the configuration on apply, with the proportional gains also negated for the filter's negative digits
   always_ff @(posedge clk_fb or negedge rst_n)
     if (!rst_n) begin
-      weight_code <= '0;
-      kp_gain     <= '0;
-      kp_triple   <= '0;
-      ki_gain     <= '0;
-      ki_triple   <= '0;
-      threshold   <= '0;
-      window      <= '0;
-      running     <= 1'b0;
-      tracking    <= 1'b0;
+      weight_code       <= '0;
+      kp_gain           <= '0;
+      kp_triple         <= '0;
+      kp_negated        <= '0;
+      kp_triple_negated <= '0;
+      ki_gain           <= '0;
+      ki_triple         <= '0;
+      threshold         <= '0;
+      window            <= '0;
+      running           <= 1'b0;
+      tracking          <= 1'b0;
     end else if (apply) begin
-      weight_code <= weights;
-      kp_gain     <= align(kp_mantissa, kp_shift);
-      kp_triple   <= triple(kp_mantissa, kp_shift);
-      ki_gain     <= align(ki_mantissa, ki_shift);
-      ki_triple   <= triple(ki_mantissa, ki_shift);
-      threshold   <= lock_threshold;
-      window      <= lock_window;
-      running     <= run;
-      tracking    <= track;
+      weight_code       <= weights;
+      kp_gain           <= align(kp_mantissa, kp_shift);
+      kp_triple         <= triple(kp_mantissa, kp_shift);
+      kp_negated        <= -28'(align(kp_mantissa, kp_shift));
+      kp_triple_negated <= -30'(triple(kp_mantissa, kp_shift));
+      ki_gain           <= align(ki_mantissa, ki_shift);
+      ki_triple         <= triple(ki_mantissa, ki_shift);
+      threshold         <= lock_threshold;
+      window            <= lock_window;
+      running           <= run;
+      tracking          <= track;
     end
 
   assign load_now  = apply && load;
@@ -106,7 +121,8 @@ module zebrel_fb #(
   zebrel_capture capture (
     .clk_fb(clk_fb), .rst_n(rst_n), .enable(running), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weight_code),
     .magnitude(magnitude), .stopped(stopped), .weighted(weighted), .low_select(low_select),
-    .high_select(high_select), .negative(negative)
+    .high_select(high_select), .negative(negative), .integral_low_select(integral_low_select),
+    .integral_high_select(integral_high_select), .integral_negative(integral_negative)
   );
 
   // Sum the registered channels for the status. The filter forms its own sum from each channel's digits.
@@ -125,9 +141,11 @@ module zebrel_fb #(
   // Filter
   zebrel_pi #(.PRESET_FINE(PRESET_FINE)) pi (
     .clk_fb(clk_fb), .rst_n(rst_n), .run(running), .load(load_now), .load_fine(load_fine),
-    .kp_gain(kp_gain), .kp_triple(kp_triple), .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select),
-    .high_select(high_select), .negative(negative), .fine_per_coarse(per_coarse),
-    .step_up(step_up), .step_down(step_down), .x(x)
+    .kp_gain(kp_gain), .kp_triple(kp_triple), .kp_negated(kp_negated), .kp_triple_negated(kp_triple_negated),
+    .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select), .high_select(high_select),
+    .negative(negative), .integral_low_select(integral_low_select), .integral_high_select(integral_high_select),
+    .integral_negative(integral_negative), .fine_per_coarse(per_coarse), .step_up(step_up),
+    .step_down(step_down), .x(x), .fraction_copies(fraction_copies), .sigma_delta_fraction(sigma_delta_fraction)
   );
 
   assign fine_code = x[17:12];
@@ -146,19 +164,32 @@ module zebrel_fb #(
     .step_up(step_up), .step_down(step_down)
   );
 
+  // Step the coarse code one cycle after the decision, on the edge where x takes the step from the integrator. A
+  // load on the edge between drops the step.
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n) begin
+      step_up_held   <= 1'b0;
+      step_down_held <= 1'b0;
+    end else begin
+      step_up_held   <= step_up && !load_now;
+      step_down_held <= step_down && !load_now;
+    end
+
   zebrel_coarse #(.PRESET_COARSE(PRESET_COARSE)) coarse (
-    .clk_fb(clk_fb), .rst_n(rst_n), .load(load_now), .load_code(load_coarse), .step_up(step_up),
-    .step_down(step_down), .code(coarse_code), .coarse_en(coarse_en), .coarse_enb(coarse_enb)
+    .clk_fb(clk_fb), .rst_n(rst_n), .load(load_now), .load_code(load_coarse), .step_up(step_up_held),
+    .step_down(step_down_held), .code(coarse_code), .coarse_en(coarse_en), .coarse_enb(coarse_enb)
   );
 
   // Dither and decode the fine code
   zebrel_sigma_delta sigma_delta (
-    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .x(x), .carry_fall(carry_fall),
-    .carry_rise(carry_rise)
+    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .whole(fine_code), .fraction(sigma_delta_fraction),
+    .carry_fall(carry_fall), .carry_rise(carry_rise),
+    .fall_threshold(fall_threshold), .fall_threshold_copies(fall_threshold_copies)
   );
 
   zebrel_fine_decoder #(.PRESET_CODE(PRESET_FINE[15:10])) fine_decoder (
-    .clk_fb(clk_fb), .rst_n(rst_n), .whole(fine_code), .carry_rise(carry_rise),
+    .clk_fb(clk_fb), .rst_n(rst_n), .whole(fine_code), .fraction(x[11:6]), .fraction_copies(fraction_copies),
+    .fall_threshold(fall_threshold), .fall_threshold_copies(fall_threshold_copies), .carry_rise(carry_rise),
     .carry_fall(carry_fall), .fine_en(fine_en), .fine_enb(fine_enb)
   );
 

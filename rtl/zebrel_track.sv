@@ -25,7 +25,8 @@ module zebrel_track #(
   localparam logic [2:0] BEFORE = 3'd2;
   localparam logic [2:0] SETTLE = 3'd3;
   localparam logic [2:0] AFTER  = 3'd4;
-  localparam logic [2:0] BACK   = 3'd5;
+  localparam logic [2:0] TALLY  = 3'd5;
+  localparam logic [2:0] BACK   = 3'd6;
 
   localparam logic [17:0] TOP         = 18'(63 << 12);
   localparam int          TIMER_BITS  = (SETTLE_LOG2 > 8) ? SETTLE_LOG2 : 8;
@@ -95,7 +96,7 @@ module zebrel_track #(
   // Read the settled change of x across one coarse step, averaged over 256 cycles on either side, in quarter codes.
   // The step goes up from the upper half of the fine range and down from the lower half, so the loop can settle.
   assign sum_last = sum_after + 26'(x);
-  assign moved    = probe_up ? {1'b0, sum_before} - {1'b0, sum_last} : {1'b0, sum_last} - {1'b0, sum_before};
+  assign moved    = probe_up ? {1'b0, sum_before} - {1'b0, sum_after} : {1'b0, sum_after} - {1'b0, sum_before};
   assign measured = 9'((moved + 27'(1 << 17)) >> 18);
   assign usable   = !moved[26] && measured >= 9'd16 && measured <= 9'd255;
 
@@ -163,12 +164,17 @@ module zebrel_track #(
             sum_after <= sum_last;
             spoiled   <= spoiled || blocked || x == '0 || x == TOP;
             timer     <= timer + 1'b1;
-            if (timer == AVERAGE_LAST) begin
-              phase <= BACK;
-              if (usable && !(spoiled || blocked || x == '0 || x == TOP)) begin
-                fine_per_coarse <= measured[7:0];
-                refined         <= 1'b1;
-              end
+            if (timer == AVERAGE_LAST)
+              phase <= TALLY;
+          end
+
+          // Take the difference of the two sums one cycle after the last, so that the sum of x and the
+          // difference are not in one cycle
+          TALLY: begin
+            phase <= BACK;
+            if (usable && !spoiled) begin
+              fine_per_coarse <= measured[7:0];
+              refined         <= 1'b1;
             end
           end
 

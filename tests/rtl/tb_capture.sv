@@ -21,14 +21,26 @@ module tb_capture;
   logic [3:0][5:0] low_select;
   logic [3:0][3:0] high_select;
   logic [3:0][1:0] negative;
+  logic [3:0][5:0] integral_low_select;
+  logic [3:0][3:0] integral_high_select;
+  logic [3:0][1:0] integral_negative;
 
   zebrel_phase_table phases (.divide(divide), .high(high_cycles), .low(low_cycles));
 
   zebrel_capture dut (
     .clk_fb(clk_fb), .rst_n(rst_n), .enable(enable), .bb(bb), .toggle(toggle), .tdc(tdc), .weights(weights),
     .magnitude(magnitude),
-    .stopped(stopped), .weighted(weighted), .low_select(low_select), .high_select(high_select), .negative(negative)
+    .stopped(stopped), .weighted(weighted), .low_select(low_select), .high_select(high_select), .negative(negative),
+    .integral_low_select(integral_low_select), .integral_high_select(integral_high_select),
+    .integral_negative(integral_negative)
   );
+
+  // Compare the integral rows' copy of the digit selects with the selects after every rising edge
+  int copy_misses = 0;
+
+  always @(posedge clk_fb)
+    #0.05 if ({integral_low_select, integral_high_select, integral_negative} != {low_select, high_select, negative})
+      copy_misses++;
 
   // Run clk_fb with the divider's duty at 600 MHz, N = 15
   initial begin
@@ -234,6 +246,7 @@ module tb_capture;
     compare(4'b1111, '0, 4'b1111);
     decoded();
     check(stopped == 4'b0000 && $signed(weighted[0]) == 4, "second capture reads the channels live");
+    check(copy_misses == 0, $sformatf("the integral copy of the digit selects differed at %0d edges", copy_misses));
 
     finish_test();
   end

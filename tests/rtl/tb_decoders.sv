@@ -5,6 +5,9 @@ module tb_decoders;
 
   localparam real DCO_NS = 1000.0 / 600.0;
 
+  // Falling-edge threshold vectors that carry from fraction 32 up: upper digits 4 to 7
+  localparam logic [23:0] FROM_32 = {8'hF0, 8'h00, 8'h00};
+
   logic        clk_fb = 1'b1;
   logic        rst_n;
   logic [3:0]  divide = 4'd9;
@@ -12,7 +15,10 @@ module tb_decoders;
   logic [3:0]  low_cycles;
   logic [5:0]  whole = '0;
   logic        carry_rise = 1'b0;
-  logic        carry_fall = 1'b0;
+  logic        carry_fall;
+  logic        fall_wanted = 1'b0;
+  logic [5:0]  fraction = '0;
+  logic [7:0][5:0] fraction_copies;
   logic [62:0] fine_en;
   logic [62:0] fine_enb;
   logic        load = 1'b0;
@@ -25,9 +31,16 @@ module tb_decoders;
 
   zebrel_phase_table phases (.divide(divide), .high(high_cycles), .low(low_cycles));
 
+  // Let the falling-edge carry of a group follow bit 5 of the group's fraction copy, and give only the group of
+  // unit whole the wanted carry, so that a unit taking another group's decision is seen
+  always_comb
+    for (int g = 0; g < 8; g++)
+      fraction_copies[g] = {fall_wanted ^ (g != int'(whole[5:3])), 5'd0};
+
   zebrel_fine_decoder #(.PRESET_CODE(6'd17)) fine (
-    .clk_fb(clk_fb), .rst_n(rst_n), .whole(whole), .carry_rise(carry_rise), .carry_fall(carry_fall),
-    .fine_en(fine_en), .fine_enb(fine_enb)
+    .clk_fb(clk_fb), .rst_n(rst_n), .whole(whole), .fraction(fraction), .fraction_copies(fraction_copies),
+    .fall_threshold(FROM_32), .fall_threshold_copies({8{FROM_32}}), .carry_rise(carry_rise),
+    .carry_fall(carry_fall), .fine_en(fine_en), .fine_enb(fine_enb)
   );
 
   zebrel_coarse #(.PRESET_COARSE(6'd45)) coarse (
@@ -106,13 +119,26 @@ module tb_decoders;
         if (fine_en != thermometer(rise_code) || fine_enb != ~thermometer(rise_code))
           fine_misses++;
         whole = 6'((code == 0) ? 0 : code - 1);
-        carry_fall = carry[0] && code != 0;
+        fall_wanted = carry[0] && code != 0;
         @(negedge clk_fb) #1;
         if (fine_en != thermometer(fall_code) || fine_enb != ~thermometer(fall_code))
           fine_misses++;
-        carry_fall = 1'b0;
+        fall_wanted = 1'b0;
       end
     check(fine_misses == 0, $sformatf("fine decoder missed %0d of 256 codes", fine_misses));
+
+    // The shared decision for the sigma-delta follows the shared fraction, and never at code 63
+    $display("decoders: falling-edge carry for the sigma-delta");
+    fine_misses = 0;
+    for (int code = 0; code < 64; code += 9)
+      for (int value = 0; value < 64; value += 5) begin
+        whole = 6'(code);
+        fraction = 6'(value);
+        #1;
+        if (carry_fall != (value >= 32 && code != 63))
+          fine_misses++;
+      end
+    check(fine_misses == 0, $sformatf("shared carry missed %0d of 104 cases", fine_misses));
 
     // Every coarse code through a load, taken at the rising edge and driven at the falling edge
     $display("decoders: coarse loads of codes 0 to 63");

@@ -5,6 +5,7 @@ module tb_pi;
 
   localparam int     TOP      = 63 * 4096;
   localparam longint TOP_WIDE = longint'(63) << 21;
+  localparam longint HALF     = 256;
 
   logic            clk_fb = 1'b0;
   logic            rst_n;
@@ -13,6 +14,8 @@ module tb_pi;
   logic [15:0]     load_fine = 16'h8000;
   logic [26:0]     kp_gain;
   logic [28:0]     kp_triple;
+  logic [27:0]     kp_negated;
+  logic [29:0]     kp_triple_negated;
   logic [26:0]     ki_gain;
   logic [28:0]     ki_triple;
   logic [3:0][5:0] low_select = '0;
@@ -22,6 +25,8 @@ module tb_pi;
   logic            step_up = 1'b0;
   logic            step_down = 1'b0;
   logic [17:0]     x;
+  logic [7:0][5:0] fraction_copies;
+  logic [11:0]     sigma_delta_fraction;
 
   int kp_mantissa;
   int kp_shift;
@@ -30,9 +35,11 @@ module tb_pi;
 
   zebrel_pi #(.PRESET_FINE(16'h8000)) dut (
     .clk_fb(clk_fb), .rst_n(rst_n), .run(run), .load(load), .load_fine(load_fine), .kp_gain(kp_gain),
-    .kp_triple(kp_triple), .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select),
-    .high_select(high_select), .negative(negative), .fine_per_coarse(fine_per_coarse),
-    .step_up(step_up), .step_down(step_down), .x(x)
+    .kp_triple(kp_triple), .kp_negated(kp_negated), .kp_triple_negated(kp_triple_negated), .ki_gain(ki_gain),
+    .ki_triple(ki_triple), .low_select(low_select), .high_select(high_select), .negative(negative),
+    .integral_low_select(low_select), .integral_high_select(high_select), .integral_negative(negative),
+    .fine_per_coarse(fine_per_coarse), .step_up(step_up), .step_down(step_down), .x(x),
+    .fraction_copies(fraction_copies), .sigma_delta_fraction(sigma_delta_fraction)
   );
 
   always #8 clk_fb = ~clk_fb;
@@ -49,6 +56,8 @@ module tb_pi;
     ki_shift = ki_s;
     kp_gain = 27'(aligned(kp_m, kp_s));
     kp_triple = 29'(3 * aligned(kp_m, kp_s));
+    kp_negated = 28'(-aligned(kp_m, kp_s));
+    kp_triple_negated = 30'(-3 * aligned(kp_m, kp_s));
     ki_gain = 27'(aligned(ki_m, ki_s));
     ki_triple = 29'(3 * aligned(ki_m, ki_s));
   endtask
@@ -64,10 +73,17 @@ module tb_pi;
   endfunction
 
   // Reference: integrator exact in units of 2^-21, x = integrator + Kp e rounded half up to 2^-12, both clamped
-  // to 0 and 63.0
+  // to 0 and 63.0. The integrator takes each error one cycle after x, and a coarse step one cycle before it. The
+  // filter holds its integrator half an LSB of x high.
   longint reference_integrator;
+  longint reference_pending = 0;
   int     reference_x;
   int     top_misses = 0;
+  int     copy_misses = 0;
+
+  function automatic longint integral();
+    return longint'(dut.integrator) - HALF;
+  endfunction
 
   function automatic longint clamp_wide(input longint value);
     return (value < 0) ? 0 : (value > TOP_WIDE) ? TOP_WIDE : value;
@@ -117,12 +133,18 @@ module tb_pi;
     @(posedge clk_fb) #1;
     step_down = 1'b0;
     step_up = 1'b0;
-    reference_x = clamp((reference_integrator + band + longint'(quarters) * aligned(kp_mantissa, kp_shift) + 256) >>> 9);
-    reference_integrator = clamp_wide(reference_integrator + band + longint'(quarters) * aligned(ki_mantissa, ki_shift));
-    if (int'(x) != reference_x || longint'(dut.integrator) != reference_integrator)
+    reference_x = clamp((reference_integrator + longint'(quarters) * aligned(kp_mantissa, kp_shift) + HALF) >>> 9);
+    reference_integrator = clamp_wide(reference_integrator + band + reference_pending);
+    reference_pending = run ? longint'(quarters) * aligned(ki_mantissa, ki_shift) : 0;
+    if (int'(x) != reference_x || integral() != reference_integrator)
       misses++;
-    if (int'(x) > TOP || longint'(dut.integrator) > TOP_WIDE)
+    if (int'(x) > TOP || integral() > TOP_WIDE)
       top_misses++;
+    for (int g = 0; g < 8; g++)
+      if (fraction_copies[g] != x[11:6])
+        copy_misses++;
+    if (sigma_delta_fraction != x[11:0])
+      copy_misses++;
   endtask
 
   // Hold one error on N at weight 4 for some cycles
@@ -144,6 +166,7 @@ module tb_pi;
     @(negedge clk_fb);
     load = 1'b0;
     reference_integrator = clamp_wide(longint'(fine) << 11);
+    reference_pending = 0;
   endtask
 
   int     seed = 11;
@@ -174,11 +197,13 @@ module tb_pi;
   logic [1:0]  flags;
   int          sum_misses;
   int          bound_misses;
+  int          below_misses;
 
   initial begin
     $display("pi: 20000 random sums against a plain adder");
     sum_misses = 0;
     bound_misses = 0;
+    below_misses = 0;
     for (int i = 0; i < 20000; i++) begin
       first_word = random_word();
       second_word = random_word();
@@ -190,29 +215,38 @@ module tb_pi;
       flags = dut.bounds(first_word, second_word, limit_word);
       if (flags != {!1'((total - limit_word - 38'd1) >> 37), total[37]})
         bound_misses++;
+      if (dut.below(first_word, second_word, limit_word) != 1'((total - limit_word) >> 37))
+        below_misses++;
     end
     check(sum_misses == 0, $sformatf("%0d of 20000 sums or carry words off a plain adder", sum_misses));
     check(bound_misses == 0, $sformatf("%0d of 20000 limit and sign flags off a plain adder", bound_misses));
+    check(below_misses == 0, $sformatf("%0d of 20000 lower-limit flags off a plain adder", below_misses));
 
     $display("pi: reset to the preset");
     set_gains(128, 2, 128, 7);
     rst_n = 1'b1;
     #0.5 rst_n = 1'b0;
     #1;
-    check(x == 18'(32 * 4096) && dut.integrator == 27'(32) << 21, "x and integrator at 32.0 in reset");
+    check(x == 18'(32 * 4096) && integral() == longint'(32) << 21, "x and integrator at 32.0 in reset");
+    check(fraction_copies == {8{6'd0}} && sigma_delta_fraction == '0, "fraction copies at 0 in reset");
     #20 rst_n = 1'b1;
     run = 1'b1;
     reference_integrator = longint'(32) << 21;
 
-    // First cycle of a unit error with the default gains
-    $display("pi: one cycle at e = +1 with Kp = 2^-2, Ki = 2^-7");
+    // First cycles of a unit error with the default gains
+    $display("pi: two cycles at e = +1 with Kp = 2^-2, Ki = 2^-7");
     hold_error(1, 1, "first cycle");
     check(x == 18'(32 * 4096 + 1024), "x = 32 + 1/4 after one cycle");
-    check(dut.integrator == (27'(32) << 21) + (27'd1 << 14), "integrator = 32 + 1/128 after one cycle");
+    check(integral() == longint'(32) << 21, "integrator still 32 after one cycle");
+    hold_error(1, 1, "second cycle");
+    check(integral() == (longint'(32) << 21) + (longint'(1) << 14), "integrator = 32 + 1/128 after two cycles");
+    check(x == 18'(32 * 4096 + 1024), "x = 32 + 1/4 after two cycles");
+    hold_error(1, 1, "third cycle");
+    check(x == 18'(32 * 4096 + 1024 + 32), "x = 32 + 1/4 + 1/128 after three cycles");
 
     // Step responses with the default gains
     $display("pi: step responses with the default gains");
-    hold_error(1, 99, "e = +1");
+    hold_error(1, 97, "e = +1");
     hold_error(-7, 100, "e = -7");
     hold_error(15, 50, "e = +15");
 
@@ -259,15 +293,15 @@ module tb_pi;
     for (int g = 0; g < 4; g++) begin
       set_gains(128, 2, mantissas[g], shifts[g]);
       load_code(16'd32 << 10);
-      start = longint'(dut.integrator);
+      start = integral();
       misses = 0;
       for (int i = 0; i < 200; i++) begin
         step(8'h03, 4'b0000, 1, 1, 1, 1, misses);
         step(8'h03, 4'b0000, -1, 1, 1, 1, misses);
       end
-      check(misses == 0 && longint'(dut.integrator) == start,
+      check(misses == 0 && integral() + reference_pending == start,
             $sformatf("Ki = %0d x 2^-%0d: %0d cycles off the reference, integrator moved %0d x 2^-21 in 400 cycles",
-                      mantissas[g], shifts[g] + 7, misses, longint'(dut.integrator) - start));
+                      mantissas[g], shifts[g] + 7, misses, integral() + reference_pending - start));
     end
 
     // Shifts beyond the register's range drop mantissa bits
@@ -283,10 +317,10 @@ module tb_pi;
     misses = 0;
     for (int i = 0; i < 10; i++)
       step(8'hFF, 4'b0000, 15, 15, 15, 15, misses);
-    check(misses == 0 && x == 18'(TOP) && longint'(dut.integrator) == TOP_WIDE, "x and integrator held at 63.0");
+    check(misses == 0 && x == 18'(TOP) && integral() == TOP_WIDE, "x and integrator held at 63.0");
     for (int i = 0; i < 10; i++)
       step(8'hFF, 4'b0000, -15, -15, -15, -15, misses);
-    check(misses == 0 && x == 0 && dut.integrator == 0, "x and integrator held at 0");
+    check(misses == 0 && x == 0 && integral() == 0, "x and integrator held at 0");
     check(top_misses == 0, $sformatf("x or the integrator above 63.0 in %0d cycles", top_misses));
 
     // Hold while run is low, and load the codes
@@ -295,25 +329,29 @@ module tb_pi;
     void'(present(8'h03, 4'b0000, 15, 1, 1, 1));
     repeat (3) @(posedge clk_fb);
     #1;
-    check(x == 0 && dut.integrator == 0, "stopped filter holds");
+    check(x == 0 && integral() == 0, "stopped filter holds");
     load_code(16'd20992);
-    check(x == 18'(20992 * 4) && dut.integrator == 27'(20992) << 11, "load takes 20.5");
+    check(x == 18'(20992 * 4) && integral() == longint'(20992) << 11, "load takes 20.5");
     load_code(16'hFFFF);
-    check(x == 18'(TOP) && longint'(dut.integrator) == TOP_WIDE, "load of 63.999 is held at 63.0");
+    check(x == 18'(TOP) && integral() == TOP_WIDE, "load of 63.999 is held at 63.0");
+    check(copy_misses == 0, $sformatf("a fraction copy differed from x in %0d cycles", copy_misses));
 
-    // Move x and the integrator against a coarse step
+    // Move the integrator against a coarse step, and x one cycle later
     $display("pi: band steps of FINE_PER_COARSE");
     load_code(16'd4096);
     run = 1'b1;
     set_gains(128, 2, 128, 7);
     misses = 0;
     step(8'h03, 4'b0000, 1, 1, 1, 1, misses, -1);
-    check(misses == 0 && int'(x) == 4 * 4096 + 30 * 4096 + 1024 &&
-          longint'(dut.integrator) == (longint'(34) << 21) + (longint'(1) << 14),
-          $sformatf("coarse step down adds 30.0 to x and the integrator, x %0d", x));
+    check(misses == 0 && int'(x) == 4 * 4096 + 1024 && integral() == longint'(34) << 21,
+          $sformatf("coarse step down adds 30.0 to the integrator, x %0d still without it", x));
+    step(8'h03, 4'b0000, 1, 1, 1, 1, misses);
+    check(misses == 0 && int'(x) == 34 * 4096 + 1024 && integral() == (longint'(34) << 21) + (longint'(1) << 14),
+          $sformatf("x takes the step a cycle later, x %0d", x));
     fine_per_coarse = 8'd255;
     step(8'h03, 4'b1111, 1, 1, 1, 1, misses, 1);
-    check(misses == 0 && x == 0 && dut.integrator == 0, $sformatf("coarse step up by 63.75 clamps at 0, x %0d", x));
+    step(8'h03, 4'b1111, 1, 1, 1, 1, misses);
+    check(misses == 0 && x == 0 && integral() == 0, $sformatf("coarse step up by 63.75 clamps at 0, x %0d", x));
 
     finish_test();
   end

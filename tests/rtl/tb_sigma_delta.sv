@@ -14,18 +14,23 @@ module tb_sigma_delta;
   logic [17:0] x = 18'(32 * 4096);
   logic        carry_fall;
   logic        carry_rise;
+  logic [23:0] fall_threshold;
+  logic [7:0][23:0] fall_threshold_copies;
   logic [62:0] fine_en;
   logic [62:0] fine_enb;
 
   zebrel_phase_table phases (.divide(divide), .high(high_cycles), .low(low_cycles));
 
   zebrel_sigma_delta dut (
-    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .x(x), .carry_fall(carry_fall), .carry_rise(carry_rise)
+    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .whole(x[17:12]), .fraction(x[11:0]), .carry_fall(carry_fall),
+    .carry_rise(carry_rise),
+    .fall_threshold(fall_threshold), .fall_threshold_copies(fall_threshold_copies)
   );
 
   zebrel_fine_decoder #(.PRESET_CODE(6'd32)) decoder (
-    .clk_fb(clk_fb), .rst_n(rst_n), .whole(x[17:12]), .carry_rise(carry_rise), .carry_fall(carry_fall),
-    .fine_en(fine_en), .fine_enb(fine_enb)
+    .clk_fb(clk_fb), .rst_n(rst_n), .whole(x[17:12]), .fraction(x[11:6]), .fraction_copies({8{x[11:6]}}),
+    .fall_threshold(fall_threshold), .fall_threshold_copies(fall_threshold_copies), .carry_rise(carry_rise),
+    .carry_fall(carry_fall), .fine_en(fine_en), .fine_enb(fine_enb)
   );
 
   // Run clk_fb with the divider's duty at 600 MHz for the N under test
@@ -55,6 +60,13 @@ module tb_sigma_delta;
     if (fine_en != 63'((64'd1 << ones(fine_en)) - 64'd1))
       shape_misses++;
   endtask
+
+  // Compare every group's copy of the falling-edge threshold with the shared one after each rising edge
+  int copy_misses = 0;
+
+  always @(posedge clk_fb)
+    #0.05 if (fall_threshold_copies != {8{fall_threshold}})
+      copy_misses++;
 
   always @(clk_fb) begin
     #0.05 sample_pair();
@@ -185,6 +197,7 @@ module tb_sigma_delta;
         pair_misses++;
     end
     check(pair_misses == 0, $sformatf("fine_en and fine_enb agreed in %0d of 40000 samples", pair_misses));
+    check(copy_misses == 0, $sformatf("a threshold copy differed from the shared threshold at %0d edges", copy_misses));
 
     finish_test();
   end

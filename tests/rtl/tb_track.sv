@@ -168,7 +168,8 @@ module tb_track;
     $display("track: x drifts below 4 and the band steps down");
     configure(1'b1, 6'd32, 16'(8 << 10));
     edges_to_step(200, count, start_coarse);
-    check(count == 16, $sformatf("coarse steps %0d rising edges after x first reads 4 or less", count));
+    check(count == 17,
+          $sformatf("coarse steps %0d rising edges after x first reads 4 or less, one after the decision", count));
     check(int'(coarse_code) == start_coarse - 1, $sformatf("coarse code %0d -> %0d", start_coarse, coarse_code));
     check(fine_code >= 6'd30, $sformatf("fine code moves up by 30.0 to %0d", fine_code));
     repeat (2) @(posedge clk_fb);
@@ -185,7 +186,8 @@ module tb_track;
     configure(1'b1, 6'd40, 16'(55 << 10));
     moves = coarse_moves;
     edges_to_step(200, count, start_coarse);
-    check(count == 16, $sformatf("coarse steps %0d rising edges after x first reads 59 or more", count));
+    check(count == 17,
+          $sformatf("coarse steps %0d rising edges after x first reads 59 or more, one after the decision", count));
     check(int'(coarse_code) == start_coarse + 1, $sformatf("coarse code %0d -> %0d", start_coarse, coarse_code));
     repeat (2) @(posedge clk_fb);
     #0.2;

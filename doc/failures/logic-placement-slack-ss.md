@@ -15,16 +15,85 @@ Hold slack stayed above 0.19 ns, and every clk_fb path at ff_n40C_1v95 kept more
 
 ## Cause
 
-Not one path. The clk_fb domain has had no margin at ss since placement first closed: the fine
-decoder's carry_fall path (design review G9) and the integrator's 11-word carry-save tree, prefix
-adder and clamp each take the whole 16 ns. Small changes to the netlist move synthesis and
-placement enough to swing the worst path by a few hundred ps either way. The 1.7 gain scale made
-the aligned gains 3 bits narrower (synthesis dropped about 500 cells) and moved the worst path
-from +0.091 to -0.028 ns; the other changes moved the integrator path to -0.263 ns without touching
-its logic.
+Not one path. The clk_fb domain had no margin at ss since placement first closed. In the
+placement of 0a05ee7 five groups of paths lay within 0.7 ns of the limit: the integrator and x
+(eleven words in a carry-save tree, a prefix adder and the clamps, -0.263 and +0.251 ns), the
+sigma-delta's threshold vectors (+0.416 ns), the falling-edge fine flops (+0.484 ns, carry_fall
+driving 126 flops through a buffer tree, design review G9) and the closed-loop coarse step's
+result (+0.659 ns). Small changes to the netlist moved each of them by a few hundred ps.
 
-## Status
+## Fix
 
-Not fixed. The integrator and the fine decoder both need margin of their own, for example a
-carry_fall copy for each group of eight fine units (design review G9) and a shorter integrator
-path, before the logic is routed with a clock tree.
+Each group got a shorter path of its own. The function of the logic is unchanged except for the
+two added cycles named below.
+
+- Integrator: its eight digit rows are reduced to two words and registered, and the integrator
+  adds them one cycle later, so its update is a four-word sum. The integral path then lags the
+  proportional one by two cycles instead of one. The linearised loop of the margins scenario,
+  with the filter written as Kp + Ki z^-1/(z - 1) in place of Kp + Ki/(z - 1), moves the margin
+  by -0.09 to +0.16 degrees at ff, N = 12 (the single node and the fifteen 4x4 bidirectional
+  modes, with the gains, LSB, fine slope and latency that the margins scenario printed), because
+  the integral path carries a few percent of the gain at the crossover. The margins scenario
+  itself takes the integral of the present error (Kp + Ki z/(z - 1)), so it does not see either
+  lag.
+- x: the proportional rows take negative digits from negated copies of the gains, loaded on
+  apply, and the integrator is held half an LSB of x high, so x is a nine-word sum with no
+  correction word. The band step enters the integrator on the decision edge, and x and the coarse
+  code take it together one cycle later.
+- Digit selects: the capture keeps a second copy for the integral rows, so each copy drives half
+  the rows.
+- Fine decoder (G9): each group of eight fine units has its own copy of x's top six fraction bits
+  and of the threshold vectors, kept apart in synthesis by a keep attribute, so no carry decision
+  drives more than eight units.
+- Sigma-delta: it reads its own copy of x's fraction. Its nine-word product tree folds the Booth
+  correction into the carried offset, the carry credits enter in the last carry-save level, the
+  rising-edge carry is tested by adders of its own beside the total, and each octal boundary of
+  the threshold has an adder of its own, so the vectors need no decode after a sum. A cycle-level
+  comparison of the new module with the old one over 140000 cycles at N = 9 to 15 (Icarus, x
+  within 0 to 63.0) gave the same carries on both edges in every cycle.
+- Closed-loop coarse step: the difference of the two averages is taken one cycle after the last
+  sum (state TALLY), so the measurement takes one cycle more.
+
+Two forms of the carry decision that were tried failed: a binary threshold with a `>=` compare,
+and the same compare written as a sum of products. Synthesis mapped both into a ripple of
+majority gates, because ABC times every path against a whole period, and the half-cycle path
+missed by 1.23 and 0.90 ns. The octal vectors stay.
+
+## Results
+
+Every run is `bench/flow/place` on this machine, in build/runs/flow-try1 to flow-try6, one at a
+time with two threads, with the rest of the design as committed.
+
+| Run | Change | Cells | Worst clk_fb setup at ss | Worst path |
+|---|---|---|---|---|
+| try1 | integrator, x, fraction copies | 17430 | -0.010 ns | shared threshold vectors to held_fall |
+| try2 | binary threshold copies, `>=` | 17422 | -1.230 ns | majority ripple to held_fall |
+| try3 | sum-of-products compare | 17409 | -0.898 ns | majority ripple to held_fall_b |
+| try4 | octal vector copies, sigma-delta sums | 17661 | +0.071 ns | x to the threshold copies |
+| try5 | own fraction for the sigma-delta, select copies, TALLY | 17313 | +0.224 ns | fraction through the Booth rows to the threshold copies |
+| try6 | adder for each octal boundary | 17439 | +0.740 ns | capture.weighted (low phase) |
+
+In try6 the worst clk_fb setup slack at ss_100C_1v60 is +0.740 ns (clk_fb_low group, the
+falling-edge capture to capture.weighted) and +0.754 ns for clk_fb (to the threshold copies);
+the falling-edge fine flops keep +0.916 ns, the integrator +1.102 ns and x +1.420 ns. Hold slack
+is +0.657 ns at ss_100C_1v60 and +0.199 ns at ff_n40C_1v95, where every clk_fb setup path keeps
+more than 2.8 ns. Each run took about 250 to 320 s of CPU and 3.5 to 4.5 minutes.
+
+The logic grew from 15598 cells and 131385 um^2 to 17439 cells and 148330 um^2 after synthesis,
+with 2000 flops in place of 1618, all of the added ones on clk_fb.
+
+The model's rows on the committed tables (tests/cases/model/tables_{tt,ss,ff}.txt, model), before
+the change (build/runs/rows-before) and after it (build/runs/rows-after):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| least margin of every mode, degrees | 52.92 | 52.93 | 54.70 | 54.69 | 47.29 | 48.32 |
+| least margin, one gain-scale step up | 52.82 | 52.82 | 54.67 | 54.67 | 46.85 | 47.97 |
+| probed latency at N = 12, cycles | 2.5139 | 2.5135 | 2.5117 | 2.5117 | 2.5144 | 2.5144 |
+| sweep worst peak to peak, ps | 40.02 | 36.52 | 35.84 | 35.91 | 42.67 | 44.57 |
+| mesh2, good of 100 starts | 100 | 100 | 100 | 100 | 100 | 100 |
+| mesh2, slowest start, cycles | 11010 | 11033 | 11140 | 11276 | 11090 | 11110 |
+
+The margin at ff moved because the cold start at N = 12 settled on a fine code where the DCO's
+fine slope differs (21.3 ps a code before, 17.6 after), not because of the filter. The sweep's
+worst at ff (N = 9) stays under its 45 ps row.

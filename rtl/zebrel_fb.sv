@@ -33,6 +33,7 @@ module zebrel_fb #(
   output logic [8:0]      combined,
   output logic            locked,
   output logic            lol,
+  output logic            first_locked,
   output logic [3:0]      stopped
 );
 
@@ -137,6 +138,15 @@ module zebrel_fb #(
   );
 
   assign locked = settled && !measuring;
+
+  // Remember the loop's first lock since the last load or clear, which comes before the closed-loop coarse step
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n)
+      first_locked <= 1'b0;
+    else if (load_now || clear_now)
+      first_locked <= 1'b0;
+    else if (settled && running)
+      first_locked <= 1'b1;
 
   // Filter
   zebrel_pi #(.PRESET_FINE(PRESET_FINE)) pi (

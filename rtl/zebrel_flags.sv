@@ -4,6 +4,7 @@ module zebrel_flags (
   input  logic rst_n,
   input  logic fb_locked,
   input  logic fb_lol,
+  input  logic fb_first_locked,
   input  logic off,
   input  logic start,
   input  logic running,
@@ -15,7 +16,9 @@ module zebrel_flags (
 
   logic [1:0] locked_sync;
   logic [1:0] lol_sync;
+  logic [1:0] first_sync;
   logic       fresh;
+  logic       first_fresh;
   logic       armed;
   logic       stall_seen;
 
@@ -24,9 +27,11 @@ module zebrel_flags (
     if (!rst_n) begin
       locked_sync <= '0;
       lol_sync    <= '0;
+      first_sync  <= '0;
     end else begin
       locked_sync <= {locked_sync[0], fb_locked};
       lol_sync    <= {lol_sync[0], fb_lol};
+      first_sync  <= {first_sync[0], fb_first_locked};
     end
 
   // Qualify locked by the sequencer state and the band counter's progress. A start must first see the clk_fb
@@ -57,14 +62,25 @@ module zebrel_flags (
       lol    <= lol_sync[1] || (!start && (stall_seen || (armed && stalled)));
     end
 
-  // Allow the links once locked, and stop them from every reset, restart or disable until locked again. A loss
-  // of lock leaves them on, so that it does not spread down a chain of followers.
+  // Allow the links once the loop has first locked in this start, and stop them from every reset, restart or
+  // disable until then. The first lock comes before the closed-loop coarse step of a cold start, so the
+  // followers pull in and measure their own steps while this node measures its one. A loss of lock leaves the
+  // links on, so that it does not spread down a chain of followers. As with locked, a start must first see
+  // the clk_fb flag low.
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n)
-      link_allow <= 1'b0;
-    else if (off)
-      link_allow <= 1'b0;
-    else if (locked)
-      link_allow <= 1'b1;
+    if (!rst_n) begin
+      first_fresh <= 1'b0;
+      link_allow  <= 1'b0;
+    end else begin
+      if (off)
+        first_fresh <= 1'b0;
+      else if (!first_sync[1])
+        first_fresh <= 1'b1;
+
+      if (off)
+        link_allow <= 1'b0;
+      else if (running && first_fresh && first_sync[1])
+        link_allow <= 1'b1;
+    end
 
 endmodule

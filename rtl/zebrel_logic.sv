@@ -123,6 +123,7 @@ module zebrel_logic #(
   logic        fb_locked;
   logic        fb_lol;
   logic        link_allow;
+  logic        fb_first_locked;
   logic [STATUS_BITS-1:0] ref_status;
 
   // Synchronise reset release in each domain
@@ -217,7 +218,7 @@ module zebrel_logic #(
     .load_coarse(staged_coarse), .load_fine(staged_fine), .clear(staged_clear),
     .coarse_en(coarse_en), .coarse_enb(coarse_enb), .fine_en(fine_en), .fine_enb(fine_enb),
     .coarse_code(coarse_code), .fine_code(fine_code), .combined(combined), .locked(fb_locked),
-    .lol(fb_lol), .stopped(stopped)
+    .lol(fb_lol), .first_locked(fb_first_locked), .stopped(stopped)
   );
 
   // Report the feedback domain through a snapshot
@@ -229,7 +230,8 @@ module zebrel_logic #(
 
   // Qualify the lock flags on the reference clock, since clk_fb can stop
   zebrel_flags flags (
-    .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb_locked(fb_locked), .fb_lol(fb_lol), .off(state == STATE_OFF),
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .fb_locked(fb_locked), .fb_lol(fb_lol),
+    .fb_first_locked(fb_first_locked), .off(state == STATE_OFF),
     .start(clear_request), .running(state == STATE_RUN || state == STATE_RUN_BI), .stalled(stalled),
     .locked(locked), .lol(lol), .link_allow(link_allow)
   );

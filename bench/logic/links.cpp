@@ -15,10 +15,16 @@ using namespace model;
 
 
 // A restart reaches the sequencer's off state one cycle after the write and the link flag one
-// cycle later, which drops link_en at once. After locked rises, link_en follows through the flag,
-// two clk_fb flops and a falling edge.
+// cycle later, which drops link_en at once. link_en rises at the loop's first lock, and locked
+// follows after the closed-loop coarse step of the cold start (256 + 1024 + 256 cycles and a
+// fresh lock window).
 constexpr long link_fall_bound = 4;
-constexpr long link_rise_bound = 6;
+constexpr long coarse_step_cycles = 256 + 1024 + 256;
+
+// The lock detector's default window and threshold: 64 comparisons with |e| of 3 or less
+constexpr std::size_t lock_window_comparisons = 64;
+constexpr int lock_threshold = 3;
+constexpr unsigned state_run = 5;
 
 // A stopped channel is seen at the second capture without a toggle and reaches STATUS through
 // the snapshot
@@ -46,22 +52,34 @@ struct Follower {
     bool lol = false;
 };
 
-// The restarted node's link_en and locked after the restart, in cycles after it, or -1
+// The restarted node's link_en and locked after the restart, in cycles after it, or -1, with its
+// own error on the channel that it follows over the lock window before link_en rose
 struct LinkTimes {
     long restart = 0;  // cycle of the write
     long fall = -1;
     long locked = -1;
     long rise = -1;
-    bool early = false;  // link_en rose before locked
+    unsigned state = 0;     // sequencer state in STATUS when link_en rose
+    int window_error = -1;  // largest |e| of the last lock window before link_en rose
 };
 
-// Restart one node and follow it until its link_en is back, or the budget ends
-LinkTimes follow_restart(Rig& rig, int restarted, unsigned control, std::vector<Follower>& followers) {
+// Restart one node and follow it until its link_en is back and it has locked, or the budget ends
+LinkTimes follow_restart(Rig& rig, int restarted, int followed, unsigned control, std::vector<Follower>& followers) {
     Mesh& mesh = rig.mesh();
     for (Follower& follower : followers) {
         follower.coarse = mesh.coarse(follower.node);
         follower.fine = mesh.fine(follower.node);
     }
+    std::vector<int> own;
+    const auto before = mesh.on_comparison;
+    mesh.on_comparison = [&](const Comparison& comparison) {
+        if (comparison.node == restarted && comparison.channel == followed) {
+            own.push_back(error_of(comparison.decision.bb, comparison.decision.count));
+        }
+        if (before) {
+            before(comparison);
+        }
+    };
     rig.write(restarted, reg_ctrl, control);
     const long restart = rig.cycle();
 
@@ -72,13 +90,20 @@ LinkTimes follow_restart(Rig& rig, int restarted, unsigned control, std::vector<
         const LogicOutputs& out = mesh.outputs(restarted);
         if (times.fall < 0 && !out.link_en) {
             times.fall = now;
+            own.clear();
         }
         if (times.fall >= 0 && times.locked < 0 && out.locked) {
             times.locked = now;
         }
         if (times.fall >= 0 && times.rise < 0 && out.link_en) {
             times.rise = now;
-            times.early = times.locked < 0;
+            times.state = (mesh.status(restarted) >> 4) & 15u;
+            if (own.size() >= lock_window_comparisons) {
+                times.window_error = 0;
+                for (std::size_t k = own.size() - lock_window_comparisons; k < own.size(); ++k) {
+                    times.window_error = std::max(times.window_error, std::abs(own[k]));
+                }
+            }
         }
         if (times.rise < 0) {
             for (Follower& follower : followers) {
@@ -95,22 +120,30 @@ LinkTimes follow_restart(Rig& rig, int restarted, unsigned control, std::vector<
                 }
             }
         }
-        return times.rise >= 0;
+        return times.rise >= 0 && times.locked >= 0;
     });
+    mesh.on_comparison = before;
     return times;
 }
 
-// Judge the restarted node's link_en against its locked
+// Judge the restarted node's link_en against its first lock and its locked
 void judge_link(Scoreboard& board, const std::string& label, const LinkTimes& times) {
     board.check(times.fall >= 0 && times.fall <= link_fall_bound,
                 label + (times.fall >= 0 ? format(": link_en fell %ld cycles after the restart", times.fall)
                                          : std::string(": link_en did not fall")) +
                     format(", bound %ld", link_fall_bound));
-    board.check(times.rise >= 0 && !times.early && times.rise - times.locked <= link_rise_bound,
-                label + (times.rise >= 0 ? format(": locked rose %ld and link_en %ld cycles after the restart",
-                                                  times.locked, times.rise)
+    board.check(times.rise >= 0 && times.state == state_run && times.window_error >= 0 &&
+                    times.window_error <= lock_threshold,
+                label + (times.rise >= 0 ? format(": link_en rose %ld cycles after the restart in state %u, largest "
+                                                  "|e| %d over the lock window before it",
+                                                  times.rise, times.state, times.window_error)
                                          : format(": link_en did not rise within %ld cycles", lock_budget)) +
-                    format(", link_en after locked within %ld wanted", link_rise_bound));
+                    format(", run (%u) and %d or less wanted", state_run, lock_threshold));
+    board.check(times.locked >= 0 && times.rise >= 0 && times.locked >= times.rise + coarse_step_cycles &&
+                    times.locked <= times.rise + coarse_step_cycles + lock_budget / 4,
+                label + format(": locked rose %ld cycles after the restart, %ld after link_en, at least %ld wanted "
+                               "for the closed-loop coarse step of the cold start",
+                               times.locked, times.locked - times.rise, coarse_step_cycles));
 }
 
 // Judge a node that held its codes on the stopped channel and kept its own links on
@@ -138,9 +171,9 @@ void judge_follower(Scoreboard& board, const std::string& label, const Follower&
 void reference_restart(Scoreboard& board, const Table& table) {
     board.begin("reference_restart",
                 "a 2x2 in bidirectional lock restarts the reference node (0,0): its link_en falls at once and rises "
-                "only after it has locked again, no comparison reaches its followers in between, the followers "
-                "flag the stopped channel, hold their codes and keep their own links on, and the mesh returns to "
-                "bidirectional lock");
+                "at its loop's first lock, before its closed-loop coarse step, no comparison reaches its followers "
+                "in between, the followers flag the stopped channel, hold their codes and keep their own links on, "
+                "and the mesh returns to bidirectional lock");
     Rig rig(table, 2, 2);
     Mesh& mesh = rig.mesh();
     set_mismatch(rig, 2, 2, lock_divide, mismatch_seed);
@@ -163,16 +196,16 @@ void reference_restart(Scoreboard& board, const Table& table) {
         }
     };
     std::vector<Follower> followers = {{1, west}, {2, north}};
-    const LinkTimes times = follow_restart(rig, 0, control_2x2(0, mode_bidirectional), followers);
+    const LinkTimes times = follow_restart(rig, 0, north, control_2x2(0, mode_bidirectional), followers);
     const long restart = times.restart;
     mesh.on_comparison = nullptr;
     judge_link(board, "restart of (0,0)", times);
 
-    // Allow the edges already in flight when link_en fell
+    // Allow the edges already in flight when link_en fell, and those after its rise in the cycle of the rise
     long quiet_misses = 0;
     for (long cycle : compared) {
         quiet_misses += times.fall >= 0 && times.rise >= 0 && cycle > restart + times.fall + 1 &&
-                        cycle <= restart + times.rise;
+                        cycle < restart + times.rise;
     }
     board.check(times.rise >= 0 && quiet_misses == 0,
                 format("restart of (0,0): %ld comparisons on (0,1) W and (1,0) N while its link_en was low",
@@ -212,7 +245,7 @@ void live_and_restarting(Scoreboard& board, const Table& table) {
         }
     };
     std::vector<Follower> followers = {{3, north, west}};
-    const LinkTimes times = follow_restart(rig, 1, control_2x2(1, mode_unidirectional), followers);
+    const LinkTimes times = follow_restart(rig, 1, west, control_2x2(1, mode_unidirectional), followers);
     mesh.on_comparison = nullptr;
     judge_link(board, "restart of (0,1)", times);
     judge_follower(board, "restart of (0,1)", followers[0]);

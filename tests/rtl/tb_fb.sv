@@ -316,10 +316,12 @@ module tb_fb;
     configure(1'b1, 1'b1);
     begin
       int cycles;
+      int first_cycle;
       int coarse_seen [$];
       logic locked_early;
       logic lol_seen;
       cycles = 0;
+      first_cycle = -1;
       locked_early = 1'b0;
       lol_seen = 1'b0;
       while (!locked && cycles < 2000) begin
@@ -329,8 +331,13 @@ module tb_fb;
           coarse_seen.push_back(int'(coarse_code));
         locked_early |= locked && dut.measuring;
         lol_seen |= lol;
+        if (first_cycle < 0 && dut.first_locked)
+          first_cycle = cycles;
         cycles++;
       end
+      check(first_cycle >= 0 && cycles - first_cycle >= 256 + 1024 + 256,
+            $sformatf("first lock %0d cycles before locked, ahead of the closed-loop coarse step",
+                      cycles - first_cycle));
       check(locked && !lol_seen && !locked_early,
             $sformatf("locked %0d cycles after the start, never during the measurement, no lol", cycles));
       check(cycles >= 64 + 256 + 1024 + 256 + 64, "not before both averages, the settling and a fresh window");

@@ -137,10 +137,12 @@ module tb_reset;
     wait (dut.sequencer.state != 4'd4);
     detector_valid = 1'b1;
     $display("  detector valid %0.0f ns after reset release", $realtime - 100.0);
+    `CYCLES_UNTIL(link_en === 1'b1, 4000, cycles)
+    check(link_en === 1'b1 && locked === 1'b0,
+          $sformatf("link_en %0d cycles after the detector became valid, at the first lock and before locked", cycles));
     `CYCLES_UNTIL(locked === 1'b1, 4000, cycles)
-    check(locked === 1'b1 && lol === 1'b0, $sformatf("locked %0d cycles after the detector became valid", cycles));
-    `CYCLES_UNTIL(link_en === 1'b1, 16, cycles)
-    check(link_en === 1'b1, $sformatf("link_en %0d cycles after locked", cycles));
+    check(locked === 1'b1 && lol === 1'b0 && link_en === 1'b1,
+          $sformatf("locked %0d cycles later, after the closed-loop coarse step, with link_en still high", cycles));
 
     // Stop clk_fb and clk_half with the node locked
     $display("reset: clk_fb stopped in lock");

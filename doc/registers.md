@@ -155,7 +155,7 @@ step in closed loop before locked rises:
    band tracking starts.
 
 The lock detector is held clear from the first average to the step back, so neither locked nor
-lol can rise during the measurement. The counted value is kept when a channel with a non-zero
+lol can rise during the measurement. link_en is already high then (section Lock flags and links). The counted value is kept when a channel with a non-zero
 weight stops, when x reaches 0 or 63.0 in the second average, or when the result lies outside 4.00
 to 63.75 codes. The value in use holds until the next start. Register 11 keeps the counted value
 throughout.
@@ -246,18 +246,23 @@ reference cycles of the write. The logic bench measures 2 and 7 cycles (case dis
 
 The link driver of zebrel_node, which carries clk_fb to the neighbours, takes the output link_en.
 A node holds link_en low from its reset, from a restart and while it is disabled, and raises it
-only once locked has risen. A loss of lock leaves it high, so that one loss of lock does not
-travel down a chain of followers. A follower whose input stops reads the channel as stopped,
-feeds it as zero and holds its integrator and band tracking, so it keeps its frequency and pulls
-in only phase when the link returns.
+at its loop's first lock in the start, when zebrel_fb's lock detector first judges the loop
+locked. After a cold start that is before the closed-loop coarse step, so locked rises about 1600
+cycles later, and the followers pull in and measure their own coarse steps while the node
+measures its one. After a warm start the first lock and locked come together. A loss of lock
+leaves link_en high, so that one loss of lock does not travel down a chain of followers. A
+follower whose input stops reads the channel as stopped, feeds it as zero and holds its
+integrator and band tracking, so it keeps its frequency and pulls in only phase when the link
+returns.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | link_en | output | enable of the link driver, 1 lets clk_fb out to the neighbours |
 
-link_en falls at once (asynchronously) when the links stop being allowed, and rises two rising
-edges of clk_fb and one falling edge after locked, so the gated link never starts with a short
-high phase. STATUS bit 13 shows the ref_clk flag that link_en follows. The copy of the link driver
-in front of each channel's own input a, which matches the link delay, has its enable tied high:
-a node that waits for its own lock must still compare its clk_fb. The single-node core
+link_en falls at once (asynchronously) when the links stop being allowed. The first lock reaches
+ref_clk through two flops, and link_en rises two rising edges of clk_fb and one falling edge after
+the flag, so the gated link never starts with a short high phase. STATUS bit 13 shows the ref_clk
+flag that link_en follows. The copy of the link driver in front of each channel's own input a,
+which matches the link delay, has its enable tied high: a node that waits for its own lock must
+still compare its clk_fb. The single-node core
 (zebrel_core) has no link driver and leaves link_en unconnected.

@@ -49,8 +49,8 @@ const char* const usage =
     "  --fractions K           sweep: integrator fractions over one fine code (default 16)\n"
     "  --sweep-divide N        sweep: sweep this N alone (default 9 to 15)\n"
     "  --kp W --ki W           sweep: KP and KI register words, {shift, mantissa} (default: reset values)\n"
-    "  --gain-scale G          sweep: gain scale field of register 11, as the register holds it, in\n"
-    "                          place of the one the cold start measured at each N\n"
+    "  --gain-scale G          sweep: gain scale field of register 11, as the register holds it (1.7,\n"
+    "                          so 128 is 1.0), in place of the one the cold start measured at each N\n"
     "  --arbiter-sigma-ps S    mesh2, mesh4, stopped: sigma of each arbiter's offset (default 6.667)\n"
     "  --frequency-sigma-pct S mesh2, mesh4, stopped: sigma of each node's DCO frequency (default 1)\n"
     "  --logic-delay S         clock edge to new enables at the DCO (default 0.4e-9)\n";

@@ -37,7 +37,7 @@ struct ScenarioOptions {
     int mesh4_seeds = 8;    // mesh4: seeds from seed on, the worst printed
     int kp_register = -1;  // sweep: KP and KI words written before the restart, when given
     int ki_register = -1;
-    int gain_scale = -1;   // sweep: gain scale field written into register 11 in place of the measured one
+    int gain_scale = -1;   // sweep: gain scale field in 1.7 written into register 11 in place of the measured one
     Mismatch mismatch;     // draws of mesh2, mesh4 and stopped
     double logic_delay_s = 0.4e-9;
 };

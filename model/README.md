@@ -69,7 +69,7 @@ build/bin/zebrel-model calibrate --table tables.txt --divide 12
 `step`, and `all` with it, write the step trajectory to the file that `--out` names, and refuse
 to run without one. A few options serve experiments on the loop: `--kp` and `--ki` write the KP
 and KI words before the sweep's warm restarts, `--gain-scale` replaces the measured gain scale in
-register 11, and `--arbiter-sigma-ps` and `--frequency-sigma-pct` change the mismatch draws of the
+register 11 (the field in 1.7, so 128 is 1.0), and `--arbiter-sigma-ps` and `--frequency-sigma-pct` change the mismatch draws of the
 mesh scenarios.
 
 `build/bin/zebrel-model --help` lists the options. The rebuild verilates the logic again
@@ -84,14 +84,14 @@ count of reference cycles, never at a time.
 |---|---|---|
 | step | one node from a warm start (given codes and fraction, or the table's band nearest mid-scale) with the given error on the first counted pair; writes the error a - b of 40 pairs as `pair INDEX TIME_S ERROR_S` records and the pair a correction first reaches as `reach FIRST_PAIR LATENCY_CYCLES` | step_first_pair_ps, step_latency_cycles, step_first_reachable_pair, step_trajectory |
 | cold | cold starts at N = 9, 12 and 15 with the target slid over one coarse step in 8 places, and one target no band reaches | cold_N*_lock_us, cold_cal_fail, fine_per_coarse_error_codes, cold_unreachable_cal_fail |
-| mesh2 | seeded 2x2 two-step starts to bidirectional lock, then a restart of one node chosen by the seed and the return to bidirectional lock | mesh_good_starts, mesh_good_two_step_starts, mesh_good_restarts, mesh_miss |
+| mesh2 | seeded 2x2 two-step starts to bidirectional lock, then a restart of one node chosen by the seed and the return to bidirectional lock | mesh_good_starts, mesh_good_two_step_starts, mesh_good_restarts, mesh_restart_neighbour_lol, mesh_slowest_start_cycles, mesh_slowest_return_cycles, mesh_reference_restarts, mesh_slowest_reference_return_cycles, mesh_miss |
 | relock | one node locked, then a 5 ns reference phase step | relock_us, relock_lol |
 | mesh4 | 4x4 starts to bidirectional lock from 8 seeds (`--mesh4-seeds`), each followed by 1024 cycles in which every DCO edge of a node is paired with the nearest edge of each neighbour | mesh4_neighbour_error_ps of the worst seed, with the largest mean and spread of a pair in it; each seed's figure on stderr |
-| margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, the latency probed in lock at that N, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets, at the measured gain scale and one register step either side | margin_*_least_deg, margin_least_step_down_deg, margin_least_step_up_deg, margin_N*_latency_cycles |
+| margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, the latency probed in lock at that N, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets, at the measured gain scale and one register step either side | margin_*_least_deg, margin_least_step_down_deg, margin_least_step_up_deg, margin_least_step_move_deg, margin_gain_scale_step, margin_N*_gain_scale, margin_N*_latency_cycles |
 | sweep | one node at N = 9 to 15 (or the one N of `--sweep-divide`) with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps over the 1024 cycles, sweep_short_worst_pp_ps over the worst 30 cycles, sweep_N*_mean_ps |
 | drift | one node locked from cold while its DCO slows by one fine code each 256 cycles, through a band change | drift_excursion_ps, drift_lol |
-| stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high | stopped_lol, stopped_feeds_zero |
-| calibrate | one node's cold start at the N of `--divide`, not part of `all` | calibrate_register11, calibrate_coarse, calibrate_fine |
+| stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high, then restarts so that its links stay off while it starts again; node (1,1) takes it on N | stopped_lol, stopped_feeds_zero, and for each case (stopped_low, stopped_high, stopped_link) its _lol, _lol_cycles, _code_excursion_codes, _coarse_moved, _west_error_mean_ps and _feeds_zero |
+| calibrate | one node's cold start at the N of `--divide`, not part of `all` | calibrate_register11, calibrate_gain_scale, calibrate_coarse, calibrate_fine, calibrate_lock_us |
 
 The first counted pair of `step` is the first comparison that the logic acts on. The model finds
 it by changing one comparison at a time and seeing whether the codes move. Until the filter
@@ -115,11 +115,28 @@ its neighbours, and the model cannot see which. `margins` prints the least margi
 gain scale one register step down and one step up, and the larger of the two moves as
 margin_least_step_move_deg.
 
+`mesh2` counts a start good when the 2x2 reaches bidirectional lock within the budget with no lol
+or cal_fail, and a restart good when it comes back the same way. A lol on a node that weighs the
+restarted node is the flag doing its job while that node's links are off, so it is only counted in
+mesh_restart_neighbour_lol. The slowest start is counted in cycles of the run, which begins with
+the reset and the start writes, the slowest return from the restart write, and the node restarted
+is drawn from the seed, so
+mesh_reference_restarts tells how many of the restarts hit the reference node (0,0) and
+mesh_slowest_reference_return_cycles is the slowest of those. Each miss is printed on its own line
+as `mesh_miss = seed S, start: REASON, cycle C` or `mesh_miss = seed S, restart of (R,C): REASON,
+RETURN, cycle C`. REASON is the flag and node, or no bidirectional lock within the budget with the
+locked and bidirectional flags of every node. After a restart that missed the budget the scenario
+runs on for one more budget and RETURN tells when the mesh came back (back after N cycles against
+the budget of 12000, or not back within 24000 cycles); after a flag it reads no return counted
+after a flag.
+
 Budgets, in reference cycles: 12000 for a cold start to lock and for each 2x2 phase, 40000 for
 the 4x4, 4096 for the relock. A bidirectional lock counts once every node has been locked, with
 the bidirectional set in use on every neighbour-mode node, for 256 cycles. In `stopped`, lol
 must rise within 16 cycles of the stop, and the fine code must stay within 4 codes with the
-coarse code still and channel W within 50 ps of zero on average.
+coarse code still and channel W within 50 ps of zero on average, over 512 cycles after each of the
+three stops. The restart (stopped_link) writes CTRL with a cold restart to (0,1), whose links go
+off within a few cycles and stay off through its band search.
 
 The sweep also prints, for each N, the mean detector error a - b over the window of the fraction
 where it is largest in magnitude (sweep_N*_mean_ps, with its sign), because the loop bench sets

@@ -39,16 +39,20 @@ module zebrel_flags (
   // locked has risen, a stalled count raises lol, which stays until the next start.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      fresh   <= 1'b0;
-      armed   <= 1'b0;
-      stall_seen <= 1'b0;
-      locked  <= 1'b0;
-      lol     <= 1'b0;
+      fresh       <= 1'b0;
+      first_fresh <= 1'b0;
+      armed       <= 1'b0;
+      stall_seen  <= 1'b0;
+      locked      <= 1'b0;
+      lol         <= 1'b0;
     end else begin
-      if (off)
-        fresh <= 1'b0;
-      else if (!locked_sync[1])
-        fresh <= 1'b1;
+      if (off) begin
+        fresh       <= 1'b0;
+        first_fresh <= 1'b0;
+      end else begin
+        fresh       <= fresh || !locked_sync[1];
+        first_fresh <= first_fresh || !first_sync[1];
+      end
 
       if (start) begin
         armed   <= 1'b0;
@@ -68,19 +72,11 @@ module zebrel_flags (
   // links on, so that it does not spread down a chain of followers. As with locked, a start must first see
   // the clk_fb flag low.
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      first_fresh <= 1'b0;
-      link_allow  <= 1'b0;
-    end else begin
-      if (off)
-        first_fresh <= 1'b0;
-      else if (!first_sync[1])
-        first_fresh <= 1'b1;
-
-      if (off)
-        link_allow <= 1'b0;
-      else if (running && first_fresh && first_sync[1])
-        link_allow <= 1'b1;
-    end
+    if (!rst_n)
+      link_allow <= 1'b0;
+    else if (off)
+      link_allow <= 1'b0;
+    else if (running && first_fresh && first_sync[1])
+      link_allow <= 1'b1;
 
 endmodule

@@ -71,7 +71,7 @@ module zebrel_fb #(
   logic            carry_fall;
   logic            carry_rise;
   logic [7:0][5:0] fraction_copies;
-  logic [11:0]     sigma_delta_fraction;
+  logic [1:0][11:0] sigma_delta_fractions;
   logic [23:0]     fall_threshold;
   logic [7:0][23:0] fall_threshold_copies;
 
@@ -155,7 +155,8 @@ module zebrel_fb #(
     .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select), .high_select(high_select),
     .negative(negative), .integral_low_select(integral_low_select), .integral_high_select(integral_high_select),
     .integral_negative(integral_negative), .fine_per_coarse(per_coarse), .step_up(step_up),
-    .step_down(step_down), .x(x), .fraction_copies(fraction_copies), .sigma_delta_fraction(sigma_delta_fraction)
+    .step_down(step_down), .x(x), .fraction_copies(fraction_copies),
+    .sigma_delta_fractions(sigma_delta_fractions)
   );
 
   assign fine_code = x[17:12];
@@ -192,7 +193,8 @@ module zebrel_fb #(
 
   // Dither and decode the fine code
   zebrel_sigma_delta sigma_delta (
-    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .whole(fine_code), .fraction(sigma_delta_fraction),
+    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .whole(fine_code),
+    .total_fraction(sigma_delta_fractions[0]), .quotient_fraction(sigma_delta_fractions[1]),
     .carry_fall(carry_fall), .carry_rise(carry_rise),
     .fall_threshold(fall_threshold), .fall_threshold_copies(fall_threshold_copies)
   );

@@ -24,7 +24,7 @@ module zebrel_pi #(
   input  logic            step_down,
   output logic [17:0]     x,
   output logic [7:0][5:0] fraction_copies,
-  output logic [11:0]     sigma_delta_fraction
+  output logic [1:0][11:0] sigma_delta_fractions
 );
 
   localparam logic [17:0] TOP      = 18'(63 << 12);
@@ -217,15 +217,18 @@ module zebrel_pi #(
 
   // Keep a copy of x's top six fraction bits for each group of eight fine units, so that each falling-edge carry
   // decision drives eight units. The attribute stops synthesis from merging the copies.
-  // Keep another copy of the fraction for the sigma-delta's accounting, which drives tens of gates from each bit
-  (* keep *)
-  always_ff @(posedge clk_fb or negedge rst_n)
-    if (!rst_n)
-      sigma_delta_fraction <= preset_wide[20:9];
-    else if (load)
-      sigma_delta_fraction <= load_wide[20:9];
-    else if (run)
-      sigma_delta_fraction <= x_next[11:0];
+  // Keep two more copies of the fraction for the sigma-delta, one for its total and one for its quotient, whose
+  // rows take tens of gates from each bit
+  for (genvar c = 0; c < 2; c++) begin : accounting
+    (* keep *)
+    always_ff @(posedge clk_fb or negedge rst_n)
+      if (!rst_n)
+        sigma_delta_fractions[c] <= preset_wide[20:9];
+      else if (load)
+        sigma_delta_fractions[c] <= load_wide[20:9];
+      else if (run)
+        sigma_delta_fractions[c] <= x_next[11:0];
+  end
 
   for (genvar g = 0; g < 8; g++) begin : group
     (* keep *)

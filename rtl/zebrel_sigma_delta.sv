@@ -4,7 +4,8 @@ module zebrel_sigma_delta (
   input  logic             rst_n,
   input  logic [3:0]       divide,
   input  logic [5:0]       whole,
-  input  logic [11:0]      fraction,
+  input  logic [11:0]      total_fraction,
+  input  logic [11:0]      quotient_fraction,
   input  logic             carry_fall,
   output logic             carry_rise,
   output logic [23:0]      fall_threshold,
@@ -145,7 +146,7 @@ module zebrel_sigma_delta (
 
   // Account a whole cycle, each carry weighted by the DCO cycles of the phase that it fills. The carries take
   // whole DCO cycles, so only the top six bits of the total are reduced.
-  assign total_words = accrue(residue, cycles[3:0], fraction);
+  assign total_words = accrue(residue, cycles[3:0], total_fraction);
   assign total       = 18'(total_words[0] + total_words[1]);
   assign carry_rise  = !top && (carry_fall ? reaches(total_words, cycles[3:0]) : reaches(total_words, high));
   assign taken       = (carry_fall ? 6'(low) : 6'd0) + (carry_rise ? 6'(high) : 6'd0);
@@ -155,7 +156,8 @@ module zebrel_sigma_delta (
   // times the constant cycles x floor(1023 / low) in radix-4 digit rows
   for (genvar j = 0; j < 7; j++) begin : digits
     logic [12:0] chosen;
-    assign chosen           = scaled_digits[j][1] ? {fraction, 1'b0} : scaled_digits[j][0] ? {1'b0, fraction} : 13'd0;
+    assign chosen           = scaled_digits[j][1] ? {quotient_fraction, 1'b0} :
+                              scaled_digits[j][0] ? {1'b0, quotient_fraction} : 13'd0;
     assign fraction_rows[j] = {28{scaled_digits[j][2]}} ^ (28'(chosen) << (2 * j));
   end
 

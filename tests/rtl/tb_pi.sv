@@ -26,7 +26,7 @@ module tb_pi;
   logic            step_down = 1'b0;
   logic [17:0]     x;
   logic [7:0][5:0] fraction_copies;
-  logic [11:0]     sigma_delta_fraction;
+  logic [1:0][11:0] sigma_delta_fractions;
 
   int kp_mantissa;
   int kp_shift;
@@ -39,7 +39,7 @@ module tb_pi;
     .ki_triple(ki_triple), .low_select(low_select), .high_select(high_select), .negative(negative),
     .integral_low_select(low_select), .integral_high_select(high_select), .integral_negative(negative),
     .fine_per_coarse(fine_per_coarse), .step_up(step_up), .step_down(step_down), .x(x),
-    .fraction_copies(fraction_copies), .sigma_delta_fraction(sigma_delta_fraction)
+    .fraction_copies(fraction_copies), .sigma_delta_fractions(sigma_delta_fractions)
   );
 
   always #8 clk_fb = ~clk_fb;
@@ -143,7 +143,7 @@ module tb_pi;
     for (int g = 0; g < 8; g++)
       if (fraction_copies[g] != x[11:6])
         copy_misses++;
-    if (sigma_delta_fraction != x[11:0])
+    if (sigma_delta_fractions != {2{x[11:0]}})
       copy_misses++;
   endtask
 
@@ -228,7 +228,7 @@ module tb_pi;
     #0.5 rst_n = 1'b0;
     #1;
     check(x == 18'(32 * 4096) && integral() == longint'(32) << 21, "x and integrator at 32.0 in reset");
-    check(fraction_copies == {8{6'd0}} && sigma_delta_fraction == '0, "fraction copies at 0 in reset");
+    check(fraction_copies == {8{6'd0}} && sigma_delta_fractions == '0, "fraction copies at 0 in reset");
     #20 rst_n = 1'b1;
     run = 1'b1;
     reference_integrator = longint'(32) << 21;

@@ -22,7 +22,7 @@ module tb_sigma_delta;
   zebrel_phase_table phases (.divide(divide), .high(high_cycles), .low(low_cycles));
 
   zebrel_sigma_delta dut (
-    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .whole(x[17:12]), .fraction(x[11:0]), .carry_fall(carry_fall),
+    .clk_fb(clk_fb), .rst_n(rst_n), .divide(divide), .whole(x[17:12]), .total_fraction(x[11:0]), .quotient_fraction(x[11:0]), .carry_fall(carry_fall),
     .carry_rise(carry_rise),
     .fall_threshold(fall_threshold), .fall_threshold_copies(fall_threshold_copies)
   );

@@ -79,16 +79,24 @@ the falling-edge fine flops keep +0.916 ns, the integrator +1.102 ns and x +1.42
 is +0.657 ns at ss_100C_1v60 and +0.199 ns at ff_n40C_1v95, where every clk_fb setup path keeps
 more than 2.8 ns. Each run took about 250 to 320 s of CPU and 3.5 to 4.5 minutes.
 
-The committed logic (38312c0) was then placed once more by `make flow-place` (build/runs/flow-final,
-288 s of user CPU, 4.1 minutes). Its worst clk_fb setup slack at ss_100C_1v60 is +0.804 ns at
-feedback.fine_decoder.held_fall[50] and +0.830 ns for clk_fb_low (to sigma_delta.quotient_sum), with
-+0.941 ns to the threshold copies, +0.980 ns to the integrator and +1.212 ns to the capture. Hold
-slack is +0.654 ns at ss_100C_1v60 and +0.197 ns at ff_n40C_1v95, and every clk_fb setup path at
-ff_n40C_1v95 keeps more than 3 ns. This run and try6 differ by 0.06 ns on the worst path, which is
-the scatter of synthesis and placement between two netlists of the same function.
+The logic as committed in 38312c0 was then placed once more by `make flow-place`
+(build/runs/flow-final, 288 s of user CPU, 4.1 minutes): +0.804 ns at
+feedback.fine_decoder.held_fall[50] and +0.830 ns for clk_fb_low. With the links changed to rise
+at the first lock (note "Slow 2x2 start with the links held until locked"), a third placement
+(build/runs/flow-final2) read +0.611 ns, on the path from the sigma-delta's copy of the fraction
+through the total and the rising carry to the threshold copies, where that copy drove 28 loads. The
+sigma-delta now takes one copy for its total and one for its quotient. The placement of that logic
+(build/runs/flow-final3, 501 s of user CPU and 7.2 minutes beside model runs) reads a worst clk_fb
+setup slack at ss_100C_1v60 of +0.822 ns (clk_fb_low group, to capture.integral_low_select[8])
+and +0.842 ns for clk_fb (to pi.sigma_delta_fractions[17]), with +0.850 ns to the threshold
+copies, +0.889 ns to the fraction copies and +0.896 ns to x. Hold slack is +0.654 ns at
+ss_100C_1v60 and +0.197 ns at ff_n40C_1v95, and every clk_fb setup path at ff_n40C_1v95 keeps more
+than 3 ns. The worst path moved by about 0.2 ns between placements of netlists of the same
+function, which is the scatter of synthesis and placement.
 
-The logic grew from 15598 cells and 131385 um^2 to 17541 cells and 149303 um^2 after synthesis
-(build/runs/flow-final), with 2000 flops in place of 1618, all of the added ones on clk_fb.
+The logic grew from 15598 cells and 131385 um^2 to 17782 cells and 151036 um^2 after synthesis
+(build/runs/flow-final3), with 2016 flops in place of 1618, all but four of the added ones on
+clk_fb.
 
 The model's rows on the committed tables (tests/cases/model/tables_{tt,ss,ff}.txt, model), before
 the change (build/runs/rows-before) and after it (build/runs/rows-after):

@@ -69,8 +69,8 @@ build/bin/zebrel-model calibrate --table tables.txt --divide 12
 `step`, and `all` with it, write the step trajectory to the file that `--out` names, and refuse
 to run without one. A few options serve experiments on the loop: `--kp` and `--ki` write the KP
 and KI words before the sweep's warm restarts, `--gain-scale` replaces the measured gain scale in
-register 11 (the field in 1.7, so 128 is 1.0), and `--arbiter-sigma-ps` and `--frequency-sigma-pct` change the mismatch draws of the
-mesh scenarios.
+register 11 (the field in 1.7, so 128 is 1.0), and `--arbiter-sigma-ps` and
+`--frequency-sigma-pct` change the mismatch draws of the mesh scenarios.
 
 `build/bin/zebrel-model --help` lists the options. The rebuild verilates the logic again
 whenever a file in `rtl/` changes.
@@ -120,15 +120,14 @@ or cal_fail, and a restart good when it comes back the same way. A lol on a node
 restarted node is the flag doing its job while that node's links are off, so it is only counted in
 mesh_restart_neighbour_lol. The slowest start is counted in cycles of the run, which begins with
 the reset and the start writes, the slowest return from the restart write, and the node restarted
-is drawn from the seed, so
-mesh_reference_restarts tells how many of the restarts hit the reference node (0,0) and
-mesh_slowest_reference_return_cycles is the slowest of those. Each miss is printed on its own line
-as `mesh_miss = seed S, start: REASON, cycle C` or `mesh_miss = seed S, restart of (R,C): REASON,
-RETURN, cycle C`. REASON is the flag and node, or no bidirectional lock within the budget with the
-locked and bidirectional flags of every node. After a restart that missed the budget the scenario
-runs on for one more budget and RETURN tells when the mesh came back (back after N cycles against
-the budget of 12000, or not back within 24000 cycles); after a flag it reads no return counted
-after a flag.
+is drawn from the seed, so mesh_reference_restarts tells how many of the restarts hit the
+reference node (0,0) and mesh_slowest_reference_return_cycles is the slowest of those. Each miss
+is printed on its own line as `mesh_miss = seed S, start: REASON, cycle C` or `mesh_miss = seed S,
+restart of (R,C): REASON, RETURN, cycle C`. REASON is the flag and node, or no bidirectional lock
+within the budget with the locked and bidirectional flags of every node. After a restart that
+missed the budget the scenario runs on for one more budget and RETURN tells when the mesh came
+back (back after N cycles against the budget of 12000, or not back within 24000 cycles); after a
+flag it reads no return counted after a flag.
 
 Budgets, in reference cycles: 12000 for a cold start to lock and for each 2x2 phase, 40000 for
 the 4x4, 4096 for the relock. A bidirectional lock counts once every node has been locked, with

@@ -187,46 +187,40 @@ double fine_slope_hz(const DetectorTables& tables, int coarse, double fine)
     return (above->hz - below->hz) / (above->fine - below->fine);
 }
 
-std::vector<TdcReading> tdc_readings(const Waveform& waveform, const std::string& a_column,
-                                     const std::string& b_column, const std::string& sample_column,
-                                     const std::string& bb_column, const std::vector<std::string>& tdc_columns,
-                                     double vdd, double after, std::size_t count, double reference_hz)
+namespace {
+
+void require_reading_columns(const Waveform& waveform, const ReadingColumns& columns)
 {
-    if (tdc_columns.size() != 8)
-        throw MeasureError("the TDC has 8 outputs, " + std::to_string(tdc_columns.size()) + " columns were given");
-    if (!(vdd > 0.0))
+    if (columns.tdc.size() != 8)
+        throw MeasureError("the TDC has 8 outputs, " + std::to_string(columns.tdc.size()) + " columns were given");
+    if (!(columns.vdd > 0.0))
         throw MeasureError("supply voltage must be positive");
-    if (count == 0)
-        throw MeasureError("the count check needs at least one comparison");
-    std::vector<std::string> wanted{a_column, b_column, sample_column, bb_column};
-    wanted.insert(wanted.end(), tdc_columns.begin(), tdc_columns.end());
+    if (!(columns.reference_hz > 0.0))
+        throw MeasureError("reference frequency must be positive");
+    std::vector<std::string> wanted{columns.a, columns.b, columns.sample, columns.bb};
+    wanted.insert(wanted.end(), columns.tdc.begin(), columns.tdc.end());
     waveform.require_columns(wanted);
+}
 
-    // Find the edges
+// Read the outputs of the comparison at each a edge
+std::vector<TdcReading> read_at(const Waveform& waveform, const ReadingColumns& columns,
+                                const std::vector<double>& a_edges)
+{
     const auto& time = waveform.time;
-    const auto a_edges = rising_edges(time, waveform.column(a_column), 0.5 * vdd, kHysteresisShare * vdd);
-    const auto b_edges = rising_edges(time, waveform.column(b_column), 0.5 * vdd, kHysteresisShare * vdd);
-    const auto samples = falling_edges(time, waveform.column(sample_column), vdd);
-    const auto first = std::upper_bound(a_edges.begin(), a_edges.end(), after);
-    if (static_cast<std::size_t>(a_edges.end() - first) < count) {
-        std::ostringstream message;
-        message << "column '" << a_column << "' has " << (a_edges.end() - first) << " rising edges after "
-                << after * 1e9 << " ns, fewer than the " << count << " comparisons asked for";
-        throw MeasureError(message.str());
-    }
-
-    // Read the outputs at each sample edge
+    const double vdd = columns.vdd;
+    const auto b_edges = rising_edges(time, waveform.column(columns.b), 0.5 * vdd, kHysteresisShare * vdd);
+    const auto samples = falling_edges(time, waveform.column(columns.sample), vdd);
     std::vector<TdcReading> readings;
-    for (auto edge = first; edge != first + static_cast<long>(count); ++edge) {
-        const auto pair = pair_with_nearest(*edge, b_edges, reference_hz);
+    for (const double edge : a_edges) {
+        const auto pair = pair_with_nearest(edge, b_edges, columns.reference_hz);
         TdcReading reading;
-        reading.t_a = *edge;
-        reading.t_b = *edge - pair.error_ps * 1e-12;
-        const auto sample = std::upper_bound(samples.begin(), samples.end(), *edge);
-        if (sample == samples.end() || *sample - *edge > 1.0 / reference_hz) {
+        reading.t_a = edge;
+        reading.t_b = edge - pair.error_ps * 1e-12;
+        const auto sample = std::upper_bound(samples.begin(), samples.end(), edge);
+        if (sample == samples.end() || *sample - edge > 1.0 / columns.reference_hz) {
             std::ostringstream message;
-            message << "column '" << sample_column << "' does not fall within a reference period after the a edge at "
-                    << *edge * 1e9 << " ns";
+            message << "column '" << columns.sample << "' does not fall within a reference period after the a edge at "
+                    << edge * 1e9 << " ns";
             throw MeasureError(message.str());
         }
         reading.sample_time = *sample;
@@ -236,22 +230,61 @@ std::vector<TdcReading> tdc_readings(const Waveform& waveform, const std::string
                 reading.decided = false;
             return level > 0.5 * vdd ? 1 : 0;
         };
-        reading.bb = bit(bb_column);
-        for (const auto& column : tdc_columns)
+        reading.bb = bit(columns.bb);
+        for (const auto& column : columns.tdc)
             reading.count += bit(column);
         readings.push_back(reading);
     }
     return readings;
 }
 
-CountCheck check_counts(const DetectorTables& tables, const std::vector<TdcReading>& readings, double bb_margin_s)
+}  // namespace
+
+std::vector<TdcReading> tdc_readings(const Waveform& waveform, const ReadingColumns& columns, double after,
+                                     std::size_t count)
+{
+    require_reading_columns(waveform, columns);
+    if (count == 0)
+        throw MeasureError("the count check needs at least one comparison");
+    const double vdd = columns.vdd;
+    const auto a_edges = rising_edges(waveform.time, waveform.column(columns.a), 0.5 * vdd, kHysteresisShare * vdd);
+    const auto first = std::upper_bound(a_edges.begin(), a_edges.end(), after);
+    if (static_cast<std::size_t>(a_edges.end() - first) < count) {
+        std::ostringstream message;
+        message << "column '" << columns.a << "' has " << (a_edges.end() - first) << " rising edges after "
+                << after * 1e9 << " ns, fewer than the " << count << " comparisons asked for";
+        throw MeasureError(message.str());
+    }
+    return read_at(waveform, columns, std::vector<double>(first, first + static_cast<long>(count)));
+}
+
+std::vector<TdcReading> tdc_readings_between(const Waveform& waveform, const ReadingColumns& columns, double from,
+                                             double to)
+{
+    require_reading_columns(waveform, columns);
+    if (!(to > from))
+        throw MeasureError("the detector window is empty");
+    const double vdd = columns.vdd;
+    const auto a_edges = rising_edges(waveform.time, waveform.column(columns.a), 0.5 * vdd, kHysteresisShare * vdd);
+    const auto first = std::lower_bound(a_edges.begin(), a_edges.end(), from);
+    const auto last = std::upper_bound(a_edges.begin(), a_edges.end(), to);
+    if (first == last) {
+        std::ostringstream message;
+        message << "column '" << columns.a << "' has no rising edge from " << from * 1e9 << " to " << to * 1e9 << " ns";
+        throw MeasureError(message.str());
+    }
+    return read_at(waveform, columns, std::vector<double>(first, last));
+}
+
+CountCheck check_counts_within(const DetectorTables& tables, const std::vector<TdcReading>& readings,
+                               double count_margin_s, double bb_margin_s)
 {
     if (readings.empty())
         throw MeasureError("the count check has no reading");
-    if (!(bb_margin_s >= 0.0))
-        throw MeasureError("the bb margin must not be negative");
+    if (!(bb_margin_s >= 0.0) || !(count_margin_s >= 0.0))
+        throw MeasureError("the count and bb margins must not be negative");
     CountCheck check;
-    check.margin_s = 0.5 * mean_lsb_s(tables);
+    check.margin_s = count_margin_s;
     check.readings = readings.size();
     for (const auto& reading : readings) {
         const double difference = reading.t_b - reading.t_a;
@@ -261,6 +294,7 @@ CountCheck check_counts(const DetectorTables& tables, const std::vector<TdcReadi
             ++check.misses;
         const double from_switch = difference - tables.arbiter_switch_s;
         if (std::fabs(from_switch) > bb_margin_s) {
+            ++check.bb_judged;
             const int wanted = from_switch > 0.0 ? tables.bb_when_a_leads : 1 - tables.bb_when_a_leads;
             if (!reading.decided || reading.bb != wanted)
                 ++check.bb_misses;
@@ -268,6 +302,11 @@ CountCheck check_counts(const DetectorTables& tables, const std::vector<TdcReadi
     }
     check.ok = check.misses == 0;
     return check;
+}
+
+CountCheck check_counts(const DetectorTables& tables, const std::vector<TdcReading>& readings, double bb_margin_s)
+{
+    return check_counts_within(tables, readings, 0.5 * mean_lsb_s(tables), bb_margin_s);
 }
 
 SignCheck check_sign(double first_error_s, double fine_slope_hz, double first_pair_time,

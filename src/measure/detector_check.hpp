@@ -59,26 +59,43 @@ struct TdcReading {
     bool decided = true;   // every output within a tenth of the supply of a rail
 };
 
+// Columns and levels of the detector readings
+struct ReadingColumns {
+    std::string a;
+    std::string b;
+    std::string sample;
+    std::string bb;
+    std::vector<std::string> tdc;
+    double vdd = 0.0;
+    double reference_hz = 0.0;
+};
+
 // The first count a edges after the given time, each paired with its nearest b edge, and the
 // outputs (bb, then t0..t7) at the first falling edge of the sample column after the a edge.
-std::vector<TdcReading> tdc_readings(const Waveform& waveform, const std::string& a_column,
-                                     const std::string& b_column, const std::string& sample_column,
-                                     const std::string& bb_column, const std::vector<std::string>& tdc_columns,
-                                     double vdd, double after, std::size_t count, double reference_hz);
+std::vector<TdcReading> tdc_readings(const Waveform& waveform, const ReadingColumns& columns, double after,
+                                     std::size_t count);
+
+// Every a edge in [from, to], read in the same way. Throws when the window holds none.
+std::vector<TdcReading> tdc_readings_between(const Waveform& waveform, const ReadingColumns& columns, double from,
+                                             double to);
 
 struct CountCheck {
     bool ok = false;
-    double margin_s = 0.0;            // half the mean LSB
+    double margin_s = 0.0;
     std::size_t readings = 0;
     std::size_t misses = 0;
+    std::size_t bb_judged = 0;
     std::size_t bb_misses = 0;
     std::vector<CountRange> allowed;  // one a reading
 };
 
-// Every reading decided and its count within the range allowed at half the mean LSB. The fit
-// places its thresholds on a sweep grid of 5 to 10 ps and the mux delay in the loop differs from
-// the fit by about as much, so a count is only held to the TDC's own quantisation. bb is judged
+// Every reading decided and its count within the range allowed at count_margin_s. bb is judged
 // apart, and only where t_b - t_a lies beyond bb_margin_s of the arbiter's switching point.
+CountCheck check_counts_within(const DetectorTables& tables, const std::vector<TdcReading>& readings,
+                               double count_margin_s, double bb_margin_s);
+
+// The same at half the mean LSB. Where the difference is taken at the mux inputs, whose delay in
+// the loop differs from the fit by 5 to 10 ps, a count is only held to the TDC's own quantisation.
 CountCheck check_counts(const DetectorTables& tables, const std::vector<TdcReading>& readings, double bb_margin_s);
 
 struct SignCheck {

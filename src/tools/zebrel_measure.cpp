@@ -12,6 +12,7 @@
 #include "measure/detector_check.hpp"
 #include "measure/edges.hpp"
 #include "measure/loop.hpp"
+#include "measure/spectrum.hpp"
 #include "measure/trajectory.hpp"
 #include "measure/waveform.hpp"
 
@@ -20,11 +21,14 @@ namespace {
 const char* const kUsage =
     "usage: zebrel-measure --file FILE --vdd VOLTS [--from SECONDS --to SECONDS]\n"
     "                      [--start-after SECONDS [--trajectory OUT] [--trajectory-pairs COUNT]\n"
-    "                       [--entry-pairs COUNT]\n"
-    "                       [--tables FILE --coarse C --fine F --up-column NAME --down-column NAME\n"
-    "                        [--count-pairs COUNT] [--bb-margin-ps PS] [--tdc-a-column NAME]\n"
-    "                        [--tdc-b-column NAME] [--sample-column NAME] [--bb-column NAME]\n"
-    "                        [--tdc-columns NAME,...]]]\n"
+    "                       [--entry-pairs COUNT]]\n"
+    "                      [--spur-from SECONDS --spur-to SECONDS]\n"
+    "                      [--tables FILE [--start-after SECONDS --coarse C --fine F --up-column NAME\n"
+    "                                      --down-column NAME [--count-pairs COUNT]]\n"
+    "                                     [--window-check]\n"
+    "                                     [--count-margin-ps PS] [--bb-margin-ps PS]\n"
+    "                                     [--tdc-a-column NAME] [--tdc-b-column NAME]\n"
+    "                                     [--sample-column NAME] [--bb-column NAME] [--tdc-columns NAME,...]]\n"
     "                      [--fref HZ] [--lock-bound-ps PS]\n"
     "                      [--clk-column NAME] [--a-column NAME] [--b-column NAME]\n"
     "       zebrel-measure --transistor FILE --model FILE [--pairs COUNT]\n"
@@ -37,18 +41,23 @@ const char* const kUsage =
     "--entry-pairs prints entered = 1 when each of the trajectory's last COUNT pairs lies\n"
     "within the lock bound (100 ps unless --lock-bound-ps says otherwise), and the worst of\n"
     "them as entry_worst_ps.\n"
-    "--tables checks the detector and the first correction against the model tables. For\n"
-    "each of the first counted comparisons (10 unless --count-pairs says otherwise), t0..t7\n"
-    "(--tdc-columns) are read at the next falling edge of the sample column, and their count\n"
-    "of ones must be the one that the tdc_threshold_s records give for t_b - t_a of the\n"
-    "--tdc-a-column and --tdc-b-column edges (the a and b columns unless given), or,\n"
-    "when the difference lies within half the mean LSB of a threshold (count_margin_ps),\n"
-    "either count on each side of that threshold: count_ok. bb_misses counts the readings\n"
-    "whose bb disagrees with the arbiter records beyond 3 ps (--bb-margin-ps) of its\n"
-    "switching point. The first change of the fine code after the first counted comparison,\n"
-    "a rise of --up-column or a fall of --down-column within 4 reference periods, must move\n"
-    "the frequency of band --coarse at fine code --fine (dco_point records) so that a - b\n"
-    "of the first pair shrinks: sign_ok.\n"
+    "--spur-from and --spur-to print the reference spur of the clock column over their window\n"
+    "alone (spur_dbc), without the loop figures.\n"
+    "--tables checks the detector against the model tables. Each comparison is read as the\n"
+    "logic reads it: bb and t0..t7 (--tdc-columns) at the next falling edge of the sample\n"
+    "column, against t_b - t_a of the --tdc-a-column and --tdc-b-column edges (the a and b\n"
+    "columns unless given). Its count of ones must be the one that the tdc_threshold_s records\n"
+    "give for that difference, or either count on each side of a threshold that lies within the\n"
+    "count margin (--count-margin-ps, half the mean LSB unless given), and every output must be\n"
+    "decided. bb must agree with the arbiter records wherever the difference lies beyond the bb\n"
+    "margin (--bb-margin-ps, 3 ps unless given) of the switching point.\n"
+    "With --start-after the check reads the first counted comparisons (10 unless --count-pairs\n"
+    "says otherwise) and prints count_ok and bb_misses. The first change of the fine code after\n"
+    "the first counted comparison, a rise of --up-column or a fall of --down-column within 4\n"
+    "reference periods, must move the frequency of band --coarse at fine code --fine (dco_point\n"
+    "records) so that a - b of the first pair shrinks: sign_ok.\n"
+    "With --window-check the check reads every comparison of the window --from to --to and\n"
+    "prints window_count_misses and window_bb_misses.\n"
     "\n"
     "The second form reads two such trajectories and prints model_error_pct, which is\n"
     "100 x RMS(model - transistor) / RMS(transistor) over the first 40 pairs.\n";
@@ -94,6 +103,8 @@ struct Arguments {
     zebrel::measure::LoopSettings settings;
     bool window = false;
     std::optional<double> start_after;
+    std::optional<double> spur_from;
+    std::optional<double> spur_to;
     std::string trajectory;
     std::size_t trajectory_pairs = kAgreementPairs;
     std::size_t entry_pairs = 0;
@@ -106,6 +117,8 @@ struct Arguments {
     std::string up_column;
     std::string down_column;
     std::size_t count_pairs = kCountPairs;
+    bool window_check = false;
+    std::optional<double> count_margin_ps;
     double bb_margin_ps = kBbMarginPs;
     std::string tdc_a_column;
     std::string tdc_b_column;
@@ -146,6 +159,10 @@ Arguments parse_arguments(int argc, char** argv)
         bool has_value = false;
         if (option == "--help" || option == "-h") {
             arguments.help = true;
+            continue;
+        }
+        if (option == "--window-check") {
+            arguments.window_check = true;
             continue;
         }
 
@@ -191,6 +208,10 @@ Arguments parse_arguments(int argc, char** argv)
             settings.b_column = take();
         else if (option == "--start-after")
             arguments.start_after = parse_value(option, take());
+        else if (option == "--spur-from")
+            arguments.spur_from = parse_value(option, take());
+        else if (option == "--spur-to")
+            arguments.spur_to = parse_value(option, take());
         else if (option == "--trajectory")
             arguments.trajectory = take();
         else if (option == "--trajectory-pairs") {
@@ -222,6 +243,9 @@ Arguments parse_arguments(int argc, char** argv)
         } else if (option == "--count-pairs") {
             arguments.count_pairs = parse_count(option, take());
             arguments.check_options = true;
+        } else if (option == "--count-margin-ps") {
+            arguments.count_margin_ps = parse_value(option, take());
+            arguments.check_options = true;
         } else if (option == "--bb-margin-ps") {
             arguments.bb_margin_ps = parse_value(option, take());
             arguments.check_options = true;
@@ -251,7 +275,8 @@ Arguments parse_arguments(int argc, char** argv)
         if (arguments.transistor.empty() || arguments.model.empty())
             throw UsageError("--transistor and --model go together");
         if (!arguments.file.empty() || has_from || has_to || has_vdd || arguments.start_after || !arguments.trajectory.empty() ||
-            arguments.entry_pairs > 0 || !arguments.tables.empty() || arguments.check_options)
+            arguments.entry_pairs > 0 || !arguments.tables.empty() || arguments.check_options || arguments.window_check ||
+            arguments.spur_from || arguments.spur_to)
             throw UsageError("--transistor and --model take no waveform options");
         return arguments;
     }
@@ -264,8 +289,10 @@ Arguments parse_arguments(int argc, char** argv)
     if (has_from != has_to)
         throw UsageError("missing --from or --to");
     arguments.window = has_from;
-    if (!arguments.window && !arguments.start_after)
-        throw UsageError("missing --from and --to, or --start-after");
+    if (arguments.spur_from.has_value() != arguments.spur_to.has_value())
+        throw UsageError("missing --spur-from or --spur-to");
+    if (!arguments.window && !arguments.start_after && !arguments.spur_from)
+        throw UsageError("missing --from and --to, --start-after, or --spur-from and --spur-to");
     if ((!arguments.trajectory.empty() || has_trajectory_pairs) && !arguments.start_after)
         throw UsageError("--trajectory needs --start-after");
     if (has_trajectory_pairs && arguments.trajectory.empty())
@@ -276,17 +303,22 @@ Arguments parse_arguments(int argc, char** argv)
         throw UsageError("missing --vdd");
 
     // Detector and sign checks
-    if (arguments.check_options && arguments.tables.empty())
-        throw UsageError("--coarse, --fine, the check columns and --count-pairs need --tables");
+    const bool first_check = !arguments.tables.empty() && arguments.start_after;
+    if ((arguments.check_options || arguments.window_check) && arguments.tables.empty())
+        throw UsageError("--coarse, --fine, the check columns, the margins, --count-pairs and --window-check need --tables");
     if (!arguments.tables.empty()) {
-        if (!arguments.start_after)
-            throw UsageError("--tables needs --start-after");
-        if (!arguments.coarse || !arguments.fine || arguments.up_column.empty() || arguments.down_column.empty())
-            throw UsageError("--tables needs --coarse, --fine, --up-column and --down-column");
-        if (*arguments.coarse != std::floor(*arguments.coarse) || *arguments.coarse < 0 || *arguments.coarse > 63)
+        if (!first_check && !arguments.window_check)
+            throw UsageError("--tables needs --start-after or --window-check");
+        if (first_check &&
+            (!arguments.coarse || !arguments.fine || arguments.up_column.empty() || arguments.down_column.empty()))
+            throw UsageError("--tables needs --coarse, --fine, --up-column and --down-column with --start-after");
+        if (arguments.window_check && !arguments.window)
+            throw UsageError("--window-check needs --from and --to");
+        if (arguments.coarse &&
+            (*arguments.coarse != std::floor(*arguments.coarse) || *arguments.coarse < 0 || *arguments.coarse > 63))
             throw UsageError("--coarse needs a whole code from 0 to 63");
-        if (!(arguments.bb_margin_ps >= 0.0))
-            throw UsageError("--bb-margin-ps must not be negative");
+        if (!(arguments.bb_margin_ps >= 0.0) || (arguments.count_margin_ps && !(*arguments.count_margin_ps >= 0.0)))
+            throw UsageError("--bb-margin-ps and --count-margin-ps must not be negative");
         if (arguments.tdc_columns.size() != 8)
             throw UsageError("--tdc-columns needs 8 names, got " + std::to_string(arguments.tdc_columns.size()));
         auto& settings = arguments.settings;
@@ -328,18 +360,28 @@ int compare(const Arguments& arguments)
     return 0;
 }
 
+zebrel::measure::ReadingColumns reading_columns(const Arguments& arguments)
+{
+    return {arguments.tdc_a_column, arguments.tdc_b_column, arguments.sample_column, arguments.bb_column,
+            arguments.tdc_columns, arguments.settings.vdd, arguments.settings.reference_hz};
+}
+
+double count_margin_s(const Arguments& arguments, const zebrel::measure::DetectorTables& tables)
+{
+    return arguments.count_margin_ps ? *arguments.count_margin_ps * 1e-12 : 0.5 * zebrel::measure::mean_lsb_s(tables);
+}
+
 // Count of the first counted comparisons and the sign of the first correction
-void check_detector(const Arguments& arguments, const zebrel::measure::Waveform& waveform,
-                    const zebrel::measure::ErrorPair& first, std::vector<zebrel::measure::TdcReading>& readings,
-                    zebrel::measure::CountCheck& counts, zebrel::measure::SignCheck& sign)
+void check_first(const Arguments& arguments, const zebrel::measure::DetectorTables& tables,
+                 const zebrel::measure::Waveform& waveform, const zebrel::measure::ErrorPair& first,
+                 std::vector<zebrel::measure::TdcReading>& readings, zebrel::measure::CountCheck& counts,
+                 zebrel::measure::SignCheck& sign)
 {
     const auto& settings = arguments.settings;
-    const auto tables = zebrel::measure::read_detector_tables(arguments.tables);
-    readings = zebrel::measure::tdc_readings(waveform, arguments.tdc_a_column, arguments.tdc_b_column,
-                                             arguments.sample_column, arguments.bb_column, arguments.tdc_columns,
-                                             settings.vdd, *arguments.start_after, arguments.count_pairs,
-                                             settings.reference_hz);
-    counts = zebrel::measure::check_counts(tables, readings, arguments.bb_margin_ps * 1e-12);
+    readings = zebrel::measure::tdc_readings(waveform, reading_columns(arguments), *arguments.start_after,
+                                             arguments.count_pairs);
+    counts = zebrel::measure::check_counts_within(tables, readings, count_margin_s(arguments, tables),
+                                           arguments.bb_margin_ps * 1e-12);
 
     // Changes of the fine code out of its dither band
     waveform.require_columns({arguments.up_column, arguments.down_column});
@@ -355,27 +397,56 @@ void check_detector(const Arguments& arguments, const zebrel::measure::Waveform&
                                        kResponsePeriods / settings.reference_hz);
 }
 
+void print_readings(const char* label, const std::vector<zebrel::measure::TdcReading>& readings,
+                    const zebrel::measure::CountCheck& counts)
+{
+    for (std::size_t k = 0; k < readings.size(); ++k)
+        std::fprintf(stderr, "%s %zu at %.4f ns: t_b - t_a %.2f ps, count %d (allowed %d to %d), bb %d%s\n", label, k,
+                     readings[k].t_a * 1e9, (readings[k].t_b - readings[k].t_a) * 1e12, readings[k].count,
+                     counts.allowed[k].lowest, counts.allowed[k].highest, readings[k].bb,
+                     readings[k].decided ? "" : ", an output undecided");
+}
+
 int measure(const Arguments& arguments)
 {
     // Measure everything before printing, so a failure prints no figure
     zebrel::measure::LoopResult result;
     std::vector<zebrel::measure::ErrorPair> start;
     zebrel::measure::LockEntry entry;
+    zebrel::measure::SpurResult spur;
     std::vector<zebrel::measure::TdcReading> readings;
     zebrel::measure::CountCheck counts;
     zebrel::measure::SignCheck sign;
+    std::vector<zebrel::measure::TdcReading> window_readings;
+    zebrel::measure::CountCheck window_counts;
+    const bool first_check = !arguments.tables.empty() && arguments.start_after;
     try {
         const auto waveform = zebrel::measure::read_waveform(arguments.file);
         if (arguments.window)
             result = zebrel::measure::measure_loop(waveform, arguments.settings);
+        if (arguments.spur_from) {
+            waveform.require_columns({arguments.settings.clock_column});
+            spur = zebrel::measure::measure_spur(waveform.time, waveform.column(arguments.settings.clock_column),
+                                                 *arguments.spur_from, *arguments.spur_to,
+                                                 arguments.settings.reference_hz);
+        }
         if (arguments.start_after) {
             const std::size_t count = arguments.trajectory.empty() ? 1 : arguments.trajectory_pairs;
             start = zebrel::measure::loop_trajectory(waveform, arguments.settings, *arguments.start_after, count);
         }
         if (arguments.entry_pairs > 0)
             entry = zebrel::measure::lock_entry(start, arguments.entry_pairs, arguments.settings.lock_bound_ps);
-        if (!arguments.tables.empty())
-            check_detector(arguments, waveform, start.front(), readings, counts, sign);
+        if (!arguments.tables.empty()) {
+            const auto tables = zebrel::measure::read_detector_tables(arguments.tables);
+            if (first_check)
+                check_first(arguments, tables, waveform, start.front(), readings, counts, sign);
+            if (arguments.window_check) {
+                window_readings = zebrel::measure::tdc_readings_between(waveform, reading_columns(arguments),
+                                                                        arguments.settings.from, arguments.settings.to);
+                window_counts = zebrel::measure::check_counts_within(tables, window_readings, count_margin_s(arguments, tables),
+                                                              arguments.bb_margin_ps * 1e-12);
+            }
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "zebrel-measure: error: %s: %s\n", arguments.file.c_str(), error.what());
         return 1;
@@ -411,6 +482,12 @@ int measure(const Arguments& arguments)
         std::printf("carrier_mhz = %.4f\n", result.carrier_hz / 1e6);
         std::printf("clk_edges = %zu\n", result.clock_edges);
     }
+    if (arguments.spur_from) {
+        std::printf("spur_dbc = %.3f\n", spur.spur_dbc);
+        std::printf("spur_upper_dbc = %.3f\n", spur.upper_dbc);
+        std::printf("spur_lower_dbc = %.3f\n", spur.lower_dbc);
+        std::printf("spur_carrier_mhz = %.4f\n", spur.carrier_hz / 1e6);
+    }
     if (arguments.start_after) {
         std::printf("start_error_ps = %.3f\n", start.front().error_ps);
         std::printf("start_pair_ns = %.4f\n", start.front().time * 1e9);
@@ -422,12 +499,8 @@ int measure(const Arguments& arguments)
         std::printf("entry_worst_ps = %.3f\n", entry.worst_ps);
         std::printf("entry_pairs = %zu\n", arguments.entry_pairs);
     }
-    if (!arguments.tables.empty()) {
-        for (std::size_t k = 0; k < readings.size(); ++k)
-            std::fprintf(stderr, "comparison %zu at %.4f ns: t_b - t_a %.2f ps, count %d (allowed %d to %d), bb %d%s\n",
-                         k, readings[k].t_a * 1e9, (readings[k].t_b - readings[k].t_a) * 1e12, readings[k].count,
-                         counts.allowed[k].lowest, counts.allowed[k].highest, readings[k].bb,
-                         readings[k].decided ? "" : ", an output undecided");
+    if (first_check) {
+        print_readings("comparison", readings, counts);
         std::printf("count_ok = %d\n", counts.ok ? 1 : 0);
         std::printf("count_pairs = %zu\n", counts.readings);
         std::printf("count_misses = %zu\n", counts.misses);
@@ -439,6 +512,14 @@ int measure(const Arguments& arguments)
         std::printf("sign_wanted = %d\n", sign.wanted);
         std::printf("sign_direction = %d\n", sign.direction);
         std::printf("sign_response_ns = %.4f\n", sign.response_s * 1e9);
+    }
+    if (arguments.window_check) {
+        print_readings("window comparison", window_readings, window_counts);
+        std::printf("window_comparisons = %zu\n", window_counts.readings);
+        std::printf("window_count_misses = %zu\n", window_counts.misses);
+        std::printf("window_count_margin_ps = %.3f\n", window_counts.margin_s * 1e12);
+        std::printf("window_bb_judged = %zu\n", window_counts.bb_judged);
+        std::printf("window_bb_misses = %zu\n", window_counts.bb_misses);
     }
     return 0;
 }

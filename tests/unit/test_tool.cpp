@@ -143,6 +143,45 @@ std::string detector_waveform(const std::string& name, int ones)
 
 const char* const kCheckOptions = " --vdd 1.8 --start-after 0 --coarse 22 --fine 38.7";
 
+// A loop near lock: a alternates 15 ps early and 15 ps late on b, with one comparison 1 ps early.
+// bb reads the arbiter's decision (low when a leads) unless flipped, and the count of every
+// comparison is ones.
+std::string window_waveform(const std::string& name, bool flipped, int ones)
+{
+    const double stop = 1.0e-6;
+    const double period = 1.0 / 50e6;
+    auto error_s = [](long k) { return k == 20 ? -1e-12 : (k % 2 == 0 ? -15e-12 : 15e-12); };
+    const auto b = test::make_clock(50e6, 0.5, 3e-9, stop, test::no_shift(), test::no_shift());
+    const auto a = test::make_clock(50e6, 0.4, 3e-9, stop, [&](long k, double) { return error_s(k); },
+                                    test::no_shift());
+
+    // Set bb 2 ns after each comparison, before the falling edge of a that samples it
+    test::Clock bb;
+    int level = 1;
+    for (long k = 0; 3e-9 + static_cast<double>(k) * period < stop; ++k) {
+        const int wanted = (error_s(k) < 0.0) == flipped ? 1 : 0;
+        if (wanted != level)
+            bb.edges.push_back({5e-9 + static_cast<double>(k) * period, wanted == 1});
+        level = wanted;
+    }
+    if (!bb.edges.empty() && bb.edges.front().rising)
+        bb.edges.insert(bb.edges.begin(), {1e-9, false});
+    test::Clock high;
+    high.low = high.high;
+    const test::Clock low;
+    const auto clock = test::make_clock(600e6, 0.5, 0.4e-9, stop, test::no_shift(), test::no_shift());
+    std::vector<std::pair<std::string, const test::Clock*>> columns{
+        {"v(clk_out)", &clock}, {"v(a)", &a}, {"v(b)", &b}, {"v(bb)", &bb}};
+    for (int k = 0; k < 8; ++k)
+        columns.push_back({"v(t" + std::to_string(k) + ")", k < ones ? &high : &low});
+    const auto grid = test::spice_grid(stop, {&clock, &a, &b, &bb}, 59);
+    const auto path = scratch(name);
+    test::write_waveform(path, test::sample(columns, grid));
+    return path;
+}
+
+const char* const kWindowCheck = " --vdd 1.8 --from 0.1e-6 --to 0.9e-6 --window-check";
+
 }  // namespace
 
 TEST(Tool, MeasuresSyntheticLoop)
@@ -433,4 +472,90 @@ TEST(Tool, DetectorCheckFailsOnGarbledTablesOrMissingColumns)
                    "' --up-column 'v(up)' --down-column 'v(down)' --tdc-columns 'v(t0),v(t1)'");
     EXPECT_EQ(run.status, 2);
     EXPECT_NE(run.err.find("--tdc-columns needs 8 names, got 2"), std::string::npos) << run.err;
+}
+
+TEST(Tool, MeasuresTheSpurAloneOverItsWindow)
+{
+    // 8 ps and 16 ps of modulation at 50 MHz read -36.4 and -30.4 dBc over 0.4 us
+    const double stop = 1.0e-6;
+    const double period = 1.0 / 600e6;
+    const double pi = std::acos(-1.0);
+    for (const double peak : {8e-12, 16e-12}) {
+        const auto shift = test::phase_modulation(peak, 50e6, -2.0 * pi * 50e6 * 0.25 * period);
+        const auto clock = test::make_clock(600e6, 0.5, 0.25 * period, stop, shift, shift);
+        const auto grid = test::spice_grid(stop, {&clock}, 61);
+        const auto path = scratch("spur.txt");
+        test::write_waveform(path, test::sample({{"v(clk_out)", &clock}}, grid));
+        const auto run = run_tool("--file '" + path + "' --vdd 1.8 --spur-from 0.6e-6 --spur-to 1e-6");
+        std::printf("%s", run.out.c_str());
+        ASSERT_EQ(run.status, 0) << run.err;
+        const auto values = figures(run.out);
+        EXPECT_NEAR(values.at("spur_dbc"), peak < 10e-12 ? -36.4 : -30.4, 0.4);
+        EXPECT_NEAR(values.at("spur_carrier_mhz"), 600.0, 2.5);
+        EXPECT_EQ(values.count("locked"), 0u);
+        EXPECT_EQ(values.count("start_error_ps"), 0u);
+
+        // The clock column must be there, and both ends given
+        expect_failure(path, "--vdd 1.8 --spur-from 0.6e-6 --spur-to 1e-6 --clk-column 'v(gone)'",
+                       "header has no column 'v(gone)'");
+        const auto half = run_tool("--file '" + path + "' --vdd 1.8 --spur-from 0.6e-6");
+        EXPECT_EQ(half.status, 2);
+        EXPECT_NE(half.err.find("missing --spur-from or --spur-to"), std::string::npos) << half.err;
+    }
+}
+
+TEST(Tool, JudgesEveryComparisonOfTheWindow)
+{
+    const auto tables = " --tables '" + case_file("detector_tables.txt") + "'";
+    const auto right = window_waveform("right.txt", false, 0);
+    auto run = run_tool("--file '" + right + "'" + kWindowCheck + tables + " --bb-margin-ps 3 --count-margin-ps 5");
+    std::printf("%s", run.out.c_str());
+    ASSERT_EQ(run.status, 0) << run.err;
+    auto values = figures(run.out);
+    EXPECT_EQ(values.at("window_comparisons"), 40.0);
+    EXPECT_EQ(values.at("window_count_misses"), 0.0);
+    EXPECT_EQ(values.at("window_bb_misses"), 0.0);
+    EXPECT_EQ(values.at("window_bb_judged"), 39.0);
+    EXPECT_NEAR(values.at("window_count_margin_ps"), 5.0, 1e-9);
+    EXPECT_EQ(values.count("count_ok"), 0u);
+    EXPECT_EQ(values.count("sign_ok"), 0u);
+
+    // bb read the other way round misses every judged comparison, and a 1 ps margin judges the 1 ps one too
+    const auto flipped = window_waveform("flipped.txt", true, 0);
+    run = run_tool("--file '" + flipped + "'" + kWindowCheck + tables + " --bb-margin-ps 3");
+    ASSERT_EQ(run.status, 0) << run.err;
+    EXPECT_EQ(figures(run.out).at("window_bb_misses"), 39.0);
+    run = run_tool("--file '" + flipped + "'" + kWindowCheck + tables + " --bb-margin-ps 0.5");
+    ASSERT_EQ(run.status, 0) << run.err;
+    values = figures(run.out);
+    EXPECT_EQ(values.at("window_bb_judged"), 40.0);
+    EXPECT_EQ(values.at("window_bb_misses"), 40.0);
+
+    // A count of 1 at 15 ps lies 35 ps inside the first threshold: it misses at a 5 ps margin and at
+    // the default half LSB (27.5 ps) alike
+    const auto counted = window_waveform("counted.txt", false, 1);
+    for (const std::string margin : {" --count-margin-ps 5", ""}) {
+        run = run_tool("--file '" + counted + "'" + kWindowCheck + tables + margin);
+        ASSERT_EQ(run.status, 0) << run.err;
+        values = figures(run.out);
+        EXPECT_EQ(values.at("window_count_misses"), 40.0) << margin;
+        EXPECT_EQ(values.at("window_bb_misses"), 0.0) << margin;
+    }
+
+    // A missing output column or window, and garbled tables, fail
+    run = run_tool("--file '" + right + "'" + kWindowCheck + tables + " --tdc-columns 'v(t0),v(t1),v(t2),v(t3),v(t4),v(t5),v(t6),v(t9)'");
+    EXPECT_EQ(run.status, 1);
+    EXPECT_TRUE(run.out.empty()) << run.out;
+    EXPECT_NE(run.err.find("header has no column 'v(t9)'"), std::string::npos) << run.err;
+    run = run_tool("--file '" + right + "' --vdd 1.8 --window-check" + tables);
+    EXPECT_EQ(run.status, 2);
+    EXPECT_NE(run.err.find("missing --from and --to"), std::string::npos) << run.err;
+    run = run_tool("--file '" + right + "'" + kWindowCheck);
+    EXPECT_EQ(run.status, 2);
+    EXPECT_NE(run.err.find("need --tables"), std::string::npos) << run.err;
+    run = run_tool("--file '" + right + "'" + kWindowCheck + " --tables '" + case_file("garbled_tables.txt") + "'");
+    EXPECT_EQ(run.status, 1);
+    EXPECT_NE(run.err.find("cannot read the tdc_threshold_s record"), std::string::npos) << run.err;
+    run = run_tool("--file '" + right + "' --vdd 1.8 --from 0.95e-6 --to 0.951e-6 --window-check" + tables);
+    EXPECT_EQ(run.status, 1);
 }

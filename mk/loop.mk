@@ -2,18 +2,18 @@
 
 LOOP_CORNER ?= $(CORNER)
 LOOP_DIVIDE ?= 12
-LOOP_OPTIONS ?=
 LOOP_RUN := build/loop/$(LOOP_CORNER)-n$(LOOP_DIVIDE)
-LOOP_CORNERS := tt ss ff
+LOOP_STUDY := build/loop-fine-step/$(LOOP_CORNER)-n$(LOOP_DIVIDE)
+# Whole runs of make loop-corners, as CORNER-nN
+LOOP_WHOLE := tt-n12 ss-n12 ff-n12 tt-n9 tt-n15
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: loop loop-tt loop-hold loop-standin loop-swaps loop-corners $(LOOP_CORNERS:%=loop-corner-%) core-timed lock-plot
+.PHONY: loop loop-tt loop-fine-step loop-corners $(LOOP_WHOLE:%=loop-whole-%) lock-plot
 
 # Run the step and settling runs at one corner and N, keeping the figures beside them
-# LOOP_OPTIONS=--whole gives one whole run on transistors, and --hold the step and hold runs.
 define run_loop
 mkdir -p $(LOOP_RUN)
-RUN_DIR=$(LOOP_RUN) bench/local $(LOOP_CORNER) bench/loop/run --divide $(LOOP_DIVIDE) $(LOOP_OPTIONS) > $(LOOP_RUN)/loop.tmp
+RUN_DIR=$(LOOP_RUN) bench/local $(LOOP_CORNER) bench/loop/run --divide $(LOOP_DIVIDE) > $(LOOP_RUN)/loop.tmp
 mv $(LOOP_RUN)/loop.tmp $(LOOP_RUN)/loop.out
 cat $(LOOP_RUN)/loop.out
 endef
@@ -27,33 +27,24 @@ $(LOOP_RUN)/loop.out: | build
 loop-tt:
 	$(MAKE) --no-print-directory loop LOOP_CORNER=tt LOOP_DIVIDE=12
 
-# Step run and a transistor run started in lock, in a folder of their own
-loop-hold:
-	$(MAKE) --no-print-directory loop LOOP_OPTIONS=--hold LOOP_RUN=build/loop/$(LOOP_CORNER)-n$(LOOP_DIVIDE)-hold
+# Run the settling run at an 8 ps step and the default reltol beside the usual one
+loop-fine-step: build
+	mkdir -p $(LOOP_STUDY)
+	RUN_DIR=$(LOOP_STUDY) bench/local $(LOOP_CORNER) bench/loop/study fine-step --divide $(LOOP_DIVIDE) \
+	  > $(LOOP_STUDY)/study.out 2> $(LOOP_STUDY)/study.err; echo "exit=$$?" > $(LOOP_STUDY)/exit
+	cat $(LOOP_STUDY)/study.out
 
-loop-standin: build
-	RUN_DIR=build/loop-standin/$(CORNER) bench/local $(CORNER) bench/loop/run --whole --standin \
-	  zebrel_dco,zebrel_outbuf,zebrel_divider,zebrel_retime,zebrel_schmitt,zebrel_mux,zebrel_detector,zebrel_decap
+# Run the whole 3.5 us loop on transistors in build/loop-corners/CORNER-nN, and write every result,
+# a failed run too, into doc/loop_whole_runs.md
+# Each run takes two cores during its model fit and one after it.
+loop-corners: $(LOOP_WHOLE:%=loop-whole-%)
+	bench/loop/record_corners build/loop-corners doc/loop_whole_runs.md $(LOOP_WHOLE)
 
-# Replace one stand-in at a time by its transistors, keeping the others
-loop-swaps: build
-	bench/loop/swaps $(CORNER)
-
-# Run the whole 3.5 us loop on transistors at tt, ss and ff in build/loop-corners/CORNER, and write
-# every result, a failed run too, into the corner table of bench/loop/README.md
-# Each corner takes one core for its run and two during its fit.
-loop-corners: $(LOOP_CORNERS:%=loop-corner-%)
-	bench/loop/record_corners build/loop-corners bench/loop/README.md $(LOOP_CORNERS)
-
-$(LOOP_CORNERS:%=loop-corner-%): loop-corner-%: build
+$(LOOP_WHOLE:%=loop-whole-%): loop-whole-%: build
 	mkdir -p build/loop-corners/$*
-	RUN_DIR=build/loop-corners/$* bench/local $* bench/loop/run --whole \
-	  > build/loop-corners/$*/loop.out 2> build/loop-corners/$*/loop.err; \
+	RUN_DIR=build/loop-corners/$* bench/local $(firstword $(subst -n, ,$*)) bench/loop/study whole \
+	  --divide $(lastword $(subst -n, ,$*)) > build/loop-corners/$*/study.out 2> build/loop-corners/$*/study.err; \
 	  echo "exit=$$?" > build/loop-corners/$*/exit
-
-# Time 200 ns of the core with the logic in d_cosim, and count its devices
-core-timed: build
-	RUN_DIR=build/core-timed/$(CORNER) bench/local $(CORNER) bench/loop/run --no-loop --timed 200e-9
 
 # Draw the lock transient from the step run at the chosen corner and N, running it if it is missing
 lock-plot: $(LOOP_RUN)/loop.out

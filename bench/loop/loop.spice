@@ -1,20 +1,21 @@
-* Zebrel closed loop at @corner@, N = @divide@, @run@ run
-@models@
-.include "@cells@"
+* Zebrel closed loop at @CORNER@, N = @DIVIDE@, @RUN@ run
+@MODELS@
+.include "@KIT_CELLS@"
+.include "@BENCH_LOADS@"
 
 * Supply through 1 ohm and 1 nH
-vsupply supply 0 @vdd@
+vsupply supply 0 {vdd}
 rsupply supply supply_l 1
 lsupply supply_l vdd 1n
 vground vss 0 0
 
 * Reference with 3 ns edges through 50 ohm
-vref ref_source 0 pulse(0 @vdd@ @reference_delay@ 3n 3n @reference_high@ @period@)
+* The run moves it into place before the first counted comparison (see the control block).
+vref ref_source 0 pulse(0 {vdd} @DELAY@ @EDGE@ @EDGE@ @HIGH@ @PERIOD@)
 rref ref_source ref_in 50
-@marks@
 
 * Reset released after the first nanosecond
-vreset rst_n 0 pwl(0 0 1n 0 1.1n @vdd@)
+vreset rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * Node with channel N on the reference
 xcore vdd vss ref_in ref_node vss dco_en p0 p1 p2 cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9
@@ -36,34 +37,54 @@ xcore vdd vss ref_in ref_node vss dco_en p0 p1 p2 cen0 cen1 cen2 cen3 cen4 cen5 
 + fenb49 fenb50 fenb51 fenb52 fenb53 fenb54 fenb55 fenb56 fenb57 fenb58 fenb59 fenb60 fenb61 fenb62
 + clk_out clk_out clk_fb clk_half ref_clk bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_core
 
-* Local clock tree, 200 fF at the far end
-xtree clk_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-@loads@
+* Local clock tree and the logic's loads
+xtree clk_out vss zebrel_tree_load
+.include "@LOGIC_LOADS@"
 
 * Logic through d_cosim, with the source resistance of its drivers
 * One bridge per output, since a single bridge line this wide does not parse. The register bus
 * and mesh_locked are tied low, and the status flags drive bare nodes that are only saved.
-@logic@
+@LOGIC@
 atie low_d tie_low
 .model tie_low d_pulldown
-.model to_logic adc_bridge(in_low=@logic_low@ in_high=@logic_high@ rise_delay=1p fall_delay=1p)
-.model from_logic dac_bridge(out_low=0 out_high=@vdd@ out_undef=@logic_middle@ t_rise=100p t_fall=100p)
-.model logic d_cosim(simulation="@library@" delay=300p)
+.model to_logic adc_bridge(in_low={vdd/2 - 0.01} in_high={vdd/2 + 0.01} rise_delay=1p fall_delay=1p)
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model logic d_cosim(simulation="@LIBRARY@" delay=300p)
 
 * KLU and a looser charge and current floor cut the loop's CPU time by half against the defaults.
-.options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
+.options method=trap klu reltol=@RELTOL@ vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
 .control
 set num_threads=1
-save @save@
-@watch@
-@halt@
-tran @step@ @stop@ 0 @step@
+save @SAVE@
+@WATCH@
+stop when time > @PLACE_AT@
+tran @STEP@ @STOP@ 0 @STEP@
+
+* Place the reference
+* The clk_fb period (over two cycles, since the sigma-delta alternates codes) and the latency from
+* the reference source to det_b come from the run so far. The new delay puts det_b the start error
+* before a later clk_fb edge, the first that falls after the stop, while the old reference is low,
+* so the reference keeps its level and only one of its cycles is longer.
+meas tran a_last when v(xcore.det_a)=@MIDDLE@ rise=last
+let a_limit = a_last - 1.5 * @PERIOD@
+meas tran a_before when v(xcore.det_a)=@MIDDLE@ rise=last to=$&a_limit
+meas tran b_last when v(xcore.det_b)=@MIDDLE@ rise=last
+let clk_period = (a_last - a_before) / 2
+let latency = b_last - (@DELAY@ + floor((b_last - @DELAY@) / @PERIOD@) * @PERIOD@)
+let placed = a_last - @START_ERROR@ - latency
+let placed = placed + ceil((@PLACE_AT@ + @LEAD@ - placed) / clk_period) * clk_period
+echo "placed_delay = $&placed"
+echo "placed_latency = $&latency"
+echo "placed_clk_period = $&clk_period"
+alter @vref[pulse] = [ 0 @VDD@ $&placed @EDGE@ @EDGE@ @HIGH@ @PERIOD@ ]
+delete all
+resume
+
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata wave.txt @save@
-@check@
+wrdata wave.txt @SAVE@
+@CHECK@
 .endc
 .end

@@ -2,8 +2,8 @@
 # Build the node logic for d_cosim
 set -eu
 
-if [ $# -ne 4 ] && [ $# -ne 6 ] && [ $# -ne 8 ]; then
-  echo "usage: build.sh OUTDIR COARSE FINE_6P10 N [MODE WARM_START [FINE_PER_COARSE_6P2 GAIN_SCALE_4P4]]" >&2
+if [ $# -ne 4 ] && [ $# -ne 6 ] && [ $# -ne 7 ]; then
+  echo "usage: build.sh OUTDIR COARSE FINE_6P10 N [MODE WARM_START [REGISTER_11]]" >&2
   exit 2
 fi
 outdir=$1
@@ -12,8 +12,7 @@ fine=$3
 divide=$4
 mode=${5:-0}
 warm=${6:-1}
-fine_per_coarse=${7:-120}
-gain_scale=${8:-16}
+register11=${7:-4216}
 
 # Check the presets
 in_range() {
@@ -27,8 +26,7 @@ in_range "$fine" 0 65535 || { echo "build.sh: FINE_6P10 must be 0 to 65535, got 
 in_range "$divide" 9 15 || { echo "build.sh: N must be 9 to 15, got '$divide'" >&2; exit 2; }
 in_range "$mode" 0 2 || { echo "build.sh: MODE must be 0 to 2, got '$mode'" >&2; exit 2; }
 in_range "$warm" 0 1 || { echo "build.sh: WARM_START must be 0 or 1, got '$warm'" >&2; exit 2; }
-in_range "$fine_per_coarse" 16 255 || { echo "build.sh: FINE_PER_COARSE_6P2 must be 16 to 255, got '$fine_per_coarse'" >&2; exit 2; }
-in_range "$gain_scale" 1 255 || { echo "build.sh: GAIN_SCALE_4P4 must be 1 to 255, got '$gain_scale'" >&2; exit 2; }
+in_range "$register11" 0 65535 || { echo "build.sh: REGISTER_11 must be 0 to 65535, got '$register11'" >&2; exit 2; }
 command -v ngspice >/dev/null || { echo "build.sh: ngspice not found" >&2; exit 1; }
 command -v verilator >/dev/null || { echo "build.sh: verilator not found" >&2; exit 1; }
 
@@ -44,10 +42,10 @@ rm -rf zebrel_cosim_obj_dir zebrel_cosim.so inputs.h outputs.h inouts.h
 printf '`include "zebrel_cosim.sv"\n' > zebrel_cosim.v
 
 # Verilate and link through vlnggen. --x-initial-edge fires edges at time 0, because the verilated flops start at 0 and a reset held low from the start would otherwise have no falling edge.
-echo "build.sh: building zebrel_cosim.so in $(pwd) (coarse $coarse, fine $fine/1024, N $divide, mode $mode, warm start $warm, FINE_PER_COARSE $fine_per_coarse/4, gain scale $gain_scale/16)"
+echo "build.sh: building zebrel_cosim.so in $(pwd) (coarse $coarse, fine $fine/1024, N $divide, mode $mode, warm start $warm, register 11 $register11)"
 ngspice vlnggen -- --x-initial-edge -Wall --top-module zebrel_cosim \
   "-I$here" "-I$rtl" "-GPRESET_COARSE=$coarse" "-GPRESET_FINE=$fine" "-GN=$divide" \
-  "-GMODE=$mode" "-GWARM_START=$warm" "-GFINE_PER_COARSE=$fine_per_coarse" "-GGAIN_SCALE=$gain_scale" \
+  "-GMODE=$mode" "-GWARM_START=$warm" "-GREGISTER_11=$register11" \
   zebrel_cosim.v "$rtl"/zebrel_*.sv < /dev/null > build.log 2>&1 || true
 
 # Fail unless the library came out, since vlnggen exits 0 after an error

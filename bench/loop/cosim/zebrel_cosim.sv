@@ -14,8 +14,7 @@ module zebrel_cosim #(
   parameter int N               = 12,
   parameter int MODE            = 0,
   parameter int WARM_START      = 1,
-  parameter int FINE_PER_COARSE = 120,    // 6.2
-  parameter int GAIN_SCALE      = 16      // 4.4
+  parameter int REGISTER_11     = 16'h1078
 ) (
   input  logic [17:0] din_0,
   input  logic [17:0] din_1,
@@ -59,7 +58,7 @@ module zebrel_cosim #(
   // from register 11, so its reset value must be the word that a cold start at the corner would measure.
   zebrel_logic #(
     .MODE(2'(MODE)), .WARM_START(1'(WARM_START)), .DIVIDE(4'(N)), .PRESET_COARSE(6'(PRESET_COARSE)),
-    .PRESET_FINE(16'(PRESET_FINE)), .FINE_PER_COARSE(8'(FINE_PER_COARSE)), .GAIN_SCALE(8'(GAIN_SCALE))
+    .PRESET_FINE(16'(PRESET_FINE)), .FINE_PER_COARSE(REGISTER_11[7:0]), .GAIN_SCALE(REGISTER_11[15:8])
   ) logic_core (
     .ref_clk(din[1]), .clk_fb(din[2]), .clk_half(din[3]), .rst_n(din[0]),
     .bb({3'b000, din[4]}), .toggle({3'b000, din[5]}), .tdc_n(din[13:6]), .tdc_w(8'd0),

@@ -1,10 +1,12 @@
 # From stand-ins to transistors
 
 The loop was first closed with behavioural stand-ins around the real logic, and the blocks were
-then put on transistors one at a time, each step keeping the ones before it. The stand-ins are in
-`bench/loop/standin.spice` (a `d_osc` oscillator, `d_fdiv` dividers, digital flops, a TDC with its
-thresholds 50 ps apart), and `make loop-swaps` runs the series at tt. Each step is one whole run of
-the loop bench, 2 us from the same 300 ps start with the last 1 us measured:
+then put on transistors one at a time, each step keeping the ones before it. The stand-ins were a
+`d_osc` oscillator, `d_fdiv` dividers, digital flops and a TDC with its thresholds 50 ps apart, and
+`make loop-swaps` ran the series at tt. The stand-ins of the receiver, the muxes and the detector,
+the bench's stand-in mode and that target were removed when the loop bench was reduced to its
+sign-off mode, so the series can only be run again from revision 7d73bb2 or earlier. Each step was
+one whole run of the loop bench, 2 us from the same 300 ps start with the last 1 us measured:
 
 ```
 RUN_DIR=build/loop-swaps/tt/STEP bench/local tt bench/loop/run --standin CELLS --whole --stop 2e-6 --window 1e-6 --jobs 1

@@ -37,3 +37,24 @@ its fit.
 With the calibrated register 11 and all three corners running at once (runs build/loop-gain/C),
 the bench took 2210, 2161 and 2637 s with its fits at tt, ss and ff, over the 30 CPU minutes a
 corner at ff. The start run (277 to 350 s) and the step run (1027 to 1404 s) dominate.
+
+## Merged DCO units in the step run
+
+The step run then took 985 s at tt and 1286 s at ff (build/loop-check, schematic). Until the
+filter acts the coarse code holds, and within the 40 pairs the fine code moves by only a few codes,
+so the units of one stage, kind and enable level lie in parallel. The bench writes the DCO again with
+one unit of multiplier m for each such group, ties the group's enables together, and keeps the fine
+units within 12 codes of the preset apart. It checks that the enables of every merged group kept one
+level to the end of the run, and fails otherwise. From the same presets and reference delay the
+merged step run (build/loop-final2) took 660 s at tt and 724 s at ff, on a machine with about eight
+runs at once:
+
+| Corner | First pair, merged against whole (ps) | Largest difference over 40 pairs (ps) | RMS difference (ps) | model_error_pct, merged and whole |
+|---|---|---|---|---|
+| tt | 297.70 against 297.60 | 0.33 | 0.14 | 9.50 and 9.53 |
+| ff | 295.97 against 295.13 | 16.6 (pair 13) | 8.4 | 4.94 and 9.41 |
+
+At ff the merged ring reached the first counted pair 0.85 ps later, about 7 ppm over 117 ns, which
+is the size of the change that another time step gives. From pair 7 on, where the error falls
+through the first TDC thresholds, the two loops read different counts and part by up to 17 ps, as
+any two loops do whose start differs by a picosecond. ss was not compared.

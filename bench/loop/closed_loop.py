@@ -4,21 +4,21 @@ import csv
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from zebrel_bench import ROOT, BenchError, counted, figure, fill, ngspice, read_columns, rising_edges, say  # noqa: E402
+from dco import check_merged, merge_watch, merged_dco  # noqa: E402
+from zebrel_bench import (ROOT, SPICE, BenchError, counted, figure, fill, measures, read_columns,  # noqa: E402
+                          rising_edges, say)
 
 HERE = Path(__file__).resolve().parent
 LOOP_DECK = HERE / "loop.spice"
 LOGIC_LOADS = HERE / "loads.spice"
 STANDIN = HERE / "standin.spice"
 COSIM = HERE / "cosim"
-BENCH_LOADS = ROOT / "bench" / "lib" / "loads.spice"
 MEASURE_TOOL = ROOT / "build" / "bin" / "zebrel-measure"
 MODEL_TOOL = ROOT / "build" / "bin" / "zebrel-model"
 MODEL_FIT = ROOT / "bench" / "model" / "fit"
@@ -100,12 +100,6 @@ def wrap(words, width=100):
             line = "+"
         line = f"{line} {word}" if line else word
     return "\n".join([*lines, line])
-
-
-def cpu_seconds():
-    """CPU of this process and every child it has waited for."""
-    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
 def tool_figures(text):
@@ -273,8 +267,8 @@ class Loop:
 
         The oscillator is linear in the enabled units around the presets. Its fine slope comes from
         the two points of the preset band around the preset code, and its coarse slope from the
-        nearest measured bands below and above, at fine 0 and 63. Returns the file and the
-        oscillator's frequency at the presets."""
+        nearest measured bands below and above, at fine 0 and 63. Returns the stand-ins' text and
+        the oscillator's frequency at the presets."""
         records = read_tables(tables)
         points = {(int(c), int(f)): hz for c, f, hz in table_numbers(tables, records, "dco_point", 3)}
 
@@ -318,8 +312,9 @@ class Loop:
                   "standin_retime_delay": f"{divider - RETIME_BRIDGES:.4e}", "standin_edge": f"{SETTLE_EDGE:.1e}"}
         return self.write_standins(values), preset_hz
 
-    def write_standins(self, values):
-        """The stand-in file with its parameters set to values, each of which it must hold."""
+    @staticmethod
+    def write_standins(values):
+        """The stand-ins with their parameters set to values, each of which they must hold."""
         lines, written = [], set()
         for line in STANDIN.read_text().split("\n"):
             if line.startswith(".param "):
@@ -335,117 +330,48 @@ class Loop:
         missing = sorted(set(values) - written)
         if missing:
             raise BenchError(f"{STANDIN} sets no {' '.join(missing)}")
-        path = self.corner.folder / "settle_standin.spice"
-        path.write_text("\n".join(lines))
-        return path
-
-    # DCO with its static units merged, for the step run
-    def merged_oscillator(self, coarse, code, apart, run):
-        """The transistor DCO of the corner's netlist, with the units of each stage that share an enable level merged.
-
-        Units whose enables hold one level lie in parallel, so the units of one stage, kind and
-        level act as one unit of multiplier m. Their enables are tied together, which puts their
-        drivers in parallel as well. The fine units within apart of the preset code, which the
-        sigma-delta and the filter move, stay apart. Returns the file and the enables that each
-        merged unit stands for, which the run must check."""
-        text = self.corner.netlist.read_text().replace("\n+", " ")
-        found = re.search(r"(?ms)^\.subckt zebrel_dco (.*?)^\.ends zebrel_dco\b", text)
-        if not found:
-            raise BenchError(f"{self.corner.netlist} has no zebrel_dco subcircuit")
-
-        # Sort the units by stage, kind and level
-        ports, *body = found[1].split("\n")
-        kept, groups, seen = [], {}, set()
-        for line in body:
-            words = line.split("$")[0].split()
-            if not words or words[-1] not in ("zebrel_dco_coarse", "zebrel_dco_fine"):
-                kept.append(line)
-                continue
-            unit = re.fullmatch(r"x([cf])(\d+) (\S+) (\S+) ([cf])en(\d+) ([cf])enb(\d+) vdd vss (\S+) "
-                                r"zebrel_dco_(coarse|fine)", " ".join(words))
-            if not unit or len({unit[1], unit[5], unit[7]}) != 1 or len({unit[2], unit[6], unit[8]}) != 1:
-                raise BenchError(f"{self.corner.netlist}: cannot read the DCO unit line '{line.strip()}'")
-            kind, k = unit[1], int(unit[2])
-            if kind == "c":
-                level = "on" if k < coarse else "off"
-            else:
-                level = f"apart{k}" if abs(k - code) <= apart else "on" if k < code else "off"
-            groups.setdefault((kind, unit[3], unit[4], unit[9], level), []).append(k)
-            seen.add((kind, k))
-        if seen != {(kind, k) for kind in "cf" for k in range(UNITS)}:
-            raise BenchError(f"{self.corner.netlist}: zebrel_dco does not hold each of the {UNITS} coarse and {UNITS} "
-                             "fine units once")
-
-        # Write one unit of m for each group and tie the other enables to its own
-        merged, lines = {}, []
-        for (kind, node_in, node_out, foot, level), members in groups.items():
-            first = members[0]
-            multiplier = f" m={len(members)}" if len(members) > 1 else ""
-            lines.append(f"x{kind}{first} {node_in} {node_out} {kind}en{first} {kind}enb{first} vdd vss {foot} "
-                         f"zebrel_dco_{'coarse' if kind == 'c' else 'fine'}{multiplier}")
-            for k in members[1:]:
-                for polarity in ("en", "enb"):
-                    lines.append(f"vtie_{kind}{polarity}{k} {kind}{polarity}{k} {kind}{polarity}{first} 0")
-                    merged.setdefault(f"{kind}{polarity}{first}", []).append(f"{kind}{polarity}{k}")
-        path = self.corner.folder / f"{run}_dco.spice"
-        path.write_text("\n".join([f"* Zebrel DCO with merged units, written by bench/loop for the {run} run", "",
-                                   wrap(".subckt zebrel_dco " + ports), *kept, "* Merged units", *lines,
-                                   ".ends zebrel_dco", ""]))
-        say(f"{run} run DCO: {len(groups)} units for the {2 * UNITS}, merged by stage and level around band {coarse} "
-            f"and fine unit {code}, with fine units {max(code - apart, 0)} to {min(code + apart, UNITS - 1)} apart")
-        return path, merged
-
-    @staticmethod
-    def merge_check(merged):
-        """Save and control lines that write how far the merged enables stray from their units' own, summed."""
-        nets = sorted({net for first, others in merged.items() for net in (first, *others)})
-        saves = [f"v({net}_logic)" for net in nets]
-        watch = "\n".join("save " + " ".join(saves[k:k + 16]) for k in range(0, len(saves), 16))
-        terms = [f"abs(v({net}_logic) - v({first}_logic))" for first, others in merged.items() for net in others]
-        lines = [f"let merged_spread = {terms[0]}"]
-        lines += [f"let merged_spread = merged_spread + {term}" for term in terms[1:]]
-        return watch, "\n".join([*lines, "wrdata merged.txt merged_spread"])
-
-    @staticmethod
-    def check_merged(folder, run):
-        """Fail unless the enables of each merged DCO unit kept one level to the end of the run."""
-        _, spread = read_columns(folder / "merged.txt", "merged_spread")
-        if max(spread) > 0.01:
-            raise BenchError(f"the enables of the merged DCO units parted by {max(spread):.3f} V in the {run} run, "
-                             "so their units were not in parallel")
-        say(f"{run} run: the enables of every merged DCO unit kept one level to its end")
-
-    # Deck and run
-    def models(self, before=()):
-        lines = [f'.include "{self.corner.header}"', *[f'.include "{path}"' for path in before],
-                 f'.include "{self.corner.netlist}"']
-        lines += [f'.include "{ROOT / "spice" / (parent + ".spice")}"' for parent in PARENTS]
         return "\n".join(lines)
 
-    def simulate(self, run, library, stop, start_error, save, before=(), period=1 / REF_HZ, step=STEP,
-                 reltol=RELTOL, watch="", check=""):
+    # DCO with its static units merged, for the step run
+    def merged_oscillator(self, coarse, code, apart):
+        """The corner's netlist with the DCO units that hold one level merged, and the save and control
+        lines that print how far their enables parted.
+
+        The coarse code holds through the step run and the fine code moves by a few codes, so every
+        enable holds its preset level except the fine ones within apart of the preset code."""
+        def level(net):
+            kind, polarity, k = re.fullmatch(r"([cf])en(b?)(\d+)", net).groups()
+            k = int(k)
+            if kind == "f" and abs(k - code) <= apart:
+                return None
+            return (k < (coarse if kind == "c" else code)) != (polarity == "b")
+
+        cells, ties = merged_dco(self.corner.netlist.read_text(), level, "step run")
+        return cells, *merge_watch(ties, lambda net: f"{net}_logic")
+
+    # Deck and run
+    def simulate(self, run, library, stop, start_error, save, standins=None, cells=None, period=1 / REF_HZ,
+                 step=STEP, reltol=RELTOL, watch="", check=""):
         """One closed-loop run in its own folder, with the reference placed start_error ahead of clk_fb."""
         place_at = FIRST_DELAY + PLACE_CYCLES * period + period / 2 + EDGE + PLACE_AFTER_FALL
-        deck = fill(LOOP_DECK, RUN=run, CORNER=self.corner.name, DIVIDE=self.divide, MODELS=self.models(before),
-                    KIT_CELLS=self.kit, BENCH_LOADS=BENCH_LOADS, LOGIC_LOADS=LOGIC_LOADS, LOGIC=self.logic(),
+        deck = fill(LOOP_DECK, RUN=run, CORNER=self.corner.name, DIVIDE=self.divide, LOGIC=self.logic(),
                     LIBRARY=library, DELAY=f"{FIRST_DELAY:.6e}", EDGE=f"{EDGE:.3e}", HIGH=f"{period / 2 - EDGE:.9e}",
                     PERIOD=f"{period:.9e}", VDD=self.vdd, MIDDLE=self.vdd / 2, PLACE_AT=f"{place_at:.6e}",
                     LEAD=f"{PLACE_LEAD:.3e}", START_ERROR=f"{start_error:.6e}", SAVE=" ".join(save),
                     STEP=f"{step:.3e}", STOP=f"{stop:.6e}", RELTOL=f"{reltol:g}", WATCH=watch, CHECK=check)
+        files = {"standin.spice": standins or "* No stand-in in this run\n", "logic_loads.spice": LOGIC_LOADS,
+                 "kit_cells.spice": self.kit, **{f"{parent}.spice": SPICE / f"{parent}.spice" for parent in PARENTS}}
         say(f"{run} run: {stop * 1e6:.3f} us at N = {self.divide}, reference placed {start_error * 1e12:.0f} ps "
             f"ahead of clk_fb at {place_at * 1e9:.1f} ns")
         usage = {}
         try:
-            log = ngspice(deck, self.corner.folder, run, usage)
+            log = self.corner.run(deck, run, cells, files, usage)
         finally:
             with self.runs_lock:
                 self.runs_cpu += usage.get("cpu_s", 0.0)
-        placed = {}
-        for name in ("placed_delay", "placed_latency", "placed_clk_period"):
-            found = re.findall(rf"(?m)^{name} = (\S+)$", log)
-            if len(found) != 1:
-                raise BenchError(f"the {run} run's log holds {len(found)} lines of {name}, not one")
-            placed[name] = float(found[0])
+        if check:
+            check_merged(measures(log, "merged_spread_v")["merged_spread_v"], f"{run} run")
+        placed = measures(log, "placed_delay", "placed_latency", "placed_clk_period")
         placed["place_at"] = place_at
         say(f"{run} run done in {usage['wall_s']:.0f} s, reference delay {placed['placed_delay'] * 1e9:.4f} ns")
         figure(f"{run}_reference_delay_ns", round(placed["placed_delay"] * 1e9, 4))
@@ -598,7 +524,7 @@ def settle_run(loop, tables, fit, register, fraction, margins, run="settle", ste
     library = loop.build_logic(f"{run}_logic", coarse, preset, register)
     response = loop.response(preset >> 10)
     folder, placed = loop.simulate(run, library, SETTLE_STOP, SETTLE_START_ERROR, [*SAVE, *response, *FLAGS, *DETECTOR],
-                                   before=[standins], period=1 / reference, step=step, reltol=reltol)
+                                   standins=standins, period=1 / reference, step=step, reltol=reltol)
 
     # Check that the filter kept still until well after the placement
     quiet = placed["placed_delay"] + SETTLE_QUIET

@@ -1,7 +1,13 @@
 * Zebrel closed loop at @CORNER@, N = @DIVIDE@, @RUN@ run
-@MODELS@
-.include "@KIT_CELLS@"
-.include "@BENCH_LOADS@"
+.include "header.spice"
+* The stand-ins come first, because ngspice keeps the first definition of a subcircuit.
+.include "standin.spice"
+.include "cells.spice"
+.include "zebrel_divider.spice"
+.include "zebrel_detector.spice"
+.include "zebrel_core.spice"
+.include "kit_cells.spice"
+.include "loads.spice"
 
 * Supply through 1 ohm and 1 nH
 vsupply supply 0 {vdd}
@@ -39,7 +45,7 @@ xcore vdd vss ref_in ref_node vss dco_en p0 p1 p2 cen0 cen1 cen2 cen3 cen4 cen5 
 
 * Local clock tree and the logic's loads
 xtree clk_out vss zebrel_tree_load
-.include "@LOGIC_LOADS@"
+.include "logic_loads.spice"
 
 * Logic through d_cosim, with the source resistance of its drivers
 * One bridge per output, since a single bridge line this wide does not parse. The register bus

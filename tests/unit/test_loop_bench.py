@@ -5,7 +5,6 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
-from types import SimpleNamespace
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -103,7 +102,6 @@ class Standins(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.loop = Loop.__new__(Loop)
         self.loop.divide = 9
-        self.loop.corner = SimpleNamespace(folder=Path(self.folder.name))
         self.tables = Path(self.folder.name) / "tables.txt"
         self.tables.write_text((CASES / "detector_tables.txt").read_text() +
                                "divider_delay_s 2.6e-10\ndivider_phase 9 4 5\ndivider_phase 12 6 6\n")
@@ -113,9 +111,8 @@ class Standins(unittest.TestCase):
 
     def test_fits_the_oscillator_and_delays(self):
         # Fine code 36 lies between 598 and 602 MHz, the bands 20 and 24 lie 40 MHz apart at both ends
-        path, preset_hz = self.loop.standins(self.tables, 22, 36.0)
+        text, preset_hz = self.loop.standins(self.tables, 22, 36.0)
         self.assertAlmostEqual(preset_hz, 600e6, delta=1.0)
-        text = path.read_text()
         self.assertIn("standin_f0=3.620000000e+08 standin_coarse_step=1.000000000e+07 standin_fine_step=5.000000000e+05",
                       text)
         self.assertIn("standin_divide=9 standin_high=4", text)

@@ -32,7 +32,7 @@ RELTOL = 2e-3
 # Reference placement
 # The reference starts FIRST_DELAY into the run, and the run stops half a nanosecond after the end
 # of its fall in cycle PLACE_CYCLES, near 104 ns, to move it into place. The logic counts its first
-# comparison near 117 ns at every corner, and the bench checks that this comes after the stop.
+# comparison near 117 ns at every corner, and the bench checks that this reads the placed reference.
 FIRST_DELAY = 10e-9
 PLACE_CYCLES = 4
 PLACE_AFTER_FALL = 0.5e-9
@@ -45,7 +45,7 @@ COUNT_PAIRS = 10
 # cycles later than the usual one when the placement lengthens a reference cycle
 SPARE_CYCLES = 3
 # The step run keeps the fine units within this many codes of the preset apart and merges the
-# others by stage and level. A 300 ps step moves the fine code by 3 to 6 codes, and the run fails
+# others that share their nets and level. A 300 ps step moves the fine code by 3 to 6 codes, and the run fails
 # if a merged unit's enables part at any time.
 STEP_APART = 12
 # The logic holds every enable low through the operating point, and the preset codes reach the DCO
@@ -70,9 +70,11 @@ SETTLE_START_ERROR = 20e-12
 SETTLE_START_TOLERANCE = 15e-12
 SETTLE_WINDOW = 0.8e-6
 SETTLE_STOP = 1.2e-6
-# The filter must not move the fine code out of its dither band this long after the placement,
-# which it would on a comparison before the placement, where the reference lay nanoseconds off
-SETTLE_QUIET = 4 / REF_HZ
+# The fine code must stay within one code below and two above its preset integer code through the
+# run. Within the first TDC threshold Kp e moves it by at most half a code at the largest gain
+# scale, while a comparison before the placement, where the reference lay nanoseconds off, would
+# saturate the detector and move it by 2.6 codes at the least.
+SETTLE_REACH = 2
 # Allowance for reading one edge, interpolated between time points 25 to 30 ps apart around it.
 # A cubic through four points moved the detector input crossings of the tt settling run by at
 # most 0.7 ps against the straight line.
@@ -381,17 +383,18 @@ class Loop:
         return self.corner.folder / run, placed
 
     @staticmethod
-    def response(code):
-        """The fine enables that change first when the filter acts on the start error.
+    def response(code, reach=1):
+        """The fine enables that change when the fine code leaves c - reach + 1 to c + reach, around c.
 
         The sigma-delta dithers the preset code c between c and c + 1 until the filter runs, so
-        the first change that the filter makes raises enable c + 1 or drops enable c - 1."""
-        if not 1 <= code <= UNITS - 2:
-            raise BenchError(f"preset fine code {code} leaves no enable on both sides")
-        return f"v(fen{code + 1})", f"v(fen{code - 1})"
+        with a reach of 1 the first change that the filter makes raises enable c + 1 or drops
+        enable c - 1."""
+        if not reach <= code <= UNITS - 1 - reach:
+            raise BenchError(f"preset fine code {code} leaves no enable {reach} codes away on both sides")
+        return f"v(fen{code + reach})", f"v(fen{code - reach})"
 
     def fine_changes(self, folder, response):
-        """Times at which the fine code left the dither band of its preset, in order."""
+        """Times at which the fine code left the band of a response, in order."""
         up, down = response
         times, rising, falling = read_columns(folder / "wave.txt", up, down)
         changes = rising_edges(times, rising, self.vdd / 2)
@@ -522,16 +525,15 @@ def settle_run(loop, tables, fit, register, fraction, margins, run="settle", ste
     figure("settle_fine", preset / 1024)
     figure("settle_reference_offset_khz", round((reference - REF_HZ) / 1e3, 3))
     library = loop.build_logic(f"{run}_logic", coarse, preset, register)
-    response = loop.response(preset >> 10)
+    response = loop.response(preset >> 10, SETTLE_REACH)
     folder, placed = loop.simulate(run, library, SETTLE_STOP, SETTLE_START_ERROR, [*SAVE, *response, *FLAGS, *DETECTOR],
                                    standins=standins, period=1 / reference, step=step, reltol=reltol)
 
-    # Check that the filter kept still until well after the placement
-    quiet = placed["placed_delay"] + SETTLE_QUIET
+    # Check that the filter never saw the reference before its placement
     moved = loop.fine_changes(folder, response)
-    if moved and moved[0] < quiet:
-        raise BenchError(f"the fine code left its dither band at {moved[0] * 1e9:.2f} ns in the {run} run, before "
-                         f"{quiet * 1e9:.2f} ns, so the filter acted on a comparison before the placement")
+    if moved:
+        raise BenchError(f"the fine code left {(preset >> 10) - 1} to {(preset >> 10) + 2} at {moved[0] * 1e9:.2f} ns "
+                         f"in the {run} run, as a comparison before the placement would move it")
 
     # Lock judgement, loop figures and the detector over the window
     bb_margin, count_margin = margins

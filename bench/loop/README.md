@@ -28,8 +28,10 @@ reads the last clk_fb period and the delay from the reference source to det_b, a
 reference so that det_b comes the start error ahead of the next clk_fb edge. The reference is low
 at the stop and stays low until its new first edge, so one of its cycles is longer and nothing
 else changes. The logic counts its first comparison near 117 ns, after the stop. The step run
-checks that the filter's first correction follows the placement, and the settling run that the
-fine code stays in its dither band for 4 cycles after it.
+checks that its first counted comparison reads the placed reference. The settling run checks that
+its fine code stays within one code below and two above the preset integer code through the run:
+near lock Kp e moves it by half a code at most, while a comparison with the reference nanoseconds
+off would saturate the detector and move it by 2.6 codes or more.
 
 ### Settling run at its lock point
 

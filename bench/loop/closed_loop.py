@@ -11,8 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from dco import check_merged, merge_watch, merged_dco  # noqa: E402
-from zebrel_bench import (ROOT, SPICE, BenchError, counted, figure, fill, measures, read_columns,  # noqa: E402
-                          rising_edges, say)
+from zebrel_bench import (ROOT, SPICE, BenchError, counted, figure, fill, measures, printed,  # noqa: E402
+                          read_columns, rising_edges, say)
 
 HERE = Path(__file__).resolve().parent
 LOOP_DECK = HERE / "loop.spice"
@@ -104,17 +104,11 @@ def wrap(words, width=100):
     return "\n".join([*lines, line])
 
 
-def tool_figures(text):
-    """The name = value lines of a tool's output, each value as a number."""
-    found = re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text)
-    values = {}
-    for name, value in found:
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
+def tool_figures(text, source):
+    """The numeric figures of a tool's output, which must hold nothing but name = value lines."""
+    values = {name: number for name, number, _ in printed(text, source) if number is not None}
     if not values:
-        raise BenchError("the tool printed no figure")
+        raise BenchError(f"{source} printed no figure")
     return values
 
 
@@ -193,7 +187,7 @@ class Loop:
             raise BenchError(f"the model fit failed; see {errors}")
         figure("fit_cpu_s", round(cpu, 1))
         figure("fit_wall_s", round(wall, 1))
-        values = tool_figures(output.read_text())
+        values = tool_figures(output.read_text(), "the model fit")
         coarse, fine, step = wanted(values, "the model fit", "band_target", "fine_target", "fine_step_mhz")
         if not 4 <= fine <= 59:
             raise BenchError(f"the fit's fine code {fine:.3f} for {self.target / 1e6:.0f} MHz lies too near an end "
@@ -214,7 +208,7 @@ class Loop:
         log.write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"zebrel-model {scenario} failed; see {log}")
-        return tool_figures(done.stdout)
+        return tool_figures(done.stdout, f"zebrel-model {scenario}")
 
     def register(self, tables):
         """Register 11 as the node's own cold start measures it at this corner and N, from the model."""
@@ -430,7 +424,7 @@ class Loop:
             log.write(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"measurement of the {folder.name} run failed: " + done.stderr.strip())
-        return tool_figures(done.stdout)
+        return tool_figures(done.stdout, f"zebrel-measure on the {folder.name} run")
 
     def logic_flags(self, folder, run):
         """The logic's own status at the end of a run, and when it first asserted locked."""
@@ -452,7 +446,7 @@ class Loop:
                               capture_output=True, text=True)
         if done.returncode != 0:
             raise BenchError("model comparison failed: " + done.stderr.strip())
-        values = tool_figures(done.stdout)
+        values = tool_figures(done.stdout, "the model comparison")
         for name, value in values.items():
             if name != "model_error_pct":
                 figure(f"{run}_{name}", value)

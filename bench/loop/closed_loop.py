@@ -406,6 +406,15 @@ class Loop:
         return changes[0] - 3 / REF_HZ
 
     @staticmethod
+    def first_checks(tables, coarse, preset, response):
+        """zebrel-measure options of the count, bb and sign checks of the first counted comparisons, read
+        at the mux inputs, where the tables give the thresholds."""
+        return ["--tables", str(tables), "--coarse", str(coarse), "--fine", f"{preset / 1024:.6f}", "--up-column",
+                response[0], "--down-column", response[1], "--count-pairs", str(COUNT_PAIRS), "--tdc-a-column",
+                DETECTOR[0], "--tdc-b-column", DETECTOR[1], "--sample-column", DETECTOR[0], "--bb-column", DETECTOR[2],
+                "--tdc-columns", ",".join(DETECTOR[3:])]
+
+    @staticmethod
     def check_placed(values, placed, run):
         """Fail unless the first counted pair's reference edge came from the placed reference."""
         edge = values["start_pair_ns"] * 1e-9 - values["start_error_ps"] * 1e-12

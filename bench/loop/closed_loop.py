@@ -63,13 +63,14 @@ RETIME_BRIDGES = SETTLE_EDGE / 2 + 1e-12 + 20e-12
 # Settling run
 # It starts at the loop's lock point, under half the first TDC threshold off, so the detector reads
 # e = +-1 from the first comparison. The loop settles from there in about 10 cycles (0.2 us), and
-# the window starts 0.4 us into the run, 0.28 us after the placement. Its 40 comparisons hold three
-# periods of the limit cycle (13 cycles at tt), so each quarter of the settling test holds most of
-# one.
+# the window starts 0.4 us into the run, 0.28 us after the placement. The window is as long as the
+# whole run's and the one that the settling test's bounds were set for, because the limit cycle
+# wanders: in the whole transistor run at tt, windows of 0.8 us read 31.4 to 38.8 ps of it against
+# 38.8 ps over 1.5 us.
 SETTLE_START_ERROR = 20e-12
 SETTLE_START_TOLERANCE = 15e-12
-SETTLE_WINDOW = 0.8e-6
-SETTLE_STOP = 1.2e-6
+SETTLE_WINDOW = 1.5e-6
+SETTLE_STOP = 1.9e-6
 # The fine code must stay within one code below and two above its preset integer code through the
 # run. Within the first TDC threshold Kp e moves it by at most half a code at the largest gain
 # scale, while a comparison before the placement, where the reference lay nanoseconds off, would

@@ -19,7 +19,7 @@ specification's two-run method. Both runs go at once, one core each.
 | Run | Blocks | Start | Length | Gives |
 |---|---|---|---|---|
 | step | every block on transistors; the DCO units that hold one enable level through the run are merged by stage and level, and the run checks that they did | fit's presets, 300 ps off lock | 41 cycles after the usual first counted comparison, about 0.96 us | start error, 40-pair trajectory, lock entry, detector count and bb of the first 10 counted comparisons, sign of the first correction, spur of the last 0.4 us, model agreement |
-| settle | stand-ins for the oscillator, output buffer, divider and retime (standin.spice), fitted at the corner; receiver, muxes, detector and decap on transistors | the loop's lock point at the worst integrator fraction of the model's sweep at N, 20 ps off lock | 1.2 us, window the last 0.8 us | lock judgement, static phase error, spur, limit cycle, count and bb of every comparison in the window |
+| settle | stand-ins for the oscillator, output buffer, divider and retime (standin.spice), fitted at the corner; receiver, muxes, detector and decap on transistors | the loop's lock point at the worst integrator fraction of the model's sweep at N, 20 ps off lock | 1.9 us, window the last 1.5 us | lock judgement, static phase error, spur, limit cycle, count and bb of every comparison in the window |
 
 ### Placing the reference
 

@@ -13,9 +13,10 @@ edges, whose ends are breakpoints that cut the solver's step: the ring node, the
 divider output each forced a few short steps every DCO cycle.
 
 Fix: the settling run starts at the loop's own lock point, 20 ps off, and settles within about 10
-cycles, so it lasts 1.2 us with its window in the last 0.8 us. The ring node and the divider output
+cycles, so its 1.5 us window can start at 0.4 us and the run lasts 1.9 us. The ring node and the divider output
 pass between stand-ins as digital nodes, and only the tree, which the divider and retime read,
 keeps its 2 ps edges. Two 0.4 us settling runs at tt from the same presets, run side by side, took
 178.8 s with the analog ring node and divider output (build/dev/tt/settle) and 127.6 s with the
 digital ones (build/dev/ttd/settle), with 59 and 51 time points a nanosecond. The first settling
-run of the bench made this way took 308 s at tt (build/signoff-loop/tt1), beside the step run.
+run of the bench made this way, 1.2 us long, took 308 s at tt (build/signoff-loop/tt1), beside the
+step run.

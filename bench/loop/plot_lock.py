@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from zebrel_bench import BenchError, read_columns, rising_edges  # noqa: E402
+from zebrel_bench import BenchError, measures, read_columns, rising_edges  # noqa: E402
 
 LOCK_BOUND_PS = 100
 
@@ -38,14 +38,16 @@ def main():
     name = sys.argv[3] if len(sys.argv) == 4 else "step"
     try:
         corner, divide, vdd = run_conditions(run, name)
+        placed = measures((run / name / f"{name}.log").read_text(), "placed_delay")["placed_delay"]
         times, a_values, b_values = read_columns(run / name / "wave.txt", "v(xcore.det_a)", "v(xcore.det_b)")
     except (BenchError, OSError) as error:
         sys.exit(f"plot_lock.py: {error}")
 
-    # Pair each clk_fb edge with the nearest reference edge
+    # Pair each clk_fb edge after the reference's placement with the nearest reference edge
     own, other = rising_edges(times, a_values, vdd / 2), rising_edges(times, b_values, vdd / 2)
+    other = [edge for edge in other if edge > placed]
     points = []
-    for edge in own:
+    for edge in (edge for edge in own if edge > placed):
         nearest = min(other, key=lambda t: abs(t - edge))
         if abs(nearest - edge) < 10e-9:
             points.append((edge * 1e6, (edge - nearest) * 1e12))
@@ -58,8 +60,8 @@ def main():
     axes.axhspan(-LOCK_BOUND_PS, LOCK_BOUND_PS, color="0.9", label=f"lock window, {LOCK_BOUND_PS} ps")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("clk_fb - reference (ps)")
-    axes.set_title(f"Lock transient, {corner}, N = {divide}: transistor loop, logic in d_cosim "
-                   f"({name} run in {run}, bench loop, schematic)", fontsize=10)
+    axes.set_title(f"Lock transient, {corner}, N = {divide}: transistor loop, logic in d_cosim\n"
+                   f"{name} run of bench loop in {run}, schematic", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()

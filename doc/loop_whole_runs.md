@@ -19,3 +19,31 @@ judged) and model_error_pct of its first 40 pairs against the model.
 
 <!-- loop-corners begin: written by bench/loop/record_corners -->
 <!-- loop-corners end -->
+
+## Lock time from a 300 ps start
+
+After the 300 ps step the proportional path pulls the phase through zero within about 10 cycles,
+but the integrator has meanwhile stored the error that it integrated during the pull-in. The loop
+then overshoots to about -50 ps, just inside the first TDC threshold (56 ps where b is later and 60
+ps where b is earlier at tt), where the detector reads e = -1 whatever the error. There the loop is
+bang-bang: the proportional path pulls by only Kp = 2^-2 of a code for one cycle, and the integrator
+gives up its excess at Ki = 2^-7 of a code a cycle (both times the gain scale), so the error sits
+near -50 ps until the excess is gone.
+
+In the whole run at tt (build/loop-corners/tt-n12) the error crossed zero near 0.32 us, averaged
+-57.8, -50.8 and -48.4 ps over the blocks of ten comparisons from 0.52, 0.72 and 0.92 us, came back
+to -15.1 ps from 1.32 us and stayed within the limit cycle from 1.52 us on. From the first counted
+comparison at 0.117 us the loop therefore takes about 1.4 us to lock, and the logic asserted locked
+at 1.58 us.
+
+Two changes would shorten the tail, neither of them built:
+
+- A gear shift during entry: a larger Kp (two to four times) while the error is beyond the first
+  threshold, with Ki unchanged. The pull-in then integrates a smaller error sum, so the integrator
+  stores less, and the tail, whose length is that excess over Ki, shortens in about the same ratio.
+  A larger Kp with the same Ki damps the loop more, but its phase margin against the 1.5-cycle
+  latency would have to be shown in the model's margins scenario before the gains are changed.
+- A finer first threshold: with the TDC's first step near 15 ps instead of 56 ps, an error of
+  -50 ps would read e = -3 rather than -1, so both paths would pull three times harder and the
+  tail would shrink to about a third. The detector gain near zero would rise with it, which the
+  gains and the limit cycle would have to absorb.

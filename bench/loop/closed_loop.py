@@ -95,6 +95,21 @@ LOGIC_DRIVEN = 257
 FLAGS = [f"v({name})" for name in LOGIC_FLAGS]
 
 
+# The step and settling runs go in two threads, and the sign-off command reads their figures from
+# one stream with their progress lines, so every line leaves whole under one lock.
+OUTPUT = threading.Lock()
+
+
+def show(name, value):
+    with OUTPUT:
+        figure(name, value)
+
+
+def tell(text):
+    with OUTPUT:
+        say(text)
+
+
 def wrap(words, width=100):
     lines, line = [], ""
     for word in words.split():
@@ -123,7 +138,7 @@ def wanted(values, source, *names):
 def echo(values, prefix, *names):
     """Print the named figures under the run's prefix."""
     for name in names or values:
-        figure(f"{prefix}_{name}", values[name])
+        show(f"{prefix}_{name}", values[name])
 
 
 def read_tables(path):
@@ -180,22 +195,22 @@ class Loop:
     def fit(self):
         folder = self.corner.folder / "model"
         folder.mkdir(exist_ok=True)
-        say(f"fitting the model tables around {self.target / 1e6:.0f} MHz")
+        tell(f"fitting the model tables around {self.target / 1e6:.0f} MHz")
         tables, output, errors = folder / "tables.txt", folder / "fit.out", folder / "fit.err"
         code, cpu, wall = counted([sys.executable, str(MODEL_FIT), "--output", str(tables), "--divide", str(self.divide)],
                                   ROOT, output, errors, env={**os.environ, "SIGNOFF_DIR": str(folder)})
         if code != 0 or not tables.is_file():
             raise BenchError(f"the model fit failed; see {errors}")
-        figure("fit_cpu_s", round(cpu, 1))
-        figure("fit_wall_s", round(wall, 1))
+        show("fit_cpu_s", round(cpu, 1))
+        show("fit_wall_s", round(wall, 1))
         values = tool_figures(output.read_text(), "the model fit")
         coarse, fine, step = wanted(values, "the model fit", "band_target", "fine_target", "fine_step_mhz")
         if not 4 <= fine <= 59:
             raise BenchError(f"the fit's fine code {fine:.3f} for {self.target / 1e6:.0f} MHz lies too near an end "
                              f"of band {coarse:.0f}")
-        figure("fit_coarse", int(coarse))
-        figure("fit_fine", fine)
-        figure("fit_fine_step_mhz", step)
+        show("fit_coarse", int(coarse))
+        show("fit_fine", fine)
+        show("fit_fine_step_mhz", step)
         return tables, {"coarse": int(coarse), "fine": fine, "fine_step": step * 1e6, "figures": values}
 
     def model(self, scenario, tables, *arguments):
@@ -215,7 +230,7 @@ class Loop:
         """Register 11 as the node's own cold start measures it at this corner and N, from the model."""
         word, = wanted(self.model("calibrate", tables, "--divide", str(self.divide)), "zebrel-model calibrate",
                        "calibrate_register11")
-        figure("warm_register_11", int(word))
+        show("warm_register_11", int(word))
         return int(word)
 
     def worst_fraction(self, tables):
@@ -224,16 +239,16 @@ class Loop:
         values = self.model("sweep", tables, "--sweep-divide", str(self.divide))
         fraction, pp, mean = wanted(values, "zebrel-model sweep", f"{prefix}_fraction", f"{prefix}_pp_ps",
                                     f"{prefix}_mean_ps")
-        figure("sweep_fraction", fraction)
-        figure("sweep_pp_ps", pp)
-        figure("sweep_mean_ps", mean)
+        show("sweep_fraction", fraction)
+        show("sweep_pp_ps", pp)
+        show("sweep_mean_ps", mean)
         return fraction
 
     # Logic through d_cosim
     def build_logic(self, name, coarse, preset, register):
         folder = self.corner.folder / name
         folder.mkdir(exist_ok=True)
-        say(f"building the {name} logic with coarse {coarse}, fine {preset}/1024 and register 11 0x{register:04x}")
+        tell(f"building the {name} logic with coarse {coarse}, fine {preset}/1024 and register 11 0x{register:04x}")
         output, errors = folder / "build.out", folder / "build.err"
         code, _, _ = counted(["sh", str(COSIM / "build.sh"), str(folder), str(coarse), str(preset), str(self.divide),
                               "0", "1", str(register)], ROOT, output, errors)
@@ -300,9 +315,9 @@ class Loop:
         if tree <= BUFFER_BRIDGES or divider <= RETIME_BRIDGES:
             raise BenchError(f"tree delay {tree * 1e12:.1f} ps or divider delay {divider * 1e12:.1f} ps is shorter than "
                              "the stand-in bridges")
-        figure("settle_standin_preset_mhz", round(preset_hz / 1e6, 5))
-        figure("settle_standin_coarse_step_mhz", round(coarse_step / 1e6, 4))
-        figure("settle_standin_fine_step_mhz", round(fine_step / 1e6, 5))
+        show("settle_standin_preset_mhz", round(preset_hz / 1e6, 5))
+        show("settle_standin_coarse_step_mhz", round(coarse_step / 1e6, 4))
+        show("settle_standin_fine_step_mhz", round(fine_step / 1e6, 5))
         values = {"standin_f0": f"{base:.9e}", "standin_coarse_step": f"{coarse_step:.9e}",
                   "standin_fine_step": f"{fine_step:.9e}", "standin_divide": self.divide,
                   "standin_high": phases[self.divide][0], "standin_buffer_delay": f"{tree - BUFFER_BRIDGES:.4e}",
@@ -343,7 +358,8 @@ class Loop:
                 return None
             return (k < (coarse if kind == "c" else code)) != (polarity == "b")
 
-        cells, ties = merged_dco(self.corner.netlist.read_text(), level, "step run")
+        with OUTPUT:
+            cells, ties = merged_dco(self.corner.netlist.read_text(), level, "step run")
         return cells, *merge_watch(ties, lambda net: f"{net}_logic")
 
     # Deck and run
@@ -358,7 +374,7 @@ class Loop:
                     STEP=f"{step:.3e}", STOP=f"{stop:.6e}", RELTOL=f"{reltol:g}", WATCH=watch, CHECK=check)
         files = {"standin.spice": standins or "* No stand-in in this run\n", "logic_loads.spice": LOGIC_LOADS,
                  "kit_cells.spice": self.kit, **{f"{parent}.spice": SPICE / f"{parent}.spice" for parent in PARENTS}}
-        say(f"{run} run: {stop * 1e6:.3f} us at N = {self.divide}, reference placed {start_error * 1e12:.0f} ps "
+        tell(f"{run} run: {stop * 1e6:.3f} us at N = {self.divide}, reference placed {start_error * 1e12:.0f} ps "
             f"ahead of clk_fb at {place_at * 1e9:.1f} ns")
         usage = {}
         try:
@@ -370,11 +386,11 @@ class Loop:
             check_merged(measures(log, "merged_spread_v")["merged_spread_v"], f"{run} run")
         placed = measures(log, "placed_delay", "placed_latency", "placed_clk_period")
         placed["place_at"] = place_at
-        say(f"{run} run done in {usage['wall_s']:.0f} s, reference delay {placed['placed_delay'] * 1e9:.4f} ns")
-        figure(f"{run}_reference_delay_ns", round(placed["placed_delay"] * 1e9, 4))
-        figure(f"{run}_stop_us", round(stop * 1e6, 4))
-        figure(f"{run}_cpu_s", round(usage["cpu_s"], 1))
-        figure(f"{run}_wall_s", round(usage["wall_s"], 1))
+        tell(f"{run} run done in {usage['wall_s']:.0f} s, reference delay {placed['placed_delay'] * 1e9:.4f} ns")
+        show(f"{run}_reference_delay_ns", round(placed["placed_delay"] * 1e9, 4))
+        show(f"{run}_stop_us", round(stop * 1e6, 4))
+        show(f"{run}_cpu_s", round(usage["cpu_s"], 1))
+        show(f"{run}_wall_s", round(usage["wall_s"], 1))
         return self.corner.folder / run, placed
 
     @staticmethod
@@ -440,14 +456,14 @@ class Loop:
         """The logic's own status at the end of a run, and when it first asserted locked."""
         times, *flags = read_columns(folder / "wave.txt", *FLAGS)
         for name, values in zip(FLAGS, flags):
-            figure(f"{run}_logic_{name[2:-1]}", int(values[-1] > self.vdd / 2))
+            show(f"{run}_logic_{name[2:-1]}", int(values[-1] > self.vdd / 2))
         rises = rising_edges(times, flags[0], self.vdd / 2)
         if rises:
-            figure(f"{run}_logic_lock_us", round(rises[0] * 1e6, 4))
+            show(f"{run}_logic_lock_us", round(rises[0] * 1e6, 4))
 
     def compare_model(self, tables, coarse, preset, register, start_error_ps, trajectory, run):
         """model_error_pct of the model's step response from the run's codes, register 11 and first-pair error."""
-        say(f"running the model from the {run} run's start")
+        tell(f"running the model from the {run} run's start")
         model_trajectory = self.corner.folder / "model" / f"{run}_trajectory.txt"
         self.model("step", tables, "--divide", str(self.divide), "--coarse", str(coarse), "--fine", f"{preset / 1024:.10f}",
                    "--error-ps", f"{start_error_ps:.3f}", "--pairs", str(TRAJECTORY_PAIRS), "--fine-per-coarse",
@@ -459,7 +475,7 @@ class Loop:
         values = tool_figures(done.stdout, "the model comparison")
         for name, value in values.items():
             if name != "model_error_pct":
-                figure(f"{run}_{name}", value)
+                show(f"{run}_{name}", value)
         return wanted(values, "the model comparison", "model_error_pct")[0]
 
 
@@ -511,11 +527,11 @@ def detector_margins(tables, fit):
     mismatch = abs(wanted(fit["figures"], "the model fit", "mux_delay_mismatch_ps")[0]) * 1e-12
     bb_margin = arbiter + mismatch + 2 * EDGE_READING
     count_margin = count + mismatch + 2 * EDGE_READING
-    figure("settle_arbiter_placement_ps", round(arbiter * 1e12, 3))
-    figure("settle_threshold_placement_ps", round(count * 1e12, 3))
-    figure("settle_mux_mismatch_ps", round(mismatch * 1e12, 3))
-    figure("settle_bb_margin_ps", round(bb_margin * 1e12, 3))
-    figure("settle_count_margin_ps", round(count_margin * 1e12, 3))
+    show("settle_arbiter_placement_ps", round(arbiter * 1e12, 3))
+    show("settle_threshold_placement_ps", round(count * 1e12, 3))
+    show("settle_mux_mismatch_ps", round(mismatch * 1e12, 3))
+    show("settle_bb_margin_ps", round(bb_margin * 1e12, 3))
+    show("settle_count_margin_ps", round(count_margin * 1e12, 3))
     return bb_margin, count_margin
 
 
@@ -525,9 +541,9 @@ def settle_run(loop, tables, fit, register, fraction, margins, run="settle", ste
     preset = round(fine * 1024)
     standins, preset_hz = loop.standins(tables, coarse, preset / 1024)
     reference = preset_hz / loop.divide
-    figure("settle_fraction", fraction)
-    figure("settle_fine", preset / 1024)
-    figure("settle_reference_offset_khz", round((reference - REF_HZ) / 1e3, 3))
+    show("settle_fraction", fraction)
+    show("settle_fine", preset / 1024)
+    show("settle_reference_offset_khz", round((reference - REF_HZ) / 1e3, 3))
     library = loop.build_logic(f"{run}_logic", coarse, preset, register)
     response = loop.response(preset >> 10, SETTLE_REACH)
     folder, placed = loop.simulate(run, library, SETTLE_STOP, SETTLE_START_ERROR, [*SAVE, *response, *FLAGS, *DETECTOR],

@@ -42,6 +42,8 @@ loop-corners: $(LOOP_WHOLE:%=loop-whole-%)
 
 $(LOOP_WHOLE:%=loop-whole-%): loop-whole-%: build
 	mkdir -p build/loop-corners/$*
+	git rev-parse --short HEAD > build/loop-corners/$*/revision
+	git status --porcelain -- spice rtl bench | grep -q . && echo "with local changes" >> build/loop-corners/$*/revision || true
 	RUN_DIR=build/loop-corners/$* bench/local $(firstword $(subst -n, ,$*)) bench/loop/study whole \
 	  --divide $(lastword $(subst -n, ,$*)) > build/loop-corners/$*/study.out 2> build/loop-corners/$*/study.err; \
 	  echo "exit=$$?" > build/loop-corners/$*/exit

@@ -6,7 +6,7 @@ build=${1:-build/rtl}/cosim
 command -v ngspice >/dev/null || { echo "rtl-cosim: ngspice not found"; exit 1; }
 
 # Build a warm start in reference mode from coarse 20, fine 40.0 and N = 12, with a gain scale of 1.0 (128 in 1.7)
-bench/loop/cosim/build.sh "$build" 20 40960 12 0 1 120 128 || { echo "0 passed, 1 failed"; exit 1; }
+bench/loop/cosim/build.sh "$build" 20 40960 12 0 1 32888 || { echo "0 passed, 1 failed"; exit 1; }
 deck="$build/smoke.cir"
 log="$build/smoke.log"
 

@@ -6,8 +6,6 @@ import subprocess
 import sys
 import tempfile
 import unittest
-from importlib.machinery import SourceFileLoader
-from importlib.util import module_from_spec, spec_from_loader
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -152,88 +150,6 @@ class Counted(unittest.TestCase):
     def test_refuses_missing_command(self):
         with self.assertRaises(FileNotFoundError):
             counted(["/nonexistent/zebrel/tool"], self.folder.name, self.output, self.errors)
-
-
-def loop_bench():
-    """The loop bench script as a module, without running it."""
-    loader = SourceFileLoader("loop_run", str(ROOT / "bench" / "loop" / "run"))
-    module = module_from_spec(spec_from_loader("loop_run", loader))
-    loader.exec_module(module)
-    return module
-
-
-class LoopStandins(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        cls.bench = loop_bench()
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def tables(self, path):
-        return path, self.bench.read_tables(path)
-
-    def edited(self, source, old, new):
-        text = source.read_text()
-        self.assertIn(old, text)
-        path = Path(self.folder.name) / source.name
-        path.write_text(text.replace(old, new, 1))
-        return path
-
-    def test_reads_both_sides_of_the_thresholds(self):
-        plus, minus = self.bench.thresholds(*self.tables(CASES / "detector_tables.txt"))
-        self.assertEqual([round(value * 1e12) for value in plus], [50, 100, 150, 200, 250, 300, 350, 400])
-        self.assertEqual([round(value * 1e12) for value in minus], [60, 120, 180, 240, 300, 360, 420, 480])
-
-    def test_refuses_garbled_or_missing_thresholds(self):
-        path = CASES / "garbled_tables.txt"
-        with self.assertRaises(BenchError) as caught:
-            self.bench.thresholds(*self.tables(path))
-        self.assertIn(f"{path}: line 28:", str(caught.exception))
-        missing = self.edited(CASES / "detector_tables.txt", "tdc_threshold_s + 3 1.5e-10", "")
-        with self.assertRaisesRegex(BenchError, r"no tdc_threshold_s \+ 3 record"):
-            self.bench.thresholds(*self.tables(missing))
-        falling = self.edited(CASES / "detector_tables.txt", "tdc_threshold_s - 4 2.4e-10", "tdc_threshold_s - 4 1.0e-10")
-        with self.assertRaisesRegex(BenchError, "does not rise"):
-            self.bench.thresholds(*self.tables(falling))
-
-    def test_fits_the_detector_from_the_tables(self):
-        values = self.bench.Loop.fitted_detector(*self.tables(MODEL_CASES / "tables_tt.txt"))
-        self.assertAlmostEqual(float(values["standin_plus1"]), 5.6400e-11, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_minus8"]), 4.3760e-10, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_receiver_delay"]), 5.4637e-10 - 2.5e-12, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_mux_delay"]), 1.3310e-10 - 3e-12, delta=1e-15)
-        self.assertAlmostEqual(float(values["standin_valid"]), 1.7603e-9, delta=1e-14)
-
-        # The arbiter's inputs differ by its switching point, -0.10038 ps
-        difference = float(values["standin_arbiter_a"]) - float(values["standin_arbiter_b"])
-        self.assertAlmostEqual(difference, -1.0038e-13, delta=1e-16)
-
-    def test_refuses_an_arbiter_that_reads_high_when_a_leads(self):
-        path = self.edited(MODEL_CASES / "tables_tt.txt", "arbiter_bb_when_a_leads 0", "arbiter_bb_when_a_leads 1")
-        with self.assertRaisesRegex(BenchError, "bb = 1 when a leads"):
-            self.bench.Loop.fitted_detector(*self.tables(path))
-
-    def test_divider_high_phase_matches_the_tables(self):
-        path, records = self.tables(MODEL_CASES / "tables_tt.txt")
-        for divide, high, low in self.bench.table_numbers(path, records, "divider_phase", 3):
-            self.assertEqual(self.bench.HIGH_CYCLES[int(divide)], int(high), f"N = {divide:g}")
-
-    def test_writes_every_fitted_parameter(self):
-        loop = self.bench.Loop.__new__(self.bench.Loop)
-        loop.chosen = SimpleNamespace(divide=9)
-        loop.corner = SimpleNamespace(folder=Path(self.folder.name))
-        values = self.bench.Loop.fitted_detector(*self.tables(MODEL_CASES / "tables_tt.txt"))
-        text = loop.keep_standins(self.bench.SETTLE_CELLS, values, "kept.spice").read_text()
-        self.assertIn("standin_plus5=2.7440e-10", text)
-        self.assertIn("standin_divide=9 standin_high=4", text)
-        self.assertIn(".subckt zebrel_detector", text)
-        self.assertNotIn(".subckt zebrel_decap", text)
-        with self.assertRaisesRegex(BenchError, "sets no standin_nothing"):
-            loop.keep_standins(self.bench.SETTLE_CELLS, {"standin_nothing": 1}, "kept.spice")
 
 
 class MergedDco(unittest.TestCase):

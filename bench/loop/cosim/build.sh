@@ -12,7 +12,7 @@ fine=$3
 divide=$4
 mode=${5:-0}
 warm=${6:-1}
-register11=${7:-4216}
+register11=${7:-32888}
 
 # Check the presets
 in_range() {

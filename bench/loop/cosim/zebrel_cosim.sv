@@ -14,7 +14,7 @@ module zebrel_cosim #(
   parameter int N               = 12,
   parameter int MODE            = 0,
   parameter int WARM_START      = 1,
-  parameter int REGISTER_11     = 16'h1078
+  parameter int REGISTER_11     = 32'h8078
 ) (
   input  logic [17:0] din_0,
   input  logic [17:0] din_1,
@@ -66,7 +66,11 @@ module zebrel_cosim #(
     .wdata(din[35:20]), .rdata(dout[276:261]),
     .coarse_en(dout[62:0]), .coarse_enb(dout[125:63]), .fine_en(dout[188:126]),
     .fine_enb(dout[251:189]), .div_p(dout[254:252]), .dco_en(dout[255]), .ref_node(dout[256]),
-    .locked(dout[257]), .lol(dout[258]), .cal_fail(dout[259]), .bad_write(dout[260])
+    .locked(dout[257]), .lol(dout[258]), .cal_fail(dout[259]), .bad_write(dout[260]),
+    // verilator lint_off PINCONNECTEMPTY
+    // The single-node core has no link driver
+    .link_en()
+    // verilator lint_on PINCONNECTEMPTY
   );
 
 endmodule

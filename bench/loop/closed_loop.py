@@ -274,7 +274,7 @@ class Loop:
         ])
 
     # Stand-ins of the settling run
-    def standins(self, tables, coarse, fine):
+    def standins(self, tables, coarse, fine, run):
         """The stand-in file with the oscillator, buffer, divider and retime fitted from the model tables.
 
         The oscillator is linear in the enabled units around the presets. Its fine slope comes from
@@ -315,9 +315,9 @@ class Loop:
         if tree <= BUFFER_BRIDGES or divider <= RETIME_BRIDGES:
             raise BenchError(f"tree delay {tree * 1e12:.1f} ps or divider delay {divider * 1e12:.1f} ps is shorter than "
                              "the stand-in bridges")
-        show("settle_standin_preset_mhz", round(preset_hz / 1e6, 5))
-        show("settle_standin_coarse_step_mhz", round(coarse_step / 1e6, 4))
-        show("settle_standin_fine_step_mhz", round(fine_step / 1e6, 5))
+        show(f"{run}_standin_preset_mhz", round(preset_hz / 1e6, 5))
+        show(f"{run}_standin_coarse_step_mhz", round(coarse_step / 1e6, 4))
+        show(f"{run}_standin_fine_step_mhz", round(fine_step / 1e6, 5))
         values = {"standin_f0": f"{base:.9e}", "standin_coarse_step": f"{coarse_step:.9e}",
                   "standin_fine_step": f"{fine_step:.9e}", "standin_divide": self.divide,
                   "standin_high": phases[self.divide][0], "standin_buffer_delay": f"{tree - BUFFER_BRIDGES:.4e}",
@@ -539,11 +539,11 @@ def settle_run(loop, tables, fit, register, fraction, margins, run="settle", ste
     """Stand-ins for the oscillator, buffer, divider and retime, started at the loop's lock point at the fraction."""
     coarse, fine = fit["coarse"], math.floor(fit["fine"]) + fraction
     preset = round(fine * 1024)
-    standins, preset_hz = loop.standins(tables, coarse, preset / 1024)
+    standins, preset_hz = loop.standins(tables, coarse, preset / 1024, run)
     reference = preset_hz / loop.divide
-    show("settle_fraction", fraction)
-    show("settle_fine", preset / 1024)
-    show("settle_reference_offset_khz", round((reference - REF_HZ) / 1e3, 3))
+    show(f"{run}_fraction", fraction)
+    show(f"{run}_fine", preset / 1024)
+    show(f"{run}_reference_offset_khz", round((reference - REF_HZ) / 1e3, 3))
     library = loop.build_logic(f"{run}_logic", coarse, preset, register)
     response = loop.response(preset >> 10, SETTLE_REACH)
     folder, placed = loop.simulate(run, library, SETTLE_STOP, SETTLE_START_ERROR, [*SAVE, *response, *FLAGS, *DETECTOR],

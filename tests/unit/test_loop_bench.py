@@ -111,7 +111,7 @@ class Standins(unittest.TestCase):
 
     def test_fits_the_oscillator_and_delays(self):
         # Fine code 36 lies between 598 and 602 MHz, the bands 20 and 24 lie 40 MHz apart at both ends
-        text, preset_hz = self.loop.standins(self.tables, 22, 36.0)
+        text, preset_hz = self.loop.standins(self.tables, 22, 36.0, "settle")
         self.assertAlmostEqual(preset_hz, 600e6, delta=1.0)
         self.assertIn("standin_f0=3.620000000e+08 standin_coarse_step=1.000000000e+07 standin_fine_step=5.000000000e+05",
                       text)
@@ -120,10 +120,10 @@ class Standins(unittest.TestCase):
 
     def test_refuses_a_preset_outside_its_band_or_a_missing_phase(self):
         with self.assertRaisesRegex(BenchError, "on both sides of fine code 63"):
-            self.loop.standins(self.tables, 22, 63.0)
+            self.loop.standins(self.tables, 22, 63.0, "settle")
         self.loop.divide = 10
         with self.assertRaisesRegex(BenchError, "no divider_phase record for N = 10"):
-            self.loop.standins(self.tables, 22, 36.0)
+            self.loop.standins(self.tables, 22, 36.0, "settle")
 
     def test_refuses_a_parameter_that_the_file_lacks(self):
         with self.assertRaisesRegex(BenchError, "sets no standin_nothing"):

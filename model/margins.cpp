@@ -10,8 +10,8 @@ std::complex<double> open_loop(const LoopGains& gains, std::complex<double> lamb
     const std::complex<double> z = std::polar(1.0, omega);
     const std::complex<double> one(1.0, 0.0);
 
-    // PI filter, integrator including the present error
-    const std::complex<double> filter = gains.kp + gains.ki * z / (z - one);
+    // PI filter, with the integral path two cycles behind the proportional one as in zebrel_pi
+    const std::complex<double> filter = gains.kp + gains.ki / (z * (z - one));
 
     // Late code split over two cycles, then the DCO integrates period into phase
     const double whole = std::floor(gains.latency_cycles);

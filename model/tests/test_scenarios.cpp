@@ -65,7 +65,8 @@ TEST(Latency, StepProbeFollowsTheLogicDelay) {
     EXPECT_GT(nominal.latency_cycles, 2.0);
     EXPECT_LT(nominal.latency_cycles, 3.0);
     EXPECT_EQ(nominal.first_reachable, 3);
-    EXPECT_NEAR(late.latency_cycles - nominal.latency_cycles, 1.0, 1e-3);
+    // Allow the 20 ps or so by which the sigma-delta's dither moves the probed code change
+    EXPECT_NEAR(late.latency_cycles - nominal.latency_cycles, 1.0, 5e-3);
     EXPECT_EQ(late.first_reachable, 4);
 }
 
@@ -111,7 +112,7 @@ TEST(Latency, MarginsUseTheProbedLatencyAndBothNeighbouringSteps) {
     std::printf("latency: margins with the enables one reference period later\n");
     options.logic_delay_s += 20e-9;
     const auto late = run("margins", options);
-    EXPECT_NEAR(late.at("margin_N12_latency_cycles") - nominal.at("margin_N12_latency_cycles"), 1.0, 1e-3);
+    EXPECT_NEAR(late.at("margin_N12_latency_cycles") - nominal.at("margin_N12_latency_cycles"), 1.0, 5e-3);
 
     // One cycle more at a crossover near 1.2 MHz costs about 8.5 degrees of the node's margin
     const double drop = nominal.at("margin_single_deg") - late.at("margin_single_deg");

@@ -60,7 +60,9 @@ const char* const kUsage =
     "prints window_count_misses and window_bb_misses.\n"
     "\n"
     "The second form reads two such trajectories and prints model_error_pct, which is\n"
-    "100 x RMS(model - transistor) / RMS(transistor) over the first 40 pairs.\n";
+    "100 x RMS(model - transistor) / RMS(transistor) over the first 40 pairs (--pairs), from the\n"
+    "first pair that a correction reaches, which the model's \"reach FIRST_PAIR LATENCY_CYCLES\"\n"
+    "record gives (agreement_first_pair). A model trajectory without that record is refused.\n";
 
 constexpr std::size_t kAgreementPairs = 40;
 constexpr std::size_t kCountPairs = 10;
@@ -332,30 +334,23 @@ Arguments parse_arguments(int argc, char** argv)
     return arguments;
 }
 
-std::vector<double> errors_of(const std::vector<zebrel::measure::ErrorPair>& pairs)
-{
-    std::vector<double> errors;
-    for (const auto& pair : pairs)
-        errors.push_back(pair.error_ps);
-    return errors;
-}
-
 int compare(const Arguments& arguments)
 {
     // Read both trajectories before printing, so a failure prints no figure
-    double error_pct = 0.0;
+    zebrel::measure::Agreement agreement;
     std::string current = arguments.transistor;
     try {
-        const auto transistor = zebrel::measure::read_trajectory(arguments.transistor);
+        const auto transistor = zebrel::measure::read_trajectory_records(arguments.transistor);
         current = arguments.model;
-        const auto model = zebrel::measure::read_trajectory(arguments.model);
+        const auto model = zebrel::measure::read_trajectory_records(arguments.model);
         current = arguments.transistor + " and " + arguments.model;
-        error_pct = zebrel::measure::model_error_pct(errors_of(transistor), errors_of(model), arguments.pairs);
+        agreement = zebrel::measure::model_agreement(transistor, model, arguments.pairs);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "zebrel-measure: error: %s: %s\n", current.c_str(), error.what());
         return 1;
     }
-    std::printf("model_error_pct = %.3f\n", error_pct);
+    std::printf("model_error_pct = %.3f\n", agreement.error_pct);
+    std::printf("agreement_first_pair = %zu\n", agreement.first_pair);
     std::printf("agreement_pairs = %zu\n", arguments.pairs);
     return 0;
 }

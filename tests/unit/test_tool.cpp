@@ -92,15 +92,19 @@ void expect_compare_failure(const std::string& transistor, const std::string& mo
     EXPECT_EQ(std::count(run.err.begin(), run.err.end(), '\n'), 1) << "stderr: " << run.err;
 }
 
-// Write the decay 300 x ratio^k ps of count pairs as a trajectory file
-std::string decay_file(const std::string& name, double ratio, std::size_t count)
+// Write the decay 300 x ratio^k ps of count pairs as a trajectory file, with the model's reach
+// record when first_reachable is given
+std::string decay_file(const std::string& name, double ratio, std::size_t count, std::size_t first_reachable = 0)
 {
-    std::vector<measure::ErrorPair> pairs;
+    measure::Trajectory trajectory;
     for (std::size_t k = 0; k < count; ++k)
-        pairs.push_back({23e-9 + 20e-9 * static_cast<double>(k), 300.0 * std::pow(ratio, static_cast<double>(k))});
+        trajectory.pairs.push_back(
+            {23e-9 + 20e-9 * static_cast<double>(k), 300.0 * std::pow(ratio, static_cast<double>(k))});
+    if (first_reachable > 0)
+        trajectory.reach = measure::Reach{first_reachable, static_cast<double>(first_reachable) - 0.5};
     const auto path = scratch(name);
     std::ofstream output(path);
-    measure::write_trajectory(output, pairs, "a decay typed into the test");
+    measure::write_trajectory(output, trajectory, "a decay typed into the test", "the test");
     return path;
 }
 
@@ -290,9 +294,10 @@ TEST(Tool, PrintsLockEntry)
 
 TEST(Tool, ComparesTrajectories)
 {
-    // A first-order decay of ratio 0.874 against one with twice the gain, ratio 0.748
-    const auto nominal = decay_file("nominal.txt", 0.874, 40);
-    const auto doubled = decay_file("doubled.txt", 0.748, 40);
+    // A first-order decay of ratio 0.874 against one with twice the gain, ratio 0.748, each
+    // reached by a correction from pair 1 on
+    const auto nominal = decay_file("nominal.txt", 0.874, 40, 1);
+    const auto doubled = decay_file("doubled.txt", 0.748, 40, 1);
     const auto same = run_tool("--transistor '" + nominal + "' --model '" + nominal + "'");
     ASSERT_EQ(same.status, 0) << same.err;
     EXPECT_NEAR(figures(same.out).at("model_error_pct"), 0.0, 1e-3);
@@ -305,18 +310,28 @@ TEST(Tool, ComparesTrajectories)
     EXPECT_GT(figures(model_doubled.out).at("model_error_pct"), 20.0);
     EXPECT_GT(figures(transistor_doubled.out).at("model_error_pct"), 20.0);
     EXPECT_EQ(figures(model_doubled.out).at("agreement_pairs"), 40.0);
+    EXPECT_EQ(figures(model_doubled.out).at("agreement_first_pair"), 1.0);
+
+    // The window starts at the model's first reachable pair
+    const auto late = decay_file("late.txt", 0.874, 40, 3);
+    const auto from_three = run_tool("--transistor '" + doubled + "' --model '" + late + "'");
+    ASSERT_EQ(from_three.status, 0) << from_three.err;
+    EXPECT_EQ(figures(from_three.out).at("agreement_first_pair"), 3.0);
+    EXPECT_GT(figures(from_three.out).at("model_error_pct"), figures(transistor_doubled.out).at("model_error_pct"));
 }
 
 TEST(Tool, FailsOnShortOrBrokenTrajectory)
 {
-    const auto full = decay_file("full.txt", 0.874, 40);
-    const auto short_one = decay_file("short.txt", 0.874, 39);
+    const auto full = decay_file("full.txt", 0.874, 40, 3);
+    const auto short_one = decay_file("short.txt", 0.874, 39, 3);
     expect_compare_failure(short_one, full, "transistor trajectory has 39 pairs, fewer than 40");
     expect_compare_failure(full, short_one, "model trajectory has 39 pairs, fewer than 40");
     expect_compare_failure(full, case_file("garbled_trajectory.txt"), "line 4: cannot read");
     expect_compare_failure(case_file("skipped_pair.txt"), full, "line 5: pair 3 where pair 2 was due");
     expect_compare_failure(case_file("absent.txt"), full, "cannot open file");
     expect_compare_failure(full, case_file("empty.txt"), "trajectory holds no pair");
+    expect_compare_failure(full, decay_file("bare.txt", 0.874, 40),
+                           "model trajectory has no reach record, so the agreement window has no start");
 }
 
 TEST(Tool, ColumnNamesAreOptions)

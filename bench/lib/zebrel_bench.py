@@ -73,6 +73,17 @@ def fill(template, **values):
     return text
 
 
+def wrap(words, width=100):
+    """Break a long SPICE line into continuation lines of at most width characters."""
+    lines, line = [], ""
+    for word in words.split():
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}" if line else word
+    return "\n".join([*lines, line])
+
+
 def say(text):
     print(f"[{Path(sys.argv[0]).parent.name}] {text}", file=sys.stderr, flush=True)
 

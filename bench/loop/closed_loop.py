@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from dco import check_merged, merge_watch, merged_dco  # noqa: E402
 from zebrel_bench import (ROOT, SPICE, BenchError, counted, figure, fill, measures, printed,  # noqa: E402
-                          read_columns, rising_edges, say)
+                          read_columns, rising_edges, say, wrap)
 
 HERE = Path(__file__).resolve().parent
 LOOP_DECK = HERE / "loop.spice"
@@ -108,16 +108,6 @@ def show(name, value):
 def tell(text):
     with OUTPUT:
         say(text)
-
-
-def wrap(words, width=100):
-    lines, line = [], ""
-    for word in words.split():
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    return "\n".join([*lines, line])
 
 
 def tool_figures(text, source):

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from zebrel_bench import SPICE, BenchError, crossings, fill, figure, read_columns, say, value_at
+from zebrel_bench import SPICE, BenchError, crossings, fill, figure, read_columns, say, value_at, wrap
 
 DECK = Path(__file__).resolve().parent / "detector.spice"
 EDGE = 100e-12
@@ -42,16 +42,6 @@ OUTPUTS = ("bb", *(f"t{k}" for k in range(8)), "toggle")
 # on the channel's own input.
 LINK_DELAY_S = 80e-12
 LINK_MISMATCH_SIGMA_S = 2e-12
-
-
-def wrap(words, width=110):
-    lines, line = [], ""
-    for word in words.split():
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    return "\n".join([*lines, line])
 
 
 def clock_source(label, pulses):

@@ -23,27 +23,25 @@ Whole runs (`bench/loop/study whole`, schematic) of `make loop-corners`:
 
 | Corner | N | Folder | Revision | Run | locked | static_phase_error_ps | ref_spur_dbc | limit_cycle_pp_ps | model_error_pct | whole_start_error_ps | whole_tail_static_phase_error_ps | whole_logic_lock_us | whole_cpu_s | Failure |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12 | build/loop-corners/tt-n12 | 3e725fd | finished | 1 | 0.056 | -57.82 | 38.791 | 4.82 | 300.212 | -53.516 | 1.5773 | 2300 |  |
-| ss | 12 | build/loop-corners/ss-n12 | 525da59 | finished | 1 | 1.076 | -63.695 | 32.767 | 5.991 | 301.446 | -67.423 | 1.5575 | 2134.3 |  |
-| ff | 12 | build/loop-corners/ff-n12 | b82348e | finished | 1 | -2.284 | -56.082 | 28.746 | 8.131 | 284.543 | -39.652 | 1.5571 | 3296.1 |  |
-| tt | 9 | build/loop-corners/tt-n9 | b82348e | finished | 1 | 0.219 | -59.94 | 39.885 | 9.07 | 289.338 | -46.967 | 1.5828 | 2235.8 |  |
-| tt | 15 | build/loop-corners/tt-n15 | 9178b11 with local changes | finished | 1 | -0.243 | -65.459 | 29.083 | 17.221 | 294.762 | -65.715 | 1.574 | 2155.3 |  |
+| tt | 12 | build/loop-corners/tt-n12 | 7225ad1 | finished | 1 | -1.041 | -61.757 | 31.639 | 5.382 | 302.288 | -54.999 | 1.6573 | 2041.3 |  |
+| ss | 12 | build/loop-corners/ss-n12 | 7225ad1 | finished | 1 | 1.225 | -66.386 | 25.05 | 7.985 | 305.302 | -74.426 | 1.6375 | 1803.5 |  |
+| ff | 12 | build/loop-corners/ff-n12 | 7225ad1 | finished | 1 | -3.157 | -57.49 | 26.436 | 14.713 | 291.298 | -45.001 | 1.6372 | 2543.7 |  |
+| tt | 9 | build/loop-corners/tt-n9 | 7225ad1 | finished | 1 | 1.824 | -62.17 | 31.621 | 9.872 | 289.477 | -56.261 | 1.6628 | 2072.8 |  |
+| tt | 15 | build/loop-corners/tt-n15 | 7225ad1 | finished | 1 | -1.17 | -59.357 | 24.174 | 19.883 | 292.332 | -71.904 | 1.6341 | 2145.5 |  |
 
 <!-- loop-corners end -->
 
 Every run locked, met the specification's limits over its window and settled within it, and read
-the count, bb and sign of its first counted comparisons right. The runs went beside other whole
-runs and benches on a loaded machine, so their CPU (2134 to 3296 s) is above what one takes alone.
-The run tt-n15 started with an uncommitted change that renamed figures of the settling run only,
-which the whole run does not use.
+the count, bb and sign of its first counted comparisons right (whole_count_ok 1, whole_bb_misses
+0, whole_sign_ok 1). The runs were made on revision 7225ad1, which differs from the sign-off
+design only in the model comparison: its model_error_pct was taken over the first 40 pairs from
+pair 0, before the window started at the first pair that a correction reaches. Two or three runs
+went side by side, so their CPU (1804 to 2544 s) is a little above what one takes alone. The
+model_error_pct of 19.9% at tt, N = 15 is the closest of these runs to the 20% limit.
 
 The whole runs sit at the integrator fraction that their own presets give, while the sign-off
-run's settling run sits at the worst fraction of the model's sweep. At tt the whole run read a
-larger limit cycle (38.8 ps) than the settling run of the sign-off run at the sweep's worst fraction
-(31.8 ps, build/signoff-loop/tt4), while at ff it read less (28.7 against 37.6 ps,
-build/signoff-loop/ff2). The whole runs also carry the transistor oscillator on its supply, which the
-stand-in oscillator of the settling run lacks. The model_error_pct of 17.2% at tt, N = 15 is the
-closest of these runs to the 20% limit.
+run's settling run sits at the worst fraction of the model's sweep. The whole runs also carry the
+transistor oscillator on its supply, which the stand-in oscillator of the settling run lacks.
 
 ## Lock time from a 300 ps start
 
@@ -55,23 +53,28 @@ bang-bang: the proportional path pulls by only Kp = 2^-2 of a code for one cycle
 gives up its excess at Ki = 2^-7 of a code a cycle (both times the gain scale), so the error sits
 near -50 ps until the excess is gone.
 
-The whole runs show this at every corner and N. The table gives the mean error from 0.5 to 1.0
-us, the lowest mean of a block of ten comparisons, the start of the first block of ten whose mean
-stays within 10 ps of zero from there on, and the time at which the logic asserted locked (64
-comparisons within the second TDC threshold, so it does not wait for the tail). The first counted
-comparison came near 0.12 us in every run.
+The whole runs above show this at every corner and N. The table gives, from each run's detector
+edges (every counted comparison after 0.1 us, read with zebrel-measure from the run's waveform),
+the mean error from 0.5 to 1.0 us, the lowest mean of a block of ten comparisons, the worst single
+comparison after 0.3 us, the start of the first block of ten whose mean stays within 10 ps of zero
+from there on, and the time at which the logic asserted locked (64 comparisons within the second
+TDC threshold, so it does not wait for the tail). The first counted comparison came near 0.12 us
+in every run (0.14 us at N = 9).
 
-| Run | Mean, 0.5 to 1.0 us (ps) | Lowest block mean (ps) | Settled from (us) | Logic locked (us) |
-|---|---|---|---|---|
-| tt, N = 12 | -53.5 | -57.8 at 0.52 us | 1.52 | 1.58 |
-| ss, N = 12 | -67.4 | -92.0 at 0.92 us | 1.72 | 1.56 |
-| ff, N = 12 | -39.7 | -58.3 at 0.32 us | 1.32 | 1.56 |
-| tt, N = 9 | -47.0 | -53.1 at 0.52 us | 1.32 | 1.58 |
-| tt, N = 15 | -65.7 | -83.7 at 0.51 us | 1.71 | 1.57 |
+| Run | Mean, 0.5 to 1.0 us (ps) | Lowest block mean (ps) | Worst after 0.3 us (ps) | Settled from (us) | Logic locked (us) |
+|---|---|---|---|---|---|
+| tt, N = 12 | -55.0 | -67.1 at 0.54 us | -80.9 | 1.44 | 1.66 |
+| ss, N = 12 | -74.9 | -97.0 at 0.82 us | -105.1 | 1.66 | 1.64 |
+| ff, N = 12 | -44.7 | -70.2 at 0.38 us | -80.8 | 1.14 | 1.64 |
+| tt, N = 9 | -56.3 | -68.3 at 0.56 us | -75.6 | 1.32 | 1.66 |
+| tt, N = 15 | -71.9 | -90.9 at 0.49 us | -93.1 | 1.47 | 1.63 |
 
-From a 300 ps start the loop therefore locks within the limit cycle 1.2 to 1.6 us after its first
-counted comparison, of which about a microsecond is the tail. At ss the tail's worst comparison
-read -98.8 ps, 1.2 ps inside the 100 ps lock bound.
+From a 300 ps start the loop therefore locks within the limit cycle 1.0 to 1.5 us after its first
+counted comparison, of which about a microsecond is the tail, and the logic's locked rises 1.5 us
+after it. At ss the tail's worst comparison read -105.1 ps at 0.94 us, beyond the 100 ps lock
+bound, so the logic's lock count restarted there. The lock time row (at most 5 us from a cold
+start, model) is not at risk, but the tail is the part of the entry that a design change would
+shorten.
 
 Two changes would shorten the tail, neither of them built:
 

@@ -6,8 +6,9 @@ concrete cases through the plan and recomputed its budgets. A second review of t
 specification followed, again by reading only. A third review took the first closed loop apart
 after it had locked on transistors at tt, ss and ff. The tables below keep each finding with its
 severity, its fix and the test or run that covers it. A finding whose part is not built yet is
-listed in ``signoff/pending`` under a key of its own. The second review's cases were checked by
-hand against the plan's weight table and figures, and by a simulation where the part exists.
+listed in ``signoff/pending`` under a key of its own. The second review's cases were worked
+through the plan's weight table and figures by reading, and run in a simulation where the part
+exists.
 
 First review
 ------------
@@ -209,9 +210,11 @@ be built, and stands in ``signoff/pending`` under the key given.
    * - F4
      - The limit cycle was never checked against the simulator's time step.
      - minor
-     - A short in-lock window at an 8 ps step and the default reltol.
-     - Not built yet (``review_f4_time_step``).
-     - open
+     - The settling run's window once at an 8 ps step and the default reltol.
+     - ``make loop-fine-step`` at tt (doc/loop_whole_runs.md, "Settling run against the
+       simulator step"): the limit cycle moved by 1.4 ps and the static error by under 1 ps. ss
+       and ff were not run at the finer step.
+     - fixed
    * - F5
      - The 300 ps start error came from a separate probe run and was never checked, and malformed
        waveform rows were skipped.
@@ -367,6 +370,203 @@ be built, and stands in ``signoff/pending`` under the key given.
      - Not built yet (``review_f25_device_reasons``).
      - open
 
+Review of the model landing
+---------------------------
+
+The landing of the logic, the model and the corners was reviewed by five readers side by side,
+with whole 3.5 us transistor loops run beside them, and one more reader then reviewed the fixes
+before work began (P1 to P6). The loop rows, the benches and the mesh restart changed as a result.
+Figures are in the README's results table (sign-off run), in doc/loop_whole_runs.md (whole
+transistor runs) and in doc/crossings.md (the crossings of the corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 27 21 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - The loop rows were read from a settling run in which every analog block but the decap was
+       a fitted stand-in, with no logic loads.
+     - serious
+     - The settling run's stand-ins are the oscillator, output buffer, divider and retime alone.
+       The receiver, both muxes and the detector are transistors, and bb, t0 to t7, toggle,
+       clk_fb and ref_clk carry the logic's loads (bench/loop/loads.spice).
+     - Bench loop in the sign-off run at tt, ss and ff (rows static_phase_error, ref_spur,
+       limit_cycle_jitter), and the whole transistor runs of ``make loop-corners``.
+     - fixed
+   * - G2
+     - No spur figure came from the transistor oscillator on its supply.
+     - serious
+     - The step run saves clk_out and reads the spur over its last 0.4 us. The row takes the
+       worse of that and the settling run, each printed with its run's name.
+     - Bench loop, row ref_spur.
+     - fixed
+   * - G3
+     - The transistor arbiter's decision near zero error was never judged in the loop.
+     - serious
+     - Over the settled window the count and bb of every comparison are checked against the
+       arbiter and TDC tables (window_count_misses, window_bb_misses), and locked needs both at 0.
+     - Bench loop, rows lock_typical and lock_corners.
+     - fixed
+   * - G4
+     - The limit cycle was read at one integrator fraction.
+     - serious
+     - The settling run locks at the worst fraction of the model's sweep at N = 12
+       (sweep_N12_fraction), set by a reference offset of a few tens of kHz. The sweep also
+       prints the worst mean error.
+     - Bench loop, row limit_cycle_jitter.
+     - fixed
+   * - G5
+     - A run cache shared ngspice results between benches and into the planted faults.
+     - serious
+     - The cache is removed, and each bench simulates what it reports. The model fit prints the
+       CPU of each run, measures only the points that a table needs, and merges the DCO units
+       that hold one level (``m=`` on each device line).
+     - Every bench of the sign-off run prints its own CPU (``bench_cpu_s``).
+     - fixed
+   * - G6
+     - A follower tracked a restarting node through its band search, and a restart of (0,0)
+       missed the 2x2 start budget at ff (496 of 500 on the nominal-RC tables).
+     - serious
+     - A node holds its output link_en low from its own reset or restart until its loop first
+       locks again, and never lowers it on lol. A follower reads the stopped channel, feeds zero
+       from it and holds its integrator and band tracking. The model keeps a node's clk_fb off
+       its links meanwhile.
+     - Row mesh_start in the sign-off run at tt, ss and ff; the same 500 starts on the earlier
+       nominal-RC tables (doc/failures/logic-ff-mesh2-restart-misses.md); logic bench cases
+       reference_restart and live_and_restarting.
+     - fixed
+   * - G7
+     - A locked node whose clk_fb stopped kept locked at 1.
+     - serious
+     - locked and lol are qualified in the ref_clk domain by the band counter's progress, armed
+       once locked has risen.
+     - Logic bench case disable: locked falls and lol rises within 8 reference cycles, in STATUS
+       too.
+     - fixed
+   * - G8
+     - The reset test never ran clk_fb or clk_half.
+     - serious
+     - Both clocks run at the measured duty with unknown inputs from release, clk_fb stops after
+       lock, and STATUS is read after a disable. Any unknown output fails.
+     - ``make rtl-test`` (the reset test).
+     - fixed
+   * - G9
+     - clk_fb setup slack was +0.09 ns after placement, and the asynchronous buses were
+       unbounded.
+     - serious
+     - A carry_fall copy per eight fine units, and the sigma-delta's fraction in two copies. The
+       set_max_delay bounds on the synchronised buses are not written yet.
+     - ``make flow-place`` (doc/failures/logic-placement-slack-ss.md); routing is not built.
+     - partly fixed (``logic_setup_slack``, ``review_g9_max_delay``)
+   * - G10
+     - The least phase margin rested on one rounding of register 11, with a fixed latency.
+     - minor
+     - The gain scale has seven fractional bits (1.7). The latency comes from the model's own
+       probe of the Verilated logic at each N, and the margin is printed one gain-scale step
+       either side (margin_least_step_move_deg).
+     - Bench model, row model_phase_margin.
+     - fixed
+   * - G11
+     - model_error_pct passed a model with one more cycle of latency.
+     - serious
+     - The window starts at the first pair that a correction can reach, from the model's reach
+       record, and zebrel-measure prints it (agreement_first_pair).
+     - Unit test ``OneMoreCycleOfLatencyFails``. A model one cycle faster still passes at tt
+       (doc/failures/model-agreement-latency.md).
+     - fixed, one listed miss (``model_agreement_faster_model``)
+   * - G12
+     - The logic bench ran on fitted tables from outside the sign-off command.
+     - minor
+     - Typed tables of the plan's nominal, slow and fast design points in tests/cases/logic.
+     - Bench logic.
+     - fixed
+   * - G13
+     - The 4x4 neighbour error was printed from one seed.
+     - minor
+     - The worst of 8 seeds is printed. Detector chopping is not built.
+     - Bench model, stretch row mesh_neighbour_error.
+     - partly fixed (``mesh_neighbour_error_stretch``)
+   * - G14
+     - The datasheet quoted a whole run of the sign-off run, which has none.
+     - minor
+     - Each figure names its real run and netlist kind.
+     - doc/datasheet.md, README.md.
+     - fixed
+   * - G15
+     - The benches had become a framework.
+     - serious
+     - bench/loop/run keeps the sign-off mode, and bench/loop/study the whole run and the
+       fine-step study. One deck filler, one corner header (bench/local) and one DCO-point deck
+       in bench/lib. Each bench guide is a page.
+     - Unit tests of the bench library (tests/unit/test_bench_lib.py).
+     - fixed
+   * - G16
+     - After a 300 ps step the loop sat inside the first TDC threshold for about a microsecond.
+     - minor
+     - The settled window starts after the tail, judged by the settling test. The lock time and
+       the two changes that would shorten it are written down. Neither change is built.
+     - Whole runs in doc/loop_whole_runs.md ("Lock time from a 300 ps start").
+     - partly fixed (``review_g16_entry_tail``)
+   * - G17
+     - The loop bench could not measure a run at N other than 12.
+     - serious
+     - The fit measures fine codes around the run's own target (``--divide N``).
+     - Whole runs at tt with N = 9 and 15 in doc/loop_whole_runs.md.
+     - fixed
+   * - G18
+     - On a fresh machine ``make build`` stopped at the missing FFTW.
+     - minor
+     - ``make deps`` installs the Debian packages and checks the tools, and ``make build``,
+       ``make loop-tt`` and ``make test`` depend on it. ``.ci/run`` calls it.
+     - ``.ci/run`` on a clean clone.
+     - fixed
+   * - P1
+     - A stopped channel counted as saturated, so a slip rule would fire on every restart.
+     - serious
+     - A stopped channel is never a slip. No frequency-aided return is built.
+     - Logic bench case live_and_restarting.
+     - fixed
+   * - P2
+     - A band-counter return could not land within the start budget.
+     - serious
+     - link_en alone. Followers hold frequency and pull in phase only.
+     - Row mesh_start.
+     - fixed
+   * - P3
+     - Without the cache, CI would have needed 260 to 272 CPU-minutes.
+     - serious
+     - A cheaper fit, a short settling run from the loop's lock point, and the CPU of each bench
+       printed. The estimate for the benches still to come is in doc/ci_budget.md.
+     - ``.ci/run`` under /usr/bin/time on a clean clone (README).
+     - fixed
+   * - P4
+     - The planted arbiter_swapped_grants patch edits the schematic, which the extracted arbiter
+       will replace.
+     - serious
+     - The fault is re-aimed at the drawing script once the arbiter is drawn.
+     - Not built yet.
+     - open (``fault_arbiter_long_wire``, ``review_p4_fault_target``)
+   * - P5
+     - bb had 37 ps of overdrive in the step run's last pairs.
+     - serious
+     - As G3.
+     - Bench loop (window_bb_misses).
+     - fixed
+   * - P6
+     - The sweep's worst fraction lies at N = 9, lol could not rise within 4 cycles, and an
+       a-side link copy on link_en would block a restarting node.
+     - minor
+     - The settling run takes N = 12's worst fraction, lol rises within 8 cycles once armed, and
+       the a-side link copy's enable is tied high when the node is built.
+     - Bench loop; logic bench case disable. The node is not built yet.
+     - partly fixed (``cell_zebrel_node``)
+
 Results
 -------
 
@@ -380,17 +580,16 @@ extra clk_fb pulse appeared. Its model comparison read 98.2%, because the model 
 fine sweep only in the band for 600 MHz, so that figure says nothing of the model at N = 13. The run
 took 4377 s of CPU.
 
-Whole loops on transistors. ``make loop-corners`` ran the whole 3.5 us loop at N = 12 with every
-block on transistors (schematic) at tt, ss and ff, with the logic at a gain scale of 1.0 because
-the runs started before the warm start carried the calibrated register 11. They read locked 1, 0
-and 1, static phase errors of 0.68, -5.88 and -0.95 ps, spurs of -62.7, -62.7 and -57.0 dBc, limit
-cycles of 40.3, 54.6 and 48.4 ps, and model figures of 10.6, 6.2 and 24.4%, with 3971, 3665 and
-5092 s of CPU for the whole run. At ss the window was not settled (block spread 32.2 ps, drift
-33.8 ps). The results table is in bench/loop/README.md, and the runs were not repeated with the
-calibrated register 11.
+Whole loops on transistors. The first ``make loop-corners`` ran the whole 3.5 us loop at N = 12
+with the logic at a gain scale of 1.0, before the warm start carried the calibrated register 11.
+It locked at tt and ff but not at ss, where the window was not settled (block spread 32.2 ps,
+drift 33.8 ps). The runs were repeated with the calibrated register 11 and the final logic, at tt,
+ss and ff and at tt with N = 9 and 15, and every one locked; their figures are in
+doc/loop_whole_runs.md.
 
-R9 and the two-run method. The loop bench's step run (every block on transistors, 40 counted
-pairs) and settling run (every analog block a fitted stand-in, 3.5 us) took 2210, 2161 and 2637 s
+R9 and the two-run method. Before the review of the model landing, the loop bench's step run
+(every block on transistors, 40 counted pairs) and settling run (every analog block a fitted
+stand-in, 3.5 us) took 2210, 2161 and 2637 s
 of CPU with the fit at tt, ss and ff (runs build/loop-gain/C, on a machine shared with other
 runs), against 3629 to 4377 s for one whole 3.5 us run on transistors.
 

@@ -64,8 +64,9 @@ logic zebrel_logic. zebrel_node, which adds channels W, S and E, is not built ye
 | div_p[2:0] | output | ref_clk | N - 8, changes only at a restart |
 | dco_en | output | ref_clk | CTRL enable |
 | ref_node | output | ref_clk | CTRL ref_node |
-| locked, lol | output | clk_fb | lock and loss of lock |
+| locked, lol | output | ref_clk | lock and loss of lock, qualified by the band counter's progress |
 | cal_fail, bad_write | output | ref_clk | start-up failure and refused write |
+| link_en | output | clk_fb (falling edge) | 1 lets clk_fb out to the neighbours; low from reset or restart until the loop first locks |
 
 Every reset value is a parameter of zebrel_logic (ENABLE, REF_NODE, MODE, WARM_START, DIVIDE,
 WEIGHT_UNI, WEIGHT_BI, KP, KI, KP_BI, KI_BI, LOCK, CAL_WINDOW, PRESET_COARSE, PRESET_FINE,
@@ -129,12 +130,13 @@ Detector channel (`make detector-tt`, schematic): TDC LSB 47.7 ps at tt, first T
 edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. With the earlier sizing of
 the arbiter, bench/detector/run gave an LSB of 58.8 ps at ss and 39.0 ps at ff (schematic).
 
-Logic: the Yosys script of `make rtl-synth` (build/rtl/synth.log), run on the logic with the
-closed-loop coarse step, gives 17427 generic cells, of which 1603 are flops, and no latches. The
-stock OpenROAD flow's synthesis for sky130hd gave 15911 cells in the placement of the same logic
-(`make flow-place`, run build/flow-final3), whose worst clk_fb setup slack is +0.133 ns at
-ss_100C_1v60 and worst hold slack +0.197 ns at ff_n40C_1v95, after placement. The design guide "Zebrel node design", section
-Timing of the logic, gives every slack of that run.
+Logic: the Yosys script of `make rtl-synth` (build/rtl/synth.log) gives 21032 generic cells, of
+which 2016 are flops, and no latches, for the logic of revision 930ac43. The stock OpenROAD flow's
+synthesis for sky130hd gave 17782 cells (151036 um^2) for the same logic function, and its
+placement (`make flow-place`, run build/runs/flow-final3) has a worst clk_fb setup slack of
++0.822 ns at ss_100C_1v60 and a worst hold slack of +0.197 ns at ff_n40C_1v95. The logic is not
+routed yet. The design guide "Zebrel node design", section Timing of the logic, gives the slack of
+each clock.
 
 ## Registers
 
@@ -151,8 +153,8 @@ raises bad_write until the next restart.
 | 8 | LOCK | lock threshold and log2 of the lock window |
 | 9 | CAL | preset coarse code, log2 of the measurement window |
 | 10 | CAL_FINE | preset fine code |
-| 11 | FINE_PER_COARSE | fine codes per coarse step and gain scale, as counted by the cold start |
-| 12 | STATUS | locked, lol, cal_fail, bad_write, sequencer state, bidirectional set, stopped channels |
+| 11 | FINE_PER_COARSE | fine codes per coarse step (bits 7:0, quarter codes) and gain scale (bits 15:8, 1.7 format, so 128 is 1.0), reset 0x8078, as counted by the cold start |
+| 12 | STATUS | locked, lol, cal_fail, bad_write, sequencer state, bidirectional set, stopped channels, links allowed (bit 13) |
 | 13 | CODES | fine and coarse code |
 | 14 | ERROR | last combined error |
 | 15 | COUNT | clk_half count of the last search or measurement window |
@@ -172,7 +174,7 @@ describes each step.
 | Event | Time | Run |
 |---|---|---|
 | warm start, reset release to the run state | 8 reference cycles | tb_logic, `make rtl-test`, behavioural oscillator |
-| warm start, 300 ps start error inside 100 ps at tt | 0.20 us (9 comparisons) | transistor loop, schematic |
+| warm start, 300 ps start error inside 100 ps | 0.20 us at tt, 0.24 us at ss, 0.16 us at ff (10, 12 and 8 comparisons) | whole transistor runs build/loop-corners/CORNER-n12 (doc/loop_whole_runs.md), schematic |
 | cold start, restart to the run state, CAL window 2^9 | 3365 reference cycles (67 us) | tb_logic, `make rtl-test`, behavioural oscillator |
 | cold start, restart to the run state, CAL window 2^10 (default) | about 4900 reference cycles (98 us) | tb_sequencer, `make rtl-test` (search 1631, measurement 3277) |
 | cold start, restart to locked, CAL window 2^9 | 5270 reference cycles (105 us), 1905 of them after the run state | tb_logic, `make rtl-test`, behavioural oscillator |
@@ -185,8 +187,11 @@ The cold starts to locked come from the model's cold scenario with the tables in
 tests/cases/model/ (tables_tt.txt, tables_ss.txt and tables_ff.txt), which slides the target over
 one coarse step in 8 places at each N. Before the closed-loop coarse step the worst was about
 104 us. The cal_fail figures of the logic bench come from `signoff sim signoff/zebrel.toml logic --corner tt`, which
-runs the logic around the model with the tt and ff tables of `make model-cases`. The 0.20 us
-figure comes from the whole 3.5 us transistor loop of the sign-off run above.
+runs the logic around the model with typed tables of the plan's nominal, slow and fast design
+points (tests/cases/logic). The warm-start entry figures come from the whole 3.5 us transistor
+runs of `make loop-corners` at N = 12 (revision 7225ad1), read from the detector's edges. Those
+runs then sit near -50 ps inside the first TDC threshold for about a microsecond before they
+settle (doc/loop_whole_runs.md), and the sign-off run has no whole run.
 
 ## Integration notes
 
@@ -198,6 +203,9 @@ figure comes from the whole 3.5 us transistor loop of the sign-off run above.
   keep those links matched. The link delay is not compensated yet, because zebrel_node, which puts
   a copy of the link on each channel's input a, is not built (design review, case S1).
 - Form mesh_locked as the AND of every node's locked. It may arrive asynchronously.
+- Gate the clk_fb copies that leave for the neighbours with link_en. A neighbour then reads a
+  stopped channel while the node starts or restarts, feeds zero from it and holds its frequency.
+  link_en stays high through a loss of lock, so one lol does not travel down a chain.
 - Hold rst_n low at power-up. From reset the enables hold PRESET_COARSE and PRESET_FINE, and
   dco_en follows CTRL enable, which is high during reset when ENABLE = 1.
 - For a reference node, set mode 0 and ref_node together. The mode alone does not route the
@@ -209,8 +217,9 @@ figure comes from the whole 3.5 us transistor loop of the sign-off run above.
   and the value measured in closed loop cannot be read back.
 - You can change gains, weights, the lock settings and the mode while the loop runs. Each change
   reaches the clk_fb domain through the apply handshake. A new N takes effect only at a restart.
-- locked and lol change on clk_fb, and cal_fail and bad_write on ref_clk. Synchronise them into
-  your own clock before you use them.
+- locked, lol, cal_fail and bad_write change on ref_clk, and link_en on the falling edge of
+  clk_fb. Synchronise them into your own clock before you use them. A disabled node drops locked
+  within 2 reference cycles and raises lol within 8.
 - Time the logic with the measured shortest phase of clk_fb, 40% of the period (6.4 ns at the
   16 ns that the flow uses), not with 50%. The paths from the falling-edge capture to the next
   rising edge and from x to the falling-edge enable flops have one phase each. The constraints of

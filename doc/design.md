@@ -44,10 +44,14 @@ The filter keeps an integrator I with 6 integer and 21 fractional bits and an ou
 integer and 12 fractional bits, both in fine codes. With E the combined error of the comparison
 (the weighted mean), each clk_fb cycle does
 
-x = I + Kp E, rounded half up at 2^-12,
-I = I + Ki E, exact at 2^-21,
+x(k) = I(k) + Kp E(k), rounded half up at 2^-12,
+I(k+1) = I(k) + Ki E(k-1), exact at 2^-21,
 
-and clamps both to 0 and 63.0. The integer part of x is the fine code. Kp and Ki are each a 4-bit
+and clamps both to 0 and 63.0. The integral path therefore lags the proportional one by two
+cycles (Kp + Ki z^-1/(z - 1)), because the integrator's digit rows are reduced to two words and
+registered before it adds them. The integral path carries a few percent of the gain at the
+crossover, so the lag moves the phase margin by a fraction of a degree, and the margins scenario
+of the model carries it. The integer part of x is the fine code. Kp and Ki are each a 4-bit
 mantissa, a 4-bit shift and the gain scale g from register 11:
 
 K = mantissa x g x 2^-shift fine codes per unit of e.
@@ -62,7 +66,9 @@ integrator and the band step in a carry-save tree with one carry-propagate adder
 aligned to 2^-21 of a code per quarter of error, which is exact for every shift the register can
 hold.
 
-The gain scale normalises Kp and Ki by the fine step that the node measures at cold start. It is
+The gain scale g is held in register 11 bits 15:8 with one integer and seven fractional bits (128
+is 1.0, reset 0x80), which moves the loop gain in steps of 0.8%. It normalises Kp and Ki by the
+fine step that the node measures at cold start. It is
 the nominal relative fine span (63 x 0.426 MHz / 600 MHz = 0.0447) divided by the measured one,
 so a node with a small fine step gets a proportionally larger gain, and every node has the
 nominal loop gain in relative frequency per unit of e. The TDC step is not normalised.
@@ -113,7 +119,10 @@ rising edge of clk_fb that starts comparison k.
 | 3 | rising | same x with the rising-edge carry |
 
 The first code that carries comparison k's error therefore appears 2.5 clk_fb cycles after it.
-The model and its margin calculation carry this latency.
+The model probes this latency in the Verilated logic at each N, from a comparison to the DCO's
+first new frequency, and reads 2.46 to 2.61 cycles (the fine unit's switching and the
+sigma-delta's dither move it by a few tens of ps). Its margin calculation takes the probed figure
+at each N.
 
 ## Clock domains
 
@@ -263,9 +272,23 @@ blocks band tracking. Because the toggle flips only at rising edges of b, a neig
 high is caught as well as one held low, although a b held high still lets the arbiter strobe a
 saturated comparison at every rising edge of a. STATUS bits 12:9 show the stopped channels.
 
-A restart of a node that another node follows raises lol on that node, because the restarted
-node leaves the mesh frequency for its band search. This stays a listed miss of the model (failure
-note "A restarted node raises lol on its downstream neighbour").
+locked and lol leave the logic on ref_clk. Two flops bring zebrel_fb's flags into ref_clk, and
+there the band counter's progress qualifies them, so a node whose clk_fb stops drops locked and
+raises lol within 8 reference cycles (the register guide, section Lock flags and links).
+
+### Links
+
+A node holds its output link_en low from its reset, from a restart and while it is disabled, and
+raises it at its loop's first lock in the start, before the closed-loop coarse step, so followers
+pull in while the node measures its step. A loss of lock leaves link_en high, so one lol does not
+travel down a chain. A follower whose input stops reads the channel as stopped, feeds zero from
+it and holds its integrator and band tracking, so it keeps its frequency and pulls in only phase
+when the link returns. A stopped channel is never counted as a slip, and no frequency-aided return
+is built, because the model's 2x2 starts meet their row without one.
+
+A restart of a node that another node follows still raises lol on that node, because its channel
+reads stopped for more than 8 cycles. This stays a listed miss of the model (failure note "A
+restarted node raises lol on its downstream neighbour").
 
 ## Modes
 
@@ -314,26 +337,18 @@ start error has settled. Where that takes over 30 minutes a corner, as it does h
 runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner,
 and ten reference cycles on transistors that show the right count and a correction of the right
 sign. The loop bench (bench/loop/run, command bench `loop` of the sign-off configuration) runs
-this method in its default mode. Both runs start warm from reset with presets fitted at the
-corner, N = 12, and the reference placed so that the first counted comparison reads a start error
-of 300 ps (reference leads).
+this method, at N = 12 unless told otherwise, after fitting the model tables at its corner around
+its own target.
 
-| Run | Blocks | Length | Checks |
-|---|---|---|---|
-| step | every block on transistors (schematic), the logic through d_cosim | 40 counted comparisons, about 0.94 us | lock entry (each of the last 10 pairs within 100 ps), the TDC count of the first 10 comparisons against the fitted thresholds, the sign of the first correction, agreement of the 40 pairs with the model |
-| settle | every analog block except the decap a behavioural stand-in fitted at the corner, the logic through d_cosim | 3.5 us, the last 1.5 us measured | lock judgement with the settling test, static phase error, reference spur, limit cycle |
+| Run | Blocks | Start | Length | Checks |
+|---|---|---|---|---|
+| step | every block on transistors (schematic), the DCO's units that hold one level merged, the logic through d_cosim | fitted codes and the register 11 of the node's own cold start, first counted comparison 300 ps late | 40 counted comparisons | lock entry, the TDC count of the first 10 comparisons, the sign of the first correction, agreement with the model from the first pair that a correction reaches, the spur over the last 0.4 us of clk_out |
+| settle | oscillator, output buffer, divider and retime behavioural, fitted at the corner; receiver, both muxes, detector and decap on transistors, with the logic's loads on bb, t0 to t7, toggle, clk_fb and ref_clk; the logic through d_cosim | the loop's own lock point: the fitted codes with the worst integrator fraction of the model's sweep at N = 12, held there by offsetting the reference by a few tens of kHz | 1.9 us, the last 1.5 us measured | lock judgement with the settling test, the count and bb of every comparison of the window against the fitted thresholds and arbiter, static phase error, reference spur, limit cycle |
 
-The stand-ins take their parameters from the model tables of the corner: the oscillator, output
-buffer, divider and retime, and also the receiver, the channel N muxes and the detector. The
-settling run therefore stands in more blocks than the specification names. The detector is
-behavioural there because the settling run with the transistor detector took 1192 s of CPU at tt
-(build/loop-default/tt-2, schematic), about three quarters of it in the detector. Its count and
-sign are checked in the step run, where it is on transistors. The transistor run of the
-specification starts in lock, while the step run starts from the 300 ps error and checks the count
-over its first 10 comparisons. Each run places its
-reference from a short start run of its own blocks. `make loop-corners` keeps the whole 3.5 us run
-on transistors at tt, ss and ff and takes every row figure from it. The bench's own guide gives its
-figures, options and CPU times.
+The reference of each run is placed by stopping the run, altering the source and resuming, so
+neither run needs a start run. The spur row takes the worse of the two runs' readings. The whole
+3.5 us run with every block on transistors, which the two runs stand in for, is kept outside the
+sign-off run (`make loop-corners`, doc/loop_whole_runs.md).
 
 ## Timing of the logic
 
@@ -358,8 +373,13 @@ are kept out of synthesis because their ripple chains missed the half-cycle path
 | setup, ref_clk | ss_100C_1v60 | +3.713 ns | staged configuration |
 | setup, clk_half | ss_100C_1v60 | +4.186 ns | band counter |
 
-These figures come from the placement of the current logic (`make flow-place`, run
-build/flow-final3, 15911 cells after synthesis). The filter's carry prefix is written bit by bit,
+These figures come from an earlier placement of the logic (`make flow-place`, run
+build/flow-final3, 15911 cells after synthesis). The placement of the current logic, with a copy of
+x's fraction for each group of eight fine units and the integral path registered (run
+build/runs/flow-final3, 17782 cells and 151036 um^2 after synthesis, 2016 flops), reads +0.822 ns
+of worst clk_fb setup slack at ss_100C_1v60 (clk_fb_low, to a digit select of the integral rows),
++0.842 ns for clk_fb, and +0.197 ns of hold slack at ff_n40C_1v95 (failure note "clk_fb setup
+slack below zero after placement at ss"). The filter's carry prefix is written bit by bit,
 because the same prefix written as whole-vector levels was mapped into a slower filter path that
 missed setup at ss_100C_1v60 by 0.475 to 1.031 ns once placed (failure note "Integrator setup
 miss after the carry rewrite"). Earlier placements read -2.565, +0.154, -0.443, -1.174,

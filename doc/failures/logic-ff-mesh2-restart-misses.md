@@ -119,3 +119,23 @@ The change costs time at the first start. Before it the slowest start took 7982 
 its links on, and it then runs its own closed-loop coarse step (about 1600 cycles) before its own
 locked rises. The 2x2 has two such stages below (0,0), so the slowest start takes 11090 to 11184
 cycles, 816 cycles inside the budget at worst.
+
+With the links raised at a node's first lock instead of at locked (note "Slow 2x2 start with the
+links held until locked"), the 500 starts were run again on the logic of revision 30ccccd, once on
+the nominal-RC tables that were committed in tests/cases/model/ before the tables took the sign-off
+command's header (those of revision 15d0a38, on which the ff misses above were seen), and once on
+the tables committed now (`zebrel-model mesh2 --table FILE`, model). Every run read 500 of 500
+good starts and 500 good restarts.
+
+| Tables | Corner | Good starts | Slowest start (cycles) | Slowest return after a restart (cycles) |
+|---|---|---|---|---|
+| nominal RC, revision 15d0a38 | tt | 500 | 8010 | 7351 |
+| nominal RC, revision 15d0a38 | ss | 500 | 9299 | 7571 |
+| nominal RC, revision 15d0a38 | ff | 500 | 7960 | 7342 |
+| committed now | tt | 500 | 8033 | 7346 |
+| committed now | ss | 500 | 7997 | 7524 |
+| committed now | ff | 500 | 8037 | 7348 |
+
+The slowest start keeps 2701 cycles of the 12000-cycle budget at worst (ss, nominal RC). A restart
+still raises lol on a follower in 371 of the 500 runs at every corner, as the stopped channel
+is counted for lol (note "A restarted node raises lol on its downstream neighbour").

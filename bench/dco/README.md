@@ -5,17 +5,17 @@ The bench measures the tuning of zebrel_dco at one corner on the DCO-point deck 
 200 fF tree load, zebrel_decap on the supply, and every enable and en driven through the logic's
 drive (both from bench/lib/loads.spice). The supply comes through 1 ohm and 1 nH.
 
-Each code is one run from the held ring, in which the units that hold one level are merged into one
-unit per stage, kind and level, and the run checks that the merged enables kept one level. en rises
-at 0.2 ns, and the frequency is taken from rises 2 to 5 of the tree. The time step is a sixtieth of
-a period guessed from the coarse code and the process. A run that ends before its fifth rise runs
-again three times longer. Two runs go at once.
+Each code is one run from the held ring. The units that hold one level are merged into one unit per
+stage, kind and level, and the run fails if the merged enables part. en rises at 0.2 ns, and the
+frequency is taken from rises 2 to 5 of the tree. The time step is a sixtieth of a period guessed
+from the coarse code and the process, and a run that ends before its fifth rise runs again three
+times longer. Two runs go at once.
 
 bench/dco/range measures both ends of all 64 bands, then fine codes 8 to 56 in steps of 8 in the
-band whose middle lies nearest 600 MHz, and a last run holds en low at full code. It writes
+band whose middle lies nearest 600 MHz, and holds en low at full code in a last run. It writes
 dco_table.csv (coarse, fine, MHz) into the run folder. bench/dco/steps measures coarse codes 15 to
-26 at fine 0 and fine codes 26 to 37 in band 24, one code apart, for the step pattern that repeats
-every five units.
+26 at fine 0 and fine codes 26 to 37 in band 24, one code apart, which shows a step pattern that
+repeats every five units.
 
 ## Figures
 
@@ -23,21 +23,20 @@ every five units.
 |---|---|
 | f_min_mhz, f_max_mhz | lowest and highest frequency over the measured codes (rows dco_range_low, dco_range_high) |
 | band_overlap_min_pct, band_overlap_min_code | least of (f(k, 63) - f(k+1, 0)) / (f(k+1, 0) - f(k, 0)) x 100, and its k (row dco_band_overlap) |
-| fine_step_mhz | (f(k, 63) - f(k, 0)) / 63 in the band nearest 600 MHz |
-| fine_step_min_mhz, fine_step_max_mhz | least and largest mean step between the swept fine codes |
+| fine_step_mhz, fine_step_min_mhz, fine_step_max_mhz | (f(k, 63) - f(k, 0)) / 63 in the band nearest 600 MHz, and the least and largest mean step between its swept codes |
 | coarse_step_mhz, coarse_step_min_mhz, coarse_step_max_mhz | mean, least and largest coarse step at fine 0 |
 | coarse_600, f_600_mhz | band nearest 600 MHz, and its frequency at fine 32 |
 | power_oscillator_mw, tree_rise_ps, tree_fall_ps, ring_duty_pct | supply power of the oscillator and its buffer, 10 to 90% tree edges and ring duty at that point |
-| hold_swing_v | swing left on the ring node from 5 to 20 ns with en low at full code |
-| coarse_single_step_min_mhz, fine_single_step_min_mhz | least single step of each array, with its code (bench/dco/steps, rows dco_coarse_monotonic, dco_fine_monotonic) |
-| coarse_single_step_max_mhz, fine_single_step_max_mhz | largest single step of each array (bench/dco/steps) |
+| hold_swing_v | swing left on the ring node from 5 to 20 ns with en low |
+| coarse_single_step_min_mhz, fine_single_step_min_mhz | least single step of each array, with its code (steps, rows dco_coarse_monotonic, dco_fine_monotonic) |
+| coarse_single_step_max_mhz, fine_single_step_max_mhz | largest single step of each array (steps) |
 | bench_cpu_s | CPU of the bench and its ngspice runs |
 
 ## Commands
 
 | Command | What it runs |
 |---|---|
-| `signoff sim signoff/zebrel.toml dco --corner tt` | bench/dco/range as the sign-off command does (also `dco_steps`) |
+| `signoff sim signoff/zebrel.toml dco --corner tt` | bench/dco/range as the sign-off command does (`dco_steps` for bench/dco/steps) |
 | `make dco-tt`, `make dco-corners` | bench/dco/range at tt, or at tt, ss and ff, into build/dco/CORNER |
 | `make dco-steps CORNER=tt` | bench/dco/steps into build/dco-steps/CORNER |
 | `make dco-plot` | the tt range, then doc/plots/dco_tuning.png (needs matplotlib) |

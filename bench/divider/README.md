@@ -8,23 +8,21 @@ and a neighbour's b mux, and clk_half 10 fF. The supply comes through 1 ohm and 
 capacitor. Two more runs (retime_window.spice) bisect the retime's setup and hold need at 750 MHz
 for a rising and a falling d, driven through a copy of the last divider cell's output gate.
 
-For every change of the divider output after the first two output cycles, the setup slack is the
-time to the next falling edge of tree_fb less the setup need, and the hold slack is the time since
-the previous one less the hold need. clk_fb must follow on that next edge, and every clk_fb period
-must hold N falling edges of tree_fb.
+From the third rising edge of clk_fb on, each change of the divider output inside the band gets a
+setup slack (time to the next falling edge of tree_fb less the setup need) and a hold slack (time
+since the previous one less the hold need). clk_fb must follow on that next edge, and every clk_fb
+period must hold N falling edges of tree_fb.
 
-bench/divider/ratios runs every N at 250 MHz, 600 MHz and 1.8 GHz (divider.spice), and
-bench/divider/schmitt the reference receiver on a slow ramp and at 50 MHz with 3 ns edges through
-50 ohm (schmitt_ramp.spice, schmitt_clock.spice).
+Outside the sign-off run, bench/divider/ratios runs every N at 250 MHz, 600 MHz and 1.8 GHz
+(divider.spice), and bench/divider/schmitt the reference receiver on a slow ramp and at 50 MHz with
+3 ns edges through 50 ohm (schmitt_ramp.spice, schmitt_clock.spice).
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| retime_setup_slack_ps, retime_hold_slack_ps | least slack over every change, 450 to 750 MHz, N = 9 to 15 (rows retime_setup_slack, retime_hold_slack) |
-| retime_setup_slack_n, retime_setup_slack_mhz, and the same for hold | where the least slack occurred |
-| retime_setup_need_rising_ps, retime_setup_need_falling_ps, retime_hold_need_rising_ps, retime_hold_need_falling_ps | setup and hold need for each direction of d |
-| retime_clock_to_q_rising_ps, retime_clock_to_q_falling_ps | falling tree_fb to clk_fb at 750 MHz |
+| retime_setup_slack_ps, retime_hold_slack_ps | least slack over 450 to 750 MHz and N = 9 to 15 (rows retime_setup_slack, retime_hold_slack), with its N and MHz |
+| retime_setup_need_rising_ps, retime_hold_need_rising_ps, retime_clock_to_q_rising_ps, and the same for a falling d | setup and hold need, and falling tree_fb to clk_fb, at 750 MHz |
 | nN_high_cycles, nN_low_cycles | clk_fb high and low phase in DCO cycles |
 | phase_table_mismatches | N whose phases vary over the band or differ from rtl/zebrel_phase_table.sv (row clk_fb_phase_table) |
 | min_phase_band_pct | shortest clk_fb phase at 450 and 750 MHz, as a share of its period (row clk_fb_min_phase) |

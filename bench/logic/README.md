@@ -1,91 +1,53 @@
 # Logic bench
 
-The logic bench runs the Verilated zebrel_logic inside the loop model's DCO, divider, detector
-and reference, and checks the logic's outputs and registers against expectations that the bench
-works out for itself from the register map and the model tables. It then runs the Icarus reset
-test.
+zebrel-logic-bench runs the Verilated zebrel_logic inside the loop model's DCO, divider, detector
+and reference, and checks its outputs and registers against expectations that it works out from the
+register map and the tables. bench/logic/run, the sign-off command bench `logic`, builds it with
+CMake, runs every case and then the Icarus reset test.
 
-The tables are typed from the plan's design values, not fitted at a corner of the kit:
-tests/cases/logic/tables_nominal.txt, tables_slow.txt and tables_fast.txt. The nominal design
-point has a linear DCO of 320 MHz with every unit off, 12 MHz a coarse unit and 0.426 MHz a fine
-unit, and a TDC of 50 ps a tap. The slow and fast points run the DCO at 0.7 and 1.3 times that, as
-the plan assumes for the extremes, with every delay scaled the other way. Each value carries its
-source in a comment. The sign-off command runs it as the command bench `logic`, whose figure logic.failures must
-be 0.
-
-The bench program, zebrel-logic-bench, is built by the project's CMake from the model library and
-the same Verilated logic as zebrel-model, so any change in rtl/ reaches it at the next build.
-
-## Running
-
-```
-bench/local tt bench/logic/run
-make logic-bench
-signoff sim signoff/zebrel.toml logic --corner tt
-```
-
-bench/logic/run configures and builds the program in build/cmake, runs every case with the three
-design tables, and runs tests/rtl/run.sh with tb_reset alone. A missing or garbled table stops the
-bench, and a reset test that cannot run counts as a failure. The script exits non-zero when the
-build, a table, the program or the reset test cannot run.
-
-You can run one case of the program on its own:
-
-```
-build/bin/zebrel-logic-bench --nominal tests/cases/logic/tables_nominal.txt \
-  --slow tests/cases/logic/tables_slow.txt --fast tests/cases/logic/tables_fast.txt --case combiner
-```
+The tables are typed from the design targets, each value with its source (tests/cases/logic), so no
+corner of the kit bears on the bench. The nominal point takes the targets at tt, and the slow and
+fast points scale the DCO by 0.7 and 1.3 and the delays the other way.
 
 ## Cases
 
-Each case prints its name, one line for every check with pass or FAIL, and its result. Detector
-errors are forced through the model's detector, which keeps its timing and toggle and only takes
-the bench's decision.
+| Case | Set-up and checks |
+|---|---|
+| cold_start | N 9, 12, 15 (nominal), 15 (slow), 9 (fast), target slid over a coarse step in 8 places: search on the logic's counts, nearer band, register 11, lock in 12000 cycles without lol |
+| cal_fail | targets 10% beyond both DCO ends, clk_fb stopped in the search: cal_fail, state 7, enables held |
+| refused_writes | every register: a refused word keeps the value and raises bad_write until a restart |
+| stopped_input | neighbour halted high or low: channel stopped, fed as zero, lol within 16 cycles |
+| band_change | DCO slowing: coarse up one and fine down by FINE_PER_COARSE on one clk_fb edge, no lol |
+| mesh_restart | bidirectional 2x2, each node restarted: bidirectional set off within 4 cycles of mesh_locked falling, back 256 to 260 cycles after it rises |
+| opposite_channels | channels at +15 and -15: ERROR 0, locked stays low, then +1 and -1 lock |
+| combiner | 13 weight sets, 6 error vectors: ERROR is the weighted sum over four |
+| disable | CTRL enable = 0: locked falls and lol rises within 8 cycles |
+| reference_restart | reference node restarts: link_en low within 4 cycles until its loop's first lock, no comparison on the facing channels, followers hold codes and links, the mesh relocks |
+| live_and_restarting | one neighbour restarts: the live channel stays within 13 LSB and 50 ps mean |
 
-| Case | Set-up | Checks |
-|---|---|---|
-| cold_start | one node in reference mode at N 9, 12 and 15 (nominal), N 15 (slow) and N 9 (fast), its DCO scaled so that the target slides over one coarse step in 8 places | the coarse code at the DCO in each search window follows the binary search on the logic's own COUNT values; each count lies within 2 of the table; the nearer of the final band and the one above is kept, and its fine span holds the target; the sequencer states; the measurement windows; register 11 within one LSB of the result of the logic's counts, and within the range that counts within 2 of the table give; locked within 12000 cycles without lol; enable pairs |
-| cal_fail | N x 50 MHz 10% beyond the slowest code (N 15) and the fastest (N 9); clk_fb stopped in the third search window | the search ends at code 63 or 0 on the wrong side; cal_fail and state 7; no change of the enables and CODES at fine 32 for 512 cycles; cal_fail within 345 cycles of the stop |
-| refused_writes | a stopped node | reset values; every word of CTRL, DIV, the weights, the gains, LOCK and CAL, the boundaries of FINE_PER_COARSE, some words of CAL_FINE and of the read-only registers: a refused word leaves the value and raises bad_write (port and STATUS) until a restart clears it, an accepted one reads back without its reserved bits; a read-modify-write of DIV is accepted, and DIV is taken at restart |
-| stopped_input | node (0,1) of a locked unidirectional 2x2 halted with clk_fb low, then high | node (1,1) flags channel N as stopped and raises lol within 16 cycles; with channel W forced to +-1, ERROR reads +-2 quarter codes, so channel N feeds zero |
-| band_change | one node locked from cold at N 12, its DCO slowing by one fine step every 256 cycles | one coarse step up; the coarse enables and the fine code move in the same evaluation, at a falling clk_fb edge, by the FINE_PER_COARSE of register 11 within 2 codes; no other fine step of 3 codes within 8 cycles; no saturated comparison from 64 cycles before the step; no lol |
-| mesh_restart | a 2x2 in bidirectional lock, each node restarted in turn | mesh_locked falls within 16 cycles; every other node drops the bidirectional set within 4 cycles of that; the set returns 256 to 260 cycles after mesh_locked rises again; no lol on the restarted node |
-| opposite_channels | node (1,1) of a locked unidirectional 2x2 (N 2, W 2) restarted warm with N forced to +15 and W to -15 | ERROR reads 0, both channels live, locked and lol stay low for 1024 cycles; with +1 and -1 instead, locked rises |
-| combiner | centre node of a 3x3 with 13 weight sets that put every code on every channel, least gains, and 6 forced error vectors each | ERROR equals the sum of weight times error over four, with weights 0, 1, 2 and 4 |
-| disable | one node locked from cold at N 12, then CTRL enable = 0, which stops its oscillator | dco_en low; locked falls and lol rises within 8 cycles of the write, on the ports and in STATUS; the next start clears lol within 4 cycles and locks again |
-| reference_restart | a 2x2 in bidirectional lock restarts the reference node (0,0) | link_en of (0,0) falls within 4 cycles and rises within 6 cycles after its locked; no comparison on the channels that face it in between; (0,1) and (1,0) flag the channel stopped within 16 cycles, hold their coarse code and their fine code within 4, and keep link_en high through their lol; bidirectional lock again within 12000 cycles, with no lol on (0,0) |
-| live_and_restarting | node (0,1) of a locked unidirectional 2x2 restarts, so (1,1) keeps W live and loses N | the link_en checks for (0,1); (1,1) flags N stopped, keeps W live, holds its codes and its link_en, and tracks (1,0) on W with no comparison beyond 13 and a mean within 50 ps; the 2x2 locks again |
+A lol on a follower of a restarted node is printed and not judged.
 
-The reset test (tests/rtl/tb_reset.sv) runs clk_fb and clk_half at the divider's N = 15 phases from
-time 0, with the detector outputs and mesh_locked unknown through the band search. It locks the
-node with a detector that alternates +1 and -1, stops clk_fb and clk_half, checks that lol rises
-within 8 cycles, disables the node, reads STATUS and lets a restart time out. Every output is
-sampled every 0.5 ns, and an unknown one in any sample fails.
-
-A lol on a node that follows a restarted node is printed but not judged, since that node has lost
-its input while the restarted node searches its band.
+tb_reset runs clk_fb and clk_half at the N = 15 phases from time 0, with the detector outputs and
+mesh_locked unknown through the band search. It locks, stops the clocks, disables the node and lets
+a restart time out. An output that is unknown in any 0.5 ns sample fails.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| bench_checks | checks that the program made |
-| bench_failures | checks that failed |
+| bench_checks, bench_failures | checks made and failed by zebrel-logic-bench |
 | reset_failures | failures of tb_reset, at least 1 when it could not run |
-| bench_cpu_s | CPU of the program and the reset test, build excluded |
-| failures | bench_failures + reset_failures, the figure of the logic_bench row |
+| failures | bench_failures + reset_failures (row logic_bench) |
+| bench_cpu_s | CPU of the cases and the reset test |
 
-## Known misses
+No case is listed as a known miss. The planted fault tests/faults/combiner_weight_three.patch maps
+weight code 3 to a weight of 3, so a reference node (code 3 on channel N) gets no error and cannot
+lock.
 
-None. The stopped_input case failed its two checks for a clock stopped high until the detector's
-toggle was made to follow input b (failure note "A neighbour clock stopped high still feeds the
-filter").
+## Commands
 
-## Planted fault
-
-tests/faults/combiner_weight_three.patch makes the combiner weigh code 3 by 3 instead of 4. Code 3
-is the reference node's weight on channel N, so with the patch no channel of weight code 3 feeds
-the filter and no node locks. In a copy of the tree with the patch, `bench/logic/run` (model, the
-three design tables) failed 49 checks in every case but cal_fail and refused_writes, the reset
-test still passing (bench_failures 49, reset_failures 0). Without the patch the same bench read
-bench_failures 0.
+| Command | What it runs |
+|---|---|
+| `signoff sim signoff/zebrel.toml logic --corner tt` | the bench as the sign-off command runs it |
+| `make logic-bench` | bench/logic/run into build/logic-bench/run |
+| `build/bin/zebrel-logic-bench --nominal FILE --slow FILE --fast FILE --case combiner` | one case |

@@ -17,8 +17,8 @@ Fix: the start run keeps every block on transistors but the detector, which is t
 fitted stand-in. Its DCO is written again with the units of each stage that share an enable level
 merged into one unit of multiplier m, which is exact while the filter has not acted, and the bench
 checks in every start run that the logic drove each merged group's enables alike up to the first
-counted comparison. The settling runs leave out the logic loads. See bench/loop/README.md (Start
-run, CPU time, Scatter of the settling figures) for the figures.
+counted comparison. The settling runs leave out the logic loads. The loop bench's guide of
+revision 3e40647 (sections Start run, CPU time, Scatter of the settling figures) gives the figures.
 
 A first version of that check failed the start run at tt: fine units 40 to 42 parted from their
 groups by 1.35 V. The start error there saturates the detector, so the filter's first code jumps

@@ -53,6 +53,9 @@ constexpr long sweep_short_window = 30;
 // that the lag it adds to the type II loop stays near 12 ps.
 constexpr long drift_codes_cycles = 256;
 constexpr long drift_after = 512;
+// Hold cycles between lock and the start of the drift. They are not multiples of the drift step, so
+// each run meets its band change at another phase of the dither.
+const std::vector<long> drift_offsets = {0, 61, 122, 183};
 // A stopped channel is seen at the second capture without a toggle, and lol follows after 8
 // cycles, so lol must rise within 16. Fed as zero, the channel lets the fine code move by the
 // dither and the limit cycle only, within 4 codes of its value at the stop.
@@ -1356,21 +1359,38 @@ void scenario_calibrate(const Table& table, const LogicFactory& logic, const Sce
 
 // ---------------------------------------------------------------- drift
 
-void scenario_drift(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
-                    std::ostream& progress) {
-    const double begin = cpu_seconds();
+struct DriftRun {
+    long change = -1;
+    int coarse = 0;
+    int changes = 0;
+    double rate = 0.0;
+    double fine_per_coarse = 0.0;
+    double fine_per_coarse_true = 0.0;
+    double excursion_ps = 0.0;
+    double before_ps = 0.0;
+    bool lol = false;
+    long violations = 0;
+};
+
+// Lock one node from cold, wait offset cycles, then drift its DCO by one fine step every
+// drift_codes_cycles, slower (upward) so that the loop raises the fine code or faster so that it
+// lowers it, until drift_after cycles past the first band change
+DriftRun run_drift(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, bool upward,
+                   long offset, std::ostream& progress) {
     const DcoCurve curve(table);
     auto mesh = single_node(table, logic, options);
     if (cold_start(*mesh, options.divide, cold_budget) < 0) {
         throw std::runtime_error("drift: the node did not lock from cold");
     }
-    mesh->run(bidirectional_hold);
-    const unsigned register11 = read_register(*mesh, 0, reg_fine_per_coarse);
+    mesh->run(bidirectional_hold + offset);
+    DriftRun run;
+    run.fine_per_coarse = (read_register(*mesh, 0, reg_fine_per_coarse) & fine_per_coarse_mask) / 4.0;
 
-    // Slow the DCO by one fine step every drift_codes_cycles, so that the loop raises the fine code
-    const int coarse = mesh->coarse(0);
-    const double relative_step = curve.fine_slope(coarse, mesh->fine(0)) / mesh->frequency(0);
-    const double rate = relative_step / drift_codes_cycles;
+    // Record the north error
+    run.coarse = mesh->coarse(0);
+    const double relative_step = curve.fine_slope(run.coarse, mesh->fine(0)) / mesh->frequency(0);
+    run.rate = relative_step / drift_codes_cycles;
+    const double sign = upward ? -1.0 : 1.0;
     ErrorLog log;
     mesh->on_comparison = [&](const Comparison& comparison) {
         if (comparison.channel == north) {
@@ -1378,53 +1398,85 @@ void scenario_drift(const Table& table, const LogicFactory& logic, const Scenari
             log.error_s.push_back(comparison.t_a - comparison.t_b);
         }
     };
+
+    // Drift until drift_after cycles past the first band change
     const long start = mesh->cycle();
-    long change = -1;
-    int changes = 0;
-    int last_coarse = coarse;
+    int last_coarse = run.coarse;
     int fine_before = mesh->fine(0);
-    bool lol = false;
     const long budget = drift_codes_cycles * 64 + drift_after;
     mesh->run(budget, [&] {
-        mesh->set_frequency_factor(0, 1.0 - rate * double(mesh->cycle() - start));
-        lol = lol || mesh->outputs(0).lol;
-        if (change < 0 && mesh->coarse(0) == coarse) {
+        mesh->set_frequency_factor(0, 1.0 + sign * run.rate * double(mesh->cycle() - start));
+        run.lol = run.lol || mesh->outputs(0).lol;
+        if (run.change < 0 && mesh->coarse(0) == run.coarse) {
             fine_before = mesh->fine(0);
         }
         if (mesh->coarse(0) != last_coarse) {
-            ++changes;
+            ++run.changes;
             last_coarse = mesh->coarse(0);
-            if (change < 0) {
-                change = mesh->cycle();
+            if (run.change < 0) {
+                run.change = mesh->cycle();
             }
         }
-        return change < 0 || mesh->cycle() < change + drift_after;
+        return run.change < 0 || mesh->cycle() < run.change + drift_after;
     });
-    if (change < 0) {
+    if (run.change < 0) {
         throw std::runtime_error("drift: no band change within " + std::to_string(budget) + " cycles");
     }
 
-    double excursion = 0.0;
-    double before = 0.0;
+    // Take the largest error around the change and before it
     for (std::size_t k = 0; k < log.cycle.size(); ++k) {
         const double magnitude = std::abs(log.error_s[k]) * 1e12;
-        if (log.cycle[k] >= change - 64 && log.cycle[k] <= change + drift_after) {
-            excursion = std::max(excursion, magnitude);
-        } else if (log.cycle[k] >= change - 512 && log.cycle[k] < change - 64) {
-            before = std::max(before, magnitude);
+        if (log.cycle[k] >= run.change - 64 && log.cycle[k] <= run.change + drift_after) {
+            run.excursion_ps = std::max(run.excursion_ps, magnitude);
+        } else if (log.cycle[k] >= run.change - 512 && log.cycle[k] < run.change - 64) {
+            run.before_ps = std::max(run.before_ps, magnitude);
         }
     }
-    progress << "drift: band change at cycle " << change << " from coarse " << coarse << ", largest error "
-             << excursion << " ps against " << before << " ps before\n";
+    const int lower = upward ? run.coarse : run.coarse - 1;
+    run.fine_per_coarse_true = curve.fine_per_coarse(std::max(lower, 0), fine_before);
+    run.violations = violations(*mesh, progress);
+    return run;
+}
 
-    figures.number("drift_rate_ppm_per_us", rate * reference_hz * 1e-6 * 1e6, 3);
-    figures.count("drift_band_changes", changes);
-    figures.number("drift_fine_per_coarse", (register11 & fine_per_coarse_mask) / 4.0, 2);
-    figures.number("drift_fine_per_coarse_true", curve.fine_per_coarse(coarse, fine_before), 2);
-    figures.number("drift_excursion_ps", excursion, 2);
+void scenario_drift(const Table& table, const LogicFactory& logic, const ScenarioOptions& options, Figures& figures,
+                    std::ostream& progress) {
+    const double begin = cpu_seconds();
+    DriftRun worst;
+    std::string worst_name;
+    double before = 0.0;
+    bool lol = false;
+    long code_violations = 0;
+    int changes = 0;
+
+    // Run both directions from each offset
+    for (const bool upward : {true, false}) {
+        for (std::size_t index = 0; index < drift_offsets.size(); ++index) {
+            const std::string name = std::string(upward ? "up_" : "down_") + std::to_string(index);
+            const DriftRun run = run_drift(table, logic, options, upward, drift_offsets[index], progress);
+            progress << "drift: " << name << ", band change at cycle " << run.change << " from coarse " << run.coarse
+                     << ", largest error " << run.excursion_ps << " ps against " << run.before_ps << " ps before\n";
+            figures.number("drift_" + name + "_excursion_ps", run.excursion_ps, 2);
+            if (worst_name.empty() || run.excursion_ps > worst.excursion_ps) {
+                worst = run;
+                worst_name = name;
+            }
+            before = std::max(before, run.before_ps);
+            lol = lol || run.lol;
+            code_violations += run.violations;
+            changes = std::max(changes, run.changes);
+        }
+    }
+
+    figures.count("drift_runs", 2 * long(drift_offsets.size()));
+    figures.text("drift_worst_run", worst_name);
+    figures.number("drift_rate_ppm_per_us", worst.rate * reference_hz * 1e-6 * 1e6, 3);
+    figures.count("drift_band_changes_most", changes);
+    figures.number("drift_fine_per_coarse", worst.fine_per_coarse, 2);
+    figures.number("drift_fine_per_coarse_true", worst.fine_per_coarse_true, 2);
+    figures.number("drift_excursion_ps", worst.excursion_ps, 2);
     figures.number("drift_before_ps", before, 2);
     figures.count("drift_lol", lol ? 1 : 0);
-    figures.count("drift_code_violations", violations(*mesh, progress));
+    figures.count("drift_code_violations", code_violations);
     figures.number("drift_cpu_s", cpu_seconds() - begin, 2);
 }
 

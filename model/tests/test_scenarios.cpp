@@ -222,5 +222,32 @@ TEST(Mesh4, PrintsTheWorstSeedAndEachSeedOnProgress) {
     EXPECT_EQ(second.at("mesh4_first_seed"), 2.0);
 }
 
+TEST(Drift, WorstOfBothDirectionsAndEveryOffset) {
+    ScenarioOptions options;
+    std::string progress;
+    std::printf("drift: both directions from four offsets on the typed table\n");
+    const auto figures = run("drift", options, &progress);
+
+    // Read every run's line and the worst
+    double worst = -1.0;
+    int runs = 0;
+    for (const char* direction : {"up", "down"}) {
+        for (int index = 0; index < 4; ++index) {
+            const std::string name = std::string("drift_") + direction + "_" + std::to_string(index) + "_excursion_ps";
+            ASSERT_TRUE(figures.count(name)) << name;
+            worst = std::max(worst, figures.at(name));
+            ++runs;
+        }
+    }
+    EXPECT_EQ(runs, 8);
+    EXPECT_EQ(figures.at("drift_runs"), 8.0);
+    EXPECT_NEAR(figures.at("drift_excursion_ps"), worst, 0.006);
+    EXPECT_GE(figures.at("drift_band_changes_most"), 1.0);
+
+    // Each direction's band change is on the progress lines, one from each side of the locked band
+    EXPECT_NE(progress.find("drift: up_0, band change"), std::string::npos);
+    EXPECT_NE(progress.find("drift: down_3, band change"), std::string::npos);
+}
+
 }  // namespace
 }  // namespace zebrel::model

@@ -89,7 +89,7 @@ count of reference cycles, never at a time.
 | mesh4 | 4x4 starts to bidirectional lock from 8 seeds (`--mesh4-seeds`), each followed by 1024 cycles in which every DCO edge of a node is paired with the nearest edge of each neighbour | mesh4_neighbour_error_ps of the worst seed, with the largest mean and spread of a pair in it; each seed's figure on stderr |
 | margins | the linearised loop at each N (fine step at the operating point, TDC LSB, gains with the logic's own gain scale, the latency probed in lock at that N, the DCO held over each cycle) and the modes of the 2x2 and 4x4 for both weight sets, at the measured gain scale and one register step either side | margin_*_least_deg, margin_least_step_down_deg, margin_least_step_up_deg, margin_least_step_move_deg, margin_gain_scale_step, margin_N*_gain_scale, margin_N*_latency_cycles |
 | sweep | one node at N = 9 to 15 (or the one N of `--sweep-divide`) with the integrator fraction swept over one fine code in 16 steps, 1024 cycles settled and 1024 measured | sweep_worst_pp_ps over the 1024 cycles, sweep_short_worst_pp_ps over the worst 30 cycles, sweep_N*_mean_ps |
-| drift | one node locked from cold while its DCO slows by one fine code each 256 cycles, through a band change | drift_excursion_ps, drift_lol |
+| drift | one node locked from cold while its DCO slows (up) or speeds up (down) by one fine code each 256 cycles, through a band change, from 4 hold offsets after lock in each direction | drift_up_K_excursion_ps and drift_down_K_excursion_ps of each run, drift_excursion_ps the worst of them, drift_lol set by any run |
 | stopped | node (0,1) of a locked 2x2 stops with clk_fb low, then with clk_fb high, then restarts so that its links stay off while it starts again; node (1,1) takes it on N | stopped_lol, stopped_feeds_zero, and for each case (stopped_low, stopped_high, stopped_link) its _lol, _lol_cycles, _code_excursion_codes, _coarse_moved, _west_error_mean_ps and _feeds_zero |
 | calibrate | one node's cold start at the N of `--divide`, not part of `all` | calibrate_register11, calibrate_gain_scale, calibrate_coarse, calibrate_fine, calibrate_lock_us |
 

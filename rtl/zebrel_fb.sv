@@ -1,5 +1,8 @@
 // Feedback clock domain
 module zebrel_fb #(
+  parameter int          BOOST_SHIFT          = 1,
+  parameter int          BOOST_INTEGRAL_SHIFT = 2,
+  parameter int          BOOST_LOG2           = 6,
   parameter logic [5:0]  PRESET_COARSE = 6'd32,
   parameter logic [15:0] PRESET_FINE   = 16'h8000
 ) (
@@ -67,6 +70,15 @@ module zebrel_fb #(
   logic            step_down;
   logic            step_up_held;
   logic            step_down_held;
+  logic            changed;
+  logic [BOOST_LOG2:0] boost_timer;
+  logic            boost;
+  logic [26:0]     kp_used;
+  logic [28:0]     kp_triple_used;
+  logic [27:0]     kp_negated_used;
+  logic [29:0]     kp_triple_negated_used;
+  logic [26:0]     ki_used;
+  logic [28:0]     ki_triple_used;
   logic            blocked;
   logic            carry_fall;
   logic            carry_rise;
@@ -151,8 +163,8 @@ module zebrel_fb #(
   // Filter
   zebrel_pi #(.PRESET_FINE(PRESET_FINE)) pi (
     .clk_fb(clk_fb), .rst_n(rst_n), .run(running), .load(load_now), .load_fine(load_fine),
-    .kp_gain(kp_gain), .kp_triple(kp_triple), .kp_negated(kp_negated), .kp_triple_negated(kp_triple_negated),
-    .ki_gain(ki_gain), .ki_triple(ki_triple), .low_select(low_select), .high_select(high_select),
+    .kp_gain(kp_used), .kp_triple(kp_triple_used), .kp_negated(kp_negated_used),
+    .kp_triple_negated(kp_triple_negated_used), .ki_gain(ki_used), .ki_triple(ki_triple_used), .low_select(low_select), .high_select(high_select),
     .negative(negative), .integral_low_select(integral_low_select), .integral_high_select(integral_high_select),
     .integral_negative(integral_negative), .fine_per_coarse(per_coarse), .step_up(step_up),
     .step_down(step_down), .x(x), .fraction_copies(fraction_copies),
@@ -172,8 +184,41 @@ module zebrel_fb #(
     .clk_fb(clk_fb), .rst_n(rst_n), .enable(running), .trusted(tracking), .restart(load_now || clear_now),
     .apply(apply), .blocked(blocked), .settled(settled), .register_step(fine_per_coarse), .x(x),
     .coarse(coarse_code), .fine_per_coarse(per_coarse), .measuring(measuring), .probing(probing),
-    .step_up(step_up), .step_down(step_down)
+    .step_up(step_up), .step_down(step_down), .changed(changed)
   );
+
+  // Double Kp and quadruple Ki for 64 cycles after each tracked band change, so that the step that the
+  // FINE_PER_COARSE estimate leaves is pulled in at twice the bandwidth with the same damping. Four and sixteen
+  // times lost lock at ff in the model.
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n)
+      boost_timer <= '0;
+    else if (load_now || clear_now)
+      boost_timer <= '0;
+    else if (changed)
+      boost_timer <= (BOOST_LOG2+1)'(1 << BOOST_LOG2);
+    else if (boost_timer != '0)
+      boost_timer <= boost_timer - 1'b1;
+
+  assign boost = boost_timer != '0;
+
+  // Register the gains in use, so that the boost adds no logic to the filter's paths
+  always_ff @(posedge clk_fb or negedge rst_n)
+    if (!rst_n) begin
+      kp_used                <= '0;
+      kp_triple_used         <= '0;
+      kp_negated_used        <= '0;
+      kp_triple_negated_used <= '0;
+      ki_used                <= '0;
+      ki_triple_used         <= '0;
+    end else begin
+      kp_used                <= boost ? kp_gain << BOOST_SHIFT : kp_gain;
+      kp_triple_used         <= boost ? kp_triple << BOOST_SHIFT : kp_triple;
+      kp_negated_used        <= boost ? kp_negated << BOOST_SHIFT : kp_negated;
+      kp_triple_negated_used <= boost ? kp_triple_negated << BOOST_SHIFT : kp_triple_negated;
+      ki_used                <= boost ? ki_gain << BOOST_INTEGRAL_SHIFT : ki_gain;
+      ki_triple_used         <= boost ? ki_triple << BOOST_INTEGRAL_SHIFT : ki_triple;
+    end
 
   // Step the coarse code one cycle after the decision, on the edge where x takes the step from the integrator. A
   // load on the edge between drops the step.

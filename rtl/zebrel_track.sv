@@ -17,7 +17,8 @@ module zebrel_track #(
   output logic        measuring,
   output logic        probing,
   output logic        step_up,
-  output logic        step_down
+  output logic        step_down,
+  output logic        changed
 );
 
   localparam logic [2:0] IDLE   = 3'd0;
@@ -54,6 +55,10 @@ module zebrel_track #(
   logic                  usable;
   logic                  probe;
   logic                  probe_back;
+  logic                  second;
+  logic                  other_fits;
+  logic [7:0]            step_above;
+  logic [7:0]            step_below;
 
   // Track once the step is trusted from the register or measured here
   assign known = enable && (trusted || done) && phase == IDLE;
@@ -72,6 +77,8 @@ module zebrel_track #(
 
   assign step_up   = (fire && high) || (probe && probe_up) || (probe_back && !probe_up);
   assign step_down = (fire && low) || (probe && !probe_up) || (probe_back && probe_up);
+
+  assign changed = fire;
 
   assign measuring = phase != IDLE;
   assign probing   = phase != IDLE && phase != WAIT;
@@ -100,6 +107,11 @@ module zebrel_track #(
   assign measured = 9'((moved + 27'(1 << 17)) >> 18);
   assign usable   = !moved[26] && measured >= 9'd16 && measured <= 9'd255;
 
+  // Probe the other direction as well when the locked code leaves room for it, two codes to spare. The settled x
+  // before the first probe stands for the locked code.
+  assign other_fits = probe_up ? 7'(sum_before[25:20]) + 7'(step_above[7:2]) + 7'd2 <= 7'd62 :
+                                 7'(sum_before[25:20]) >= 7'(step_below[7:2]) + 7'd3;
+
   // Measure the coarse step in closed loop before the first band change. A stopped channel or a clamped x spoils
   // the reading, and the register value is kept then.
   always_ff @(posedge clk_fb or negedge rst_n)
@@ -112,15 +124,35 @@ module zebrel_track #(
       refined         <= 1'b0;
       sum_before      <= '0;
       sum_after       <= '0;
+      second          <= 1'b0;
+      step_above      <= '0;
+      step_below      <= '0;
       fine_per_coarse <= '0;
     end else begin
-      if (apply && (restart || !refined))
+      // Offer the step of the next change, the one just measured on the way back
+      if (phase == TALLY && usable && !spoiled)
+        fine_per_coarse <= measured[7:0];
+      else
+        fine_per_coarse <= (measuring ? probe_up : x[17]) ? step_above : step_below;
+
+      // Keep the step of the band pair just crossed for the way back, and the other as the estimate of the next
+      // pair
+      if (fire && high)
+        step_below <= step_above;
+      if (fire && low)
+        step_above <= step_below;
+
+      if (apply && (restart || !refined)) begin
         fine_per_coarse <= register_step;
+        step_above      <= register_step;
+        step_below      <= register_step;
+      end
 
       if (restart) begin
         phase   <= IDLE;
         done    <= 1'b0;
         refined <= 1'b0;
+        second  <= 1'b0;
       end else if (!enable)
         phase <= IDLE;
       else
@@ -130,12 +162,14 @@ module zebrel_track #(
               phase <= WAIT;
 
           WAIT:
-            if (trusted)
-              phase <= IDLE;
-            else if (settled) begin
+            if (trusted) begin
+              phase  <= IDLE;
+              second <= 1'b0;
+            end else if (settled) begin
               phase      <= BEFORE;
               timer      <= '0;
-              probe_up   <= (x[17] && coarse != 6'd63) || coarse == 6'd0;
+              if (!second)
+                probe_up <= (x[17] && coarse != 6'd63) || coarse == 6'd0;
               spoiled    <= 1'b0;
               sum_before <= '0;
             end
@@ -169,19 +203,31 @@ module zebrel_track #(
           end
 
           // Take the difference of the two sums one cycle after the last, so that the sum of x and the
-          // difference are not in one cycle
+          // difference are not in one cycle. The first reading also stands for the other direction until that is
+          // measured.
           TALLY: begin
             phase <= BACK;
             if (usable && !spoiled) begin
-              fine_per_coarse <= measured[7:0];
-              refined         <= 1'b1;
-            end
+              refined <= 1'b1;
+              if (probe_up || !second)
+                step_above <= measured[7:0];
+              if (!probe_up || !second)
+                step_below <= measured[7:0];
+            end else
+              second <= 1'b1;
           end
 
-          default: begin
-            phase <= IDLE;
-            done  <= 1'b1;
-          end
+          // Return, then settle and probe the other direction if it fits, from the same locked code
+          default:
+            if (!second && other_fits && coarse != (probe_up ? 6'd1 : 6'd62)) begin
+              phase    <= WAIT;
+              second   <= 1'b1;
+              probe_up <= !probe_up;
+            end else begin
+              phase  <= IDLE;
+              second <= 1'b0;
+              done   <= 1'b1;
+            end
         endcase
     end
 

@@ -69,6 +69,17 @@ module tb_track;
   real  target = 0.0;
   real  phase_ps = 0.0;
   int   error_now = -1;
+  real  step_above = STEP_TRUE;
+  real  step_below = STEP_TRUE;
+
+  // Place a coarse code in fine codes, with the pairs on either side of band 36 taking their own steps
+  function automatic real coarse_codes(input int code);
+    if (code > 36)
+      return 36.0 * STEP_TRUE + step_above + real'(code - 37) * STEP_TRUE;
+    else if (code < 36)
+      return 36.0 * STEP_TRUE - step_below - real'(35 - code) * STEP_TRUE;
+    return 36.0 * STEP_TRUE;
+  endfunction
 
   function automatic int loop_error(input real phase);
     int count;
@@ -82,7 +93,7 @@ module tb_track;
 
   always @(posedge clk_fb)
     if (closed) begin
-      phase_ps = phase_ps + PS_PER_CODE * (target - (real'(coarse_code) * STEP_TRUE + real'(dut.x) / 4096.0));
+      phase_ps = phase_ps + PS_PER_CODE * (target - (coarse_codes(int'(coarse_code)) + real'(dut.x) / 4096.0));
       error_now = loop_error(phase_ps);
     end
 
@@ -152,6 +163,32 @@ module tb_track;
     while (int'(coarse_code) == start_coarse && count < limit) begin
       @(posedge clk_fb) #0.2;
       count++;
+    end
+  endtask
+
+  // Move the target by rate codes a cycle until 300 cycles past the next coarse move, and give the largest phase
+  // after it
+  task automatic drift_through_change(input real rate, input int limit, output real worst_ps);
+    int since;
+    int cycles;
+    int start_moves;
+    worst_ps = 0.0;
+    since = -1;
+    cycles = 0;
+    start_moves = coarse_moves;
+    while (cycles < limit && (since < 0 || since < 300)) begin
+      @(posedge clk_fb) #0.2;
+      target = target + rate;
+      cycles++;
+      if (since < 0 && coarse_moves != start_moves)
+        since = 0;
+      else if (since >= 0) begin
+        since++;
+        if (phase_ps > worst_ps)
+          worst_ps = phase_ps;
+        if (-phase_ps > worst_ps)
+          worst_ps = -phase_ps;
+      end
     end
   endtask
 
@@ -269,24 +306,7 @@ module tb_track;
     $display("track: band change with the refined value");
     begin
       real worst_ps;
-      int since;
-      worst_ps = 0.0;
-      since = -1;
-      count = 0;
-      while (count < 8000 && (since < 0 || since < 300)) begin
-        @(posedge clk_fb) #0.2;
-        target = target + 1.0 / 256.0;
-        count++;
-        if (since < 0 && coarse_moves != moves)
-          since = 0;
-        else if (since >= 0) begin
-          since++;
-          if (phase_ps > worst_ps)
-            worst_ps = phase_ps;
-          if (-phase_ps > worst_ps)
-            worst_ps = -phase_ps;
-        end
-      end
+      drift_through_change(1.0 / 256.0, 8000, worst_ps);
       check(coarse_moves == moves + 1 && coarse_code == 6'd37, $sformatf("one step up to %0d", coarse_code));
       check(fine_before - fine_after >= 30 && fine_before - fine_after <= 32,
             $sformatf("fine code %0d -> %0d on the coarse edge", fine_before, fine_after));
@@ -305,6 +325,69 @@ module tb_track;
     #0.2;
     check(coarse_moves == moves && dut.per_coarse == 8'd110 && locked && !dut.measuring,
           $sformatf("no coarse step, FINE_PER_COARSE %0.2f, locked", dut.per_coarse / 4.0));
+
+    // Lock where both probes fit, with pairs of 27 codes above band 36 and 28 below
+    $display("track: both directions measured, pairs of 27.00 above and 28.00 below");
+    track = 1'b0;
+    step_above = 27.0;
+    step_below = 28.0;
+    target = 36.0 * STEP_TRUE + 32.3;
+    phase_ps = 0.0;
+    configure(1'b1, 6'd36, 16'(32 << 10));
+    moves = coarse_moves;
+    count = 0;
+    repeat (4) @(posedge clk_fb);
+    while (!(locked && !dut.measuring) && count < 8000) begin
+      @(posedge clk_fb) #0.2;
+      count++;
+    end
+    check(locked && !lol && coarse_code == 6'd36 && coarse_moves == moves + 4,
+          $sformatf("locked after %0d cycles at coarse %0d, %0d coarse moves", count, coarse_code, coarse_moves - moves));
+    $display("  steps above %0.2f and below %0.2f", dut.band.step_above / 4.0, dut.band.step_below / 4.0);
+    check(dut.band.step_above >= 8'd107 && dut.band.step_above <= 8'd109,
+          $sformatf("step above %0.2f against 27.00", dut.band.step_above / 4.0));
+    check(dut.band.step_below >= 8'd111 && dut.band.step_below <= 8'd113,
+          $sformatf("step below %0.2f against 28.00", dut.band.step_below / 4.0));
+
+    // Drift down through a band change, which takes the step below
+    $display("track: band change down with the step below");
+    begin
+      real worst_ps;
+      logic [7:0] below;
+      below = dut.band.step_below;
+      moves = coarse_moves;
+      drift_through_change(-1.0 / 256.0, 12000, worst_ps);
+      check(coarse_moves == moves + 1 && coarse_code == 6'd35, $sformatf("one step down to %0d", coarse_code));
+      check(fine_after - fine_before >= 27 && fine_after - fine_before <= 29,
+            $sformatf("fine code %0d -> %0d on the coarse edge", fine_before, fine_after));
+      $display("  fine %0d -> %0d, largest phase %0.1f ps after the change", fine_before, fine_after, worst_ps);
+      check(worst_ps < LSB_PS && !lol, $sformatf("largest phase %0.1f ps in 300 cycles after the change", worst_ps));
+      check(dut.band.step_above == below,
+            $sformatf("the pair just crossed (%0.2f) is the step back up, %0.2f", below / 4.0,
+                      dut.band.step_above / 4.0));
+    end
+
+    // Drift back up through the same pair
+    $display("track: band change back up with the pair just crossed");
+    begin
+      real worst_ps;
+      moves = coarse_moves;
+      drift_through_change(1.0 / 256.0, 16000, worst_ps);
+      check(coarse_moves == moves + 1 && coarse_code == 6'd36, $sformatf("one step up to %0d", coarse_code));
+      $display("  fine %0d -> %0d, largest phase %0.1f ps after the change", fine_before, fine_after, worst_ps);
+      check(worst_ps < LSB_PS && !lol, $sformatf("largest phase %0.1f ps in 300 cycles after the change", worst_ps));
+    end
+
+    // A restart forgets both measured steps and takes register 11 again
+    $display("track: a restart forgets the measured steps");
+    track = 1'b1;
+    fine_per_coarse = 8'd120;
+    configure(1'b1, 6'd36, 16'(32 << 10));
+    repeat (2) @(posedge clk_fb);
+    #0.2;
+    check(dut.band.step_above == 8'd120 && dut.band.step_below == 8'd120 && dut.per_coarse == 8'd120,
+          $sformatf("steps %0.2f above and %0.2f below after the restart", dut.band.step_above / 4.0,
+                    dut.band.step_below / 4.0));
     closed = 1'b0;
 
     check(pair_misses == 0, $sformatf("an enable pair agreed at %0d of %0d edges", pair_misses, edges));

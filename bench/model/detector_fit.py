@@ -23,9 +23,9 @@ THRESHOLD_REFINE = {1: 5}
 THRESHOLD_REFINE_OTHERS = 2
 
 # Comparison timing, hold after the later rise and clearing time after the later fall
-# The first run takes a guess for the process, about a third above what the detector needs, and
-# ss's for any other. The later runs take the settling and clearing times that the first one
-# measured, with a margin.
+# The first run takes a guess for each locked corner, about a third above what the detector needs,
+# and ss's for any other corner, such as a crossing. The later runs take the settling and clearing
+# times that the first one measured, with a margin.
 FIRST_TIMING = {"tt": (2.3e-9, 2.2e-9), "ss": (3.0e-9, 3.2e-9), "ff": (1.8e-9, 1.7e-9)}
 TIMING_SHARE = 1.15
 TIMING_EXTRA = 150e-12
@@ -186,12 +186,12 @@ class DetectorFit:
                                  "the next comparison, so the comparisons follow too closely here")
         return rows
 
-    def first(self, process):
+    def first(self, corner):
         """Every second grid point on each side of zero, and the timing that the later runs take."""
         points = grid()
         zero = points.index(0)
         first = [points[k] for k in range(len(points)) if (k - zero) % FIRST_STRIDE == 0]
-        hold, gap = FIRST_TIMING.get(process, FIRST_TIMING["ss"])
+        hold, gap = FIRST_TIMING.get(corner, FIRST_TIMING["ss"])
         rows = self.run("detector_first", comparisons(order([delay * 1e-12 for delay in first]), hold, gap))
         if any(row["clear"] is None for row in rows):
             raise BenchError("detector_first: the TDC line end did not fall after a comparison")
@@ -237,8 +237,8 @@ class DetectorFit:
             return []
         return self.run(name, comparisons(order(delays), hold, gap))
 
-    def chain(self, process):
-        rows, hold, gap = self.first(process)
+    def chain(self, corner):
+        rows, hold, gap = self.first(corner)
         a_leads = bb_when_a_leads(rows)
         rows += self.inside_grid(rows, a_leads, hold, gap)
         candidates = self.refining_points(rows, a_leads)

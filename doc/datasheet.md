@@ -165,7 +165,8 @@ After reset, or after a restart, an enabled node starts on its own. A cold start
 searches the coarse band against the reference, counts the fine span and the coarse step, and then
 runs the loop with Kp and Ki normalised by the counted fine step. At its first lock, with locked
 still low, the node measures the coarse step again in closed loop, from the settled x on either side
-of one coarse step, and band tracking uses that value. Register 11 still reads the counted value,
+of one coarse step, on the band pair above and the one below where the locked code leaves room, and
+band tracking uses those values. Register 11 still reads the counted value,
 not the one in use. A warm start loads preset codes and runs the loop and band tracking at once,
 with the FINE_PER_COARSE of register 11. A node in bidirectional mode runs the unidirectional set
 until mesh_locked has been high for 256 reference cycles. The design guide "Zebrel node design"
@@ -178,8 +179,8 @@ describes each step.
 | cold start, restart to the run state, CAL window 2^9 | 3365 reference cycles (67 us) | tb_logic, `make rtl-test`, behavioural oscillator |
 | cold start, restart to the run state, CAL window 2^10 (default) | about 4900 reference cycles (98 us) | tb_sequencer, `make rtl-test` (search 1631, measurement 3277) |
 | cold start, restart to locked, CAL window 2^9 | 5270 reference cycles (105 us), 1905 of them after the run state | tb_logic, `make rtl-test`, behavioural oscillator |
-| closed-loop coarse step, first lock to locked | about 1600 clk_fb cycles | zebrel_track (256 + 1024 + 256 cycles and a lock window of 64), and the model's cold starts below |
-| cold start, restart to locked, N = 9, 12 and 15 | at worst 136.5 us at tt, 136.7 us at ss, 135.7 us at ff | `zebrel-model cold`, model, 24 starts a corner |
+| closed-loop coarse step, first lock to locked | about 1600 clk_fb cycles, about 3100 where the pair on the other side is probed too | zebrel_track (256 + 1024 + 256 cycles a probe and a lock window of 64), and the model's cold starts below |
+| cold start, restart to locked, N = 9, 12 and 15 | at worst 137.7 us at tt, 141.3 us at ss, 166.5 us at ff | `zebrel-model cold` on the committed tables, model, revision 2d20795, 24 starts a corner |
 | cal_fail, target beyond the slowest or fastest band | 1639 and 1892 reference cycles after the restart | logic bench, model |
 | cal_fail, clk_fb stopped | 64 reference cycles without an acknowledgement (69 after reset release) | tb_reset, `make rtl-test` |
 

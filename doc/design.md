@@ -202,9 +202,14 @@ FINE_PER_COARSE"). zebrel_track therefore measures the step in closed loop befor
    FINE_PER_COARSE moving x the other way. It steps up when x is in the upper half of the fine
    range and down when it is in the lower half, so the loop can settle on the same band.
 3. After 1024 cycles of settling, x is averaged over 256 cycles again. The difference of the two
-   averages, rounded to a quarter code, becomes the FINE_PER_COARSE that band tracking uses.
-4. The coarse code steps back with the new value, the lock detector starts a fresh window, and
-   band tracking is on from then.
+   averages, rounded to a quarter code, becomes the step of that band pair.
+4. The coarse code steps back with the new value. If the locked x leaves room, with two codes to
+   spare, for a step the other way, the same measurement is made on the pair on the other side.
+5. The lock detector starts a fresh window, and band tracking is on from then.
+
+Tracking keeps one step for the pair above and one for the pair below. A pair that could not be
+probed takes the other pair's measured step. After a band change, the step of the pair just
+crossed becomes the step for the way back.
 
 The lock detector is held clear from the first average to the step back, so the measurement can
 raise neither locked nor lol. The counted value is kept when a channel with a non-zero weight
@@ -212,12 +217,12 @@ stops, when x reaches 0 or 63.0 in the second average, or when the result lies o
 63.75 codes. The value in use stays until the next start. Register 11 still reads the counted
 value, not the one in use, because the clk_fb domain has no path back to the register block.
 
-The measurement adds about 1600 clk_fb cycles to a cold start after its first lock: the two
-averages, the settling and a fresh lock window. The step is exact for the part of the fine range
-that it crosses, and a band change crosses another part, where the fine steps of the DCO differ. At
-ff the model's drift scenario (`zebrel-model drift` with tests/cases/model/tables_ff.txt, model)
-measured 28.91 codes against the 29.56 of the table at the band change, which still leaves 0.6
-codes.
+The measurement adds about 1600 clk_fb cycles to a cold start after its first lock, and the
+second probe about 1500 more where it runs. Neighbouring band pairs differ by a few per cent (at
+ss, 31.15 codes for the pair 36/37 and 29.73 for 35/36 in the committed tables), and a coarse step
+of about 30 codes is nearly half the fine range, so a node locked above fine 33 or below fine 30
+can probe only one pair. The other direction then carries an error of one to two codes into its
+first band change (failure note "Band change excursion in either direction").
 
 ### Start time
 
@@ -225,9 +230,9 @@ A cold start takes about 4900 reference cycles (about 98 us) to the run state at
 window of 2^10, 1631 for the search and 3277 for the measurement in tb_sequencer (`make rtl-test`,
 with a modelled 6-cycle handshake). In the model's cold scenario (`zebrel-model cold` with
 tests/cases/model/tables_tt.txt, tables_ss.txt and tables_ff.txt, model), 24 starts at each corner
-at N = 9, 12 and 15 with the target slid over one coarse step, locked rose at worst 136.5 us after
-the restart at tt, 136.7 us at ss and 135.7 us at ff. Before the closed-loop coarse step the worst
-was about 104 us.
+at N = 9, 12 and 15 with the target slid over one coarse step, locked rose at worst 137.7 us after
+the restart at tt, 141.3 us at ss and 166.5 us at ff, where the second probe runs. Before the
+closed-loop coarse step the worst was about 104 us.
 
 ### Band tracking
 
@@ -240,6 +245,11 @@ at the following falling edge. FINE_PER_COARSE is the value measured in closed l
 start, or the counted one when that measurement was spoiled, and the value of register 11 after a
 warm start. Tracking does not step past code 0 or 63, and it is blocked while any channel with a
 non-zero weight is stopped.
+
+For 64 cycles after each tracked band change the filter runs with Kp doubled and Ki quadrupled,
+from registered copies of the gains, so that a step error is pulled in before the phase error
+passes the first TDC threshold. Larger factors (Kp times four, Ki times sixteen) lost lock at ff
+in the model.
 
 ## Warm start
 

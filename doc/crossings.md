@@ -93,7 +93,46 @@ that called the kit's .lib section of the process and so kept nominal resistors 
 Every divider row holds at both crossings. The receiver's hysteresis stays inside the 150 to 300 mV
 that the design sets.
 
+## Loop model
+
+The model fit ran at ss_cold and ff_hot (`bench/local --name CROSSING ... bench/model/fit --divide
+12`, into build/crossings-model/CROSSING, revision d0fef90, 275 and 303 s of CPU), and the model's
+scenarios ran on those tables with the logic of that revision. These are the crossings with the
+widest and the narrowest first TDC threshold. Every figure is from the model.
+
+| Row, figure | Limit | ss_cold | ff_hot |
+|---|---|---|---|
+| model_limit_cycle_sweep, sweep_worst_pp_ps | at most 45 | 34.74 (N = 12) | 38.59 (N = 9) |
+| model_phase_margin, margin_least_deg | at least 45 | 54.21 | 52.56 |
+| mesh_start, mesh_good_starts of 500 | at least 498 | 500 | 498 |
+| model_band_change_excursion, drift_excursion_ps | at most 50 | 31.10 | 105.70 |
+| model_band_change_lol, drift_lol | 0 | 0 | 0 |
+| relock (stretch), relock_us | at most 5 | 3.725 | 3.725 |
+| mesh_neighbour_error (stretch), mesh4_neighbour_error_ps | at most 60 | 117.30 | 55.79 |
+| model_stopped_neighbour_lol, _zero | 1, 1 | 1, 1 | 1, 1 |
+| model_fine_per_coarse_error (stretch), codes | within ±6 | -4.17 | -2.59 |
+| cold_lock_us_worst | | 138.22 | 168.42 |
+
+The wide first threshold at ss_cold leaves the loop's margin, limit cycle and band change inside
+their rows. Two rows fail or meet their limit exactly at ff_hot, and both are listed:
+
+- The band change excursion reads 105.70 ps drifting up (77 to 106 ps over the four offsets, 25
+  to 28 ps drifting down), for the same reason as at ss: the node can probe only one of the two
+  band pairs around its locked code, and the other carries the step of its neighbour pair into
+  the first change (failure note "Band change excursion in either direction").
+- mesh_start reads 498, the row's limit, with misses at seeds 314 and 479. In both, node (1,0)
+  (at coarse 25, fine 32 to 37) made its second closed-loop probe downwards with the 28.8-code
+  step measured on the pair above, while the pair below needs 33.9 codes at ff_hot. x clamped at 63,
+  the node's clk_fb slipped by about 75 ps a cycle while its links were on, and its follower
+  (1,1) raised lol within 20 cycles. The logic before the second probe (revision 82cecae) reads
+  both seeds good. The room check of the second probe allows two codes for the difference
+  between the two pairs, and at ff_hot neighbouring coarse steps differ by 5 codes.
+
+The ff_hot fit first failed because its detector run took ff's guess of the comparison timing,
+which is too short when hot at 1.71 V. The first run now takes the slow corner's guess at every
+corner that is not locked.
+
 ## Not run
 
 The DCO's single-step bench, the divider and receiver at ss_rc_low and ff_rc_high, the transistor
-loop and the model were not run at the crossings.
+loop at any crossing, and the model at ss_rc_low and ff_rc_high were not run.

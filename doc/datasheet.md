@@ -130,13 +130,12 @@ Detector channel (`make detector-tt`, schematic): TDC LSB 47.7 ps at tt, first T
 edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. With the earlier sizing of
 the arbiter, bench/detector/run gave an LSB of 58.8 ps at ss and 39.0 ps at ff (schematic).
 
-Logic: the Yosys script of `make rtl-synth` (build/rtl/synth.log) gives 21032 generic cells, of
-which 2016 are flops, and no latches, for the logic of revision 930ac43. The stock OpenROAD flow's
-synthesis for sky130hd gave 17782 cells (151036 um^2) for the same logic function, and its
-placement (`make flow-place`, run build/runs/flow-final3) has a worst clk_fb setup slack of
-+0.822 ns at ss_100C_1v60 and a worst hold slack of +0.197 ns at ff_n40C_1v95. The logic is not
-routed yet. The design guide "Zebrel node design", section Timing of the logic, gives the slack of
-each clock.
+Logic: the Yosys script of `make rtl-synth` (build/rtl/synth.log) gives 21672 generic cells and no
+latches for the logic of revision 2d20795. The stock OpenROAD flow's synthesis for sky130hd gave
+18629 cells (1.62E+05 um^2) for the same logic, and its placement (`make flow-place`, run
+build/runs/flow-band) has a worst clk_fb setup slack of +0.893 ns at ss_100C_1v60 and a worst hold
+slack of +0.197 ns at ff_n40C_1v95. The logic is not routed yet. The design guide "Zebrel node
+design", section Timing of the logic, gives the slack of each clock.
 
 ## Registers
 

@@ -384,12 +384,12 @@ are kept out of synthesis because their ripple chains missed the half-cycle path
 | setup, clk_half | ss_100C_1v60 | +4.186 ns | band counter |
 
 These figures come from an earlier placement of the logic (`make flow-place`, run
-build/flow-final3, 15911 cells after synthesis). The placement of the current logic, with a copy of
-x's fraction for each group of eight fine units and the integral path registered (run
-build/runs/flow-final3, 17782 cells and 151036 um^2 after synthesis, 2016 flops), reads +0.822 ns
-of worst clk_fb setup slack at ss_100C_1v60 (clk_fb_low, to a digit select of the integral rows),
-+0.842 ns for clk_fb, and +0.197 ns of hold slack at ff_n40C_1v95 (failure note "clk_fb setup
-slack below zero after placement at ss"). The filter's carry prefix is written bit by bit,
+build/flow-final3, 15911 cells after synthesis). The placement of the current logic (run
+build/runs/flow-band, logic of revision 2d20795, 18629 cells after synthesis), with a copy of x's
+fraction for each group of eight fine units, the integral path registered and a coarse step kept
+for each tracking direction, reads +0.893 ns of worst clk_fb setup slack at ss_100C_1v60
+(clk_fb_low, to a digit select of the integral rows), +1.017 ns for clk_fb, and +0.197 ns of hold
+slack at ff_n40C_1v95 (failure note "clk_fb setup slack below zero after placement at ss"). The filter's carry prefix is written bit by bit,
 because the same prefix written as whole-vector levels was mapped into a slower filter path that
 missed setup at ss_100C_1v60 by 0.475 to 1.031 ns once placed (failure note "Integrator setup
 miss after the carry rewrite"). Earlier placements read -2.565, +0.154, -0.443, -1.174,

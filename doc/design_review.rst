@@ -478,7 +478,8 @@ transistor runs) and in doc/crossings.md (the crossings of the corners).
      - The window starts at the first pair that a correction can reach, from the model's reach
        record, and zebrel-measure prints it (agreement_first_pair).
      - Unit test ``OneMoreCycleOfLatencyFails``. A model one cycle faster still passes at tt
-       (doc/failures/model-agreement-latency.md).
+       (doc/failures/model-agreement-latency.md). From the first reachable pair the ff figure
+       reads 20.8%, over its limit (``zebrel:spec:model_agreement``).
      - fixed, one listed miss (``model_agreement_faster_model``)
    * - G12
      - The logic bench ran on fitted tables from outside the sign-off command.
@@ -511,8 +512,11 @@ transistor runs) and in doc/crossings.md (the crossings of the corners).
      - minor
      - The settled window starts after the tail, judged by the settling test. The lock time and
        the two changes that would shorten it are written down. Neither change is built.
-     - Whole runs in doc/loop_whole_runs.md ("Lock time from a 300 ps start").
-     - partly fixed (``review_g16_entry_tail``)
+     - Whole runs in doc/loop_whole_runs.md ("Lock time from a 300 ps start"). In the sign-off
+       run the tail at ss takes the step run's lock entry to -101.27 ps against 100, so
+       lock_corners is missed at ss (failure note "Step run at ss misses its lock entry in the
+       tail").
+     - partly fixed (``review_g16_entry_tail``, ``zebrel:spec:lock_corners``)
    * - G17
      - The loop bench could not measure a run at N other than 12.
      - serious
@@ -543,7 +547,8 @@ transistor runs) and in doc/crossings.md (the crossings of the corners).
      - serious
      - A cheaper fit, a short settling run from the loop's lock point, and the CPU of each bench
        printed. The estimate for the benches still to come is in doc/ci_budget.md.
-     - ``.ci/run`` under /usr/bin/time on a clean clone (README).
+     - ``.ci/run`` under /usr/bin/time on a clean clone: 33.7 minutes and 170.4 CPU-minutes
+       (doc/ci_budget.md).
      - fixed
    * - P4
      - The planted arbiter_swapped_grants patch edits the schematic, which the extracted arbiter

@@ -47,69 +47,73 @@ The table gives every row of the specification and the project's own model rows 
 Block figures come from the schematics, simulated with junction areas and estimated wire loads.
 Model figures come from the event-driven loop model around the Verilated logic, with tables fitted
 from the schematics at the corner. No block is drawn yet, so no figure comes from an extracted
-layout. Every figure below comes from the sign-off run of revision fd78396 (`.ci/run` on a clean
+layout. Every figure below comes from the sign-off run of revision fdbd1f6 (`.ci/run` on a clean
 clone), in which each bench ran at each corner with the sign-off command's own netlists and fitted
 its own model tables.
 
 | Row | Limit | tt | ss | ff | Run, netlist | Status |
 |---|---|---|---|---|---|---|
-| dco_range_low, lowest DCO frequency | at most 450 MHz | 285.26 | 222.12 | 369.2 | bench dco, schematic | met |
-| dco_range_high, highest DCO frequency | at least 750 MHz | 1123.73 | 862.08 | 1462.7 | bench dco, schematic | met |
-| dco_band_overlap, least band overlap | at least 1% | 55.42 | 41.27 | 74.14 | bench dco, schematic | met |
-| dco_coarse_monotonic, least single coarse step | at least 0 MHz | 12.16 | 9.39 | 15.78 | bench dco_steps, schematic | met |
-| dco_fine_monotonic, least single fine step | at least 0 MHz | 0.320 | 0.131 | 0.515 | bench dco_steps, schematic | met |
-| retime_setup_slack | at least 0 ps | 251.6 | 113.8 | 347.8 | bench divider, schematic | met |
-| retime_hold_slack | at least 0 ps | 490.7 | 631.3 | 388.7 | bench divider, schematic | met |
-| clk_fb_min_phase | at least 40% | 40.20 | 40.28 | 40.17 | bench divider, schematic | met |
+| dco_range_low, lowest DCO frequency | at most 450 MHz | 285.27 | 222.07 | 369.18 | bench dco, schematic | met |
+| dco_range_high, highest DCO frequency | at least 750 MHz | 1122.46 | 861.83 | 1460.71 | bench dco, schematic | met |
+| dco_band_overlap, least band overlap | at least 1% | 54.92 | 40.66 | 75.96 | bench dco, schematic | met |
+| dco_coarse_monotonic, least single coarse step | at least 0 MHz | 12.11 | 9.30 | 16.04 | bench dco_steps, schematic | met |
+| dco_fine_monotonic, least single fine step | at least 0 MHz | 0.368 | 0.236 | 0.531 | bench dco_steps, schematic | met |
+| retime_setup_slack | at least 0 ps | 251.6 | 112.9 | 346.9 | bench divider, schematic | met |
+| retime_hold_slack | at least 0 ps | 489.7 | 631.5 | 388.9 | bench divider, schematic | met |
+| clk_fb_min_phase | at least 40% | 40.22 | 40.28 | 40.17 | bench divider, schematic | met |
 | clk_fb_phase_table, mismatches | 0 | 0 | 0 | 0 | bench divider, schematic | met |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | bench loop, step and settling runs | met |
-| static_phase_error | within ±50 ps | -0.29 | 0.88 | -0.55 | bench loop, settling run | met |
-| ref_spur at 600 MHz | at most -33 dBc | -63.8 | -73.0 | -61.9 | bench loop, settling run | met |
-| limit_cycle_jitter, peak to peak | at most 45 ps | 31.0 | 29.7 | 32.3 | bench loop, settling run | met |
-| model_agreement | at most 20% | 9.5 | 8.7 | 7.0 | bench loop, step run on transistors against the model | met |
-| mesh_start, good 2x2 starts of 500 | at least 498 | 500 | 500 | 498 | bench model | met, no margin at ff |
-| relock (stretch) | at most 5 us | 3.65 | 3.57 | 3.47 | bench model | met |
-| mesh_neighbour_error (stretch) | at most 60 ps | 73.1 | 94.7 | 53.1 | bench model | not met at tt and ss, gates nothing |
-| model_phase_margin, least over every mode | at least 45 deg | 52.9 | 55.0 | 45.8 | bench model | met, 0.8 deg of margin at ff |
-| model_limit_cycle_sweep, worst | at most 45 ps | 37.7 | 36.7 | 42.5 | bench model | met |
-| model_band_change_excursion | at most 50 ps | 20.4 | 18.6 | 27.4 | bench model | met |
+| lock_typical, lock_corners | 1 | 1 | 0 | 1 | bench loop, step and settling runs, schematic | not met at ss: the step run's lock entry reads -101.27 ps against 100 |
+| static_phase_error | within ±50 ps | -0.49 | -0.90 | 0.99 | bench loop, settling run | met |
+| ref_spur at 600 MHz | at most -33 dBc | -58.5 (step run) | -60.9 (step run) | -51.0 (settling run) | bench loop, the worse of both runs | met |
+| limit_cycle_jitter, peak to peak | at most 45 ps | 32.9 | 27.0 | 33.1 | bench loop, settling run | met |
+| model_agreement | at most 20% | 7.3 | 10.2 | 20.8 | bench loop, step run on transistors against the model, from pair 3 | not met at ff |
+| mesh_start, good 2x2 starts of 500 | at least 498 | 500 | 500 | 500 | bench model | met |
+| relock (stretch) | at most 5 us | 3.745 | 3.665 | 3.685 | bench model | met |
+| mesh_neighbour_error (stretch), worst of 8 seeds | at most 60 ps | 76.6 | 94.2 | 49.6 | bench model | not met at tt and ss, gates nothing |
+| model_phase_margin, least over every mode | at least 45 deg | 52.67 | 54.21 | 50.35 | bench model | met |
+| model_limit_cycle_sweep, worst | at most 45 ps | 36.21 | 34.14 | 43.70 | bench model | met, 1.3 ps of margin at ff (N = 9) |
+| model_band_change_excursion, worst of both directions and 4 offsets | at most 50 ps | 45.95 | 104.74 | 36.03 | bench model | not met at ss |
 | model_band_change_lol | 0 | 0 | 0 | 0 | bench model | met |
 | model_stopped_neighbour_lol, _zero | 1, 1 | 1, 1 | 1, 1 | 1, 1 | bench model | met |
-| model_fine_per_coarse_error (stretch) | within ±6 codes | 4.75 | 3.51 | -5.48 | bench model | met |
-| logic_bench failures | 0 | 0 | | | bench logic (475 checks and the Icarus reset test) | met |
+| model_fine_per_coarse_error (stretch) | within ±6 codes | -3.52 | -4.97 | -6.55 | bench model | not met at ff, gates nothing |
+| model_scenarios_run, failures | 0 | 0 | 0 | 0 | bench model | met |
+| logic_bench failures | 0 | 0 | | | bench logic (602 checks around typed tables, and the Icarus reset test) | met |
 | power at 600 MHz | at most 22 mW | | | | power bench not built | pending |
 | arbiter_offset, 3 sigma | within ±20 ps | | | | arbiter not drawn | pending |
 | random_jitter (estimate) | at most 15 ps rms | | | | no noise in the model yet | pending |
-| logic setup and hold slack | at least 0 ns | +0.133 setup (ss_100C_1v60), +0.197 hold (ff_n40C_1v95) | | | `make flow-place`, placement only | pending, not routed |
+| logic setup and hold slack | at least 0 ns | | | | no flow bench yet; `make flow-place` reads +0.893 ns setup (ss_100C_1v60) and +0.197 ns hold (ff_n40C_1v95) after placement, run build/runs/flow-band | pending, not routed |
 | logic route and antenna violations | 0 | | | | routing not built | pending |
 
-The loop bench follows the specification's two-run method, because a whole 3.5 us loop on
-transistors takes about an hour of CPU a corner. The step run has every block on transistors and
-the logic in d_cosim, with the DCO's units that hold one enable level through the run merged in
-parallel (checked to the run's end). It starts 300 ps late with the fitted codes and the register
-11 that the node's own cold start would measure, and runs 40 counted comparisons: lock entry, the
-TDC count and the sign of the correction are checked, and the model runs from the same start for
-the agreement figure. The settling run lasts 3.5 us from the same start with every analog block a
-behavioural stand-in fitted at the corner, and gives the lock judgement with its settling test,
-the static error, the spur and the limit cycle (time-interval error of clk_out). Its detector is
-behavioural too, because with the transistor detector that run took 1192 s of CPU at tt. The lock
-transient of the tt step run is in doc/plots/lock_transient.png (`make lock-plot`), and the DCO's
-tuning curves at tt in doc/plots/dco_tuning.png (`make dco-plot`). The model bench fits its tables
-with the oscillator loaded by the divider, the retime and the logic's clock loads as in the loop,
-and with every fine code within 4 of the 600 MHz code measured over one whole clk_fb cycle
-(bench/model/README.md). `make model-cases` writes the same tables into tests/cases/model/ from
-`bench/local`, whose ss and ff headers use the nominal resistor and capacitor corners, so the
-committed tables differ slightly from the sign-off run's at ss and ff. `make loop-corners` keeps
-the whole 3.5 us run on transistors at each corner, with its results in bench/loop/README.md.
+Every unmet row is listed with its reason in `signoff/pending`, and the failure notes in
+doc/failures give the analysis of each.
 
-Two rows sit near their limits at ff. mesh_start reads 498, the limit, because after a restart of
-the reference node a follower can slip for good (`signoff/pending`, mesh_restart_followers), and
-the least phase margin reads 45.8 degrees against 45.
+The loop bench follows the specification's two-run method, because a whole 3.5 us loop on
+transistors takes 30 to 45 minutes of CPU a corner. Its step run has every block on transistors
+and the logic in d_cosim (the DCO's units that hold one enable level merged), starts 300 ps late
+with the fitted codes and the register 11 of the node's own cold start, and runs 40 counted
+comparisons: lock entry, the TDC count and the sign of the first correction are checked, the model
+runs from the same start for the agreement figure, and the spur is read over its last 0.4 us. Its
+settling run has behavioural stand-ins fitted at the corner for the oscillator, output buffer,
+divider and retime alone, with the receiver, muxes and detector on transistors and the logic's
+loads. It starts at the loop's own lock point, at the worst integrator fraction of the model's
+sweep at N = 12 (set by offsetting the reference by a few kHz to tens of kHz), and gives the lock
+judgement with its settling test, the count and bb of every comparison of its window against the
+fitted detector, the static error, the spur and the limit cycle. The design guide "Zebrel node
+design", section Verification of the loop, describes both runs. The whole 3.5 us transistor runs
+of `make loop-corners` are kept outside the sign-off run, with their figures and the loop's lock
+time in doc/loop_whole_runs.md. The lock transient of the tt step run is in
+doc/plots/lock_transient.png (`make lock-plot`), and the DCO's tuning curves at tt in
+doc/plots/dco_tuning.png (`make dco-plot`).
+
+The model bench fits its tables at its own corner with the oscillator loaded by the divider, the
+retime and the logic's clock loads as in the loop (bench/model/README.md). `make model-cases`
+writes the same tables into tests/cases/model/ from `bench/local`, which writes the sign-off
+command's header for the corner. No bench reads another bench's results, and none keeps a cache.
 
 ## Commands
 
 Build everything and run the closed transistor loop at the typical corner (the step run and the
-hold run at N = 12, with their figures in build/loop/tt-n12/loop.out):
+settling run at N = 12, with their figures in build/loop/tt-n12/loop.out):
 
 ```
 make loop-tt
@@ -122,13 +126,13 @@ the sign-off command on every configuration in `signoff/`, then the list of what
 make test
 ```
 
-The benches of one sign-off run share a run cache of ngspice runs (build/run-cache, which
-`make test` empties; see bench/model/README.md), so the loop and model benches fit each corner's
-model tables once between them. `.ci/run` on a clean clone of revision a59af99, on this 8-core
-machine with nothing else running, ended in `SIGNOFF OPEN` (exit 0) after 33.6 minutes of wall
-time and 162.6 minutes of CPU (9631 s user, 124 s system, from /usr/bin/time): 1444 s for the spec
-stage, set by the ff loop bench (its whole fit, then a step run of 865 s of CPU), and 373 s for the
-planted faults.
+Each bench prints the CPU it used (`bench_cpu_s`), and no bench reads another bench's results.
+`.ci/run` on a clean clone of revision fdbd1f6, on this 8-core machine with nothing else running,
+took 33.7 minutes of wall time and 170.4 minutes of CPU (10054 s user, 172 s system, from
+/usr/bin/time). Its spec stage took 1183 s, set by the ff loop bench (1994 s of CPU), and the three
+planted faults 614 s. It ended in `SIGNOFF FAIL` because lock_corners at ss and model_agreement at
+ff were not yet on the pending list; with them listed, the same figures give `SIGNOFF OPEN`.
+doc/ci_budget.md gives the CPU of every bench and the estimate for the benches still to come.
 
 Run one bench of the sign-off configuration at one corner while you work on it:
 
@@ -136,13 +140,14 @@ Run one bench of the sign-off configuration at one corner while you work on it:
 signoff sim signoff/zebrel.toml BENCH --corner tt
 ```
 
-The benches are dco, dco_steps, divider, loop, model and logic. `CORNER=tt|ss|ff` (tt by default) sets
-the corner of model-fit, model-fit-check, model-bench, loop, loop-standin, loop-swaps, core-timed,
-lock-plot and detector-stopped. Every target writes under `build/`, except the plots and
-`make model-cases`.
+The benches are dco, dco_steps, divider, loop, model and logic. `CORNER=tt|ss|ff` (tt by default)
+sets the corner of model-fit, model-fit-check, model-bench, loop, loop-fine-step, lock-plot and
+detector-stopped. Every target writes under `build/`, except the plots, `make model-cases` and
+`make loop-corners`, which also writes doc/loop_whole_runs.md.
 
 | Target | What it runs |
 |---|---|
+| `make deps` | installs the Debian packages that are missing and checks the EDA tools; `make build` and so every other target depends on it |
 | `make build` | everything that CMake builds: the loop measurements and their tool, the loop model, the logic bench and the unit tests |
 | `make measure-test` | every CMake unit test (measurements and model) |
 | `make rtl-test` | the Icarus testbenches of the logic, the reset test included |
@@ -155,22 +160,19 @@ lock-plot and detector-stopped. Every target writes under `build/`, except the p
 | `make model-bench` | fits at `CORNER` and runs the model's scenarios, as the sign-off command does |
 | `make logic-bench` | the logic bench around the model, then the reset test |
 | `make flow-place` | the logic through the stock OpenROAD flow to placement, slack at ss_100C_1v60 and ff_n40C_1v95 |
-| `make loop` | the step and hold runs at `LOOP_CORNER` and `LOOP_DIVIDE` (default `CORNER` and 12) |
+| `make loop` | the loop bench (step and settling runs) at `LOOP_CORNER` and `LOOP_DIVIDE` (default `CORNER` and 12) |
 | `make loop-tt` | the same at tt and N = 12 |
-| `make loop-corners` | the whole 3.5 us transistor loop at tt, ss and ff (`loop-corner-tt` and so on for one), recorded in build/loop-corners, a failed run too |
+| `make loop-fine-step` | the settling run at its usual step and at an 8 ps step with the default reltol, side by side |
+| `make loop-corners` | the whole 3.5 us transistor loop at tt, ss and ff with N = 12 and at tt with N = 9 and 15 (`make loop-whole-CORNER-nN` for one), recorded in doc/loop_whole_runs.md, a failed run too |
 | `make lock-plot` | doc/plots/lock_transient.png from the step run, running it if it is missing |
-| `make loop-standin` | the closed loop with behavioural stand-ins around the real logic |
-| `make loop-swaps` | the stand-in loop, swapped to transistors one block at a time |
-| `make core-timed` | 200 ns of zebrel_core with d_cosim, timed, with its device count |
-| `make dco-tt`, `make dco-corners` | DCO tuning table at tt, or at tt, ss and ff |
+| `make dco-tt`, `make dco-corners`, `make dco-steps` | DCO range at tt or at tt, ss and ff, and its single-step bench |
 | `make dco-plot` | the tt DCO bench, then doc/plots/dco_tuning.png |
-| `make divider-tt`, `-ss`, `-ff`, `-ss_cold`, `-ff_hot` | divider duty, division ratio and retime slack at one corner |
+| `make divider-tt`, `-ss`, `-ff`, `-ss_cold`, `-ff_hot` | divider duty, division ratio and retime slack at one corner or crossing |
 | `make schmitt-tt` | reference receiver thresholds at tt |
 | `make detector-tt`, `-ss`, `-ff` | detector transfer, TDC LSB and arbiter switching point at one corner |
 | `make detector-stopped-tt`, `-ss`, `-ff`, `make detector-stopped` | detector with its b input stopped low and high |
+| `make crossings` | the DCO range and detector benches at the four crossings of the corners, recorded in doc/crossings.md |
 | `make pending` | prints signoff/pending |
-
-The DCO's single-step bench runs only through the sign-off command, as the bench dco_steps.
 
 ## Tools
 
@@ -193,6 +195,8 @@ The project also needs these tools:
 | CMake, a C++17 compiler | the measurements, the model and the logic bench |
 | FFTW, GoogleTest, Eigen | the measurements, the unit tests and the model |
 
-`.ci/run` installs the Debian packages (CMake, g++, Eigen, FFTW, GoogleTest, pkg-config and
-Python 3) and checks that ngspice, Verilator, Icarus Verilog, Yosys and `signoff` are on the path.
+`make deps`, which `make build`, `make loop-tt`, `make test` and `.ci/run` all run first, installs
+the Debian packages (CMake, g++, make, Eigen, FFTW, GoogleTest, pkg-config, Python 3 and
+matplotlib) that are missing and checks that ngspice, Verilator, Icarus Verilog, Yosys and
+`signoff` are on the path.
 The plot targets need a Python with matplotlib (`PLOT_PYTHON`, /usr/bin/python3 by default).

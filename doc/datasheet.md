@@ -80,28 +80,31 @@ Rows that are not measured yet are listed with their reason in `signoff/pending`
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest DCO frequency | at most 450 MHz | 285.26 MHz | 222.12 MHz | 369.2 MHz | bench dco | met |
-| Highest DCO frequency | at least 750 MHz | 1123.73 MHz | 862.08 MHz | 1462.7 MHz | bench dco | met |
-| Least overlap of adjacent coarse bands | at least 1% | 55.42% | 41.27% | 74.14% | bench dco | met |
-| Transistor loop locks | 1 | 1 | 1 | 1 | bench loop, step and settling runs | met |
-| Static phase error | within ±50 ps | -0.29 ps | 0.88 ps | -0.55 ps | bench loop, settling run | met |
-| Reference spur at 600 MHz | at most -33 dBc | -63.8 dBc | -73.0 dBc | -61.9 dBc | bench loop, settling run | met |
-| Limit cycle, peak to peak | at most 45 ps | 31.0 ps | 29.7 ps | 32.3 ps | bench loop, settling run | met |
-| Model agreement | at most 20% | 9.5% | 8.7% | 7.0% | bench loop, step run against the model | met |
-| 2x2 mesh starts | at least 498 of 500 | 500 | 500 | 498 | bench model | met, no margin at ff |
-| Relock (stretch) | at most 5 us | 3.65 us | 3.57 us | 3.47 us | bench model | met |
-| 4x4 neighbour error (stretch) | at most 60 ps | 73.1 ps | 94.7 ps | 53.1 ps | bench model | not met at tt and ss |
+| Lowest DCO frequency | at most 450 MHz | 285.27 MHz | 222.07 MHz | 369.18 MHz | bench dco | met |
+| Highest DCO frequency | at least 750 MHz | 1122.46 MHz | 861.83 MHz | 1460.71 MHz | bench dco | met |
+| Least overlap of adjacent coarse bands | at least 1% | 54.92% | 40.66% | 75.96% | bench dco | met |
+| Transistor loop locks | 1 | 1 | 0 | 1 | bench loop, step and settling runs | not met at ss (step run's lock entry -101.27 ps against 100 ps) |
+| Static phase error | within ±50 ps | -0.49 ps | -0.90 ps | 0.99 ps | bench loop, settling run | met |
+| Reference spur at 600 MHz | at most -33 dBc | -58.5 dBc | -60.9 dBc | -51.0 dBc | bench loop, worse of step and settling runs | met |
+| Limit cycle, peak to peak | at most 45 ps | 32.9 ps | 27.0 ps | 33.1 ps | bench loop, settling run | met |
+| Model agreement | at most 20% | 7.3% | 10.2% | 20.8% | bench loop, step run against the model | not met at ff |
+| 2x2 mesh starts | at least 498 of 500 | 500 | 500 | 500 | bench model | met |
+| Relock (stretch) | at most 5 us | 3.745 us | 3.665 us | 3.685 us | bench model | met |
+| 4x4 neighbour error (stretch) | at most 60 ps | 76.6 ps | 94.2 ps | 49.6 ps | bench model | not met at tt and ss |
+| Band change excursion | at most 50 ps | 45.95 ps | 104.74 ps | 36.03 ps | bench model | not met at ss |
 | Logic bench failures | 0 | 0 | | | bench logic | met |
 | Power at 600 MHz | at most 22 mW | | | | | pending, no power bench |
 | Arbiter offset, 3 sigma | within ±20 ps | | | | | pending, not drawn |
 | Random jitter (estimate) | at most 15 ps rms | | | | | pending, no noise in the model |
 | Logic slack, route and antenna | 0 | | | | | pending, placed but not routed |
 
-Every figure in the table comes from the sign-off run of revision fd78396 (`.ci/run` on a clean
+Every figure in the table comes from the sign-off run of revision fdbd1f6 (`.ci/run` on a clean
 clone), in which the loop and model benches fitted their own tables at each corner. The loop's
-step run has every block on transistors (the DCO's units that hold one level merged in parallel),
-and its settling run has every analog block a behavioural stand-in fitted at the
-corner (the specification's two-run method, described in the design guide).
+step run has every block on transistors (the DCO's units that hold one level merged in parallel).
+Its settling run has behavioural stand-ins fitted at the corner for the oscillator, output
+buffer, divider and retime only, with the receiver, muxes and detector on transistors (the
+specification's two-run method, described in the design guide). README.md gives every row of the
+specification.
 
 ## Block figures
 
@@ -109,13 +112,16 @@ DCO (bench dco, schematic, same sign-off run):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Mean coarse step | 12.88 MHz | 9.85 MHz | 16.72 MHz |
-| Fine step near 600 MHz | 0.426 MHz | 0.310 MHz | 0.600 MHz |
+| Mean coarse step | 12.86 MHz | 9.84 MHz | 16.70 MHz |
+| Fine step near 600 MHz | 0.425 MHz | 0.309 MHz | 0.600 MHz |
 | Coarse band nearest 600 MHz | 22 | 36 | 12 |
-| DCO power near 600 MHz | 4.22 mW | 3.93 mW | 4.63 mW |
+| Oscillator power near 600 MHz | 4.77 mW | 4.48 mW | 5.18 mW |
+| Edges at the tree, rise and fall | 131 ps, 123 ps | 170 ps, 180 ps | 100 ps, 87 ps |
 
-At tt the output buffer draws 0.51 mW and gives 121 ps and 119 ps edges at the tree (DCO bench).
-The DCO holds 516 transistors and five wire-load capacitors.
+The DCO bench runs on the DCO-point deck that the model fit and the loop share
+(bench/lib/dco_point.spice), with every enable driven through the logic's drive. Its power and
+edges differ from those of the DCO bench's earlier deck (4.22 mW and 121 ps at tt in the sign-off
+run of revision fd78396). The DCO holds 516 transistors and five wire-load capacitors.
 
 Divider and retime (`make divider-tt`, `divider-ss`, `divider-ff`, schematic, 600 MHz input):
 every N from 9 to 15 divides at 250 MHz, 600 MHz and 1.8 GHz at each corner. The shortest

@@ -79,3 +79,13 @@ over one whole clk_fb cycle), the sign-off run of revision fd78396 read model_ag
 and 7.0% at tt, ss and ff (step run on the schematic against the model). Cause 3, the first TDC
 threshold that the fit's detector runs place 5 to 14 ps from where the loop reads it at ff, was
 not changed and remains in these figures.
+
+## With the window from the first reachable pair
+
+In the sign-off run of revision fdbd1f6 the agreement is taken from pair 3, the first that a
+correction reaches, and ff read 20.819% against 20 (tt 7.304, ss 10.233). The transistor loop and
+the model agree to within 8 ps up to pair 10. From pair 11 to 24 the transistor loop sits at -54 to
+-81 ps while the model decays from -39 to -22 ps, so the transistor tail drains more slowly. Those
+pairs lie beyond the first TDC threshold at ff (36 ps in the table). The step run checks the
+count of its first 10 comparisons only, so whether the detector or the stages after it cause the
+slower tail was not looked into, and model_agreement stays listed at ff with its figure.

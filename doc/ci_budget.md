@@ -1,0 +1,49 @@
+# CI time
+
+CI must end within 50 minutes on this 8-core machine and within 220 minutes of CPU, so that a
+2-core machine still ends inside CI's 120 minutes. Each bench prints the CPU that it and its
+simulations used (`bench_cpu_s`), and `.ci/run` is timed with /usr/bin/time on a clean clone.
+
+## Today
+
+`.ci/run` on a clean clone of revision fdbd1f6 took 33.7 minutes of wall time and 170.4 minutes of
+CPU (10226 s). The benches of that run used:
+
+| Part | tt (s) | ss (s) | ff (s) | Sum (s) |
+|---|---|---|---|---|
+| loop (fit, step run, settling run, model step) | 1597 | 1513 | 1994 | 5103 |
+| model (fit and scenarios) | 443 | 454 | 630 | 1526 |
+| divider | 312 | 288 | 327 | 927 |
+| dco | 141 | 141 | 164 | 447 |
+| dco_steps | 28 | 27 | 32 | 86 |
+| logic | 20 | | | 20 |
+| faults: arbiter_swapped_grants (model bench) | 413 | 423 | 567 | 1403 |
+| faults: dco_swapped_enables (dco_steps), combiner_weight_three (logic) | 41 | 28 | 27 | 96 |
+| build, unit tests, Icarus tests, lint and synthesis | | | | about 620 |
+
+The ff loop bench set the spec stage's 1183 s of wall time, with its fit, step run and settling
+run side by side. On 2 cores the same run needs about 85 minutes of CPU a core, plus the serial
+build, so it ends near 95 minutes.
+
+## Estimate for the benches still to come
+
+The figures below are estimates from the runs of today's benches, not measurements.
+
+| Bench or change | Corners | Estimate (CPU minutes) | Basis |
+|---|---|---|---|
+| arbiter mismatch, 30 seeds, reference and neighbour mode, extracted arbiter with its muxes and input paths | tt, ss, ff | 15 to 30 | one transient a seed and mode sweeping the skew in steps, about 5 s each as the detector fit's runs take, with a second, finer run per seed |
+| arbiter DRC, LVS and extraction (signoff/arbiter.toml) | tt, ss, ff | 3 to 5 | one small cell |
+| loop and model with the extracted arbiter and vdd_dco | tt, ss, ff | +10 to +15 | the extracted capacitors and the second supply network add about 10% to the runs above |
+| DCO pushing figure | tt, ss, ff | +2 | two more DCO points a corner |
+| layout fault (longer input wire) on the arbiter bench | tt, ss, ff | 15 to 30 | a second run of the mismatch bench |
+| flow with routing (bench flow, no corners) | one | 15 to 25 | placement alone took 250 to 500 s of CPU, and routing two to three times that |
+| node bench, offset of each channel with its link | tt, ss, ff | 5 to 10 | three detector channels, a few comparisons each |
+| power, node at 600 MHz in lock with the logic's activity | tt | 5 to 10 | one short transistor run of the core and an OpenSTA power report |
+| random jitter (impulse sensitivity, device noise, loop shaping in the model) | tt, ss, ff | 10 to 20 | one kicked and one unkicked transient and one noise analysis a corner |
+
+Added to today's 170 minutes this gives 250 to 320 minutes of CPU, over the 220-minute budget. The
+levers are the ones used here, never a stand-in: the layout fault aimed at a short arbiter bench
+(one corner and a few seeds that show the offset beyond its limit) instead of the whole mismatch
+run, the arbiter_swapped_grants fault aimed at a cheaper bench than the whole model bench (it costs
+1403 s today), and fewer points in the mismatch sweep away from the switching point. If the budget
+still cannot be met, the key ci_time in signoff/pending gives both figures.

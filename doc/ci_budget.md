@@ -7,7 +7,10 @@ simulations used (`bench_cpu_s`), and `.ci/run` is timed with /usr/bin/time on a
 ## Today
 
 `.ci/run` on a clean clone of revision fdbd1f6 took 33.7 minutes of wall time and 170.4 minutes of
-CPU (10226 s). The benches of that run used:
+CPU (10226 s). A second run on revision 122f0b2, whose benches are the same and printed the same
+figures, took 38.9 minutes and 191.9 minutes of CPU (11512 s), with every loop bench 12 to 15%
+slower, so the machine's speed moves these figures by that much. The benches of the first run
+used:
 
 | Part | tt (s) | ss (s) | ff (s) | Sum (s) |
 |---|---|---|---|---|
@@ -22,8 +25,8 @@ CPU (10226 s). The benches of that run used:
 | build, unit tests, Icarus tests, lint and synthesis | | | | about 620 |
 
 The ff loop bench set the spec stage's 1183 s of wall time, with its fit, step run and settling
-run side by side. On 2 cores the same run needs about 85 minutes of CPU a core, plus the serial
-build, so it ends near 95 minutes.
+run side by side. On 2 cores the slower of the two runs needs about 96 minutes of CPU a core, plus
+the serial build, so it ends near 105 minutes of CI's 120.
 
 ## Estimate for the benches still to come
 
@@ -41,9 +44,9 @@ The figures below are estimates from the runs of today's benches, not measuremen
 | power, node at 600 MHz in lock with the logic's activity | tt | 5 to 10 | one short transistor run of the core and an OpenSTA power report |
 | random jitter (impulse sensitivity, device noise, loop shaping in the model) | tt, ss, ff | 10 to 20 | one kicked and one unkicked transient and one noise analysis a corner |
 
-Added to today's 170 minutes this gives 250 to 320 minutes of CPU, over the 220-minute budget. The
-levers are the ones used here, never a stand-in: the layout fault aimed at a short arbiter bench
-(one corner and a few seeds that show the offset beyond its limit) instead of the whole mismatch
-run, the arbiter_swapped_grants fault aimed at a cheaper bench than the whole model bench (it costs
-1403 s today), and fewer points in the mismatch sweep away from the switching point. If the budget
-still cannot be met, the key ci_time in signoff/pending gives both figures.
+Added to today's 170 to 192 minutes this gives 250 to 340 minutes of CPU, over the 220-minute
+budget. The levers are the ones used here, never a stand-in: the layout fault aimed at a short
+arbiter bench (one corner and a few seeds that show the offset beyond its limit) instead of the
+whole mismatch run, the arbiter_swapped_grants fault aimed at a cheaper bench than the whole model
+bench (it costs 1403 s today), and fewer points in the mismatch sweep away from the switching point.
+If the budget still cannot be met, the key ci_time in signoff/pending gives both figures.

@@ -17,9 +17,6 @@ using namespace model;
 // Node (1,1) of a 2x2 has no neighbour on S and E, so those channels always read as stopped
 constexpr unsigned unconnected_2x2 = 0xcu;
 
-// A stopped channel is seen at the second capture without a toggle and lol follows 8 cycles later
-constexpr long stopped_bound = 16;
-
 // The detector outputs that give an error e = s (2m + 1)
 Decision decision_for(int error) {
     return Decision{error > 0 ? 1u : 0u, (std::abs(error) - 1) / 2};

@@ -29,6 +29,10 @@ constexpr unsigned long mismatch_seed = 1;
 constexpr long lock_budget = 12000;
 constexpr long lock_hold = 256;
 
+// A stopped channel is seen at the second capture without a toggle, reaches STATUS through the
+// snapshot, and lol follows 8 cycles later
+constexpr long stopped_bound = 16;
+
 // Checks of every case, printed as they are made
 class Scoreboard {
 public:

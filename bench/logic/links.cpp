@@ -26,10 +26,6 @@ constexpr std::size_t lock_window_comparisons = 64;
 constexpr int lock_threshold = 3;
 constexpr unsigned state_run = 5;
 
-// A stopped channel is seen at the second capture without a toggle and reaches STATUS through
-// the snapshot
-constexpr long stopped_bound = 16;
-
 // Codes of a node that holds its frequency move only by the dither
 constexpr int hold_code_bound = 4;
 

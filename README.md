@@ -127,12 +127,12 @@ make test
 ```
 
 Each bench prints the CPU it used (`bench_cpu_s`), and no bench reads another bench's results.
-`.ci/run` on a clean clone of revision 122f0b2, on this 8-core machine with nothing else running,
-ended in `SIGNOFF OPEN` (exit 0) after 38.9 minutes of wall time and 191.9 minutes of CPU (11326 s
-user, 186 s system, from /usr/bin/time): 1401 s for the spec stage, set by the ff loop bench (2283 s
-of CPU), and 689 s for the three planted faults. The same run on revision fdbd1f6, which differed
-only in the pending list, took 33.7 minutes and 170.4 minutes of CPU and printed the same figures,
-so the machine's speed moved the CPU by about 12% between the two runs.
+`.ci/run` on a clean clone of revision f451fb5, on this 8-core machine with nothing else running,
+ended in `SIGNOFF OPEN` (exit 0) after 35.1 minutes of wall time and 173.4 minutes of CPU (10236 s
+user, 169 s system, from /usr/bin/time): 1204 s for the spec stage, set by the ff loop bench, and
+666 s for the three planted faults. Runs of the same benches on revisions fdbd1f6 and 122f0b2,
+which printed the same figures, took 170.4 and 191.9 minutes of CPU, so the machine's speed moves
+the CPU by about 12% from run to run.
 doc/ci_budget.md gives the CPU of every bench and the estimate for the benches still to come.
 
 Run one bench of the sign-off configuration at one corner while you work on it:

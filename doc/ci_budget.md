@@ -9,8 +9,8 @@ simulations used (`bench_cpu_s`), and `.ci/run` is timed with /usr/bin/time on a
 `.ci/run` on a clean clone of revision fdbd1f6 took 33.7 minutes of wall time and 170.4 minutes of
 CPU (10226 s). A second run on revision 122f0b2, whose benches are the same and printed the same
 figures, took 38.9 minutes and 191.9 minutes of CPU (11512 s), with every loop bench 12 to 15%
-slower, so the machine's speed moves these figures by that much. The benches of the first run
-used:
+slower, so the machine's speed moves these figures by that much. A third run on revision f451fb5
+took 35.1 minutes and 173.4 minutes of CPU. The benches of the first run used:
 
 | Part | tt (s) | ss (s) | ff (s) | Sum (s) |
 |---|---|---|---|---|

@@ -331,32 +331,32 @@ TRACKS = [{"vss:0": 0, "a": 1, "latch_a": 1, "b": 1, "a_n": 2, "latch_b": 2, "b_
            "bb": 4, "mirror_bb": 4},
           {"delay1": 0, "delay3": 0, "both_n": 1, "delay2": 1, "strobe_n": 2, "strobe": 3}]
 
-# Cell positions, in nm from the axis
-LATCH_LEFT = -3140
+# Positions of the b-half cells and of the wires that are not on a cell's own columns, in nm from
+# the axis
 FILTER_LEFT = 3940       # leaves room in the break for the b_buf riser
 BUFFER_LEFT = 4980
-GRANT = FILTER_LEFT + 770 - END_NODE // 2
-FLOP_LEFT = GRANT - END_NODE // 2
-BOTH_LEFT = -1610
 EDGE = 10700
 VSS_STRAP, VDD_STRAP, BUF_RISER, STROBE_RISER, STROBE_N_RISER = 9900, 10400, 3540, -2000, 1040
 
 
-def width(text):
-    words = text.split()
+def width(cell):
+    """The length of a cell's strips, as place() sets them out."""
+    p_words, n_words = (text.split() for text in cell)
     total = 0
-    for k, word in enumerate(words):
+    for k, (p_word, n_word) in enumerate(zip(p_words, n_words)):
         if k % 2:
-            total += parse_gate(word, 0)[2]
+            total += parse_gate(p_word, 0)[2]
+        elif k in (0, len(p_words) - 1):
+            total += END_NODE
         else:
-            total += END_NODE if k in (0, len(words) - 1) else 2 * END_NODE + BREAK if "|" in word else GATE_NODE
+            total += 2 * END_NODE + BREAK if "|" in p_word + n_word else GATE_NODE
     return total
 
 
 def both_sides(row, cell, left, wp, wn, names):
     """Place a b-half cell and its mirror image in the a half."""
     row.place(*cell, left, wp, wn)
-    right = left + width(cell[0])
+    right = left + width(cell)
     row.place(mirror(cell[0], names), mirror(cell[1], names), -right, wp, wn)
 
 
@@ -373,22 +373,24 @@ def draw():
     canvas = Canvas()
 
     # Stack the rows: latch, then flops flipped onto its vdd rail, then the strobe delay
+    # A flipped row's base is its top rail.
     latch_row = Row(canvas, 0, False, TRACKS[0], 1000, 840)
-    flop_row = Row(canvas, latch_row.height + 0, True, TRACKS[1], 420, 840)
+    flop_row = Row(canvas, 0, True, TRACKS[1], 420, 840)
     flop_row.base = latch_row.height + flop_row.height
     strobe_row = Row(canvas, flop_row.base, False, TRACKS[2], 420, 840)
     rows = (latch_row, flop_row, strobe_row)
 
-    # Place the cells
-    latch_row.place(*LATCH, LATCH_LEFT, 420, 1000)
+    # Place the cells, each flop with its input over its filter's output
+    grant = FILTER_LEFT + width(FILTER) - END_NODE // 2
+    latch_row.place(*LATCH, -width(LATCH) // 2, 420, 1000)
     both_sides(latch_row, FILTER, FILTER_LEFT, 840, 420, SWAP)
     both_sides(latch_row, BUFFER, BUFFER_LEFT, 840, 420, SWAP)
-    flop_row.place(*BOTH, BOTH_LEFT, 420, 420)
-    both_sides(flop_row, FLOP, FLOP_LEFT, 420, 420, COPY)
+    flop_row.place(*BOTH, -width(BOTH) // 2, 420, 420)
+    both_sides(flop_row, FLOP, grant - END_NODE // 2, 420, 420, COPY)
     left = -END_NODE - um(0.7) // 2
-    for p_text, n_text in STROBE:
-        strobe_row.place(p_text, n_text, left, 840, 420)
-        left += width(p_text) + BREAK
+    for cell in STROBE:
+        strobe_row.place(*cell, left, 840, 420)
+        left += width(cell) + BREAK
 
     # Join each row's stacks to one another and to the net's track
     for row in rows:
@@ -403,8 +405,8 @@ def draw():
                 row.extend(net, x)
 
     # Rise between rows
-    between = [("grant_a", -GRANT, latch_row.y(latch_row.y_sn), flop_row.y(flop_row.y_sn), []),
-               ("grant_b", GRANT, latch_row.y(latch_row.y_sn), flop_row.y(flop_row.y_sn), []),
+    between = [("grant_a", -grant, latch_row.y(latch_row.y_sn), flop_row.y(flop_row.y_sn), []),
+               ("grant_b", grant, latch_row.y(latch_row.y_sn), flop_row.y(flop_row.y_sn), []),
                ("a_buf", -BUF_RISER, latch_row.y(latch_row.track("a_buf")), flop_row.y(flop_row.track("a_buf")), None),
                ("b_buf", BUF_RISER, latch_row.y(latch_row.track("b_buf")), flop_row.y(flop_row.track("b_buf")), None),
                ("both_n", 0, flop_row.y(flop_row.track("both_n")), strobe_row.y(strobe_row.track("both_n")), None),
@@ -458,8 +460,8 @@ def draw():
     canvas.label("met1", "bb", EDGE - 160, flop_row.y(flop_row.track("bb")))
     for net in ("latch_a", "latch_b", "a_buf", "b_buf"):
         canvas.label("met1", net, 0, latch_row.y(latch_row.track(net)))
-    canvas.label("met2", "grant_a", -GRANT, latch_row.y(latch_row.height))
-    canvas.label("met2", "grant_b", GRANT, latch_row.y(latch_row.height))
+    canvas.label("met2", "grant_a", -grant, latch_row.y(latch_row.height))
+    canvas.label("met2", "grant_b", grant, latch_row.y(latch_row.height))
     for net in ("strobe", "strobe_n"):
         canvas.label("met1", net, 0, flop_row.y(flop_row.track(net)))
     return canvas

@@ -4,7 +4,7 @@
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_GDS := build/layout/zebrel_arbiter.gds
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot arbiter-offset
 
 # Every configuration with the arbiter's layout key reads the GDS, so the build draws it
 build: layout
@@ -18,3 +18,14 @@ $(LAYOUT_GDS): layout/zebrel_arbiter.py
 # Picture the drawing from the GDS
 layout-plot: $(LAYOUT_GDS)
 	$(LAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/plots/arbiter_layout.png
+
+# Bisect the extracted arbiter's switching point at CORNER, outside the sign-off run
+ARBITER_OFFSET_DIR := build/arbiter-offset/$(CORNER)
+
+arbiter-offset: $(LAYOUT_GDS)
+	signoff extract signoff/arbiter.toml zebrel_arbiter
+	RUN_DIR=$(ARBITER_OFFSET_DIR) bench/local $(CORNER) true
+	cp build/extracted/zebrel_arbiter.spice $(ARBITER_OFFSET_DIR)/cells.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(ARBITER_OFFSET_DIR)/.spiceinit
+	cd $(ARBITER_OFFSET_DIR) && ngspice -b $(CURDIR)/bench/arbiter_cell/offset.spice > offset.log 2>&1
+	grep switch_ps $(ARBITER_OFFSET_DIR)/offset.log

@@ -37,7 +37,9 @@ join both halves, are arrays that are their own mirror image with a and b swappe
 - The hold flop's copy on grant_a is complete down to its output stage, so both grants see the same gates, junctions and wire.
 
 In the extracted netlist, the wiring capacitance of a_buf and b_buf differs by 0.01 fF, and that of
-latch_a and latch_b by 0.08 fF.
+latch_a and latch_b by 0.08 fF. `make arbiter-offset` puts the switching point at -0.36 ps at tt,
+-0.51 ps at ss and -0.26 ps at ff (b must lead a by that much), against 0.0 ps for the
+schematic at tt.
 
 ## Taps and wells
 
@@ -77,3 +79,4 @@ end join the vss rails and the shields, and two more the vdd rails.
 | `make layout-plot` | doc/plots/arbiter_layout.png from the GDS |
 | `signoff run signoff/arbiter.toml` | DRC, LVS, extraction and the decision-time bench at tt, ss and ff |
 | `signoff extract signoff/zebrel.toml zebrel_arbiter` | the extracted netlist that the node's benches simulate, in build/extracted |
+| `make arbiter-offset CORNER=tt` | the switching point of the extracted arbiter (bench/arbiter_cell/offset.spice) |

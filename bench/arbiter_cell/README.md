@@ -12,12 +12,17 @@ decision matches the first comparison's is run again after a first comparison of
 Every run prints the time from the later input edge (the crossing of half the supply at the
 arbiter's pin) to the crossing of bb, and the row arbiter_decision judges all four.
 
+offset.spice bisects the skew of b after a at which bb flips, to 0.02 ps, after a late b and after
+an early b, with the same drive and load. It is not in the sign-off run, where the mismatch bench
+judges the offset. `make arbiter-offset` runs it on the extracted arbiter.
+
 ## Figures
 
 | Figure | Meaning |
 |---|---|
 | decision_ns | later input edge to bb, once for each of the four skews (row arbiter_decision, at most 4 ns) |
 | t_a, t_b, t_bb, bb_before, bb_after, supply_level | the crossings and levels that it is computed from |
+| switch_ps (offset.spice) | the switching point after a late b, then after an early b |
 
 ## Commands
 
@@ -25,3 +30,4 @@ arbiter's pin) to the crossing of bb, and the row arbiter_decision judges all fo
 |---|---|
 | `signoff run signoff/arbiter.toml` | DRC, LVS and extraction of the drawn arbiter, and this bench at every corner |
 | `signoff sim signoff/arbiter.toml arbiter_cell --corner tt` | this bench alone at one corner, on the extracted arbiter (`--schematic` for the schematic) |
+| `make arbiter-offset CORNER=tt` | offset.spice on the extracted arbiter at one corner, in build/arbiter-offset/CORNER |

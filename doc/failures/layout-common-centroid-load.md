@@ -7,4 +7,4 @@ With the latch's nfet stacks drawn as a, b, b, a (common centroid), the extracte
 In that order the a stacks sit at the ends of the array, beside the vss dummies, and the b stacks in the middle beside the coupled gates, so a_buf's gates had other neighbours than b_buf's. Swapping the tracks of a_buf and b_buf moved the difference by 0.01 fF only, so the tracks were not the cause.
 
 ## Fix
-The latch is interdigitated a, b, a, b instead, in an order that is its own mirror image with a and b swapped, so each of a_buf's gates has b_buf's as its mirror twin. The wiring capacitance of a_buf and b_buf then differs by 0.005 fF and that of latch_a and latch_b by 0.08 fF. Bisecting bb's switching point on the extracted arbiter alone gave -0.38 ps at tt, against 0.0 ps for the schematic.
+The latch is interdigitated a, b, a, b instead, in an order that is its own mirror image with a and b swapped, so each of a_buf's gates has b_buf's as its mirror twin. The wiring capacitance of a_buf and b_buf then differs by 0.005 fF and that of latch_a and latch_b by 0.08 fF. Bisecting bb's switching point on the extracted arbiter alone (bench/arbiter_cell/offset.spice) gave -0.38 ps at tt, against 0.0 ps for the schematic, and -0.36 ps after the strobe's repair.

@@ -9,20 +9,19 @@ LAYOUT_GDS := build/layout/zebrel_arbiter.gds
 # Every configuration with the arbiter's layout key reads the GDS, so the build draws it
 build: layout
 
-layout: $(LAYOUT_GDS)
-
-$(LAYOUT_GDS): layout/zebrel_arbiter.py
-	@mkdir -p $(dir $@)
-	$(LAYOUT_PYTHON) layout/zebrel_arbiter.py $@
+# Draw every time, since a planted fault patches the script in a copy whose GDS may look newer
+layout:
+	@mkdir -p $(dir $(LAYOUT_GDS))
+	$(LAYOUT_PYTHON) layout/zebrel_arbiter.py $(LAYOUT_GDS)
 
 # Picture the drawing from the GDS
-layout-plot: $(LAYOUT_GDS)
+layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) doc/plots/arbiter_layout.png
 
 # Bisect the extracted arbiter's switching point at CORNER, outside the sign-off run
 ARBITER_OFFSET_DIR := build/arbiter-offset/$(CORNER)
 
-arbiter-offset: $(LAYOUT_GDS)
+arbiter-offset: layout
 	signoff extract signoff/arbiter.toml zebrel_arbiter
 	RUN_DIR=$(ARBITER_OFFSET_DIR) bench/local $(CORNER) true
 	cp build/extracted/zebrel_arbiter.spice $(ARBITER_OFFSET_DIR)/cells.spice

@@ -22,7 +22,7 @@ xbuf_b2n b_buf b_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.4
 
 * Cross-couple two NAND gates
 * The first rising input pulls its own latch node low. Each nfet stack is two 1 um fingers with
-* their own middle nodes, as drawn in the common-centroid array.
+* their own middle nodes, as drawn in the interdigitated array.
 xlatch_ap1 latch_a a_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ small pull-up, the latch resolves through its nfets
 xlatch_ap2 latch_a latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ as xlatch_ap1, restores the high side
 xlatch_an2_1 latch_a latch_b latch_a_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of 2 um, a short regeneration time and low mismatch

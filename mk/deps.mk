@@ -20,4 +20,6 @@ deps:
 	@for tool in $(EDA_TOOLS); do \
 	  command -v $$tool >/dev/null || { echo "deps: $$tool is not on PATH; it comes with the machine, not from a package" >&2; exit 1; }; \
 	done
+	@$(or $(PYTHON_EXE),python3) -c 'import klayout.db' 2>/dev/null || { \
+	  echo "deps: the Python in PYTHON_EXE has no klayout module, which make layout needs" >&2; exit 1; }
 	@echo "deps: every package and tool is there"

@@ -28,7 +28,7 @@ def point_deck(title, levels, feedback, analysis):
     """The DCO-point deck with every enable held at its level, and the feedback circuit and control lines given."""
     sources = []
     for net in enable_names():
-        sources.append(f"v{net} {net}_source 0 {{{'vdd' if levels[net] else 0}}}")
+        sources.append(f"v{net} {net}_source {'logic_high' if levels[net] else 0} 0")
         sources.append(f"xdrive_{net} {net}_source {net} zebrel_drive")
     return fill(POINT_DECK, TITLE=title, ENABLES="\n".join(sources), FEEDBACK=feedback, ANALYSIS=analysis)
 

@@ -3,19 +3,25 @@
 .include "cells.spice"
 .include "loads.spice"
 
-* Feed the supply through 1 ohm and 1 nH, as in the loop, with the node's decap
+* Feed each pin through 1 ohm and 1 nH, as in the loop, with its own decap
 vsupply supply 0 {vdd}
 rsupply supply supply_l 1
 lsupply supply_l vdd 1n
 xdecap vdd 0 zebrel_decap
+vsupply_dco supply_dco 0 {vdd}
+rsupply_dco supply_dco supply_dco_l 1
+lsupply_dco supply_dco_l vdd_dco 1n
+xdecap_dco vdd_dco 0 zebrel_decap_dco
 
 * Hold the ring until 0.2 ns, and every enable at its level, through the logic's drive
-ven en_source 0 pwl(0 0 0.2n 0 0.3n {vdd})
+* en and the enables that are high take the logic's high level from vlogic, which a run can move.
+vlogic logic_high 0 {vdd}
+ven en_source logic_high pwl(0 {-vdd} 0.2n {-vdd} 0.3n 0)
 xdrive_en en_source dco_en zebrel_drive
 @ENABLES@
 
 * Oscillator, output buffer and the local tree at its far end
-xdco vdd 0 dco_en cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11 cen12 cen13 cen14
+xdco vdd_dco 0 dco_en cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11 cen12 cen13 cen14
 + cen15 cen16 cen17 cen18 cen19 cen20 cen21 cen22 cen23 cen24 cen25 cen26 cen27 cen28 cen29 cen30
 + cen31 cen32 cen33 cen34 cen35 cen36 cen37 cen38 cen39 cen40 cen41 cen42 cen43 cen44 cen45 cen46
 + cen47 cen48 cen49 cen50 cen51 cen52 cen53 cen54 cen55 cen56 cen57 cen58 cen59 cen60 cen61 cen62
@@ -32,7 +38,7 @@ xdco vdd 0 dco_en cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11 
 + fenb26 fenb27 fenb28 fenb29 fenb30 fenb31 fenb32 fenb33 fenb34 fenb35 fenb36 fenb37 fenb38 fenb39
 + fenb40 fenb41 fenb42 fenb43 fenb44 fenb45 fenb46 fenb47 fenb48 fenb49 fenb50 fenb51 fenb52 fenb53
 + fenb54 fenb55 fenb56 fenb57 fenb58 fenb59 fenb60 fenb61 fenb62 osc zebrel_dco
-xbuf vdd 0 osc clk_out zebrel_outbuf
+xbuf vdd_dco 0 osc clk_out zebrel_outbuf
 xtree clk_out 0 zebrel_tree_load
 
 @FEEDBACK@

@@ -4,17 +4,21 @@
 .include "loads.spice"
 .include "zebrel_divider.spice"
 
-* Supply through 1 ohm and 1 nH
+* Feed each pin through 1 ohm and 1 nH with its own decap
 vsupply supply 0 {vdd}
 rsupply supply supply_l 1
 lsupply supply_l vdd 1n
-vground vss 0 0
 xdecap vdd vss zebrel_decap
+vsupply_dco supply_dco 0 {vdd}
+rsupply_dco supply_dco supply_dco_l 1
+lsupply_dco supply_dco_l vdd_dco 1n
+xdecap_dco vdd_dco vss zebrel_decap_dco
+vground vss 0 0
 
 * Drive the output buffer at 600 MHz with edges of a ring node, through a source resistance
 vclock clock_source 0 pulse(0 {vdd} 0.5n 250p 250p @CLOCK_HIGH@ @CLOCK_PERIOD@)
 xdrive_clock clock_source osc zebrel_drive
-xbuf vdd vss osc tree_fb zebrel_outbuf
+xbuf vdd_dco vss osc tree_fb zebrel_outbuf
 xtree tree_fb vss zebrel_tree_load
 
 * Divider and retime from the far end of the tree, modulus through the logic's source resistance

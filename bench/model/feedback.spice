@@ -3,8 +3,8 @@
 .include "kit_cells.spice"
 
 * Divide by N from the far end of the tree, modulus through the logic's drive
-* The divider, the retime and their clock loads draw from the ring's supply and load its tree,
-* which slows the ring by 100 to 150 ppm, so every point is taken with them running.
+* The divider, the retime and their clock loads draw from vdd, as in the core, and load the ring's
+* tree, so every point is taken with them running.
 vp0 p0_source 0 {@P0@ * vdd}
 vp1 p1_source 0 {@P1@ * vdd}
 vp2 p2_source 0 {@P2@ * vdd}

@@ -56,7 +56,7 @@ def _definition(lines, cell):
 
 
 def _multiplied(lines, cell):
-    """A copy of a unit's subcircuit whose devices take the multiplier count.
+    """A copy of a subcircuit whose devices take the multiplier count.
 
     ngspice 45 passes m from a subcircuit instance down to the kit's devices in some decks and not
     in others, so the copy writes the multiplier on every device line instead."""
@@ -70,6 +70,12 @@ def _multiplied(lines, cell):
             raise BenchError(f"{cell}: cannot multiply the line '{line.strip()}'")
         copy.append(" ".join(words) + " m={count}")
     return [*copy, f".ends {cell}_merged"]
+
+
+def merged_cells(netlist, cells):
+    """Copies of the netlist's subcircuits cells, each named with _merged and multiplied by its count."""
+    lines = _statements(netlist)
+    return "\n".join(line for cell in cells for line in _multiplied(lines, cell)) + "\n"
 
 
 def merged_dco(netlist, level, title):

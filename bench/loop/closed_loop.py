@@ -10,13 +10,14 @@ import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from dco import check_merged, merge_watch, merged_dco  # noqa: E402
+from dco import check_merged, merge_watch, merged_cells, merged_dco  # noqa: E402
 from zebrel_bench import (ROOT, SPICE, BenchError, counted, figure, fill, measures, printed,  # noqa: E402
                           read_columns, rising_edges, say, wrap)
 
 HERE = Path(__file__).resolve().parent
 LOOP_DECK = HERE / "loop.spice"
 LOGIC_LOADS = HERE / "loads.spice"
+LOGIC_FLOPS = HERE / "logic_flops.spice"
 STANDIN = HERE / "standin.spice"
 COSIM = HERE / "cosim"
 MEASURE_TOOL = ROOT / "build" / "bin" / "zebrel-measure"
@@ -81,6 +82,9 @@ SETTLE_REACH = 2
 # most 0.7 ps against the straight line.
 EDGE_READING = 1e-12
 SAVE = ["v(clk_out)", "v(xcore.det_a)", "v(xcore.det_b)"]
+# Each run prints the peak-to-peak ripple of both supply pins over its last 0.4 us
+SUPPLY_PINS = ("vdd", "vdd_dco")
+SUPPLY_WINDOW = 0.4e-6
 # The logic reads the detector at the falling edge of clk_fb
 DETECTOR = ["v(clk_fb)", "v(ref_clk)", "v(bb)", *[f"v(t{k})" for k in range(8)]]
 
@@ -178,8 +182,24 @@ class Loop:
         self.kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         if not self.kit.is_file():
             raise BenchError(f"{self.kit} does not exist (is PDK_ROOT set?)")
+        cells = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)_merged\b", LOGIC_LOADS.read_text())))
+        self.logic_cells = f"* Kit cells copied from {self.kit} by bench/loop/closed_loop.py\n" + \
+            merged_cells(self.kit.read_text(), cells)
         self.runs_cpu = 0.0
         self.runs_lock = threading.Lock()
+
+    @staticmethod
+    def describe_supply():
+        """Say which supplies the run's figures come from, with the logic's flop counts."""
+        counts = {name: int(value) for name, value in re.findall(r"(?m)^\.param (flops_\w+)=(\d+)$", LOGIC_FLOPS.read_text())}
+        rise, fall, reference = wanted(counts, str(LOGIC_FLOPS), "flops_clk_fb_rise", "flops_clk_fb_fall",
+                                       "flops_ref_clk_rise")
+        with OUTPUT:
+            print(f"supply: vdd and vdd_dco each through its own 1 ohm and 1 nH, and vdd draws the clock charge of the "
+                  f"logic's {rise + fall} clk_fb and {reference} ref_clk flops", flush=True)
+        show("supply_pins", len(SUPPLY_PINS))
+        show("logic_flops_clk_fb", rise + fall)
+        show("logic_flops_ref_clk", reference)
 
     # Model tables from this corner's own block runs
     def fit(self):
@@ -357,13 +377,16 @@ class Loop:
                  step=STEP, reltol=RELTOL, watch="", check=""):
         """One closed-loop run in its own folder, with the reference placed start_error ahead of clk_fb."""
         place_at = FIRST_DELAY + PLACE_CYCLES * period + period / 2 + EDGE + PLACE_AFTER_FALL
+        ripple = [f"meas tran {pin}_pp pp v({pin}) from={stop - SUPPLY_WINDOW:.6e} to={stop:.6e}" for pin in SUPPLY_PINS]
         deck = fill(LOOP_DECK, RUN=run, CORNER=self.corner.name, DIVIDE=self.divide, LOGIC=self.logic(),
                     LIBRARY=library, DELAY=f"{FIRST_DELAY:.6e}", EDGE=f"{EDGE:.3e}", HIGH=f"{period / 2 - EDGE:.9e}",
                     PERIOD=f"{period:.9e}", VDD=self.vdd, MIDDLE=self.vdd / 2, PLACE_AT=f"{place_at:.6e}",
-                    LEAD=f"{PLACE_LEAD:.3e}", START_ERROR=f"{start_error:.6e}", SAVE=" ".join(save),
-                    STEP=f"{step:.3e}", STOP=f"{stop:.6e}", RELTOL=f"{reltol:g}", WATCH=watch, CHECK=check)
+                    LEAD=f"{PLACE_LEAD:.3e}", START_ERROR=f"{start_error:.6e}",
+                    SAVE=" ".join([*save, *(f"v({pin})" for pin in SUPPLY_PINS)]), STEP=f"{step:.3e}", STOP=f"{stop:.6e}",
+                    RELTOL=f"{reltol:g}", WATCH=watch, CHECK="\n".join([check, *ripple]))
         files = {"standin.spice": standins or "* No stand-in in this run\n", "logic_loads.spice": LOGIC_LOADS,
-                 "kit_cells.spice": self.kit, **{f"{parent}.spice": SPICE / f"{parent}.spice" for parent in PARENTS}}
+                 "logic_flops.spice": LOGIC_FLOPS, "logic_cells.spice": self.logic_cells, "kit_cells.spice": self.kit,
+                 **{f"{parent}.spice": SPICE / f"{parent}.spice" for parent in PARENTS}}
         tell(f"{run} run: {stop * 1e6:.3f} us at N = {self.divide}, reference placed {start_error * 1e12:.0f} ps "
             f"ahead of clk_fb at {place_at * 1e9:.1f} ns")
         usage = {}
@@ -378,6 +401,8 @@ class Loop:
         placed["place_at"] = place_at
         tell(f"{run} run done in {usage['wall_s']:.0f} s, reference delay {placed['placed_delay'] * 1e9:.4f} ns")
         show(f"{run}_reference_delay_ns", round(placed["placed_delay"] * 1e9, 4))
+        for pin, value in measures(log, *(f"{pin}_pp" for pin in SUPPLY_PINS)).items():
+            show(f"{run}_{pin}_mv", round(value * 1e3, 2))
         show(f"{run}_stop_us", round(stop * 1e6, 4))
         show(f"{run}_cpu_s", round(usage["cpu_s"], 1))
         show(f"{run}_wall_s", round(usage["wall_s"], 1))

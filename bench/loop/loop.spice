@@ -48,8 +48,10 @@ xcore vdd vdd_dco vss ref_in ref_node vss dco_en p0 p1 p2 cen0 cen1 cen2 cen3 ce
 + fenb61 fenb62 clk_out clk_out clk_fb clk_half ref_clk bb t0 t1 t2 t3 t4 t5 t6 t7 toggle
 + zebrel_core
 
-* Local clock tree and the logic's loads
+* Local clock tree, and the logic's loads with its clock charge from vdd
 xtree clk_out vss zebrel_tree_load
+.include "logic_flops.spice"
+.include "logic_cells.spice"
 .include "logic_loads.spice"
 
 * Logic through d_cosim, with the source resistance of its drivers

@@ -3,7 +3,15 @@
 bench/loop/run closes the loop of zebrel_core with its 200 fF tree at one corner and one N
 (`--divide`, 12 by default). The logic runs in d_cosim with the presets as its warm-start reset
 values, and the detector outputs and clocks carry the logic's loads (loads.spice). The reference
-enters through 50 ohm with 3 ns edges, and the supply through 1 ohm and 1 nH. The bench first fits
+enters through 50 ohm with 3 ns edges. Each supply pin, vdd and vdd_dco, comes from its own source
+through its own 1 ohm and 1 nH.
+
+The logic's clock charge is drawn from vdd by kit flip-flops behind each clock tree root, as many
+as the synthesised logic holds on each clock and edge. `make logic-flops` synthesises the logic and
+writes the counts into logic_flops.spice with bench/loop/count_flops. On each edge half of the flops
+hold their data and half toggle through an inverter, so an edge draws within a few percent of the
+same charge in every reference cycle.
+The bench first fits
 the model tables around N x 50 MHz (bench/model/fit), then takes register 11 from the model's cold
 start and the integrator fraction of the worst limit cycle from the model's sweep at N.
 
@@ -35,6 +43,9 @@ the bb margin of the switching point. Both margins come from the fit's own compa
 | ref_spur_dbc | the worse of the step run's last 0.4 us and the settling window (ref_spur) |
 | model_error_pct | relative RMS difference of the model over the step run's first 40 pairs, from the first that a correction reaches (model_agreement) |
 
+| supply_pins, logic_flops_clk_fb, logic_flops_ref_clk | the pins that the run feeds apart (2, vdd and vdd_dco), and the flops whose clock charge it draws from vdd, also printed as a `supply:` line |
+| step_vdd_pp_mv, step_vdd_dco_pp_mv | peak-to-peak ripple of each pin over the last 0.4 us of the step run (settle_ for the settling run) |
+
 The runs print their own figures as step_ and settle_, the fit and model as fit_, sweep_ and
 warm_register_11, and every run its CPU.
 
@@ -46,4 +57,5 @@ warm_register_11, and every run its CPU.
 | `make loop LOOP_CORNER=ss LOOP_DIVIDE=13` | the bench at any corner and N, into build/loop/ss-n13 |
 | `make lock-plot` | doc/plots/lock_transient.png from the step run |
 | `make loop-fine-step` | `bench/loop/study fine-step`, the settling run at a 30 ps step beside 8 ps with reltol 1e-3 |
+| `make logic-flops` | the flop counts of the synthesised logic into logic_flops.spice |
 | `make loop-corners` | `bench/loop/study whole`, 3.5 us on transistors from 300 ps off lock at tt, ss and ff (N = 12) and tt (N = 9, 15), into doc/loop_whole_runs.md (`loop-whole-ss-n12` for one) |

@@ -28,7 +28,7 @@ def point_deck(title, levels, feedback, analysis):
     """The DCO-point deck with every enable held at its level, and the feedback circuit and control lines given."""
     sources = []
     for net in enable_names():
-        sources.append(f"v{net} {net}_source 0 {{{'vdd' if levels[net] else 0}}}")
+        sources.append(f"v{net} {net}_source {'logic_high' if levels[net] else 0} 0")
         sources.append(f"xdrive_{net} {net}_source {net} zebrel_drive")
     return fill(POINT_DECK, TITLE=title, ENABLES="\n".join(sources), FEEDBACK=feedback, ANALYSIS=analysis)
 
@@ -56,7 +56,7 @@ def _definition(lines, cell):
 
 
 def _multiplied(lines, cell):
-    """A copy of a unit's subcircuit whose devices take the multiplier count.
+    """A copy of a subcircuit whose devices take the multiplier count.
 
     ngspice 45 passes m from a subcircuit instance down to the kit's devices in some decks and not
     in others, so the copy writes the multiplier on every device line instead."""
@@ -70,6 +70,12 @@ def _multiplied(lines, cell):
             raise BenchError(f"{cell}: cannot multiply the line '{line.strip()}'")
         copy.append(" ".join(words) + " m={count}")
     return [*copy, f".ends {cell}_merged"]
+
+
+def merged_cells(netlist, cells):
+    """Copies of the netlist's subcircuits cells, each named with _merged and multiplied by its count."""
+    lines = _statements(netlist)
+    return "\n".join(line for cell in cells for line in _multiplied(lines, cell)) + "\n"
 
 
 def merged_dco(netlist, level, title):

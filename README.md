@@ -36,10 +36,23 @@ guide "Logic registers and start-up" the register map.
                                      +--> clk_half --> band counter (clk_half)
 ```
 
+Supply pins:
+
+```
+ vdd_dco --+-- [zebrel_dco] [zebrel_outbuf]                       ring and tree driver
+           +-- [zebrel_decap_dco] 100 pF behind 3 ohm             package resonance damped to Q 0.78
+ vdd ------+-- logic, [zebrel_schmitt], [zebrel_mux] x2, [zebrel_detector], [zebrel_divider], [zebrel_retime]
+           +-- [zebrel_decap] 300 pF                              package resonance at 290 MHz, below the band
+ vss ------ common to both
+```
+
 mux_a takes clk_fb on both inputs with the same select as mux_b, so inputs a and b pass the same
 leg in either mode. The detector's toggle flips at every rising edge of b, and the logic flags the
-channel as stopped when the toggle stops. zebrel_core holds one node with its channel N.
-zebrel_decap decouples the node's supply.
+channel as stopped when the toggle stops. zebrel_core holds one node with its channel N. The ring
+and its output buffer have their own supply pin, vdd_dco, because the ring's frequency moves by
+about 0.6 GHz/V with its supply, and the logic's clock current flows through vdd. doc/supply.md
+gives both pins' decoupling and the supply sensitivities. The arbiter is the one drawn block
+(layout/zebrel_arbiter.py, `make layout`); every bench simulates its extracted netlist.
 
 ## Results
 

@@ -3,6 +3,8 @@
 .include "cells.spice"
 .include "loads.spice"
 .include "zebrel_divider.spice"
+.include "kit_cells.spice"
+.include "logic_cells.spice"
 
 * Feed each pin through 1 ohm and 1 nH with its own decap
 vsupply supply 0 {vdd}
@@ -26,27 +28,34 @@ xtree tree_fb vss zebrel_tree_load
 xdiv vdd vss tree_fb p0 p1 p2 div_out clk_half zebrel_divider
 xretime vdd vss div_out tree_fb clk_fb zebrel_retime
 
-* Load clk_fb with a channel mux, the logic clock root and its wire
+* Load clk_fb with a channel mux
 xmux_a vdd vss clk_fb clk_fb vdd det_a zebrel_mux
-xfb_root_p fb_root clk_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xfb_root_n fb_root clk_fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cfb_wire clk_fb vss 20f
-
-* Load clk_half with the band counter input and its wire
-xhalf_root_p half_root clk_half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xhalf_root_n half_root clk_half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-chalf_wire clk_half vss 10f
 
 * Reference with 3 ns edges through 50 ohm
 vref ref_source 0 pulse(0 {vdd} 2n 3n 3n 7n 20n)
 rref ref_source ref_in 50
 xrx vdd vss ref_in ref_clk zebrel_schmitt
 
-* Load ref_clk with the channel mux, the logic clock root and its wire
+* Load ref_clk with the channel mux
 xref_mux vdd vss vss ref_clk vdd det_b zebrel_mux
-xref_root_p ref_root ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xref_root_n ref_root ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cref_wire ref_clk vss 20f
+
+* Load the clocks as the loop does, with the logic's clock charge from vdd
+* The logic's clock trees draw their charge at every clk_fb and ref_clk edge, so the divider's and
+* receiver's delays are taken under the logic's own droop. A detector here would more than double
+* the run's CPU, so the capture loads on its output nets are tied low instead.
+rtie_bb bb vss 1k
+rtie_t0 t0 vss 1k
+rtie_t1 t1 vss 1k
+rtie_t2 t2 vss 1k
+rtie_t3 t3 vss 1k
+rtie_t4 t4 vss 1k
+rtie_t5 t5 vss 1k
+rtie_t6 t6 vss 1k
+rtie_t7 t7 vss 1k
+rtie_toggle toggle vss 1k
+vreset rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+.include "logic_flops.spice"
+.include "logic_loads.spice"
 
 * Trap at the loop's own step and options
 .options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13

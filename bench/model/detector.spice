@@ -3,6 +3,8 @@
 .include "cells.spice"
 .include "loads.spice"
 .include "zebrel_detector.spice"
+.include "kit_cells.spice"
+.include "logic_cells.spice"
 
 * Supply through 1 ohm and 1 nH
 vsupply supply 0 {vdd}
@@ -11,66 +13,42 @@ lsupply supply_l vdd 1n
 vground vss 0 0
 xdecap vdd vss zebrel_decap
 
-* Drive clk_fb and the channel input through the logic's source resistance
+* Drive clk_fb and ref_clk through the logic's source resistance
 * Both inputs come from sources with 100 ps edges, so that the delay between them can be set for
 * each comparison.
 @SOURCE_A@
 @SOURCE_B@
 xdrive_a a_source clk_fb zebrel_drive
-xdrive_b b_source channel_in zebrel_drive
-cclk_fb_wire clk_fb vss 20f
-cchannel_wire channel_in vss 20f
+xdrive_b b_source ref_clk zebrel_drive
+
+* Release the reset of the logic's flops after the first nanosecond
+vreset rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * Pass both through the channel muxes as the core does, with ref_node high
 xmux_a vdd vss clk_fb clk_fb vdd det_a zebrel_mux
-xmux_b vdd vss vss channel_in vdd det_b zebrel_mux
+xmux_b vdd vss vss ref_clk vdd det_b zebrel_mux
 
 * Compare
 xdet vdd vss det_a det_b bb t0 t1 t2 t3 t4 t5 t6 t7 toggle zebrel_detector
 
-* Load every output with a logic input and its wire
-xload_bb_p load_bb bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_bb_n load_bb bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_bb bb vss 5f
-xload_t0_p load_t0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t0_n load_t0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t0 t0 vss 5f
-xload_t1_p load_t1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t1_n load_t1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t1 t1 vss 5f
-xload_t2_p load_t2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t2_n load_t2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t2 t2 vss 5f
-xload_t3_p load_t3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t3_n load_t3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t3 t3 vss 5f
-xload_t4_p load_t4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t4_n load_t4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t4 t4 vss 5f
-xload_t5_p load_t5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t5_n load_t5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t5 t5 vss 5f
-xload_t6_p load_t6 t6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t6_n load_t6 t6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t6 t6 vss 5f
-xload_t7_p load_t7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_t7_n load_t7 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_t7 t7 vss 5f
-xload_toggle_p load_toggle toggle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xload_toggle_n load_toggle toggle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-cwire_toggle toggle vss 5f
+* Load the outputs and clocks as the loop does, with the logic's clock charge from vdd
+* The logic's clock trees switch at the fit's own clk_fb and reference edges, so each comparison
+* sees the droop that the loop's comparison sees. The fit has no divider, so clk_half is tied low.
+rhalf_tie clk_half vss 1k
+.include "logic_flops.spice"
+.include "logic_loads.spice"
 
 * Trap at the loop's own step and options
 .options method=trap klu reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
-* Save the last tap of the TDC line too, to check that the line clears between comparisons
+* Save the last tap of the TDC line and vdd too, to check that both settle between comparisons
 .control
 set num_threads=1
-save v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(xdet.xtdc.tap7)
+save v(clk_fb) v(ref_clk) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(xdet.xtdc.tap7) v(vdd)
 tran @STEP@ @STOP@ 0 @STEP@
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
-wrdata waves.txt v(clk_fb) v(channel_in) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(xdet.xtdc.tap7)
+wrdata waves.txt v(clk_fb) v(ref_clk) v(det_a) v(det_b) v(bb) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(toggle) v(xdet.xtdc.tap7) v(vdd)
 .endc
 .end

@@ -1,10 +1,16 @@
 # Zebrel model fit, detector channel
 
+import os
+import re
 from pathlib import Path
 
+from dco import merged_cells
 from zebrel_bench import SPICE, BenchError, crossings, fill, figure, read_columns, say, value_at, wrap
 
 DECK = Path(__file__).resolve().parent / "detector.spice"
+LOOP = Path(__file__).resolve().parents[1] / "loop"
+LOGIC_LOADS = LOOP / "loads.spice"
+LOGIC_FLOPS = LOOP / "logic_flops.spice"
 EDGE = 100e-12
 
 # Detector sweep, in ps of b after a at the sources
@@ -12,7 +18,6 @@ EDGE = 100e-12
 # refined inside each bracket by ARBITER_REFINE or THRESHOLD_REFINE points. The sweep measures only
 # the grid points that decide a bracket: every second grid point first, then the grid points
 # inside each bracket, then the refining points by halves.
-FIRST_COMPARISON = 3e-9
 NEAR_ZERO = (-20, -15, -10, -5, 0, 5, 10, 15, 20)
 COARSE_SPACING = 24
 COARSE_REACH = 672
@@ -22,18 +27,27 @@ ARBITER_REFINE = 4
 THRESHOLD_REFINE = {1: 5}
 THRESHOLD_REFINE_OTHERS = 2
 
+# The reset of the logic's flops, released at 1.1 ns, rings vdd for about 10 ns, so the first
+# comparison starts after that, and vdd's level there is the one that every later gap returns to.
+FIRST_COMPARISON = 12e-9
+
 # Comparison timing, hold after the later rise and clearing time after the later fall
-# The first run takes a guess for each locked corner, about a third above what the detector needs,
-# and ss's for any other corner, such as a crossing. The later runs take the settling and clearing
-# times that the first one measured, with a margin.
-FIRST_TIMING = {"tt": (2.3e-9, 2.2e-9), "ss": (3.0e-9, 3.2e-9), "ff": (1.8e-9, 1.7e-9)}
+# The first run takes a guess for each locked corner, about a third above what the detector needs
+# and the supply's ringing asks, and ss's for any other corner, such as a crossing. The later runs
+# take the settling and clearing times that the first one measured, with a margin.
+FIRST_TIMING = {"tt": (2.3e-9, 7.5e-9), "ss": (3.0e-9, 8.0e-9), "ff": (1.8e-9, 8.0e-9)}
 TIMING_SHARE = 1.15
 TIMING_EXTRA = 150e-12
 READ_GUARD = 0.2e-9
 CLEAR_LEVEL = 0.1
 LINE_END = "xdet.xtdc.tap7"
+# The logic's clock charge rings vdd, decaying with a time constant near 2 ns (twice 1 nH over 1 ohm).
+# In the loop the last edge before a comparison lies half a clk_fb cycle back, so vdd must be back
+# within this band of its level before the first comparison when the next comparison starts. 5 mV
+# moves the TDC's delays by an estimated 0.2%, well inside the fit's brackets.
+SUPPLY_BAND = 5e-3
 WIDE_MARGIN = 150e-12
-INPUTS = ("clk_fb", "channel_in", "det_a", "det_b")
+INPUTS = ("clk_fb", "ref_clk", "det_a", "det_b")
 OUTPUTS = ("bb", *(f"t{k}" for k in range(8)), "toggle")
 
 # Link estimate until zebrel_node exists
@@ -42,6 +56,39 @@ OUTPUTS = ("bb", *(f"t{k}" for k in range(8)), "toggle")
 # on the channel's own input.
 LINK_DELAY_S = 80e-12
 LINK_MISMATCH_SIGMA_S = 2e-12
+
+
+def kit_netlist():
+    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise BenchError(f"no standard cell netlist at {library}")
+    return library
+
+
+def copied_cells(library, text, cells):
+    """The subcircuits cells of the kit's netlist, copied so that a run need not read the whole netlist.
+
+    The kit's whole netlist takes about 5 s of CPU to read, in every run that includes it."""
+    found = []
+    for cell in cells:
+        begin = text.find(f".subckt {cell} ")
+        end = text.find(".ends", begin)
+        if begin < 0 or end < 0:
+            raise BenchError(f"{library} has no subcircuit {cell}")
+        found.append(text[begin:end + len(".ends")])
+    return "\n".join([f"* Cells copied from {library} by bench/model/fit", *found, ""])
+
+
+def logic_files():
+    """The loop's logic loads and flop counts, with the kit cells that they name."""
+    library = kit_netlist()
+    text = library.read_text()
+    named = set(re.findall(r"\bsky130_fd_sc_hd__\w+", LOGIC_LOADS.read_text()))
+    merged = sorted(cell.removesuffix("_merged") for cell in named if cell.endswith("_merged"))
+    plain = sorted(cell for cell in named if not cell.endswith("_merged"))
+    return {"logic_loads.spice": LOGIC_LOADS, "logic_flops.spice": LOGIC_FLOPS,
+            "kit_cells.spice": copied_cells(library, text, plain),
+            "logic_cells.spice": f"* Kit cells copied from {library} by bench/model/fit\n" + merged_cells(text, merged)}
 
 
 def clock_source(label, pulses):
@@ -128,6 +175,7 @@ class DetectorFit:
     def __init__(self, corner, simulate):
         self.corner, self.simulate = corner, simulate
         self.vdd = corner.vdd
+        self.files = {"zebrel_detector.spice": SPICE / "zebrel_detector.spice", **logic_files()}
 
     def run(self, name, timing):
         """The readings of each comparison of one run."""
@@ -135,11 +183,12 @@ class DetectorFit:
         values = {"PASS": name, "STOP": f"{timing[-1]['end']:.6e}",
                   "SOURCE_A": clock_source("a", [(each["a"], each["high"]) for each in timing]),
                   "SOURCE_B": clock_source("b", [(each["b"], each["high"]) for each in timing])}
-        path = self.simulate(name, lambda step: fill(DECK, STEP=f"{step:.5e}", **values),
-                             {"zebrel_detector.spice": SPICE / "zebrel_detector.spice"})
+        path = self.simulate(name, lambda step: fill(DECK, STEP=f"{step:.5e}", **values), self.files)
         nets = (*INPUTS, *OUTPUTS)
-        times, *columns = read_columns(path, *(f"v({net})" for net in (*nets, LINE_END)))
-        waves = dict(zip((*nets, "line_end"), columns))
+        times, *columns = read_columns(path, *(f"v({net})" for net in (*nets, LINE_END, "vdd")))
+        waves = dict(zip((*nets, "line_end", "vdd"), columns))
+        rest = value_at(times, waves["vdd"], FIRST_COMPARISON - READ_GUARD)
+        outside = [t for t, level in zip(times, waves["vdd"]) if abs(level - rest) > SUPPLY_BAND]
         edges = {net: crossings(times, waves[net], self.vdd / 2) for net in nets}
         line_low = [t for t, sense in crossings(times, waves["line_end"], CLEAR_LEVEL * self.vdd) if sense < 0]
 
@@ -164,14 +213,17 @@ class DetectorFit:
             fall = min((t for net in ("det_a", "det_b") for t, sense in edges[net] if sense < 0 and t > later), default=end)
             cleared = [t for t in line_low if each["later_fall"] < t < end]
             thermometer = [bits[f"t{j}"] for j in range(8)]
+            unsettled = [t for t in outside if each["later_fall"] < t < end]
             rows.append({
-                "source": each["delay"], "net": at["channel_in"] - at["clk_fb"],
-                "mux_a": at["det_a"] - at["clk_fb"], "mux_b": at["det_b"] - at["channel_in"],
+                "source": each["delay"], "net": at["ref_clk"] - at["clk_fb"],
+                "mux_a": at["det_a"] - at["clk_fb"], "mux_b": at["det_b"] - at["ref_clk"],
                 "bb": bits["bb"], "m": sum(thermometer), "toggle": bits["toggle"],
                 "bubble": thermometer != sorted(thermometer, reverse=True),
                 "settle": max(changes) - later if changes else 0.0, "late": any(t > fall for t in changes),
                 "clear": cleared[-1] - each["later_fall"] if cleared else None,
                 "line_end": value_at(times, waves["line_end"], end - READ_GUARD),
+                "quiet": (unsettled[-1] if unsettled else each["later_fall"]) - each["later_fall"],
+                "quiet_late": bool(unsettled) and unsettled[-1] > end - READ_GUARD,
             })
         for k, row in enumerate(rows):
             if k > 0 and row["toggle"] == rows[k - 1]["toggle"]:
@@ -184,6 +236,12 @@ class DetectorFit:
             if row["line_end"] > CLEAR_LEVEL * self.vdd:
                 raise BenchError(f"{name} comparison {k}: the TDC line end at {row['line_end']:.3f} V before "
                                  "the next comparison, so the comparisons follow too closely here")
+
+            # Check vdd, since the charge of the last edges must not ring into the next comparison
+            if row["quiet_late"]:
+                raise BenchError(f"{name} comparison {k}: vdd still more than {SUPPLY_BAND * 1e3:.0f} mV off its level "
+                                 f"{row['quiet'] * 1e9:.3f} ns after the later fall, so the comparisons follow too "
+                                 "closely here")
         return rows
 
     def first(self, corner):
@@ -197,10 +255,11 @@ class DetectorFit:
             raise BenchError("detector_first: the TDC line end did not fall after a comparison")
         valid = max(row["settle"] for row in rows)
         clear = max(row["clear"] for row in rows)
-        hold, gap = (TIMING_SHARE * value + TIMING_EXTRA for value in (valid, clear))
-        say(f"detector_first: outputs settled {valid * 1e9:.3f} ns after the later edge and the line cleared "
-            f"{clear * 1e9:.3f} ns after the later fall, so the next runs hold {hold * 1e9:.3f} ns and leave "
-            f"{gap * 1e9:.3f} ns")
+        quiet = max(row["quiet"] for row in rows)
+        hold, gap = (TIMING_SHARE * value + TIMING_EXTRA for value in (valid, max(clear, quiet)))
+        say(f"detector_first: outputs settled {valid * 1e9:.3f} ns after the later edge, the line cleared "
+            f"{clear * 1e9:.3f} ns and vdd came within {SUPPLY_BAND * 1e3:.0f} mV {quiet * 1e9:.3f} ns after the "
+            f"later fall, so the next runs hold {hold * 1e9:.3f} ns and leave {gap * 1e9:.3f} ns")
         return rows, hold, gap
 
     def inside_grid(self, rows, a_leads, hold, gap):

@@ -3,18 +3,25 @@
 ## Seen
 The aim for the arbiter bench was a few CPU seconds a sample, because the sign-off run makes 90
 samples (30 at each of tt, ss and ff) and the planted layout fault may run them again. The bench
-as committed took 24.6 to 48.4 s a sample at tt, 33.8 s on average and 1015 s for the 30 samples,
-with three samples running at once (build/arbiter-runs/tt).
+as committed took these, with three samples running at once (build/arbiter-runs):
+
+| Corner | CPU a sample (s) | Mean (s) | 30 samples (s) |
+|---|---|---|---|
+| tt | 23.2 to 44.9 | 31.7 | 952 |
+| ss | 30.2 to 59.7 | 45.4 | 1363 |
+| ff | 26.1 to 55.6 | 38.3 | 1150 |
+
+The 90 samples took 3466 s, 58 minutes of CPU.
 
 ## Cause
-Each run is one transient of about 7.5 ns at tt (9.9 ns at ss) over the two muxes, the whole
-detector and the bench loads, about 460 kit transistors and 2075 equations. The 20 ps largest step
-that the switching point needs (see "Arbiter switching point moved with the time step") sets
-almost every time point: a run at tt had 395 points, all but 14 of them 20 ps apart, with about
-3.8 iterations a point, and took 1.8 s. A search needs about log2 of the spread over the bracket,
-and the four searches (two modes, two histories) took 14 to 24 runs a sample. The modes need two
-full searches, because the mux legs that they use mismatch apart, and the second history needs
-two runs or more to confirm its bracket.
+Each run is one transient of 8.4 ns at tt, 11.0 ns at ss and 6.9 ns at ff over the two muxes, the
+whole detector and the bench loads, about 460 kit transistors and 2075 equations. The 20 ps largest
+step that the switching point needs (note "Arbiter switching point moved with the time step") sets
+almost every time point. A run of 7.6 ns at tt with the deck's earlier waits had 395 points, all
+but 14 of them 20 ps apart, with about 3.8 iterations a point, and its transient took 1.8 s. A
+search needs about log2 of the spread over the bracket, and the four searches (two modes, two
+histories) took 14 to 25 runs a sample. The modes need two full searches, because the mux legs that
+they use mismatch apart, and the second history needs two runs or more to confirm its bracket.
 
 ## Tried
 | Change | Effect |
@@ -27,5 +34,6 @@ two runs or more to confirm its bracket.
 | 30 to 100 ps largest step, fine steps only around the race, trtol=1 with a 100 ps step | wrong or as slow, see the time step note |
 
 ## Left open
-The bench stays over its aim by about ten times. The remaining levers are outside the bench: fewer
-samples or corners for the planted layout fault, which the sign-off run judges on the same bench.
+The bench stays over its aim by about ten times. A 0.8 ps bracket would save about one run a search
+and still resolve less than the step's error in neighbour mode at ff. The planted layout fault, which
+reruns the offset rows on this bench, could be judged at fewer corners or samples.

@@ -35,5 +35,5 @@ they use mismatch apart, and the second history needs two runs or more to confir
 
 ## Left open
 The bench stays over its aim by about ten times. A 0.8 ps bracket would save about one run a search
-and still resolve less than the step's error in neighbour mode at ff. The planted layout fault, which
+and be no coarser than the step's error in neighbour mode at ff. The planted layout fault, which
 reruns the offset rows on this bench, could be judged at fewer corners or samples.

@@ -1,9 +1,10 @@
 # Arbiter offset bench over its CPU aim
 
 ## Seen
-The aim for the arbiter bench was a few CPU seconds a sample, because the sign-off run makes 90
-samples (30 at each of tt, ss and ff) and the planted layout fault may run them again. The bench
-as committed took these, with three samples running at once (build/arbiter-runs):
+The aim for the arbiter bench is about 5 minutes of CPU for the 90 samples of the sign-off run (30
+at each of tt, ss and ff), because the planted layout fault may run them again. The search bench,
+which ran 14 to 25 transients a sample over the whole detector, took these with three samples
+running at once (build/arbiter-runs):
 
 | Corner | CPU a sample (s) | Mean (s) | 30 samples (s) |
 |---|---|---|---|
@@ -14,26 +15,31 @@ as committed took these, with three samples running at once (build/arbiter-runs)
 The 90 samples took 3466 s, 58 minutes of CPU.
 
 ## Cause
-Each run is one transient of 8.4 ns at tt, 11.0 ns at ss and 6.9 ns at ff over the two muxes, the
-whole detector and the bench loads, about 460 kit transistors and 2075 equations. The 20 ps largest
-step that the switching point needs (note "Arbiter switching point moved with the time step") sets
-almost every time point. A run of 7.6 ns at tt with the deck's earlier waits had 395 points, all
-but 14 of them 20 ps apart, with about 3.8 iterations a point, and its transient took 1.8 s. A
-search needs about log2 of the spread over the bracket, and the four searches (two modes, two
-histories) took 14 to 25 runs a sample. The modes need two full searches, because the mux legs that
-they use mismatch apart, and the second history needs two runs or more to confirm its bracket.
+The search ran every transient from the operating point over about 460 kit transistors, two
+thirds of them in the TDC, at a 20 ps step (note "Arbiter switching point moved with the time
+step"), and each mode needed a search after a late and after an early b.
+
+## Fix
+The bench now approximates the switching point inside one transient a mode, ten comparisons long,
+and loads the mux outputs with the TDC's input gates in place of the TDC. The 90 samples took 707 s
+with three running at once (build/arbfast/signoff), 7.9, 9.6 and 6.0 s a sample on average at tt,
+ss and ff. An earlier version of the deck, with twelve comparisons, took 30.8 s for tt sample 1
+with the whole TDC and 7.0 s with its input gates.
 
 ## Tried
 | Change | Effect |
 |---|---|
-| alter the skew, history and select sources in place of alterparam and reset | about 0.3 s of parsing saved a run, kept |
-| waits of the deck scaled to 0.75 at tt and 0.6 at ff | about 20% of the simulated time saved at those corners, kept |
-| 0.4 ps final bracket in place of 0.2 ps | 15 runs in place of 21 on tt sample 1, kept |
-| vntol=1e-5 abstol=1e-10 chgtol=1e-13 reltol=2e-3 | about 12% faster at tt, none at ff, not kept |
-| bypass=1 | within the spread of repeated runs, not kept |
-| 30 to 100 ps largest step, fine steps only around the race, trtol=1 with a 100 ps step | wrong or as slow, see the time step note |
+| TDC's input gates in place of the TDC | a quarter of the CPU, kept |
+| two dither comparisons in place of four | a sixth less CPU, and the same reading in 178 of 180 trial dithers, kept |
+| low time of 1.5 ns at tt (2 ns at ss) in place of 1.95 ns | the strobe fell only 0.1 ns before the next rising edges, not kept |
+| low time of 0.9 ns at tt | switching point moved by 0.1 and 0.13 ps, the strobe falling during the race |
+| a sine on a small capacitor, switched on over each race, with a 100 ps largest step elsewhere, to hold a 20 ps step in the race only | the truncation error missed the sine where it switched on, and steps of 100 ps fell in the race |
+| a sine and a cosine whose frequency rose smoothly over the race, 40 ps largest step elsewhere | the same switching point within 0.02 ps at tt, but a quarter fewer Newton iterations only, not kept |
+| the same with a 60 or 100 ps largest step elsewhere | switching point moved by 0.1 to 0.36 ps, and by 1.5 ps with a faster sine, not kept |
 
 ## Left open
-The bench stays over its aim by about ten times. A 0.8 ps bracket would save about one run a search
-and be no coarser than the step's error in neighbour mode at ff. The planted layout fault, which
-reruns the offset rows on this bench, could be judged at fewer corners or samples.
+The bench is about five times cheaper, not ten. A comparison cannot be much shorter than the
+arbiter's own timing: bb follows the rising edges by 1.4 to 2.6 ns, the strobe falls 1.0 to 1.9 ns
+after the falling edges, and the wait and the low time keep a quarter and about 0.6 ns to spare for
+the extracted arbiter. Every point of a comparison is 20 ps apart, at about 3.4 Newton iterations a
+point.

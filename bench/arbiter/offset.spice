@@ -16,7 +16,7 @@
 .param first={low/2}
 .param fall={first+high}
 .param tau={edge/2.197}
-.param approximations=8 dithers=2
+.param approximations=10 dithers=2
 .param comparisons={approximations+dithers}
 .param stop={comparisons*period}
 .csparam half={vdd/2}
@@ -91,17 +91,20 @@ xbit6 bb bit6 bit_sample index=6
 xbit7 bb bit7 bit_sample index=7
 xbit8 bb bit8 bit_sample index=8
 xbit9 bb bit9 bit_sample index=9
+xbit10 bb bit10 bit_sample index=10
+xbit11 bb bit11 bit_sample index=11
 .ic v(bit0)={vdd/2} v(bit1)={vdd/2} v(bit2)={vdd/2} v(bit3)={vdd/2} v(bit4)={vdd/2} v(bit5)={vdd/2}
-+ v(bit6)={vdd/2} v(bit7)={vdd/2} v(bit8)={vdd/2} v(bit9)={vdd/2}
++ v(bit6)={vdd/2} v(bit7)={vdd/2} v(bit8)={vdd/2} v(bit9)={vdd/2} v(bit10)={vdd/2} v(bit11)={vdd/2}
 
 * Set the skew from the sampled bits, in ps
-* bb high means that b came first, so b comes later in the next comparison. The first eight bits
-* halve the step from 16 ps, and the last two dither the skew by 0.2 ps about the switching point.
-* The approximation reaches 31.9 ps either side of the sources' own skew.
+* bb high means that b came first, so b comes later in the next comparison. The first ten bits
+* halve the step from 64 ps, and the last two dither the skew by 0.2 ps about the switching point.
+* The approximation reaches 127.9 ps either side of the sources' own skew, so an arbiter far off
+* its limit is still measured.
 .func decision(bit) {tanh((bit-vdd/2)/0.05)}
-bskew skew 0 v=16*decision(v(bit0)) + 8*decision(v(bit1)) + 4*decision(v(bit2)) + 2*decision(v(bit3))
-+ + decision(v(bit4)) + 0.5*decision(v(bit5)) + 0.25*decision(v(bit6)) + 0.125*decision(v(bit7))
-+ + 0.2*(decision(v(bit8)) + decision(v(bit9)))
+bskew skew 0 v=64*decision(v(bit0)) + 32*decision(v(bit1)) + 16*decision(v(bit2)) + 8*decision(v(bit3))
++ + 4*decision(v(bit4)) + 2*decision(v(bit5)) + decision(v(bit6)) + 0.5*decision(v(bit7))
++ + 0.25*decision(v(bit8)) + 0.125*decision(v(bit9)) + 0.2*(decision(v(bit10)) + decision(v(bit11)))
 
 .options method=trap klu noinit
 

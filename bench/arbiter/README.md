@@ -15,7 +15,7 @@ the whole TDC a sample took four times the CPU (30 s against 7 s at tt).
 
 ## How a run finds the switching point
 
-offset.spice runs one transient for each mode, reference first. Each transient holds ten
+offset.spice runs one transient for each mode, reference first. Each transient holds twelve
 comparisons. In each one a rises, b rises after the skew that the comparisons so far have set, both
 stay high until bb has settled, and both stay low until the arbiter has reset. A behavioural sample
 of bb in a 100 ps window after it settles sets one bit, and the skew of the next comparison is the
@@ -23,15 +23,15 @@ sum of the bits' signed weights.
 
 | Comparisons | Step of the skew | Purpose |
 |---|---|---|
-| 1 to 8 | 16 ps, halved each time down to 0.125 ps | successive approximation from the sources' own skew, reaching 31.9 ps either side |
-| 9 and 10 | 0.2 ps, up after bb high and down after bb low | dither about the switching point |
+| 1 to 10 | 64 ps, halved each time down to 0.125 ps | successive approximation from the sources' own skew, reaching 127.9 ps either side, so a planted layout fault is still measured |
+| 11 and 12 | 0.2 ps, up after bb high and down after bb low | dither about the switching point |
 
 bb high means that b came first. The dither settles at once into two skews 0.2 ps apart, one read
 after a late b and one after an early b (178 of 180 trial dithers of four comparisons repeated
 their first two skews), and the bench reports their mean. It falls between the switching points
 after a late and an early b, within half their difference and 0.1 ps of their mean. At the mux pins
 b leads a by about 1.6 ps more than at the sources, because a's pin carries both inputs of mux_a.
-The run refers the mean to the pins with that lag averaged over all ten comparisons, because one
+The run refers the mean to the pins with that lag averaged over all twelve comparisons, because one
 crossing read between time points 20 ps apart is off by up to 0.1 ps.
 
 The largest time step is 20 ps (note "Arbiter switching point moved with the time step"). A

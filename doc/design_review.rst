@@ -306,8 +306,13 @@ be built, and stands in ``signoff/pending`` under the key given.
      - serious
      - A vdd_dco pin with its own damped decap, logic current in the loop bench, and a pushing
        figure.
-     - Not built yet (``review_f16_supply``).
-     - open
+     - The ring and its output buffer sit on vdd_dco with zebrel_decap_dco (100 pF behind 3 ohm
+       of poly, a Q of 0.78 with 1 ohm and 1 nH), and the rest of the core on vdd with 300 pF
+       (resonance 290 MHz), from ``make supply-impedance`` at tt (schematic, doc/supply.md). The
+       dco bench prints the pushing (589.7 MHz/V at tt, schematic). The loop bench feeds each
+       pin through its own 1 ohm and 1 nH and draws the clock charge of the synthesised logic's
+       flops from vdd, and prints the supply it ran with.
+     - fixed
    * - F17
      - mux_a switched its top nfet and mux_b its bottom one, 2 to 3 ps of one sign a link.
      - serious
@@ -342,8 +347,10 @@ be built, and stands in ``signoff/pending`` under the key given.
        comes from 10 seeds at tt only.
      - minor
      - A complete dummy before drawing, and mismatch at every corner.
-     - Not built yet (``zebrel:spec:arbiter_offset``).
-     - open
+     - grant_a carries a whole copy of the hold flop (spice/zebrel_arbiter.spice, drawn). The
+       arbiter bench runs 30 mismatch samples at tt, ss and ff in both modes on the extracted
+       arbiter (rows ``arbiter_offset`` and ``arbiter_offset_neighbour``).
+     - open (offset missed at ss on the extracted arbiter, listed)
    * - F22
      - The output buffer's edges were known at tt only, and the tree lacked its 30 fF of clock
        inputs.
@@ -355,8 +362,12 @@ be built, and stands in ``signoff/pending`` under the key given.
      - The receiver adds about 1.7 ps rms from kT/C and 15 ps per 10 mV of supply.
      - minor
      - Both in the jitter estimate and the supply run.
-     - Not built yet (``zebrel:spec:random_jitter``).
-     - open
+     - Supply run: the receiver sits on vdd with the logic, and the loop bench draws the logic's
+       clock charge from vdd (about 127 mV peak to peak at tt, schematic). The receiver's delay
+       moves by +0.40 ps/mV and the divider's by -0.23 ps/mV (fit's clocks run at tt, vdd moved
+       20 mV either way, doc/supply.md). The jitter estimate is not built yet
+       (``zebrel:spec:random_jitter``).
+     - open (jitter estimate)
    * - F24
      - The TDC's eighth tap carries no information in the decode.
      - minor
@@ -367,8 +378,9 @@ be built, and stands in ``signoff/pending`` under the key given.
      - Some devices have no reason beside them.
      - minor
      - A reason beside each device.
-     - Not built yet (``review_f25_device_reasons``).
-     - open
+     - Each device of the arbiter, output buffer, mux and TDC has its reason beside it (read in
+       the files).
+     - fixed
 
 Review of the model landing
 ---------------------------
@@ -555,8 +567,12 @@ transistor runs) and in doc/crossings.md (the crossings of the corners).
        will replace.
      - serious
      - The fault is re-aimed at the drawing script once the arbiter is drawn.
-     - Not built yet.
-     - open (``fault_arbiter_long_wire``, ``review_p4_fault_target``)
+     - tests/faults/arbiter_swapped_grants.patch labels bb on the flop that holds
+       grant_a in layout/zebrel_arbiter.py, and the fault's build draws the copy again (``make layout``), so
+       the extracted arbiter's sign inverts and the model's 2x2 starts miss (0 of 500 at tt in a
+       model bench run on such a copy). A second layout fault, arbiter_long_wire, runs b_buf's
+       wire 200 um further and fails ``arbiter_offset``.
+     - fixed (fault entries in signoff/zebrel.toml, judged in the sign-off run)
    * - P5
      - bb had 37 ps of overdrive in the step run's last pairs.
      - serious

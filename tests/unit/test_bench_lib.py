@@ -243,26 +243,30 @@ class Crossings(unittest.TestCase):
 
 
 class LocalHeader(unittest.TestCase):
+    # The drawn arbiter is extracted from the kit, so the runs need the real one
+    KIT = os.environ.get("PDK_ROOT", "")
+
     def header(self, *arguments):
+        self.assertTrue(self.KIT, "PDK_ROOT is not set")
         with tempfile.TemporaryDirectory() as folder:
             done = subprocess.run([str(ROOT / "bench" / "local"), *arguments, "true"], capture_output=True, text=True,
-                                  env={**os.environ, "RUN_DIR": folder, "PDK_ROOT": "/kit"})
+                                  env={**os.environ, "RUN_DIR": folder})
             self.assertEqual(done.returncode, 0, done.stderr)
             return (Path(folder) / "header.spice").read_text().split("\n")
 
     def test_writes_the_locked_corners_passives(self):
         typical = self.header("tt")
-        self.assertIn(".include /kit/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice", typical)
-        self.assertIn(".include /kit/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice", typical)
+        self.assertIn(f".include {self.KIT}/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice", typical)
+        self.assertIn(f".include {self.KIT}/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice", typical)
         slow = self.header("ss")
-        self.assertIn(".include /kit/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice", slow)
-        self.assertIn(".include /kit/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice", slow)
+        self.assertIn(f".include {self.KIT}/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice", slow)
+        self.assertIn(f".include {self.KIT}/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice", slow)
         self.assertEqual(slow[-3:], [".temp 125", ".param vdd=1.71", ""])
 
     def test_changes_a_corner_by_name(self):
         crossed = self.header("--name", "ff_rc_high", "--res", "high", "--cap", "high", "ff")
         self.assertEqual(crossed[0], "* ff_rc_high")
-        self.assertIn(".include /kit/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice", crossed)
+        self.assertIn(f".include {self.KIT}/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice", crossed)
         self.assertIn(".temp -40", crossed)
 
     def test_refuses_a_change_without_a_name(self):

@@ -6,9 +6,12 @@ reference or with its neighbours. A ring DCO with 63 coarse and 63 fine units dr
 clock tree, a detector channel compares the divided clock with the reference or a neighbour's,
 and the node logic filters the error, finds the band at start-up and reports lock. Every figure
 below names the run that made it and says whether it comes from the schematic (blocks simulated
-with junction areas and estimated wire loads) or from the model (the event-driven loop model
-around the Verilated logic, with tables fitted from the schematics). No block has been drawn or
-extracted yet, so no figure comes from a layout.
+with junction areas and estimated wire loads), from the extracted layout or from the model (the
+event-driven loop model around the Verilated logic, with tables fitted from the blocks). The
+arbiter is the one drawn block (layout/zebrel_arbiter.py). Every bench of the sign-off run
+simulates its netlist extracted by Magic with wiring capacitance, and every other block as its
+schematic, so detector, loop and model figures come from the extracted arbiter with schematic
+blocks around it.
 
 ## Operating conditions
 
@@ -32,7 +35,9 @@ logic zebrel_logic. zebrel_node, which adds channels W, S and E, is not built ye
 
 | Pin | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.8 V supply and ground of every block |
+| vdd | supply | 1.8 V for the receiver, muxes, detector, divider, retime and the logic |
+| vdd_dco | supply | 1.8 V for the ring and its output buffer alone; keep it quiet (see Integration notes) |
+| vss | supply | ground of every block |
 | ref_in | input | reference from the chip's reference net |
 | ref_node | input | 1 routes the reference to input b of channel N, 0 routes nbr_n |
 | nbr_n | input | clk_fb of the neighbour on channel N |
@@ -200,6 +205,16 @@ runs then sit near -50 ps inside the first TDC threshold for about a microsecond
 settle (doc/loop_whole_runs.md), and the sign-off run has no whole run.
 
 ## Integration notes
+
+- Feed vdd_dco from a quiet supply. The ring moves by 590 MHz/V with it (dco bench, tt,
+  schematic), so 3.8 mV of 50 MHz ripple on vdd_dco alone gives a -33 dBc reference spur. Inside
+  the core, vdd_dco has 100 pF behind 3 ohm, which damps a 1 nH package to a Q of 0.78, and vdd
+  has 300 pF, which puts a 1 nH package's resonance at 290 MHz, below the band (doc/supply.md).
+- The logic's clock trees draw about 32 pC from vdd where clk_fb and ref_clk rise together, which
+  droops vdd by about 127 mV peak to peak in the loop bench at tt with the core's 300 pF alone
+  (schematic). The logic's own cell capacitance and any decap cells in its rows are left out of
+  that figure, so it is an upper bound. The receiver's delay moves by +0.40 ps/mV of vdd and the
+  divider's by -0.23 ps/mV.
 
 - Feed ref_in from the chip's reference net. Every node needs it, because its band search counts
   against it.

@@ -154,7 +154,8 @@ Run one bench of the sign-off configuration at one corner while you work on it:
 signoff sim signoff/zebrel.toml BENCH --corner tt
 ```
 
-The benches are dco, dco_steps, divider, loop, model and logic. `CORNER=tt|ss|ff` (tt by default)
+The benches are dco, dco_steps, divider, arbiter, loop, model and logic. signoff/arbiter.toml signs
+off the drawn arbiter alone (DRC, LVS, extraction and its decision time). `CORNER=tt|ss|ff` (tt by default)
 sets the corner of model-fit, model-fit-check, model-bench, loop, loop-fine-step, lock-plot and
 detector-stopped. Every target writes under `build/`, except the plots, `make model-cases` and
 `make loop-corners`, which also writes doc/loop_whole_runs.md.
@@ -186,6 +187,11 @@ detector-stopped. Every target writes under `build/`, except the plots, `make mo
 | `make detector-tt`, `-ss`, `-ff` | detector transfer, TDC LSB and arbiter switching point at one corner |
 | `make detector-stopped-tt`, `-ss`, `-ff`, `make detector-stopped` | detector with its b input stopped low and high |
 | `make crossings` | the DCO range and detector benches at the four crossings of the corners, recorded in doc/crossings.md |
+| `make layout` | draws the arbiter into build/layout/zebrel_arbiter.gds (`make build` runs it) |
+| `make layout-plot` | doc/plots/arbiter_layout.png from the GDS |
+| `make arbiter-offset` | bisects the extracted arbiter's switching point at `CORNER`, without mismatch |
+| `make supply-impedance` | the AC run of each supply pin with its package and decap (doc/supply.md) |
+| `make logic-flops` | counts the synthesised logic's flops on each clock into bench/loop/logic_flops.spice |
 | `make pending` | prints signoff/pending |
 
 ## Tools
@@ -206,11 +212,13 @@ The project also needs these tools:
 | Icarus Verilog | the logic testbenches and the reset test |
 | Yosys | synthesis of the logic |
 | OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`) | `make flow-place` only |
+| KLayout's Python module (`PYTHON_EXE`) | the arbiter's drawing script and its picture |
+| Magic, Netgen and KLayout, through `signoff` | DRC, LVS and extraction of the arbiter |
 | CMake, a C++17 compiler | the measurements, the model and the logic bench |
 | FFTW, GoogleTest, Eigen | the measurements, the unit tests and the model |
 
 `make deps`, which `make build`, `make loop-tt`, `make test` and `.ci/run` all run first, installs
 the Debian packages (CMake, g++, make, Eigen, FFTW, GoogleTest, pkg-config, Python 3 and
 matplotlib) that are missing and checks that ngspice, Verilator, Icarus Verilog, Yosys and
-`signoff` are on the path.
+`signoff` are on the path and that the Python in `PYTHON_EXE` has the klayout module.
 The plot targets need a Python with matplotlib (`PLOT_PYTHON`, /usr/bin/python3 by default).

@@ -141,6 +141,18 @@ Detector channel (`make detector-tt`, schematic): TDC LSB 47.7 ps at tt, first T
 edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. With the earlier sizing of
 the arbiter, bench/detector/run gave an LSB of 58.8 ps at ss and 39.0 ps at ff (schematic).
 
+Arbiter (drawn, `make layout`, picture in doc/plots/arbiter_layout.png): 76 devices in 395.27 um^2
+with 89.14 fF of extracted wiring capacitance. `signoff run signoff/arbiter.toml` (the CI run of
+revision 90e60dd) finds no DRC error in the kit's KLayout deck or Magic's full rules, matches the
+layout to its schematic, and gives a decision time (later input edge to bb, inputs 50 ps and 1 ps
+apart in both orders) of at most 2.32 ns at ss, against 4 ns, from the extracted netlist. The a
+and b halves are mirror images, the latch is interdigitated, and a_buf and b_buf run on
+neighbouring tracks between vss shields, so their wiring capacitance differs by 0.01 fF.
+
+Supply (bench dco and `make supply-impedance`, tt, schematic, doc/supply.md): the ring's
+frequency moves by 589.7 MHz/V with vdd_dco and by 18.1 MHz/V with the logic's high level on its
+enables. One fine step equals 0.72 mV of vdd_dco.
+
 Logic: the Yosys script of `make rtl-synth` (build/rtl/synth.log) gives 21672 generic cells and no
 latches for the logic of revision 2d20795. The stock OpenROAD flow's synthesis for sky130hd gave
 18629 cells (1.62E+05 um^2) for the same logic, and its placement (`make flow-place`, run

@@ -1,7 +1,8 @@
 # Whole transistor loop runs
 
-The whole run closes the loop of one node with every analog block on transistors (schematic, with
-junction areas and estimated wire loads) and the logic in d_cosim, and runs it from a warm start
+The whole run closes the loop of one node with every analog block on transistors (the arbiter
+extracted from its drawing, the other blocks as schematics with junction areas and estimated wire
+loads) and the logic in d_cosim, and runs it from a warm start
 until the start error has settled. It is the run that the specification's two-run method stands
 in for in the sign-off run, because it takes about an hour of CPU a corner. You run it with
 `make loop-corners` (tt, ss and ff at N = 12, and tt at N = 9 and 15), or one of them with
@@ -19,25 +20,45 @@ judged) and model_error_pct of its first 40 pairs against the model.
 
 <!-- loop-corners begin: written by bench/loop/record_corners -->
 
-Whole runs (`bench/loop/study whole`, schematic) of `make loop-corners`:
+Whole runs (`bench/loop/study whole`) of `make loop-corners`, on the netlists that bench/local writes (the drawn arbiter as extracted, every other block as its schematic):
 
 | Corner | N | Folder | Revision | Run | locked | static_phase_error_ps | ref_spur_dbc | limit_cycle_pp_ps | model_error_pct | whole_start_error_ps | whole_tail_static_phase_error_ps | whole_logic_lock_us | whole_cpu_s | Failure |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12 | build/loop-corners/tt-n12 | 7225ad1 | finished | 1 | -1.041 | -61.757 | 31.639 | 5.382 | 302.288 | -54.999 | 1.6573 | 2041.3 |  |
-| ss | 12 | build/loop-corners/ss-n12 | 7225ad1 | finished | 1 | 1.225 | -66.386 | 25.05 | 7.985 | 305.302 | -74.426 | 1.6375 | 1803.5 |  |
-| ff | 12 | build/loop-corners/ff-n12 | 7225ad1 | finished | 1 | -3.157 | -57.49 | 26.436 | 14.713 | 291.298 | -45.001 | 1.6372 | 2543.7 |  |
-| tt | 9 | build/loop-corners/tt-n9 | 7225ad1 | finished | 1 | 1.824 | -62.17 | 31.621 | 9.872 | 289.477 | -56.261 | 1.6628 | 2072.8 |  |
-| tt | 15 | build/loop-corners/tt-n15 | 7225ad1 | finished | 1 | -1.17 | -59.357 | 24.174 | 19.883 | 292.332 | -71.904 | 1.6341 | 2145.5 |  |
+| tt | 12 | build/loop-corners/tt-n12 | e314250 | finished | 1 | 0.208 | -58.116 | 35.359 | 11.444 | 283.903 | -62.475 | 1.6573 | 5485.3 |  |
+| ss | 12 | build/loop-corners/ss-n12 | e314250 | finished | 1 | 0.876 | -69.14 | 25.623 | 9.084 | 297.547 | -79.639 | 1.6375 | 4802.3 |  |
+| ff | 12 | build/loop-corners/ff-n12 | e314250 | finished | 1 | -0.701 | -56.706 | 28.641 | 28.784 | 284.521 | -52.108 | 1.6372 | 6516.5 |  |
 
 <!-- loop-corners end -->
 
-Every run locked, met the specification's limits over its window and settled within it, and read
-the count, bb and sign of its first counted comparisons right (whole_count_ok 1, whole_bb_misses
-0, whole_sign_ok 1). The runs were made on revision 7225ad1, which differs from the sign-off
-design only in the model comparison: its model_error_pct was taken over the first 40 pairs from
-pair 0, before the window started at the first pair that a correction reaches. Two or three runs
-went side by side, so their CPU (1804 to 2544 s) is a little above what one takes alone. The
-model_error_pct of 19.9% at tt, N = 15 is the closest of these runs to the 20% limit.
+The three runs were made on revision e314250, whose circuits are those of the sign-off run: the
+arbiter extracted from its drawing, every other block as its schematic, the ring and its output
+buffer on vdd_dco, and the clock charge of the synthesised logic's flops drawn from vdd, each pin
+through its own 1 ohm and 1 nH. Every run locked, met the specification's limits over its window
+and settled within it, and read the count, bb and sign of its first counted comparisons right
+(whole_count_ok 1, whole_bb_misses 0, whole_sign_ok 1). The model_error_pct of 28.8% at ff is
+above the 20% limit, as in the sign-off run's step run at ff (failure note "Transistor step
+response at ff faster than the model"). The three went side by side with other work on a fully
+loaded machine, so their CPU (4802 to 6517 s of simulation) is about 2.5 times what the earlier
+runs below took.
+
+### Runs before the split supply and the drawn arbiter
+
+These runs were made on revision 7225ad1, with every block as its schematic and one supply for
+the whole core, before the ring moved to vdd_dco and the loop bench drew the logic's clock charge.
+Their model_error_pct was taken over the first 40 pairs from pair 0, before the window started at
+the first pair that a correction reaches.
+
+| Corner | N | locked | static_phase_error_ps | ref_spur_dbc | limit_cycle_pp_ps | model_error_pct | whole_start_error_ps | whole_tail_static_phase_error_ps | whole_logic_lock_us | whole_cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 1 | -1.041 | -61.757 | 31.639 | 5.382 | 302.288 | -54.999 | 1.6573 | 2041.3 |
+| ss | 12 | 1 | 1.225 | -66.386 | 25.05 | 7.985 | 305.302 | -74.426 | 1.6375 | 1803.5 |
+| ff | 12 | 1 | -3.157 | -57.49 | 26.436 | 14.713 | 291.298 | -45.001 | 1.6372 | 2543.7 |
+| tt | 9 | 1 | 1.824 | -62.17 | 31.621 | 9.872 | 289.477 | -56.261 | 1.6628 | 2072.8 |
+| tt | 15 | 1 | -1.17 | -59.357 | 24.174 | 19.883 | 292.332 | -71.904 | 1.6341 | 2145.5 |
+
+Every one of them locked, met the specification's limits over its window and settled within it,
+and read the count, bb and sign of its first counted comparisons right. Two or three went side by
+side, so their CPU (1804 to 2544 s) is a little above what one takes alone.
 
 The whole runs sit at the integrator fraction that their own presets give, while the sign-off
 run's settling run sits at the worst fraction of the model's sweep. The whole runs also carry the

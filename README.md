@@ -62,7 +62,12 @@ Model figures come from the event-driven loop model around the Verilated logic, 
 from the schematics at the corner. No block is drawn yet, so no figure comes from an extracted
 layout. Every figure below comes from the sign-off run of revision fdbd1f6 (`.ci/run` on a clean
 clone), in which each bench ran at each corner with the sign-off command's own netlists and fitted
-its own model tables.
+its own model tables. The arbiter rows come from the sign-off run of revision 90e60dd on the
+extracted arbiter. In that run the model bench, with the split supply and the extracted arbiter,
+read mesh_start 500, 499 and 500, the least phase margin 53.04, 54.09 and 45.22 deg, the worst
+limit-cycle sweep 40.30, 34.53 and 46.53 ps (not met at ff) and the band change excursion 65.42,
+109.09 and 35.28 ps at tt, ss and ff. The loop rows of that run were not read when this table
+was written, and the rows below keep the figures of revision fdbd1f6 until they are.
 
 | Row | Limit | tt | ss | ff | Run, netlist | Status |
 |---|---|---|---|---|---|---|
@@ -92,7 +97,9 @@ its own model tables.
 | model_scenarios_run, failures | 0 | 0 | 0 | 0 | bench model | met |
 | logic_bench failures | 0 | 0 | | | bench logic (602 checks around typed tables, and the Icarus reset test) | met |
 | power at 600 MHz | at most 22 mW | | | | power bench not built | pending |
-| arbiter_offset, 3 sigma | within ±20 ps | | | | arbiter not drawn | pending |
+| arbiter_offset, mean ± 3 sigma of 30 samples, reference mode | within ±20 ps | 26.3 | 38.8 | 19.5 | bench arbiter, extracted arbiter, sign-off run of revision 90e60dd | not met at tt and ss |
+| arbiter_offset_neighbour, the same in neighbour mode | within ±20 ps | 29.5 | 42.0 | 21.4 | bench arbiter, extracted arbiter, same run | not met |
+| arbiter_decision, later input edge to bb | at most 4 ns | | 2.32 (worst) | | signoff/arbiter.toml, extracted arbiter, same run | met, with DRC zero and LVS matched |
 | random_jitter (estimate) | at most 15 ps rms | | | | no noise in the model yet | pending |
 | logic setup and hold slack | at least 0 ns | | | | no flow bench yet; `make flow-place` reads +0.893 ns setup (ss_100C_1v60) and +0.197 ns hold (ff_n40C_1v95) after placement, run build/runs/flow-band | pending, not routed |
 | logic route and antenna violations | 0 | | | | routing not built | pending |

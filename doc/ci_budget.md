@@ -28,6 +28,27 @@ The ff loop bench set the spec stage's 1183 s of wall time, with its fit, step r
 run side by side. On 2 cores the slower of the two runs needs about 96 minutes of CPU a core, plus
 the serial build, so it ends near 105 minutes of CI's 120.
 
+## With the drawn arbiter and the split supply
+
+The sign-off run of revision 90e60dd (`.ci/run` on a clean clone, started while three whole
+transistor loop runs shared the machine) adds the arbiter's configuration and bench, and runs the
+loop with the logic's clock charge. Figures read from its bench logs:
+
+| Part | tt (s) | ss (s) | ff (s) | Sum (s) |
+|---|---|---|---|---|
+| arbiter, 30 samples a corner, both modes | | | | 1190 |
+| model (fit and scenarios) | 500 | 513 | 637 | 1650 |
+| dco | 185 | 186 | | |
+| signoff/arbiter.toml (DRC, LVS, extraction, decision time) | | | | about 106 |
+
+The loop bench grew by about 40% with the logic's flops: 2230 s at tt and 2841 s at ff in the
+supply runs before the sign-off run, against 1597 and 1994. The arbiter_long_wire fault reruns
+the arbiter bench (about 1200 s more). Together these put CI over its 220 CPU-minute budget, which
+`ci_time` in signoff/pending lists. The levers not yet used are a cheaper settling run with the
+logic's charge (the flops are simulated at every edge of the 1.9 us run), fewer comparisons in the
+arbiter bench's approximation once the offset is within its limit, and a fit that simulates fewer
+fine codes.
+
 ## Estimate for the benches still to come
 
 The figures below are estimates from the runs of today's benches, not measurements.

@@ -66,8 +66,11 @@ its own model tables. The arbiter rows come from the sign-off run of revision 90
 extracted arbiter. In that run the model bench, with the split supply and the extracted arbiter,
 read mesh_start 500, 499 and 500, the least phase margin 53.04, 54.09 and 45.22 deg, the worst
 limit-cycle sweep 40.30, 34.53 and 46.53 ps (not met at ff) and the band change excursion 65.42,
-109.09 and 35.28 ps at tt, ss and ff. The loop rows of that run were not read when this table
-was written, and the rows below keep the figures of revision fdbd1f6 until they are.
+109.09 and 35.28 ps at tt, ss and ff. Its loop bench read locked 1, 0 and 1 (the ss step run
+missed its lock entry again), static phase error -0.417, -0.632 and 2.422 ps, reference spur
+-51.57, -64.65 and -58.52 dBc, limit cycle 30.84, 26.24 and 26.07 ps, and model agreement 11.45,
+9.05 and 28.66% (not met at ff), with vdd and vdd_dco each through 1 ohm and 1 nH and the logic's
+clock charge on vdd. The other rows below keep the figures of revision fdbd1f6.
 
 | Row | Limit | tt | ss | ff | Run, netlist | Status |
 |---|---|---|---|---|---|---|
@@ -97,8 +100,8 @@ was written, and the rows below keep the figures of revision fdbd1f6 until they 
 | model_scenarios_run, failures | 0 | 0 | 0 | 0 | bench model | met |
 | logic_bench failures | 0 | 0 | | | bench logic (602 checks around typed tables, and the Icarus reset test) | met |
 | power at 600 MHz | at most 22 mW | | | | power bench not built | pending |
-| arbiter_offset, mean ± 3 sigma of 30 samples, reference mode | within ±20 ps | 26.3 | 38.8 | 19.5 | bench arbiter, extracted arbiter, sign-off run of revision 90e60dd | not met at tt and ss |
-| arbiter_offset_neighbour, the same in neighbour mode | within ±20 ps | 29.5 | 42.0 | 21.4 | bench arbiter, extracted arbiter, same run | not met |
+| arbiter_offset, mean ± 3 sigma of 30 samples, reference mode | within ±20 ps | -26.86 to 26.78 | -38.91 to 39.43 | -19.85 to 19.39 | bench arbiter, extracted arbiter, sign-off run of revision 90e60dd | not met at tt and ss |
+| arbiter_offset_neighbour, the same in neighbour mode | within ±20 ps | -28.26 to 29.97 | -40.08 to 42.66 | -20.64 to 21.76 | bench arbiter, extracted arbiter, same run | not met |
 | arbiter_decision, later input edge to bb | at most 4 ns | | 2.32 (worst) | | signoff/arbiter.toml, extracted arbiter, same run | met, with DRC zero and LVS matched |
 | random_jitter (estimate) | at most 15 ps rms | | | | no noise in the model yet | pending |
 | logic setup and hold slack | at least 0 ns | | | | no flow bench yet; `make flow-place` reads +0.893 ns setup (ss_100C_1v60) and +0.197 ns hold (ff_n40C_1v95) after placement, run build/runs/flow-band | pending, not routed |

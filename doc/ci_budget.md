@@ -31,7 +31,10 @@ the serial build, so it ends near 105 minutes of CI's 120.
 ## With the drawn arbiter and the split supply
 
 The sign-off run of revision 90e60dd (`.ci/run` on a clean clone, started while three whole
-transistor loop runs shared the machine) adds the arbiter's configuration and bench, and runs the
+transistor loop runs shared the machine for its first 15 minutes) took 47.1 minutes of wall time
+and 270.2 minutes of CPU (15972 s user, 237 s system), with 1837 s for the spec stage and 630 s
+for the faults. It ended in SIGNOFF FAIL on the faults check alone: arbiter_long_wire cannot be
+judged while arbiter_offset misses without it, which signoff/pending now lists. It adds the arbiter's configuration and bench, and runs the
 loop with the logic's clock charge. Figures read from its bench logs:
 
 | Part | tt (s) | ss (s) | ff (s) | Sum (s) |

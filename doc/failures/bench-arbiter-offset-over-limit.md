@@ -47,3 +47,12 @@ pfets twice as wide they became 10.3, -11.7, 11.5 and -3.8 ps, and 11.9, -7.3, 5
 ## Fix
 Not made here. The arbiter and its input paths are mended in the drawing or the sizes, never by a
 trim. The bench takes the extracted arbiter from the sign-off command's netlist as it stands.
+
+## On the extracted arbiter
+In the sign-off run of revision 90e60dd (bench arbiter, 30 samples a corner, the arbiter extracted
+from its drawing, the muxes as schematics) the offset grew: mean plus and minus 3 sigma reached
+26.86, 39.43 and 19.85 ps at tt, ss and ff in reference mode, and 29.97, 42.66 and 21.76 ps in
+neighbour mode. The drawn wiring on the buffers' nodes slows their edges, so the same threshold
+mismatch turns into about half as much time again. The wider mux (revision 06742e9, not on the
+main line) and a first buffer stage of 3.36/1.68 um are the fix to try next, drawn and run on the
+extraction.

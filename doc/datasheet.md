@@ -136,10 +136,16 @@ ff. The divider, halving stage and retime flop draw 0.18 mW at tt and N = 12.
 Reference receiver (`make schmitt-tt` and the receiver bench at the other corners, schematic):
 hysteresis 226 mV at tt, 214 mV at ss and 236 mV at ff, with 3 ns input edges.
 
-Detector channel (`make detector-tt`, schematic): TDC LSB 47.7 ps at tt, first TDC threshold
-45 ps, arbiter switching point 0.16 ps with nominal devices, outputs valid 1.69 ns after the later
-edge, no thermometer bubbles. The count saturates at 8 from about ±380 ps. With the earlier sizing of
-the arbiter, bench/detector/run gave an LSB of 58.8 ps at ss and 39.0 ps at ff (schematic).
+Detector channel (`make detector-tt`, schematic, run before the arbiter was drawn): TDC LSB 47.7 ps
+at tt, arbiter switching point 0.16 ps with nominal devices, outputs valid 1.69 ns after the later
+edge, no thermometer bubbles. With the earlier sizing of the arbiter, bench/detector/run gave an LSB
+of 58.8 ps at ss and 39.0 ps at ff (schematic). The first TDC threshold at tt is 64.4 ps with b late
+and 63.6 ps with b early in the model fit's detector runs (bench/model/fit, run
+build/fitload/detector-before, failure note "Model fit's detector ran without the logic's clock
+charge"). Those runs use the arbiter extracted from its drawing, behind both channel muxes, with the
+muxes and the TDC as schematics and both inputs driven from 100 ps sources through a poly resistor
+for the logic's source resistance. No run of the extracted arbiter has recorded where the count
+reaches 8, so no saturation point is given.
 
 Arbiter (drawn, `make layout`, picture in doc/plots/arbiter_layout.png): 76 devices in 395.27 um^2
 with 89.14 fF of extracted wiring capacitance. `signoff run signoff/arbiter.toml` (the CI run of
@@ -197,7 +203,7 @@ describes each step.
 | Event | Time | Run |
 |---|---|---|
 | warm start, reset release to the run state | 8 reference cycles | tb_logic, `make rtl-test`, behavioural oscillator |
-| warm start, 300 ps start error inside 100 ps | 0.20 us at tt, 0.24 us at ss, 0.16 us at ff (10, 12 and 8 comparisons) | whole transistor runs build/loop-corners/CORNER-n12 (doc/loop_whole_runs.md), schematic |
+| warm start with preset codes at N x 50 MHz in the node's own supply, 300 ps start error inside 100 ps | 0.20 us at tt, 0.24 us at ss, 0.16 us at ff (10, 12 and 8 comparisons) | whole transistor runs build/loop-corners/CORNER-n12 (doc/loop_whole_runs.md), schematic |
 | cold start, restart to the run state, CAL window 2^9 | 3365 reference cycles (67 us) | tb_logic, `make rtl-test`, behavioural oscillator |
 | cold start, restart to the run state, CAL window 2^10 (default) | about 4900 reference cycles (98 us) | tb_sequencer, `make rtl-test` (search 1631, measurement 3277) |
 | cold start, restart to locked, CAL window 2^9 | 5270 reference cycles (105 us), 1905 of them after the run state | tb_logic, `make rtl-test`, behavioural oscillator |
@@ -214,7 +220,12 @@ runs the logic around the model with typed tables of the plan's nominal, slow an
 points (tests/cases/logic). The warm-start entry figures come from the whole 3.5 us transistor
 runs of `make loop-corners` at N = 12 (revision 7225ad1), read from the detector's edges. Those
 runs then sit near -50 ps inside the first TDC threshold for about a microsecond before they
-settle (doc/loop_whole_runs.md), and the sign-off run has no whole run.
+settle (doc/loop_whole_runs.md), and the sign-off run has no whole run. A preset a few fine codes
+off lengthens the entry, because the integrator must also take up the frequency error. In the
+first whole transistor run at tt (build/loop-try2, made before revision c477e81, every block a
+schematic on one supply), whose preset fine code was about 2.5 codes short, the error grew from
+300 ps to 730 ps and came within 100 ps only at 1.1 us (failure note "First transistor loop
+started off frequency").
 
 ## Integration notes
 

@@ -150,12 +150,11 @@ make test
 ```
 
 Each bench prints the CPU it used (`bench_cpu_s`), and no bench reads another bench's results.
-`.ci/run` on a clean clone of revision f451fb5, on this 8-core machine with nothing else running,
-ended in `SIGNOFF OPEN` (exit 0) after 35.1 minutes of wall time and 173.4 minutes of CPU (10236 s
-user, 169 s system, from /usr/bin/time): 1204 s for the spec stage, set by the ff loop bench, and
-666 s for the three planted faults. Runs of the same benches on revisions fdbd1f6 and 122f0b2,
-which printed the same figures, took 170.4 and 191.9 minutes of CPU, so the machine's speed moves
-the CPU by about 12% from run to run.
+`.ci/run` on a clean clone of revision ab03bfa, on this 8-core machine with nothing else running,
+ended in `SIGNOFF OPEN` (exit 0) after 33.1 minutes of wall time and 197.4 minutes of CPU (11547 s
+user, 299 s system, from /usr/bin/time): 1200 s for the spec stage and 569 s for the four planted
+faults. Earlier runs of unchanged benches differed by up to 13% in CPU (170.4 and 191.9 minutes),
+which is more than this run's 22.6 minutes of margin to the 220-minute budget.
 doc/ci_budget.md gives the CPU of every bench and the estimate for the benches still to come.
 
 Run one bench of the sign-off configuration at one corner while you work on it:

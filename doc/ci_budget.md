@@ -46,11 +46,18 @@ loop with the logic's clock charge. Figures read from its bench logs:
 
 The loop bench grew by about 40% with the logic's flops: 2230 s at tt and 2841 s at ff in the
 supply runs before the sign-off run, against 1597 and 1994. The arbiter_long_wire fault reruns
-the arbiter bench (about 1200 s more). Together these put CI over its 220 CPU-minute budget, which
-`ci_time` in signoff/pending lists. The levers not yet used are a cheaper settling run with the
-logic's charge (the flops are simulated at every edge of the 1.9 us run), fewer comparisons in the
-arbiter bench's approximation once the offset is within its limit, and a fit that simulates fewer
-fine codes.
+the arbiter bench (about 1200 s more).
+
+`.ci/run` on a clean clone of revision ab03bfa, whose circuits and CI benches are those of revision
+90e60dd and whose missed rows read as in that run, ran on this machine with nothing else running. It
+took 33.1 minutes of wall time and 197.4 minutes of CPU (11547 s user, 299 s system), with 1200 s
+for the spec stage and 569 s for the faults, and ended in SIGNOFF OPEN (exit 0). That is within both
+budgets, against the 270.2 minutes of the run above on the shared machine. The margin of 22.6
+CPU-minutes (11%) is smaller than the 13% by which runs of unchanged benches have differed, so a
+slower run can exceed the budget. The bench logs of this run were not kept, so the table above is
+not updated from it. The levers not yet used are a cheaper settling run with the logic's charge (the
+flops are simulated at every edge of the 1.9 us run), fewer comparisons in the arbiter bench's
+approximation once the offset is within its limit, and a fit that simulates fewer fine codes.
 
 ## Estimate for the benches still to come
 
